@@ -1,0 +1,3 @@
+# lah example call list
+lah::pair in -dev sg13_lv_pmos -w 4 -l 0.5 -nf 8 -pattern ABBA -dummies 2
+lah::guard in -ring ntap -shield vss

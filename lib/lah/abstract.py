@@ -1,0 +1,103 @@
+# Unit device abstract
+
+# Reads one unit transistor from a GDS file and writes its box and terminals
+# as a Tcl dict in nanometres. Runs under $PYTHON_EXE or inside klayout -zz.
+import sys
+
+try:
+    import klayout.db as db
+except ImportError:
+    import pya as db
+
+
+def nm(value, dbu):
+    return int(round(value * dbu * 1000))
+
+
+def box_nm(box, dbu):
+    return [nm(box.left, dbu), nm(box.bottom, dbu), nm(box.right, dbu), nm(box.top, dbu)]
+
+
+def abstract(gds, cell_name, layers):
+    well_names = {name for name in layers if name.endswith("well")}
+    wells = {layers[name] for name in well_names}
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise SystemExit(f"abstract: no cell {cell_name} in {gds}")
+    dbu = layout.dbu
+
+    # collect each named layer, merged
+    regions = {}
+    for name, (number, datatype) in layers.items():
+        index = layout.find_layer(number, datatype)
+        region = db.Region()
+        if index is not None:
+            region = db.Region(cell.begin_shapes_rec(index)).merged()
+        regions[name] = region
+    for name in ("diff", "poly", "m1"):
+        if regions[name].is_empty():
+            raise SystemExit(f"abstract: cell {cell_name} has no {name} shapes")
+
+    # find source, drain and gate contact on metal 1
+    diff = regions["diff"].bbox()
+    middle = (diff.left + diff.right) / 2
+    terminals = {}
+    for polygon in regions["m1"].each():
+        box = polygon.bbox()
+        if box.bottom >= diff.top:
+            key = "g"
+        elif box.top <= diff.bottom:
+            raise SystemExit(f"abstract: cell {cell_name} has metal 1 below its diffusion")
+        elif box.right <= middle:
+            key = "s"
+        elif box.left >= middle:
+            key = "d"
+        else:
+            raise SystemExit(f"abstract: cell {cell_name} has metal 1 across its gate")
+        if key in terminals:
+            raise SystemExit(f"abstract: cell {cell_name} has two metal 1 shapes for terminal {key}")
+        terminals[key] = box
+    for key in ("s", "d", "g"):
+        if key not in terminals:
+            raise SystemExit(f"abstract: cell {cell_name} has no metal 1 for terminal {key}")
+
+    # bound every shape but the wells
+    extent = db.Box()
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if (info.layer, info.datatype) in wells:
+            continue
+        extent += db.Region(cell.begin_shapes_rec(index)).bbox()
+
+    items = {
+        "diff": box_nm(diff, dbu),
+        "poly": box_nm(regions["poly"].bbox(), dbu),
+        "m1": box_nm(regions["m1"].bbox(), dbu),
+        "ext": box_nm(extent, dbu),
+    }
+    for key, box in terminals.items():
+        items[key] = box_nm(box, dbu)
+    spans = []
+    for name, region in regions.items():
+        if name not in well_names and not region.is_empty():
+            box = box_nm(region.bbox(), dbu)
+            spans.append(f"{name} {{{box[0]} {box[2]}}}")
+    text = " ".join(f"{key} {{{' '.join(str(v) for v in value)}}}" for key, value in items.items())
+    return f"{text} span {{{' '.join(spans)}}}\n"
+
+
+def parse_layer(text):
+    name, pair = text.split("=")
+    number, datatype = pair.split("/")
+    return name, (int(number), int(datatype))
+
+
+if __name__ == "__main__":
+    if len(sys.argv) < 5:
+        raise SystemExit("usage: abstract.py GDS CELL OUT name=L/D ... (names ending in well are wells)")
+    gds, cell_name, out = sys.argv[1:4]
+    layers = dict(parse_layer(item) for item in sys.argv[4:])
+    with open(out, "w") as handle:
+        handle.write(abstract(gds, cell_name, layers))

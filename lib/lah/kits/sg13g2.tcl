@@ -1,0 +1,32 @@
+# SG13G2 kit table
+
+# Lengths are in nanometres on the kit's 5 nm grid.
+set pmos {class pmos well nwell wmin 150 lmin 130 model sg13_lv_pmos pcell pmos params {ng=1}}
+set nmos {class nmos well pwell wmin 150 lmin 130 model sg13_lv_nmos pcell nmos params {ng=1}}
+
+dict create \
+    name sg13g2 \
+    signoff_kit ihp-sg13g2 \
+    spice_unit u \
+    devices [dict create \
+        nfet_01v8      $nmos \
+        sg13_lv_nmos   $nmos \
+        nfet_01v8_lvt  $nmos \
+        pfet_01v8      $pmos \
+        sg13_lv_pmos   $pmos \
+        pfet_01v8_lvt  $pmos \
+    ] \
+    layers {
+        diff {1 0} poly {5 0} m1 {8 0} m2 {10 0} m3 {30 0} nwell {31 0}
+    } \
+    rules {
+        grid 5
+        finger_fine_below 300 finger_fine_step 10
+        pitch_space {diff 210 poly 180 m1 180}
+        m1_width 160 m1_space 180
+        m2_width 200 m2_space 210
+        m3_width 200 m3_space 210
+        via1_land 290 via2_land 290
+        ring_width 400 ring_metal 300 ring_space 400
+        well_enclose_tap 240 well_space_ptap 310
+    }

@@ -1,0 +1,32 @@
+# SKY130 kit table
+
+# Lengths are in nanometres on the kit's 5 nm grid.
+set pfet {class pmos well nwell wmin 420 lmin 150 params {}}
+set nfet {class nmos well pwell wmin 420 lmin 150 params {}}
+
+dict create \
+    name sky130 \
+    signoff_kit sky130 \
+    spice_unit "" \
+    devices [dict create \
+        nfet_01v8      [dict merge $nfet {model sky130_fd_pr__nfet_01v8}] \
+        sg13_lv_nmos   [dict merge $nfet {model sky130_fd_pr__nfet_01v8}] \
+        pfet_01v8      [dict merge $pfet {model sky130_fd_pr__pfet_01v8}] \
+        sg13_lv_pmos   [dict merge $pfet {model sky130_fd_pr__pfet_01v8}] \
+        pfet_01v8_lvt  [dict merge $pfet {model sky130_fd_pr__pfet_01v8_lvt lmin 350}] \
+        nfet_01v8_lvt  [dict merge $nfet {model sky130_fd_pr__nfet_01v8_lvt}] \
+    ] \
+    layers {
+        diff {65 20} poly {66 20} li {67 20} m1 {68 20} m2 {69 20} m3 {70 20}
+        nwell {64 20}
+    } \
+    rules {
+        grid 5
+        pitch_space {diff 270 poly 210 li 170 m1 140}
+        m1_width 140 m1_space 140
+        m2_width 140 m2_space 140
+        m3_width 300 m3_space 300
+        via1_land 320 via2_land 370
+        ring_width 410 ring_metal 290 ring_space 300
+        well_enclose_tap 180 well_space_ptap 300
+    }

@@ -1,0 +1,77 @@
+# SG13G2 back end in KLayout
+
+namespace eval lah::klayout {}
+
+proc lah::klayout::run {script args} {
+    set command [list klayout -zz -r $script]
+    foreach {key value} $args {
+        lappend command -rd $key=$value
+    }
+    set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
+    exec {*}$command 2>@1
+}
+
+proc lah::klayout::unit_name {prim} {
+    set w [string map {. p} [lah::um [dict get $prim w]]]
+    set l [string map {. p} [lah::um [dict get $prim l]]]
+    return "lah_[dict get $prim device model]_w${w}_l$l"
+}
+
+# probe one unit finger and read its abstract
+proc lah::klayout::unit {prim folder} {
+    set name [unit_name $prim]
+    set request [file join $folder $name.request]
+    set handle [open $request w]
+    puts $handle "$name [dict get $prim device pcell] [dict get $prim w] [dict get $prim l]"
+    close $handle
+    run [file join $lah::home probe.py] request [file normalize $request] folder [file normalize $folder]
+    set handle [open [file join $folder $name.tcl]]
+    set abstract [read $handle]
+    close $handle
+    return [list $name $abstract]
+}
+
+# turn a Tcl list of lists into a Python literal
+proc lah::klayout::python {value depth} {
+    if {$depth == 0} {
+        if {[string is integer -strict $value]} {
+            return $value
+        }
+        return "\"$value\""
+    }
+    set items [lmap item $value {python $item [expr {$depth - 1}]}]
+    return "\[[join $items {, }]\]"
+}
+
+# write the cell's KLayout script and run it
+proc lah::klayout::draw {plan unit folder} {
+    upvar 0 lah::prims prims
+    set name [dict get $plan name]
+    set prim [dict get $prims $name]
+    set script [file join [file dirname $folder] $name.py]
+    set gds [file normalize [file join $folder $name.gds]]
+    set rules {}
+    foreach key {ring_width ring_metal} {
+        lappend rules "\"$key\": [dict get $lah::rules $key]"
+    }
+
+    set handle [open $script w]
+    puts $handle "# $name on SG13G2, written by lah::klayout::draw"
+    puts $handle "import sys"
+    puts $handle "sys.path.insert(0, \"[file normalize $lah::home]\")"
+    puts $handle "import sg13g2"
+    puts $handle ""
+    puts $handle "plan = \{"
+    puts $handle "    \"name\": \"$name\","
+    puts $handle "    \"units\": [python [dict get $plan units] 2],"
+    puts $handle "    \"rects\": [python [dict get $plan rects] 2],"
+    puts $handle "    \"vias\": [python [dict get $plan vias] 2],"
+    puts $handle "    \"rings\": [python [dict get $plan rings] 2],"
+    puts $handle "    \"labels\": [python [dict get $plan labels] 2],"
+    puts $handle "    \"well\": [python [dict get $plan well] 1],"
+    puts $handle "\}"
+    puts $handle "unit = (\"$unit\", \"[dict get $prim device pcell]\", [dict get $prim w], [dict get $prim l])"
+    puts $handle "sg13g2.draw(plan, unit, \{[join $rules {, }]\}, \"$gds\")"
+    close $handle
+    run $script
+}

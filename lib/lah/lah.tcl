@@ -1,0 +1,360 @@
+# lah matched primitives
+
+package require Tcl 8.6
+package provide lah 0.1
+
+namespace eval lah {
+    variable home [file dirname [file normalize [info script]]]
+    variable kit ""
+    variable table {}
+    variable rules {}
+    variable devices {}
+    variable prims {}
+    variable order {}
+    variable known_kits {sky130 sg13g2}
+    variable largest_um 100
+    variable largest_count 256
+    variable largest_dummies 16
+}
+
+source [file join $lah::home place.tcl]
+source [file join $lah::home netlist.tcl]
+
+# select a kit and load its table
+proc lah::kit {name} {
+    variable known_kits
+    variable home
+    if {$name ni $known_kits} {
+        error "lah::kit: unknown kit '$name'; known kits: [join $known_kits {, }]"
+    }
+    set loaded [namespace eval ::lah::tables [list source [file join $home kits $name.tcl]]]
+    variable kit $name
+    variable table $loaded
+    variable rules [dict get $loaded rules]
+    variable devices [dict get $loaded devices]
+    reset
+    return $name
+}
+
+# forget every call of the current list
+proc lah::reset {} {
+    variable prims {}
+    variable order {}
+}
+
+proc lah::need_kit {command} {
+    variable kit
+    if {$kit eq ""} {
+        error "$command: no kit selected; call lah::kit first"
+    }
+}
+
+# read -option value pairs against a dict of defaults
+proc lah::options {command defaults required arguments} {
+    if {[llength $arguments] % 2} {
+        error "$command: options come in pairs, got '$arguments'"
+    }
+    set result $defaults
+    set seen {}
+    foreach {key value} $arguments {
+        set name [string range $key 1 end]
+        if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
+            error "$command: unknown option '$key'; known: -[join [dict keys $defaults] { -}]"
+        }
+        if {$name in $seen} {
+            error "$command: option $key is given twice"
+        }
+        lappend seen $name
+        dict set result $name $value
+    }
+    foreach name $required {
+        if {[dict get $result $name] eq ""} {
+            error "$command: option -$name is required"
+        }
+    }
+    return $result
+}
+
+# map a call's device name to the selected kit
+proc lah::device_of {command name} {
+    variable devices
+    variable kit
+    if {![dict exists $devices $name]} {
+        error "$command: unknown device '$name' on kit $kit; known: [join [lsort [dict keys $devices]] {, }]"
+    }
+    return [dict get $devices $name]
+}
+
+# convert micrometres to a whole number of nanometres on the grid
+proc lah::nm {command option value} {
+    variable rules
+    variable largest_um
+    if {![regexp {^-?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][+-]?[0-9]+)?$} $value]} {
+        error "$command: $option must be a decimal number in micrometres, got '$value'"
+    }
+    if {$value <= 0} {
+        error "$command: $option must be positive, got $value"
+    }
+    if {$value > $largest_um} {
+        error "$command: $option $value um is above the library's $largest_um um"
+    }
+    set grid [dict get $rules grid]
+    set nanometres [expr {round($value * 1000.0)}]
+    if {abs($value * 1000.0 - $nanometres) > 1e-6 || $nanometres % $grid} {
+        error "$command: $option $value um is off the kit's ${grid} nm grid"
+    }
+    return $nanometres
+}
+
+proc lah::count {command option value minimum maximum} {
+    if {![regexp {^-?[0-9]+$} $value] || [scan $value %d] < $minimum || [scan $value %d] > $maximum} {
+        error "$command: $option must be a whole number from $minimum to $maximum, got '$value'"
+    }
+    return [scan $value %d]
+}
+
+# check one finger against what the kit can draw
+proc lah::check_finger {command device w l} {
+    variable rules
+    if {$w < [dict get $device wmin]} {
+        error "$command: finger width [um $w] um is below [um [dict get $device wmin]] um, the least the kit draws for [dict get $device model]"
+    }
+    if {$l < [dict get $device lmin]} {
+        error "$command: length [um $l] um is below [um [dict get $device lmin]] um, the least the kit draws for [dict get $device model]"
+    }
+    if {[dict exists $rules finger_fine_below]} {
+        set below [dict get $rules finger_fine_below]
+        set step [dict get $rules finger_fine_step]
+        if {$w < $below && $w % $step} {
+            error "$command: a finger of [um $w] um is under [um $below] um and no multiple of $step nm, which the kit cannot draw"
+        }
+    }
+}
+
+proc lah::um {nanometres} {
+    return [format %g [expr {$nanometres / 1000.0}]]
+}
+
+# define a matched pair of devices A and B
+proc lah::pair {name args} {
+    need_kit lah::pair
+    variable prims
+    variable order
+    variable largest_count
+    variable largest_dummies
+    set command "lah::pair $name"
+    check_name $command $name
+    set o [options $command {dev "" w "" l "" nf "" pattern "" dummies ""} {dev w l nf pattern dummies} $args]
+
+    set device [device_of $command [dict get $o dev]]
+    if {[dict get $device class] ni {nmos pmos}} {
+        error "$command: device [dict get $o dev] is a [dict get $device class], a pair needs a transistor"
+    }
+    set w [nm $command -w [dict get $o w]]
+    set l [nm $command -l [dict get $o l]]
+    set nf [count $command -nf [dict get $o nf] 1 $largest_count]
+    set dummies [count $command -dummies [dict get $o dummies] 0 $largest_dummies]
+    check_finger $command $device $w $l
+    set row [expand_pattern $command [dict get $o pattern] $nf]
+
+    dict set prims $name [dict create type pair call [dict get $o] device $device \
+        w $w l $l nf $nf dummies $dummies row $row]
+    lappend order $name
+    return $name
+}
+
+# put a tap ring, and a shield ring, around a primitive
+proc lah::guard {name args} {
+    need_kit lah::guard
+    variable prims
+    set command "lah::guard $name"
+    if {![dict exists $prims $name]} {
+        error "$command: no primitive named '$name' was defined before its guard"
+    }
+    set o [options $command {ring "" net "" shield ""} {ring} $args]
+    set prim [dict get $prims $name]
+    if {[dict exists $prim ring]} {
+        error "$command: primitive '$name' has a guard ring already"
+    }
+    set ring [dict get $o ring]
+    if {$ring ni {ntap ptap}} {
+        error "$command: -ring must be ntap or ptap, got '$ring'"
+    }
+    set class [dict get $prim device class]
+    set wants [expr {$class eq "pmos" ? "ntap" : "ptap"}]
+    if {$ring ne $wants} {
+        error "$command: a $class primitive sits in a well that only a $wants ring can tie, not $ring"
+    }
+    set net [dict get $o net]
+    if {$net eq ""} {
+        set net [expr {$ring eq "ntap" ? "vdd" : "vss"}]
+    }
+    check_net $command -net $net
+    set rail [dict get {ntap vss ptap vdd} $ring]
+    if {$net eq $rail} {
+        error "$command: [dict get {ntap an ptap a} $ring] $ring ring on $rail would forward-bias the well's junctions"
+    }
+    set shield [dict get $o shield]
+    if {$shield ne ""} {
+        check_net $command -shield $shield
+        if {$ring eq "ptap"} {
+            error "$command: a ptap ring already taps the substrate, so a shield ring of substrate taps would short to it or add nothing"
+        }
+        if {$shield eq $net} {
+            error "$command: the shield ring must be on another net than the guard ring's $net"
+        }
+    }
+    dict set prims $name ring [dict create type $ring net $net shield $shield call $o]
+    return $name
+}
+
+proc lah::check_name {command name} {
+    variable prims
+    if {![regexp {^[a-z][a-z0-9_]*$} $name]} {
+        error "$command: a primitive name must start with a lower-case letter and hold only a-z, 0-9 and _"
+    }
+    if {[dict exists $prims $name]} {
+        error "$command: a primitive named '$name' exists already"
+    }
+}
+
+proc lah::check_net {command option net} {
+    if {![regexp {^[a-z][a-z0-9_]*$} $net]} {
+        error "$command: $option must be a net name of a-z, 0-9 and _, got '$net'"
+    }
+    if {$net in {da db ga gb}} {
+        error "$command: $option $net is a drain or gate of the pair itself"
+    }
+}
+
+# repeat a pattern over the fingers and hold A and B to one centroid
+proc lah::expand_pattern {command pattern nf} {
+    if {![regexp {^[AB]+$} $pattern]} {
+        error "$command: -pattern must hold only A and B, got '$pattern'"
+    }
+    set a [regexp -all A $pattern]
+    set b [regexp -all B $pattern]
+    if {$a != $b} {
+        error "$command: pattern $pattern has $a A and $b B fingers; a pair needs as many of each"
+    }
+    if {$nf % $a} {
+        error "$command: pattern $pattern has $a fingers of each device, which does not divide -nf $nf"
+    }
+    lassign [centroids $pattern] ca cb
+    if {$ca != $cb} {
+        error "$command: pattern $pattern puts the centroid of A at finger [format %g [expr {$ca / 2.0}]] and of B at [format %g [expr {$cb / 2.0}]]; they must agree"
+    }
+    return [string repeat $pattern [expr {$nf / $a}]]
+}
+
+# sum finger positions of A and B, doubled to stay whole
+proc lah::centroids {row} {
+    set sums {A 0 B 0}
+    set counts {A 0 B 0}
+    set index 0
+    foreach finger [split $row ""] {
+        dict incr sums $finger [expr {2 * $index}]
+        dict incr counts $finger
+        incr index
+    }
+    set result {}
+    foreach device {A B} {
+        set n [dict get $counts $device]
+        if {$n == 0} {
+            lappend result 0.0
+        } else {
+            lappend result [expr {double([dict get $sums $device]) / $n}]
+        }
+    }
+    return $result
+}
+
+# ports of a primitive in netlist order
+proc lah::ports {name} {
+    variable prims
+    set prim [dict get $prims $name]
+    set result {da db ga gb s}
+    if {[dict exists $prim ring]} {
+        set net [dict get $prim ring net]
+        if {$net ni $result} {
+            lappend result $net
+        }
+        set shield [dict get $prim ring shield]
+        if {$shield ne "" && $shield ni $result} {
+            lappend result $shield
+        }
+    }
+    return $result
+}
+
+# refuse a list that cannot be built, before anything is written
+proc lah::ready {} {
+    variable prims
+    variable order
+    need_kit lah::build
+    if {![llength $order]} {
+        error "lah::build: the call list defines no primitive"
+    }
+    foreach name $order {
+        if {![dict exists $prims $name ring]} {
+            error "lah::build: pair $name has no guard ring, so nothing ties its well"
+        }
+    }
+}
+
+# run a call list on the selected kit and write every cell
+proc lah::build {calls folder} {
+    variable kit
+    variable order
+    variable prims
+    variable home
+    need_kit lah::build
+    reset
+
+    # run the whole list before anything is written
+    if {![file readable $calls]} {
+        error "lah::build: cannot read call list $calls"
+    }
+    if {[catch {namespace eval :: [list source $calls]; ready} message options]} {
+        reset
+        return -options $options $message
+    }
+
+    # pick the kit's back end
+    if {$kit eq "sky130"} {
+        if {[info commands ::sky130::sky130_fd_pr__pfet_01v8_draw] eq ""} {
+            error "lah::build: the SKY130 back end runs inside magic with the kit's magicrc"
+        }
+        source [file join $home magic.tcl]
+        set backend lah::magic
+    } else {
+        source [file join $home klayout.tcl]
+        set backend lah::klayout
+    }
+
+    set out [file normalize [file join $folder $kit]]
+    set abstracts [file join $out abstracts]
+    set gds [file join $out gds]
+    file delete -force $abstracts
+    file mkdir $abstracts $gds
+
+    # keep magic's cell files apart and fresh
+    set start [pwd]
+    if {$kit eq "sky130"} {
+        set cells [file join $out mag]
+        file delete -force $cells
+        file mkdir $cells
+        cd $cells
+    }
+    foreach name $order {
+        puts "lah: building $name on $kit"
+        lassign [${backend}::unit [dict get $prims $name] $abstracts] unit abstract
+        set plan [place_pair $name $abstract]
+        ${backend}::draw $plan $unit $gds
+        set handle [open [file join $out $name.spice] w]
+        puts -nonewline $handle [schematic $name]
+        close $handle
+        puts "lah: wrote [file join $gds $name.gds] and [file join $out $name.spice]"
+    }
+    cd $start
+}

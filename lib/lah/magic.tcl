@@ -1,0 +1,135 @@
+# SKY130 back end in Magic
+
+namespace eval lah::magic {}
+
+proc lah::magic::um {nanometres} {
+    return "[format %.3f [expr {$nanometres / 1000.0}]]um"
+}
+
+# set the box quietly, in internal units
+proc lah::magic::box {x0 y0 x1 y1} {
+    variable step
+    if {![info exists step]} {
+        ::magic::box 0 0 1um 1um
+        set step [expr {1000 / [lindex [::magic::box values] 2]}]
+    }
+    ::magic::box values {*}[lmap value [list $x0 $y0 $x1 $y1] {expr {$value / $step}}]
+}
+
+proc lah::magic::paint_rect {type rect} {
+    box {*}$rect
+    ::magic::paint $type
+}
+
+# unit cell name from device and size
+proc lah::magic::unit_name {prim} {
+    set model [string map {sky130_fd_pr__ ""} [dict get $prim device model]]
+    set w [string map {. p} [lah::um [dict get $prim w]]]
+    set l [string map {. p} [lah::um [dict get $prim l]]]
+    return "lah_${model}_w${w}_l$l"
+}
+
+# draw one unit finger with the kit's generator and read its abstract
+proc lah::magic::unit {prim folder} {
+    set name [unit_name $prim]
+    set model [dict get $prim device model]
+    set defaults [sky130::${model}_defaults]
+    set params [dict merge $defaults [dict create \
+        w [lah::um [dict get $prim w]] l [lah::um [dict get $prim l]] \
+        nf 1 m 1 guard 0 topc 1 botc 0]]
+    ::magic::load $name
+    box 0 0 0 0
+    sky130::${model}_draw $params
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+
+    set out [file join $folder $name.tcl]
+    set layers {}
+    dict for {layer pair} [dict get $lah::table layers] {
+        lappend layers "$layer=[join $pair /]"
+    }
+    exec $::env(PYTHON_EXE) [file join $lah::home abstract.py] \
+        [file join $folder $name.gds] $name $out {*}$layers
+    set handle [open $out]
+    set abstract [read $handle]
+    close $handle
+    return [list $name $abstract]
+}
+
+# paint a ring of tap diffusion, contacts, local interconnect and metal 1
+proc lah::magic::ring {type outer} {
+    set rules $lah::rules
+    set width [dict get $rules ring_width]
+    set metal [dict get $rules ring_metal]
+    set diffusion [expr {$type eq "ntap" ? "nsd" : "psd"}]
+    set contact [expr {$type eq "ntap" ? "nsc" : "psc"}]
+    set cut 170
+    lassign $outer x0 y0 x1 y1
+    set sides [list \
+        [list $x0 $y0 $x1 [expr {$y0 + $width}]] \
+        [list $x0 [expr {$y1 - $width}] $x1 $y1] \
+        [list $x0 $y0 [expr {$x0 + $width}] $y1] \
+        [list [expr {$x1 - $width}] $y0 $x1 $y1]]
+    foreach side $sides horizontal {1 1 0 0} {
+        paint_rect $diffusion $side
+        foreach {type size trim} [list locali $cut 0 $contact $cut $width mcon $cut $width metal1 $metal 0] {
+            paint_rect $type [strip $side $horizontal $size $trim]
+        }
+    }
+}
+
+# a centred strip of a side, its ends trimmed
+proc lah::magic::strip {side horizontal size trim} {
+    lassign $side x0 y0 x1 y1
+    set inset [expr {([lindex [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]] $horizontal] - $size) / 2}]
+    if {$horizontal} {
+        return [list [expr {$x0 + $trim}] [expr {$y0 + $inset}] [expr {$x1 - $trim}] [expr {$y1 - $inset}]]
+    }
+    return [list [expr {$x0 + $inset}] [expr {$y0 + $trim}] [expr {$x1 - $inset}] [expr {$y1 - $trim}]]
+}
+
+# draw a placed pair into its own cell
+proc lah::magic::draw {plan unit folder} {
+    set name [dict get $plan name]
+    ::magic::load $name
+
+    # place the unit fingers
+    set index 0
+    foreach placed [dict get $plan units] {
+        lassign $placed role orient x dy
+        box $x $dy $x $dy
+        ::magic::getcell $unit [expr {$orient eq "MX" ? "v" : "0"}] child 0 0 parent [um $x] [um $dy]
+        ::magic::identify "${role}_$index"
+        incr index
+    }
+
+    # paint wells, wires and vias
+    if {[llength [dict get $plan well]]} {
+        paint_rect nwell [dict get $plan well]
+    }
+    set names {m1 metal1 m2 metal2 m3 metal3}
+    foreach item [dict get $plan rects] {
+        lassign $item layer x0 y0 x1 y1
+        paint_rect [dict get $names $layer] [list $x0 $y0 $x1 $y1]
+    }
+    set sizes {via1 {via1 260} via2 {via2 280}}
+    foreach item [dict get $plan vias] {
+        lassign $item via cx cy
+        lassign [dict get $sizes $via] type size
+        paint_rect $type [lah::square $cx $cy $size]
+    }
+    foreach item [dict get $plan rings] {
+        lassign $item type net x0 y0 x1 y1
+        ring $type [list $x0 $y0 $x1 $y1]
+    }
+
+    # label every port on its metal
+    foreach item [dict get $plan labels] {
+        lassign $item layer x y text
+        box [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+        ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $names $layer]
+        ::magic::port make
+    }
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+}

@@ -1,0 +1,124 @@
+# SG13G2 back end in KLayout
+
+# Imported by the probe run and by each cell script that the placer writes.
+# Lengths are in nanometres.
+import pya
+
+LAYERS = {
+    "activ": (1, 0), "gatpoly": (5, 0), "cont": (6, 0), "psd": (14, 0),
+    "nwell": (31, 0), "substrate": (40, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+}
+PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2)}
+CUT = {"cont": 160, "via1": 190, "via2": 190}
+CUT_SPACE = {"cont": 180, "via1": 220, "via2": 220}
+HEAD = {"cont_space_activ": 140, "poly_enclose": 70, "metal": 290, "metal_enclose": 50}
+
+
+def new_layout():
+    layout = pya.Layout()
+    layout.technology_name = "sg13g2"
+    layout.dbu = 0.001
+    return layout
+
+
+def layer(layout, name):
+    number, datatype = LAYERS[name]
+    return layout.layer(number, datatype)
+
+
+def add_box(cell, layout, name, x0, y0, x1, y1):
+    cell.shapes(layer(layout, name)).insert(pya.Box(x0, y0, x1, y1))
+
+
+def unit_cell(layout, name, pcell, w, l):
+    """Draw one finger from the kit's PCell with a gate contact above it."""
+    cell = layout.create_cell(name)
+    device = layout.create_cell(pcell, "SG13_dev", {
+        "w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "ng": "1"})
+    if device is None:
+        raise SystemExit(f"sg13g2: the kit has no PCell {pcell}")
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+
+    # put the gate contact above the diffusion
+    activ = pya.Region(device.begin_shapes_rec(layer(layout, "activ"))).bbox()
+    poly = pya.Region(device.begin_shapes_rec(layer(layout, "gatpoly"))).bbox()
+    if activ.empty() or poly.empty():
+        raise SystemExit(f"sg13g2: PCell {pcell} w={w} l={l} drew no diffusion or gate")
+    cx = (poly.left + poly.right) // 2
+    cut = CUT["cont"]
+    y0 = activ.top + HEAD["cont_space_activ"]
+    half_poly = max((poly.right - poly.left) // 2, cut // 2 + HEAD["poly_enclose"])
+    add_box(cell, layout, "gatpoly", cx - half_poly, y0 - HEAD["poly_enclose"],
+            cx + half_poly, y0 + cut + HEAD["poly_enclose"])
+    add_box(cell, layout, "cont", cx - cut // 2, y0, cx + cut // 2, y0 + cut)
+    half_metal = HEAD["metal"] // 2
+    add_box(cell, layout, "m1", cx - half_metal, y0 - HEAD["metal_enclose"],
+            cx + half_metal, y0 + cut + HEAD["metal_enclose"])
+    return cell
+
+
+def cuts(cell, layout, name, x0, y0, x1, y1):
+    """Fill a rectangle with as many cuts as fit, centred."""
+    size = CUT[name]
+    pitch = size + CUT_SPACE[name]
+    columns = max(1, (x1 - x0 - size) // pitch + 1)
+    rows = max(1, (y1 - y0 - size) // pitch + 1)
+    left = (x0 + x1 - (columns - 1) * pitch - size) // 2
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) // 2
+    for column in range(columns):
+        for row in range(rows):
+            x = left + column * pitch
+            y = bottom + row * pitch
+            add_box(cell, layout, name, x, y, x + size, y + size)
+
+
+def ring(cell, layout, kind, outer, width, metal):
+    """Draw a closed tap ring with contacts and metal 1 all round."""
+    x0, y0, x1, y1 = outer
+    sides = [(x0, y0, x1, y0 + width, True), (x0, y1 - width, x1, y1, True),
+             (x0, y0, x0 + width, y1, False), (x1 - width, y0, x1, y1, False)]
+    inset = (width - metal) // 2
+    cut_inset = (width - CUT["cont"]) // 2
+    for sx0, sy0, sx1, sy1, horizontal in sides:
+        add_box(cell, layout, "activ", sx0, sy0, sx1, sy1)
+        if kind == "ptap":
+            add_box(cell, layout, "psd", sx0 - 30, sy0 - 30, sx1 + 30, sy1 + 30)
+            add_box(cell, layout, "substrate", sx0, sy0, sx1, sy1)
+        if horizontal:
+            add_box(cell, layout, "m1", sx0 + inset, sy0 + inset, sx1 - inset, sy1 - inset)
+            cuts(cell, layout, "cont", sx0 + width, sy0 + cut_inset, sx1 - width, sy1 - cut_inset)
+        else:
+            add_box(cell, layout, "m1", sx0 + inset, sy0 + inset, sx1 - inset, sy1 - inset)
+            cuts(cell, layout, "cont", sx0 + cut_inset, sy0 + width, sx1 - cut_inset, sy1 - width)
+
+
+def draw(plan, unit_spec, rules, gds):
+    """Draw a placed primitive and write its GDS."""
+    layout = new_layout()
+    top = layout.create_cell(plan["name"])
+    unit = unit_cell(layout, *unit_spec)
+
+    # place the unit fingers
+    for role, orient, x, dy in plan["units"]:
+        rotation = pya.Trans.M0 if orient == "MX" else pya.Trans.R0
+        top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(rotation, x, dy)))
+
+    # draw wells, wires, vias and rings
+    if plan["well"]:
+        add_box(top, layout, "nwell", *plan["well"])
+    for name, x0, y0, x1, y1 in plan["rects"]:
+        add_box(top, layout, name, x0, y0, x1, y1)
+    for name, cx, cy in plan["vias"]:
+        half = CUT[name] // 2
+        add_box(top, layout, name, cx - half, cy - half, cx + half, cy + half)
+    for kind, net, x0, y0, x1, y1 in plan["rings"]:
+        ring(top, layout, kind, (x0, y0, x1, y1), rules["ring_width"], rules["ring_metal"])
+
+    # label every port on its metal's pin layer
+    for name, x, y, text in plan["labels"]:
+        number, datatype = PINS[name]
+        index = layout.layer(number, datatype)
+        top.shapes(index).insert(pya.Box(x - 50, y - 50, x + 50, y + 50))
+        top.shapes(index).insert(pya.Text(text, pya.Trans(x, y)))
+    layout.write(gds)
