@@ -2,6 +2,7 @@
 
 # Reads one unit transistor from a GDS file and writes its box and terminals
 # as a Tcl dict in nanometres. Runs under $PYTHON_EXE or inside klayout -zz.
+import os
 import sys
 
 try:
@@ -89,9 +90,12 @@ def abstract(gds, cell_name, layers):
 
 
 def parse_layer(text):
-    name, pair = text.split("=")
-    number, datatype = pair.split("/")
-    return name, (int(number), int(datatype))
+    try:
+        name, pair = text.split("=")
+        number, datatype = pair.split("/")
+        return name, (int(number), int(datatype))
+    except ValueError:
+        raise SystemExit(f"abstract: layer argument {text!r} is not name=L/D")
 
 
 if __name__ == "__main__":
@@ -99,5 +103,10 @@ if __name__ == "__main__":
         raise SystemExit("usage: abstract.py GDS CELL OUT name=L/D ... (names ending in well are wells)")
     gds, cell_name, out = sys.argv[1:4]
     layers = dict(parse_layer(item) for item in sys.argv[4:])
+    if not os.path.isfile(gds):
+        raise SystemExit(f"abstract: no GDS file {gds}")
+
+    # write the abstract only once it is whole
+    text = abstract(gds, cell_name, layers)
     with open(out, "w") as handle:
-        handle.write(abstract(gds, cell_name, layers))
+        handle.write(text)
