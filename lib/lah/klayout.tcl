@@ -11,24 +11,15 @@ proc lah::klayout::run {script args} {
     exec {*}$command 2>@1
 }
 
-proc lah::klayout::unit_name {prim} {
-    set w [string map {. p} [lah::um [dict get $prim w]]]
-    set l [string map {. p} [lah::um [dict get $prim l]]]
-    return "lah_[dict get $prim device model]_w${w}_l$l"
-}
-
 # probe one unit finger and read its abstract
 proc lah::klayout::unit {prim folder} {
-    set name [unit_name $prim]
+    set name [lah::unit_name $prim]
     set request [file join $folder $name.request]
     set handle [open $request w]
     puts $handle "$name [dict get $prim device pcell] [dict get $prim w] [dict get $prim l]"
     close $handle
     run [file join $lah::home probe.py] request [file normalize $request] folder [file normalize $folder]
-    set handle [open [file join $folder $name.tcl]]
-    set abstract [read $handle]
-    close $handle
-    return [list $name $abstract]
+    return [list $name [lah::read_file [file join $folder $name.tcl]]]
 }
 
 # turn a Tcl list of lists into a Python literal

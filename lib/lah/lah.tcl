@@ -135,6 +135,21 @@ proc lah::um {nanometres} {
     return [format %g [expr {$nanometres / 1000.0}]]
 }
 
+# name a unit finger's cell by its device and size
+proc lah::unit_name {prim} {
+    set model [string map {sky130_fd_pr__ ""} [dict get $prim device model]]
+    set w [string map {. p} [um [dict get $prim w]]]
+    set l [string map {. p} [um [dict get $prim l]]]
+    return "lah_${model}_w${w}_l$l"
+}
+
+proc lah::read_file {path} {
+    set handle [open $path]
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
 # define a matched pair of devices A and B
 proc lah::pair {name args} {
     need_kit lah::pair

@@ -21,17 +21,9 @@ proc lah::magic::paint_rect {type rect} {
     ::magic::paint $type
 }
 
-# unit cell name from device and size
-proc lah::magic::unit_name {prim} {
-    set model [string map {sky130_fd_pr__ ""} [dict get $prim device model]]
-    set w [string map {. p} [lah::um [dict get $prim w]]]
-    set l [string map {. p} [lah::um [dict get $prim l]]]
-    return "lah_${model}_w${w}_l$l"
-}
-
 # draw one unit finger with the kit's generator and read its abstract
 proc lah::magic::unit {prim folder} {
-    set name [unit_name $prim]
+    set name [lah::unit_name $prim]
     set model [dict get $prim device model]
     set defaults [sky130::${model}_defaults]
     set params [dict merge $defaults [dict create \
@@ -50,10 +42,7 @@ proc lah::magic::unit {prim folder} {
     }
     exec $::env(PYTHON_EXE) [file join $lah::home abstract.py] \
         [file join $folder $name.gds] $name $out {*}$layers
-    set handle [open $out]
-    set abstract [read $handle]
-    close $handle
-    return [list $name $abstract]
+    return [list $name [lah::read_file $out]]
 }
 
 # paint a ring of tap diffusion, contacts, local interconnect and metal 1
@@ -81,10 +70,11 @@ proc lah::magic::ring {type outer} {
 # a centred strip of a side, its ends trimmed
 proc lah::magic::strip {side horizontal size trim} {
     lassign $side x0 y0 x1 y1
-    set inset [expr {([lindex [list [expr {$x1 - $x0}] [expr {$y1 - $y0}]] $horizontal] - $size) / 2}]
     if {$horizontal} {
+        set inset [expr {($y1 - $y0 - $size) / 2}]
         return [list [expr {$x0 + $trim}] [expr {$y0 + $inset}] [expr {$x1 - $trim}] [expr {$y1 - $inset}]]
     }
+    set inset [expr {($x1 - $x0 - $size) / 2}]
     return [list [expr {$x0 + $inset}] [expr {$y0 + $trim}] [expr {$x1 - $inset}] [expr {$y1 - $trim}]]
 }
 

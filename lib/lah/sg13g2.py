@@ -85,11 +85,10 @@ def ring(cell, layout, kind, outer, width, metal):
         if kind == "ptap":
             add_box(cell, layout, "psd", sx0 - 30, sy0 - 30, sx1 + 30, sy1 + 30)
             add_box(cell, layout, "substrate", sx0, sy0, sx1, sy1)
+        add_box(cell, layout, "m1", sx0 + inset, sy0 + inset, sx1 - inset, sy1 - inset)
         if horizontal:
-            add_box(cell, layout, "m1", sx0 + inset, sy0 + inset, sx1 - inset, sy1 - inset)
             cuts(cell, layout, "cont", sx0 + width, sy0 + cut_inset, sx1 - width, sy1 - cut_inset)
         else:
-            add_box(cell, layout, "m1", sx0 + inset, sy0 + inset, sx1 - inset, sy1 - inset)
             cuts(cell, layout, "cont", sx0 + cut_inset, sy0 + width, sx1 - cut_inset, sy1 - width)
 
 
