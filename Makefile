@@ -10,7 +10,11 @@ CONFIGS = $(foreach kit,$(KIT),signoff/prims_$(kit).toml)
 APT_PACKAGES = tcl tcllib make
 TOOLS = magic klayout netgen ngspice signoff
 
-.PHONY: all deps example test signoff clean
+SEED ?= 1
+COUNT ?= 40
+DRAW = $(BUILD)/draw
+
+.PHONY: all deps example edges draw test signoff clean
 
 all: example
 
@@ -28,10 +32,27 @@ example-%:
 	@echo "== building $(CALLS) on $*"
 	$(if $(filter sky130,$*),LAH_ARGS="$* $(CALLS) $(BUILD)" $(MAGIC) lib/lah/build.tcl </dev/null,tclsh lib/lah/build.tcl $* $(CALLS) $(BUILD))
 
+# build the edge call list of each kit beside the example
+edges: deps $(addprefix edges-,$(KIT))
+
+edges-%:
+	@$(MAKE) --no-print-directory example-$* CALLS=tests/cases/edges_$*.tcl
+
+# build random legal calls and check their cells' DRC, LVS and extraction
+draw: deps $(addprefix draw-,$(KIT))
+
+draw-%:
+	@mkdir -p $(DRAW)
+	tclsh tests/draw_calls.tcl $* $(SEED) $(COUNT) > $(DRAW)/calls_$*.tcl
+	@$(MAKE) --no-print-directory example-$* CALLS=$(DRAW)/calls_$*.tcl BUILD=$(DRAW)
+	@printf 'include = "signoff/prims_%s.limits.toml"\n\n[library]\ncells = [%s]\nlayout = "%s/%s/gds/{cell}.gds"\nschematic = "%s/%s/{cell}.spice"\n' \
+		$* "$$(seq -s, -f '"c%g"' 0 $$(($(COUNT) - 1)))" $(DRAW) $* $(DRAW) $* > $(DRAW)/draw_$*.toml
+	signoff run $(DRAW)/draw_$*.toml --only drc,lvs,pex
+
 test: deps
 	tclsh tests/all.tcl
 
-signoff: example
+signoff: example edges
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 clean:

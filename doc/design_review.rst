@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,3 +85,58 @@ This table holds every failing case found in the plan, its severity, the fix and
      - The ``dummy`` rule also holds a capacitor array to K complete rings of unit-size dummies with both plates tied to the intended net. The rule stands in the reason of the pending row ``lahprims:check:lah_check``.
      - a ``lah::check`` test with one dummy unit removed, not written yet
      - not built
+   * - E1
+     - On SG13G2 every pair shorter than 0.5 um broke rule M1.b (metal 1 space 0.18 um). At short L the PCell's source and drain metal come within 0.04 um across and 0.09 um up of the gate contact's metal, which the library adds above the diffusion. ``lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1`` gave 64 such errors and passed LVS.
+     - high
+     - The gate contact is raised until its metal clears every source or drain metal within 0.18 um across by 0.18 um up, and its poly reaches down to the PCell's gate.
+     - ``tests/shapes.test`` (shapes-1: six SG13G2 units from 0.13 to 0.925 um long, each measured at 0.18 um or more); the edge cells ``min_*`` at 0.15 by 0.13 um in ``signoff/prims_sg13g2.toml``, DRC clean
+     - mended
+   * - E2
+     - A ring on the pair's source net (``-net s`` or ``-shield s``) was drawn apart from the source tracks, so LVS found port ``s`` open on both kits.
+     - high
+     - Both source tracks run out on metal 2 to the ring's two sides and drop onto its metal 1 by a via.
+     - ``tests/place.test`` (place-12: joined for ``-net s`` with and without dummies and for ``-shield s``, not joined for ``-net tail``); edge cell ``min_pfet_01v8`` on ``-net s``, LVS clean on both kits
+     - mended
+   * - E3
+     - On SG13G2 the ring's contacts on the top or bottom side and on a left or right side could meet at a corner as little as 0.17 um apart on the diagonal, below rule Cnt.b (0.18 um), depending on the ring's size. Edge cell ``min_nfet_01v8_lvt`` had 8 such errors.
+     - medium
+     - The side contacts start one contact space past the band of the top and bottom contacts.
+     - ``tests/shapes.test`` (shapes-2: five ring sizes with no two contacts closer than 0.18 um); edge cell ``min_nfet_01v8_lvt``, DRC clean
+     - mended
+   * - E4
+     - On SKY130 the ring's mcon cuts at a corner could come 0.184 um apart, below rule ct.2 and Magic's mcon.2 (0.19 um), for some ring sizes and positions. One random call of a ``pfet_01v8_lvt`` pair 4.89 um wide had 8 such errors.
+     - medium
+     - The mcon and licon strips of the left and right sides end one mcon space past the band of the top and bottom cuts.
+     - ``tests/shapes.test`` (shapes-3.6 draws the ring of that call and finds no licon closer than 0.17 um and no mcon closer than 0.19 um)
+     - mended
+   * - E5
+     - On SG13G2 a gate of an odd number of 5 nm steps, such as 0.925 um, put the gate contact 2.5 nm off the 5 nm grid, and ring contacts were centred on a 1 nm grid. The deck's off-grid rules failed on poly, contact and metal 1.
+     - medium
+     - The gate contact is centred on the grid point left of the gate's centre, with its poly spanning the whole gate, and ring contacts snap to the grid.
+     - ``tests/shapes.test`` (shapes-1.4 and 1.6 at 0.155 and 0.925 um, shapes-2 on odd ring sizes, each with no vertex off the grid)
+     - mended
+   * - E6
+     - On SKY130 Magic's device generator grows W and L from the device's centre, so a W or L of an odd number of 5 nm steps is drawn 5 nm larger. ``-l 0.335`` was drawn 0.34 um long, and LVS failed on the size, or passed within its 1 % where the step is small against the size.
+     - medium
+     - SKY130 refuses a W or L that is no multiple of 10 nm, with the reason. The README's size table gives each kit's smallest sizes and steps.
+     - ``tests/limits.test`` (reads the README's tables and holds every call name of each kit to them, one step short and half a step past each limit); ``tests/calls.test`` (calls-6.13 and 6.14)
+     - mended
+   * - E7
+     - ``klayout -zz`` ends a script that raises ``SystemExit`` with a message with exit code 0 and prints nothing. A refused probe or drawing on SG13G2 therefore passed as a success, and a refused drawing left the last build's GDS in place.
+     - high
+     - The SG13G2 scripts turn such a refusal into a message and exit code 1. The back end deletes the cell's GDS before it draws and fails when the probe's abstract or the GDS is missing.
+     - ``tests/shapes.test`` (shapes-4: an unknown PCell and a garbled request fail with their reasons, and a refused drawing leaves no GDS)
+     - mended
+   * - E8
+     - The kit's PCell library writes and deletes fixed file names in the temporary folder, so KLayout runs in parallel collide. With 6 probe runs at once, 3 of 18 found no PCell.
+     - medium
+     - Each KLayout run gets a temporary folder of its own, removed after the run.
+     - ``tests/shapes.test`` (shapes-5.1); 32 probe runs, 8 at once, all wrote their abstracts
+     - mended
+   * - E9
+     - ``lah::magic::box`` gave Magic its coordinates in internal units, but Magic reads them so only after a kit generator's ``snap`` command has switched its units. A ring drawn in a session before any device came out twice as large. The build draws a unit device first, so no built cell was affected.
+     - low
+     - The back end sets Magic's units to internal before each box.
+     - ``tests/shapes.test`` (shapes-3 draws rings in a fresh session and finds each where asked); the example and edge cells of SKY130 built before and after the change are equal on every layer
+     - mended
+

@@ -330,8 +330,8 @@ test calls-6.1 {sky130 refuses a 0.415 um finger, naming the least it draws} -se
 } -returnCodes error -match glob -result {lah::pair p: finger width 0.415 um is below 0.42 um, the least the kit draws for sky130_fd_pr__pfet_01v8}
 
 test calls-6.2 {sky130 accepts a finger of exactly 0.42 um} -body {
-    accepted sky130 pfet_01v8 -w {0.42 0.425}
-} -result {0.42 0.425}
+    accepted sky130 pfet_01v8 -w {0.42 0.425 0.43}
+} -result {0.42 0.43}
 
 test calls-6.3 {sg13g2 refuses a 0.145 um finger} -setup {
     lah::kit sg13g2
@@ -384,9 +384,22 @@ test calls-6.12 {sg13g2 accepts fingers of 0.29, 0.3 and 0.305 um} -body {
     accepted sg13g2 nfet_01v8 -w {0.29 0.295 0.3 0.305}
 } -result {0.29 0.3 0.305}
 
-test calls-6.13 {sky130 accepts a finger of 0.425 um} -body {
-    accepted sky130 nfet_01v8 -w {0.425}
-} -result 0.425
+# hold sky130 sizes to 10 nm, which magic's generator draws
+test calls-6.13 {sky130 refuses a 0.425 um finger, which its generator draws 0.43 um wide} -setup {
+    lah::kit sky130
+} -body {
+    pair p -dev nfet_01v8 -w 0.425
+} -returnCodes error -match glob -result {lah::pair p: finger width 0.425 um is no multiple of 10 nm; *}
+
+test calls-6.14 {sky130 refuses a 0.505 um length} -setup {
+    lah::kit sky130
+} -body {
+    pair p -dev nfet_01v8 -l 0.505
+} -returnCodes error -match glob -result {lah::pair p: length 0.505 um is no multiple of 10 nm; *}
+
+test calls-6.15 {sg13g2 accepts a 0.505 um length and a 0.425 um finger} -body {
+    list [accepted sg13g2 nfet_01v8 -l {0.505}] [accepted sg13g2 nfet_01v8 -w {0.425}]
+} -result {0.505 0.425}
 
 # refuse a guard without its pair
 test calls-7.1 {a guard on no primitive fails} -setup {

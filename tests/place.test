@@ -679,4 +679,66 @@ foreach {index kit case} $runs {
     } -result {}
 }
 
+# join a ring on the source net to both source tracks
+proc source_joins {kit pair guard} {
+    lah::kit $kit
+    try {
+        lah::pair in {*}$pair
+        lah::guard in {*}$guard
+        set plan [lah::place_pair in [unit_of $kit [expr {[string match *ntap* $guard] ? "pmos" : "nmos"}]]]
+    } finally {
+        lah::reset
+    }
+    set half [expr {[rule ring_width] / 2}]
+    set rows [lsort -integer -unique [lmap centre [via_centres $plan via2] {lindex $centre 1}]]
+    set vias [via_centres $plan via1]
+    set result {}
+    foreach ring [dict get $plan rings] {
+        lassign $ring type net x0 y0 x1 y1
+        set ends [list [expr {$x0 + $half}] [expr {$x1 - $half}]]
+        set joined 0
+
+        # take the ring's metal on each side as the back end draws it
+        set inset [expr {([rule ring_width] - [rule ring_metal]) / 2}]
+        set sides [list \
+            [list [expr {$x0 + $inset}] $y0 [expr {$x0 + [rule ring_width] - $inset}] $y1] \
+            [list [expr {$x1 - [rule ring_width] + $inset}] $y0 [expr {$x1 - $inset}] $y1]]
+        foreach y $rows {
+            set spans 0
+            foreach rect [shapes $plan m2] {
+                if {[point_in [lindex $ends 0] $y $rect] && [point_in [lindex $ends 1] $y $rect]} {
+                    incr spans
+                }
+            }
+            set landed 0
+            foreach x $ends side $sides {
+                if {[list $x $y] in $vias && [point_in $x $y $side]} {
+                    incr landed
+                }
+            }
+            incr joined [expr {$spans > 0 && $landed == 2}]
+        }
+        lappend result $net $joined
+    }
+    return $result
+}
+
+foreach kit $kits {
+    test place-12.$kit.1 "$kit: an ntap ring on s meets both source tracks at both sides" -body {
+        source_joins $kit {-dev pfet_01v8 -w 1 -l 0.5 -nf 4 -pattern ABBA -dummies 0} {-ring ntap -net s}
+    } -result {s 2}
+
+    test place-12.$kit.2 "$kit: a ptap ring on s with dummies meets both source tracks" -body {
+        source_joins $kit {-dev nfet_01v8 -w 1 -l 0.5 -nf 4 -pattern BAAB -dummies 2} {-ring ptap -net s}
+    } -result {s 2}
+
+    test place-12.$kit.3 "$kit: a shield on s is joined and its ntap ring on vdd is not" -body {
+        source_joins $kit {-dev pfet_01v8 -w 1 -l 0.5 -nf 4 -pattern ABBA -dummies 1} {-ring ntap -shield s}
+    } -result {vdd 0 s 2}
+
+    test place-12.$kit.4 "$kit: a ring on tail stays apart from the source" -body {
+        source_joins $kit {-dev pfet_01v8 -w 1 -l 0.5 -nf 4 -pattern ABBA -dummies 1} {-ring ntap -net tail -shield vss}
+    } -result {tail 0 vss 0}
+}
+
 cleanupTests

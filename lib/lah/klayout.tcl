@@ -2,13 +2,22 @@
 
 namespace eval lah::klayout {}
 
+# give each run a temporary folder of its own, because the kit's PCell
+# library writes and deletes fixed file names there and parallel runs collide
 proc lah::klayout::run {script args} {
-    set command [list klayout -zz -r $script]
+    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
+    set private [file join $temporary lah_klayout_[pid]]
+    file mkdir $private
+    set command [list env TMPDIR=$private klayout -zz -r $script]
     foreach {key value} $args {
         lappend command -rd $key=$value
     }
     set ::env(KLAYOUT_PATH) [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech klayout]
-    exec {*}$command 2>@1
+    try {
+        return [exec {*}$command 2>@1]
+    } finally {
+        file delete -force $private
+    }
 }
 
 # probe one unit finger and read its abstract
@@ -18,8 +27,13 @@ proc lah::klayout::unit {prim folder} {
     set handle [open $request w]
     puts $handle "$name [dict get $prim device pcell] [dict get $prim w] [dict get $prim l]"
     close $handle
-    run [file join $lah::home probe.py] request [file normalize $request] folder [file normalize $folder]
-    return [list $name [lah::read_file [file join $folder $name.tcl]]]
+    set abstract [file join $folder $name.tcl]
+    file delete $abstract
+    set output [run [file join $lah::home probe.py] request [file normalize $request] folder [file normalize $folder]]
+    if {![file exists $abstract]} {
+        error "lah::klayout: the probe of $name wrote no abstract; klayout said: $output"
+    }
+    return [list $name [lah::read_file $abstract]]
 }
 
 # turn a Tcl list of lists into a Python literal
@@ -62,7 +76,11 @@ proc lah::klayout::draw {plan unit folder} {
     puts $handle "    \"well\": [python [dict get $plan well] 1],"
     puts $handle "\}"
     puts $handle "unit = (\"$unit\", \"[dict get $prim device pcell]\", [dict get $prim w], [dict get $prim l])"
-    puts $handle "sg13g2.draw(plan, unit, \{[join $rules {, }]\}, \"$gds\")"
+    puts $handle "sg13g2.guarded(lambda: sg13g2.draw(plan, unit, \{[join $rules {, }]\}, \"$gds\"))"
     close $handle
-    run $script
+    file delete $gds
+    set output [run $script]
+    if {![file exists $gds]} {
+        error "lah::klayout: drawing $name wrote no GDS; klayout said: $output"
+    }
 }

@@ -122,6 +122,14 @@ proc lah::check_finger {command device w l} {
     if {$l < [dict get $device lmin]} {
         error "$command: length [um $l] um is below [um [dict get $device lmin]] um, the least the kit draws for [dict get $device model]"
     }
+    if {[dict exists $rules device_step]} {
+        set step [dict get $rules device_step]
+        foreach {what value} [list "finger width" $w length $l] {
+            if {$value % $step} {
+                error "$command: $what [um $value] um is no multiple of $step nm; the kit's device generator grows each side from the centre, so it draws only even steps of the grid"
+            }
+        }
+    }
     if {[dict exists $rules finger_fine_below]} {
         set below [dict get $rules finger_fine_below]
         set step [dict get $rules finger_fine_step]

@@ -9,6 +9,10 @@ proc lah::magic::um {nanometres} {
 # set the box quietly, in internal units
 proc lah::magic::box {x0 y0 x1 y1} {
     variable step
+
+    # name the units each time, because a kit generator's snap command
+    # switches box values between lambda and internal units
+    ::magic::units internal
     if {![info exists step]} {
         ::magic::box 0 0 1um 1um
         set step [expr {1000 / [lindex [::magic::box values] 2]}]
@@ -54,6 +58,10 @@ proc lah::magic::ring {type outer} {
     set contact [expr {$type eq "ntap" ? "nsc" : "psc"}]
     set cut 170
     lassign $outer x0 y0 x1 y1
+
+    # end the side cuts a cut space short of the top and bottom cuts, because
+    # the corners would otherwise bring two cuts too close on the diagonal
+    set corner [expr {($width - $cut) / 2 + $cut + 190}]
     set sides [list \
         [list $x0 $y0 $x1 [expr {$y0 + $width}]] \
         [list $x0 [expr {$y1 - $width}] $x1 $y1] \
@@ -61,7 +69,8 @@ proc lah::magic::ring {type outer} {
         [list [expr {$x1 - $width}] $y0 $x1 $y1]]
     foreach side $sides horizontal {1 1 0 0} {
         paint_rect $diffusion $side
-        foreach {type size trim} [list locali $cut 0 $contact $cut $width mcon $cut $width metal1 $metal 0] {
+        set end [expr {$horizontal ? $width : $corner}]
+        foreach {type size trim} [list locali $cut 0 $contact $cut $end mcon $cut $end metal1 $metal 0] {
             paint_rect $type [strip $side $horizontal $size $trim]
         }
     }

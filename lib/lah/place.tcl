@@ -201,6 +201,24 @@ proc lah::place_pair {name unit} {
         lappend labels [list m1 [expr {$x0 + $width / 2}] [expr {$y1 - $width / 2}] $net]
     }
 
+    # run both source tracks out to a ring on the source net
+    foreach placed $rings {
+        lassign $placed type net x0 y0 x1 y1
+        if {$net ne "s"} {
+            continue
+        }
+        set ends [list [expr {$x0 + $width / 2}] [expr {$x1 - $width / 2}]]
+        foreach role {A B} {
+            lassign [dict get $tracks $role s] ty0 ty1
+            set cy [expr {($ty0 + $ty1) / 2}]
+            lappend rects [list m2 [expr {[lindex $ends 0] - $v1 / 2}] $ty0 [expr {[lindex $ends 1] + $v1 / 2}] $ty1]
+            foreach x $ends {
+                lappend rects [list m1 {*}[square $x $cy $v1]] [list m2 {*}[square $x $cy $v1]]
+                lappend vias [list via1 $x $cy]
+            }
+        }
+    }
+
     # tie each row end's dummies to the ring, by a plate symmetric about the row
     if {$k > 0} {
         lassign [dict get $unit m1] mx0 my0 mx1 my1

@@ -11,16 +11,21 @@ import sg13g2
 
 ABSTRACT_LAYERS = {"diff": (1, 0), "poly": (5, 0), "m1": (8, 0), "nwell": (31, 0)}
 
-with open(request) as handle:
-    lines = [line.split() for line in handle if line.strip()]
-for fields in lines:
-    if len(fields) != 4:
-        raise SystemExit(f"probe: bad request line {' '.join(fields)}")
-    name, pcell, w, l = fields
-    layout = sg13g2.new_layout()
-    sg13g2.unit_cell(layout, name, pcell, int(w), int(l))
-    gds = os.path.join(folder, name + ".gds")
-    layout.write(gds)
-    with open(os.path.join(folder, name + ".tcl"), "w") as handle:
-        handle.write(abstract.abstract(gds, name, ABSTRACT_LAYERS))
-    print(f"probe: {name}")
+
+def probe():
+    with open(request) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    for fields in lines:
+        if len(fields) != 4:
+            raise SystemExit(f"probe: bad request line {' '.join(fields)}")
+        name, pcell, w, l = fields
+        layout = sg13g2.new_layout()
+        sg13g2.unit_cell(layout, name, pcell, int(w), int(l))
+        gds = os.path.join(folder, name + ".gds")
+        layout.write(gds)
+        with open(os.path.join(folder, name + ".tcl"), "w") as handle:
+            handle.write(abstract.abstract(gds, name, ABSTRACT_LAYERS))
+        print(f"probe: {name}")
+
+
+sg13g2.guarded(probe)

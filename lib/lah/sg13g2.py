@@ -2,6 +2,8 @@
 
 # Imported by the probe run and by each cell script that the placer writes.
 # Lengths are in nanometres.
+import sys
+
 import pya
 
 LAYERS = {
@@ -9,10 +11,24 @@ LAYERS = {
     "nwell": (31, 0), "substrate": (40, 0),
     "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
 }
+GRID = 5
 PINS = {"m1": (8, 2), "m2": (10, 2), "m3": (30, 2)}
 CUT = {"cont": 160, "via1": 190, "via2": 190}
 CUT_SPACE = {"cont": 180, "via1": 220, "via2": 220}
-HEAD = {"cont_space_activ": 140, "poly_enclose": 70, "metal": 290, "metal_enclose": 50}
+HEAD = {"cont_space_activ": 140, "poly_enclose": 70, "metal": 290, "metal_enclose": 50,
+        "metal_space": 180}
+
+
+def guarded(body):
+    """Run a script's body, and fail the KLayout run on any refusal."""
+    # klayout -zz exits with code 0 and prints nothing on SystemExit("text")
+    try:
+        body()
+    except SystemExit as stop:
+        if stop.code is None or isinstance(stop.code, int):
+            raise
+        sys.stderr.write(f"{stop.code}\n")
+        sys.exit(1)
 
 
 def new_layout():
@@ -45,14 +61,23 @@ def unit_cell(layout, name, pcell, w, l):
     poly = pya.Region(device.begin_shapes_rec(layer(layout, "gatpoly"))).bbox()
     if activ.empty() or poly.empty():
         raise SystemExit(f"sg13g2: PCell {pcell} w={w} l={l} drew no diffusion or gate")
-    cx = (poly.left + poly.right) // 2
+    cx = (poly.left + poly.right) // 2 // GRID * GRID
     cut = CUT["cont"]
-    y0 = activ.top + HEAD["cont_space_activ"]
-    half_poly = max((poly.right - poly.left) // 2, cut // 2 + HEAD["poly_enclose"])
-    add_box(cell, layout, "gatpoly", cx - half_poly, y0 - HEAD["poly_enclose"],
-            cx + half_poly, y0 + cut + HEAD["poly_enclose"])
-    add_box(cell, layout, "cont", cx - cut // 2, y0, cx + cut // 2, y0 + cut)
     half_metal = HEAD["metal"] // 2
+    y0 = activ.top + HEAD["cont_space_activ"]
+
+    # lift the contact clear of the source and drain metal, which a short
+    # gate brings within the metal 1 space of the contact's metal
+    space = HEAD["metal_space"]
+    for metal in pya.Region(device.begin_shapes_rec(layer(layout, "m1"))).each():
+        box = metal.bbox()
+        if box.right > cx - half_metal - space and box.left < cx + half_metal + space:
+            y0 = max(y0, box.top + space + HEAD["metal_enclose"])
+    half_poly = cut // 2 + HEAD["poly_enclose"]
+    add_box(cell, layout, "gatpoly", min(cx - half_poly, poly.left),
+            min(y0 - HEAD["poly_enclose"], poly.top),
+            max(cx + half_poly, poly.right), y0 + cut + HEAD["poly_enclose"])
+    add_box(cell, layout, "cont", cx - cut // 2, y0, cx + cut // 2, y0 + cut)
     add_box(cell, layout, "m1", cx - half_metal, y0 - HEAD["metal_enclose"],
             cx + half_metal, y0 + cut + HEAD["metal_enclose"])
     return cell
@@ -64,8 +89,8 @@ def cuts(cell, layout, name, x0, y0, x1, y1):
     pitch = size + CUT_SPACE[name]
     columns = max(1, (x1 - x0 - size) // pitch + 1)
     rows = max(1, (y1 - y0 - size) // pitch + 1)
-    left = (x0 + x1 - (columns - 1) * pitch - size) // 2
-    bottom = (y0 + y1 - (rows - 1) * pitch - size) // 2
+    left = (x0 + x1 - (columns - 1) * pitch - size) // 2 // GRID * GRID
+    bottom = (y0 + y1 - (rows - 1) * pitch - size) // 2 // GRID * GRID
     for column in range(columns):
         for row in range(rows):
             x = left + column * pitch
@@ -80,6 +105,10 @@ def ring(cell, layout, kind, outer, width, metal):
              (x0, y0, x0 + width, y1, False), (x1 - width, y0, x1, y1, False)]
     inset = (width - metal) // 2
     cut_inset = (width - CUT["cont"]) // 2
+
+    # start the side cuts a cut space past the top and bottom cuts, because
+    # the corners would otherwise bring two cuts too close on the diagonal
+    corner = cut_inset + CUT["cont"] + CUT_SPACE["cont"]
     for sx0, sy0, sx1, sy1, horizontal in sides:
         add_box(cell, layout, "activ", sx0, sy0, sx1, sy1)
         if kind == "ptap":
@@ -89,7 +118,7 @@ def ring(cell, layout, kind, outer, width, metal):
         if horizontal:
             cuts(cell, layout, "cont", sx0 + width, sy0 + cut_inset, sx1 - width, sy1 - cut_inset)
         else:
-            cuts(cell, layout, "cont", sx0 + cut_inset, sy0 + width, sx1 - cut_inset, sy1 - width)
+            cuts(cell, layout, "cont", sx0 + cut_inset, sy0 + corner, sx1 - cut_inset, sy1 - corner)
 
 
 def draw(plan, unit_spec, rules, gds):

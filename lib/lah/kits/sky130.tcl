@@ -22,6 +22,7 @@ dict create \
     } \
     rules {
         grid 5
+        device_step 10
         pitch_space {diff 270 poly 210 li 170 m1 140}
         m1_width 140 m1_space 140
         m2_width 140 m2_space 140
