@@ -12,7 +12,7 @@ TOOLS = magic klayout netgen ngspice signoff
 
 SEED ?= 1
 COUNT ?= 40
-DRAW = $(BUILD)/draw
+DRAW = $(BUILD)/draw/seed$(SEED)
 
 .PHONY: all deps example edges draw test signoff clean
 
@@ -46,8 +46,8 @@ draw-%:
 	tclsh tests/draw_calls.tcl $* $(SEED) $(COUNT) > $(DRAW)/calls_$*.tcl
 	@$(MAKE) --no-print-directory example-$* CALLS=$(DRAW)/calls_$*.tcl BUILD=$(DRAW)
 	@printf 'include = "signoff/prims_%s.limits.toml"\n\n[library]\ncells = [%s]\nlayout = "%s/%s/gds/{cell}.gds"\nschematic = "%s/%s/{cell}.spice"\n' \
-		$* "$$(seq -s, -f '"c%g"' 0 $$(($(COUNT) - 1)))" $(DRAW) $* $(DRAW) $* > $(DRAW)/draw_$*.toml
-	signoff run $(DRAW)/draw_$*.toml --only drc,lvs,pex
+		$* "$$(seq -s, -f '"c%g"' 0 $$(($(COUNT) - 1)))" $(DRAW) $* $(DRAW) $* > $(DRAW)/draw_$*_$(SEED).toml
+	signoff run $(DRAW)/draw_$*_$(SEED).toml --only drc,lvs,pex
 
 test: deps
 	tclsh tests/all.tcl
