@@ -171,6 +171,16 @@ foreach kit {sky130 sg13g2} step {10 5} {
         "*-dummies must be a whole number from $fewest_dummies to $most_dummies*"]
 }
 
+# hold W and L of each kit to the README's grid
+lassign [refusal $refusals -w {off the ([0-9]+) nm grid}] grid_w
+lassign [refusal $refusals -l {off the ([0-9]+) nm grid}] grid_l
+foreach kit {sky130 sg13g2} {
+    test limits-15.$kit "$kit: a finger and a length half a grid step off are refused" -body {
+        list [try $kit nfet_01v8 -w [plus 1 [expr {$grid_w / 2.0}]]] [try $kit nfet_01v8 -l [plus 1 [expr {$grid_l / 2.0}]]]
+    } -match glob -result [list "*-w [plus 1 [expr {$grid_w / 2.0}]] um is off the kit's $grid_w nm grid" \
+        "*-l [plus 1 [expr {$grid_l / 2.0}]] um is off the kit's $grid_l nm grid"]
+}
+
 # fail on a table that is missing or garbled
 test limits-13.1 {a README without the size table fails} -body {
     readme_table [makeFile "# nothing here\n" empty.md] {Kit {Call names}}

@@ -19,3 +19,7 @@ lah::pair long_nmos -dev sg13_lv_nmos -w 1 -l 10 -nf 2 -pattern ABBA -dummies 1
 lah::guard long_nmos -ring ptap
 lah::pair long_pmos -dev sg13_lv_pmos -w 2 -l 10 -nf 2 -pattern BAAB -dummies 1
 lah::guard long_pmos -ring ntap -shield s
+
+# short channel at a wide finger
+lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1
+lah::guard short -ring ptap

@@ -69,7 +69,7 @@ Each kit draws a device only at some sizes, and a call that asks for another siz
 | SKY130 | `pfet_01v8_lvt` | 0.42 | 0.35 | 10 | 10 |
 | SG13G2 | `sg13_lv_nmos`, `nfet_01v8`, `nfet_01v8_lvt`, `sg13_lv_pmos`, `pfet_01v8`, `pfet_01v8_lvt` | 0.15 | 0.13 | 5 | 10 |
 
-The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies and with a ring and a shield on the source net. `make edges` builds them, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, and rings and shields on `s`, `tail`, `sub` and the rails. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
+The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies and with a ring and a shield on the source net, and the pair `short` (5 um by 0.15 um), which once broke the metal 1 spacing on SG13G2. `make edges` builds them, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, and rings and shields on `s`, `tail`, `sub` and the rails. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
 
 ### lah::guard NAME -ring ntap|ptap [-net NET] [-shield NET]
 
