@@ -88,20 +88,20 @@ This table holds every failing case found in the plan, its severity, the fix and
    * - E1
      - On SG13G2 every pair shorter than 0.5 um broke rule M1.b (metal 1 space 0.18 um). At short L the PCell's source and drain metal come within 0.04 um across and 0.09 um up of the gate contact's metal, which the library adds above the diffusion. ``lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1`` gave 64 such errors and passed LVS.
      - high
-     - The gate contact is raised until its metal clears every source or drain metal within 0.18 um across by 0.18 um up, and its poly reaches down to the PCell's gate.
-     - ``tests/shapes.test`` (shapes-1: six SG13G2 units from 0.13 to 0.925 um long, each measured at 0.18 um or more); the edge cells ``min_*`` at 0.15 by 0.13 um in ``signoff/prims_sg13g2.toml``, DRC clean
+     - The gate contact is raised until its metal lies 0.18 um above every source or drain metal that comes within 0.18 um of it across, and its poly reaches down to the PCell's gate.
+     - ``tests/shapes.test`` (shapes-1: six SG13G2 units from 0.13 to 0.925 um long, each measured at 0.18 um or more); cell ``short`` (this very call) and the edge cells ``min_*`` at 0.15 by 0.13 um in ``signoff/prims_sg13g2.toml``, DRC clean in ``.ci/run`` on commit ``8ffd599``
      - mended
    * - E2
      - A ring on the pair's source net (``-net s`` or ``-shield s``) was drawn apart from the source tracks, so LVS found port ``s`` open on both kits.
      - high
      - Both source tracks run out on metal 2 to the ring's two sides and drop onto its metal 1 by a via.
-     - ``tests/place.test`` (place-12: joined for ``-net s`` with and without dummies and for ``-shield s``, not joined for ``-net tail``); edge cell ``min_pfet_01v8`` on ``-net s``, LVS clean on both kits
+     - ``tests/place.test`` (place-12: joined for ``-net s`` with and without dummies and for ``-shield s``, not joined for ``-net tail``); edge cells ``min_pfet_01v8`` and ``min_nfet_01v8_lvt`` with a ring on ``s`` and ``long_pmos`` with a shield on ``s``, LVS clean on both kits in ``.ci/run`` on commit ``8ffd599``
      - mended
    * - E3
      - On SG13G2 the ring's contacts on the top or bottom side and on a left or right side could meet at a corner as little as 0.17 um apart on the diagonal, below rule Cnt.b (0.18 um), depending on the ring's size. Edge cell ``min_nfet_01v8_lvt`` had 8 such errors.
      - medium
      - The side contacts start one contact space past the band of the top and bottom contacts.
-     - ``tests/shapes.test`` (shapes-2: five ring sizes with no two contacts closer than 0.18 um); edge cell ``min_nfet_01v8_lvt``, DRC clean
+     - ``tests/shapes.test`` (shapes-2: seven ring sizes with no two contacts closer than 0.18 um, among them a ring of 3 by 3 um, which fails the test under the old rule); edge cell ``min_nfet_01v8_lvt``, DRC clean in ``.ci/run`` on commit ``8ffd599``
      - mended
    * - E4
      - On SKY130 the ring's mcon cuts at a corner could come 0.184 um apart, below rule ct.2 and Magic's mcon.2 (0.19 um), for some ring sizes and positions. One random call of a ``pfet_01v8_lvt`` pair 4.89 um wide had 8 such errors.
@@ -124,11 +124,11 @@ This table holds every failing case found in the plan, its severity, the fix and
    * - E7
      - ``klayout -zz`` ends a script that raises ``SystemExit`` with a message with exit code 0 and prints nothing. A refused probe or drawing on SG13G2 therefore passed as a success, and a refused drawing left the last build's GDS in place.
      - high
-     - The SG13G2 scripts turn such a refusal into a message and exit code 1. The back end deletes the cell's GDS before it draws and fails when the probe's abstract or the GDS is missing.
+     - The SG13G2 scripts turn such a refusal into a message and exit code 1. The back end deletes the probe's abstract and the cell's GDS before each run and fails when either is missing after it.
      - ``tests/shapes.test`` (shapes-4: an unknown PCell and a garbled request fail with their reasons, and a refused drawing leaves no GDS)
      - mended
    * - E8
-     - The kit's PCell library writes and deletes fixed file names in the temporary folder, so KLayout runs in parallel collide. With 6 probe runs at once, 3 of 18 found no PCell.
+     - The kit's PCell library writes and deletes fixed file names in the temporary folder, so KLayout runs in parallel collide. In three rounds of 6 probe runs at once, 3 of the 18 found no PCell.
      - medium
      - Each KLayout run gets a temporary folder of its own, removed after the run.
      - ``tests/shapes.test`` (shapes-5.1); 32 probe runs, 8 at once, all wrote their abstracts
@@ -140,3 +140,5 @@ This table holds every failing case found in the plan, its severity, the fix and
      - ``tests/shapes.test`` (shapes-3 draws rings in a fresh session and finds each where asked); the example and edge cells of SKY130 built before and after the change are equal on every layer
      - mended
 
+
+Watch item, found by reasoning and not yet decided: a ptap ring or a shield ring on ``s`` puts substrate taps on the pair's common source, so that node is tied to the substrate, which is the chip's ground. The library accepts such calls and draws them clean in DRC and LVS, and the edge cells ``min_nfet_01v8_lvt`` and ``long_pmos`` use them. Only a pair whose source is ground wants it, and such a pair would name the ring's net ``vss``. Whether ``lah::guard`` should refuse it is open.

@@ -75,7 +75,7 @@ The calls give W / L of one finger. Fingers are per device, and dummies per row 
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit ``cfc488f``. Both configurations ended SIGNOFF OPEN, with DRC, LVS and extraction passed for every cell and only the rows of primitives not built yet open. On SKY130 DRC ran the kit's KLayout deck and Magic's full rules, and on SG13G2 the kit's KLayout deck. Wiring capacitance is the total of the extracted netlist's capacitors (parasitics ``c``).
+The figures below come from ``.ci/run`` on a clean clone of commit ``8ffd599``. Both configurations ended SIGNOFF OPEN, with DRC, LVS and extraction passed for every cell and only the rows of primitives not built yet open. On SKY130 DRC ran the kit's KLayout deck and Magic's full rules, and on SG13G2 the kit's KLayout deck. Wiring capacitance is the total of the extracted netlist's capacitors (parasitics ``c``).
 
 .. list-table::
    :header-rows: 1
@@ -134,6 +134,12 @@ The figures below come from ``.ci/run`` on a clean clone of commit ``cfc488f``. 
      - 638.02
      - 73.57
      - 2 devices and 6 ports match
+   * - ``short``
+     - 209.27
+     - 52.70
+     - 212.19
+     - 47.99
+     - 2 devices and 6 ports match
 
 Every cell had no DRC violation on either kit. A ring on ``s`` adds no port of its own, so those cells have one port fewer.
 
@@ -142,4 +148,6 @@ Each device at its smallest size was also simulated once at an operating point, 
 Random legal calls
 ------------------
 
-``make draw SEED=N COUNT=40`` builds 40 random calls that the library accepts on each kit and runs DRC, LVS and extraction on their cells. RESULTS
+``make draw SEED=N COUNT=40`` builds 40 random calls that the library accepts on each kit and runs DRC, LVS and extraction on their cells. It is a study outside CI. Seeds 1 and 2 were run on a clean clone of commit ``739891e``, so 80 calls on each kit. Of the 160 calls, 53 were at their device's smallest length, 50 had a ring on ``s``, 4 a shield on ``s``, 30 had 16 dummies and 26 none. Every cell had no DRC violation and matched in LVS on both kits.
+
+Before the faults of the design review were mended, draws of 40 calls a kit from an earlier form of this generator found E4 to E8, and the edge cells found E2 and E3. The seed and count fix the calls, so a draw can be run again exactly.
