@@ -53,7 +53,7 @@ proc refusal {rows option pattern} {
 }
 
 # call a pair of one device, with some options replaced, and forget it
-proc try {kit dev args} {
+proc call_pair {kit dev args} {
     lah::kit $kit
     set options [dict merge {-w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 1} $args]
     set status [catch {lah::pair p -dev $dev {*}$options} message]
@@ -104,27 +104,27 @@ foreach row $sizes {
         set wstep [expr {$wmin < 0.3 ? $narrow : $step}]
         incr number
         test limits-2.$number "$kit $dev: the smallest size $wmin by $lmin is accepted" -body {
-            try $kit $dev -w $wmin -l $lmin
+            call_pair $kit $dev -w $wmin -l $lmin
         } -result accepted
 
         test limits-3.$number "$kit $dev: a finger 5 nm short of $wmin is refused" -body {
-            try $kit $dev -w [plus $wmin -5] -l $lmin
+            call_pair $kit $dev -w [plus $wmin -5] -l $lmin
         } -match glob -result "*finger width [plus $wmin -5] um is below $wmin um*"
 
         test limits-4.$number "$kit $dev: a length 5 nm short of $lmin is refused" -body {
-            try $kit $dev -w $wmin -l [plus $lmin -5]
+            call_pair $kit $dev -w $wmin -l [plus $lmin -5]
         } -match glob -result "*length [plus $lmin -5] um is below $lmin um*"
 
         test limits-5.$number "$kit $dev: a finger half a step past $wmin is refused" -body {
-            try $kit $dev -w [plus $wmin [expr {$wstep / 2.0}]] -l $lmin
+            call_pair $kit $dev -w [plus $wmin [expr {$wstep / 2.0}]] -l $lmin
         } -match glob -result "*[plus $wmin [expr {$wstep / 2.0}]] um *no multiple of $wstep nm*"
 
         test limits-6.$number "$kit $dev: a length half a step past $lmin is refused" -body {
-            try $kit $dev -w $wmin -l [plus $lmin [expr {$step / 2.0}]]
+            call_pair $kit $dev -w $wmin -l [plus $lmin [expr {$step / 2.0}]]
         } -match glob -result [expr {$step == 5 ? "*off the kit's 5 nm grid*" : "*length * no multiple of $step nm*"}]
 
         test limits-7.$number "$kit $dev: a length one step past $lmin is accepted" -body {
-            try $kit $dev -w $wmin -l [plus $lmin $step]
+            call_pair $kit $dev -w $wmin -l [plus $lmin $step]
         } -result accepted
     }
 }
@@ -138,7 +138,7 @@ foreach row $sizes {
         continue
     }
     test limits-8.$kit "$kit: fingers just under 0.3 um keep to $narrow nm" -body {
-        list [try $kit $dev -w [plus 0.3 -$narrow]] [try $kit $dev -w [plus 0.3 [expr {-$narrow / 2}]]]
+        list [call_pair $kit $dev -w [plus 0.3 -$narrow]] [call_pair $kit $dev -w [plus 0.3 [expr {-$narrow / 2}]]]
     } -match glob -result [list accepted "*under 0.3 um and no multiple of $narrow nm*"]
 }
 
@@ -149,23 +149,23 @@ lassign [refusal $refusals -nf {from ([0-9]+) to ([0-9]+)}] fewest_nf most_nf
 lassign [refusal $refusals -dummies {from ([0-9]+) to ([0-9]+)}] fewest_dummies most_dummies
 foreach kit {sky130 sg13g2} step {10 5} {
     test limits-9.$kit "$kit: a finger of $largest_w um passes and one step more fails" -body {
-        list [try $kit nfet_01v8 -w $largest_w] [try $kit nfet_01v8 -w [plus $largest_w $step]]
+        list [call_pair $kit nfet_01v8 -w $largest_w] [call_pair $kit nfet_01v8 -w [plus $largest_w $step]]
     } -match glob -result [list accepted "*-w [plus $largest_w $step] um is above the library's $largest_w um"]
 
     test limits-10.$kit "$kit: a length of $largest_l um passes and one step more fails" -body {
-        list [try $kit pfet_01v8 -l $largest_l] [try $kit pfet_01v8 -l [plus $largest_l $step]]
+        list [call_pair $kit pfet_01v8 -l $largest_l] [call_pair $kit pfet_01v8 -l [plus $largest_l $step]]
     } -match glob -result [list accepted "*-l [plus $largest_l $step] um is above the library's $largest_l um"]
 
     test limits-11.$kit "$kit: $fewest_nf to $most_nf fingers pass and one pattern more or less fails" -body {
-        list [try $kit nfet_01v8 -nf $most_nf] [try $kit nfet_01v8 -nf [expr {$most_nf + 2}]] \
-            [try $kit nfet_01v8 -nf [expr {$fewest_nf - 1}]]
+        list [call_pair $kit nfet_01v8 -nf $most_nf] [call_pair $kit nfet_01v8 -nf [expr {$most_nf + 2}]] \
+            [call_pair $kit nfet_01v8 -nf [expr {$fewest_nf - 1}]]
     } -match glob -result [list accepted "*-nf must be a whole number from $fewest_nf to $most_nf*" \
         "*-nf must be a whole number from $fewest_nf to $most_nf*"]
 
     test limits-12.$kit "$kit: $fewest_dummies to $most_dummies dummies pass and one past either end fails" -body {
-        list [try $kit nfet_01v8 -dummies $fewest_dummies] [try $kit nfet_01v8 -dummies $most_dummies] \
-            [try $kit nfet_01v8 -dummies [expr {$most_dummies + 1}]] \
-            [try $kit nfet_01v8 -dummies [expr {$fewest_dummies - 1}]]
+        list [call_pair $kit nfet_01v8 -dummies $fewest_dummies] [call_pair $kit nfet_01v8 -dummies $most_dummies] \
+            [call_pair $kit nfet_01v8 -dummies [expr {$most_dummies + 1}]] \
+            [call_pair $kit nfet_01v8 -dummies [expr {$fewest_dummies - 1}]]
     } -match glob -result [list accepted accepted \
         "*-dummies must be a whole number from $fewest_dummies to $most_dummies*" \
         "*-dummies must be a whole number from $fewest_dummies to $most_dummies*"]
@@ -176,7 +176,7 @@ lassign [refusal $refusals -w {off the ([0-9]+) nm grid}] grid_w
 lassign [refusal $refusals -l {off the ([0-9]+) nm grid}] grid_l
 foreach kit {sky130 sg13g2} {
     test limits-15.$kit "$kit: a finger and a length half a grid step off are refused" -body {
-        list [try $kit nfet_01v8 -w [plus 1 [expr {$grid_w / 2.0}]]] [try $kit nfet_01v8 -l [plus 1 [expr {$grid_l / 2.0}]]]
+        list [call_pair $kit nfet_01v8 -w [plus 1 [expr {$grid_w / 2.0}]]] [call_pair $kit nfet_01v8 -l [plus 1 [expr {$grid_l / 2.0}]]]
     } -match glob -result [list "*-w [plus 1 [expr {$grid_w / 2.0}]] um is off the kit's $grid_w nm grid" \
         "*-l [plus 1 [expr {$grid_l / 2.0}]] um is off the kit's $grid_l nm grid"]
 }

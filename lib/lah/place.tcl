@@ -199,14 +199,11 @@ proc lah::place_pair {name unit} {
     foreach placed $rings {
         lassign $placed type net x0 y0 x1 y1
         lappend labels [list m1 [expr {$x0 + $width / 2}] [expr {$y1 - $width / 2}] $net]
-    }
-
-    # run both source tracks out to a ring on the source net
-    foreach placed $rings {
-        lassign $placed type net x0 y0 x1 y1
         if {$net ne "s"} {
             continue
         }
+
+        # run both source tracks out to a ring on the source net
         set ends [list [expr {$x0 + $width / 2}] [expr {$x1 - $width / 2}]]
         foreach role {A B} {
             lassign [dict get $tracks $role s] ty0 ty1
