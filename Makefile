@@ -14,7 +14,7 @@ SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
 
-.PHONY: all deps example edges draw test signoff clean
+.PHONY: all deps example edges check draw test signoff clean
 
 all: example
 
@@ -37,6 +37,10 @@ edges: deps $(addprefix edges-,$(KIT))
 
 edges-%:
 	@$(MAKE) --no-print-directory example-$* CALLS=tests/cases/edges_$*.tcl
+
+# hold every built cell of each kit to its call record, and go on after a failure
+check:
+	@status=0; for kit in $(KIT); do tclsh lib/lah/check_cells.tcl $$kit $(BUILD) || status=1; done; exit $$status
 
 # build random legal calls and check their cells' DRC, LVS and extraction
 draw: deps $(addprefix draw-,$(KIT))

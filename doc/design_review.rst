@@ -52,27 +52,27 @@ This table holds every failing case found in the plan, its severity, the fix and
    * - 7
      - A 1:1 mirror cannot put reference and output on one centroid in a row.
      - medium
-     - Ratios are drawn in units and refused where no common centroid exists. The first-stage load is a 2:2 mirror drawn ABBA. The pair already refuses a pattern whose A and B centroids differ.
-     - for the pair, ``tests/pattern.test`` (``AB``, ``BA``, ``ABAB``, ``AABB`` refused, ``ABBA`` and ``BAAB`` accepted); for the mirror, tcltests that 1:1 and 1:3 are refused and 2:2 and 1:4 centroided
-     - pair built, mirror not built
+     - Ratios are drawn in units and refused where no common centroid exists. The first-stage load is a 2:2 mirror drawn ABBA. The pair already refuses a pattern whose A and B centroids differ. ``lah::mirror -centroid`` draws every ratio as a row that reads the same from both ends and refuses a ratio of two odd counts.
+     - for the pair, ``tests/pattern.test`` (``AB``, ``BA``, ``ABAB``, ``AABB`` refused, ``ABBA`` and ``BAAB`` accepted); for the mirror, ``tests/mirror.test`` (mirror-1: 1:4 drawn ``OOROO``, 2:2 ``ROOR``, every ratio up to 12:12 without two odd counts a palindrome; mirror-2: 1:1, 1:3 and 3:5 refused, and on both kits a call list holding one of them writes nothing); cell ``tail`` (1:4) held to the ``centroid`` rule by ``make check`` and passing DRC, LVS and pex in ``signoff run`` on both ``prims`` configurations; ``lah::check`` on the VGA, not built yet
+     - built for the pair and the mirror
    * - 8
      - Planted as a failing build, the ``nokit`` fault is a crash to signoff and not a catch. A dummy removed from the call list also leaves the call record, so nothing is caught.
      - medium
      - The three library faults are ``command``/``says`` entries whose build step damages the copy and leaves the call list as it is.
-     - ``signoff run --only faults`` on ``prims_*``
-     - not built
+     - the ``[[fault]]`` entries ``dropped_dummy``, ``open_ring`` and ``nokit`` of both ``prims`` configurations (``tests/faults/``), each caught in ``signoff run`` on both kits; ``tests/check.test`` (check-2: a dummy deleted at each row end in turn; check-4: a gap in the guard ring and in the shield ring)
+     - mended
    * - 9
      - Dummies tied to ``vdd`` inside an n-well on the common source forward-bias their junctions by 0.4 to 0.55 V.
      - medium
      - Dummies tie gate, source, drain and body to the net of their own well, which is the guard ring's net. A metal 1 plate joins each row end's dummies to the ring.
-     - ``tests/dummies.test`` (a pair on ``-net tail`` built and extracted on both kits has every dummy terminal on ``tail`` and none on ``vdd``); LVS of pair ``in`` in ``signoff run`` on both ``prims`` configurations; the VGA's ``supply`` bench, not built yet
+     - ``tests/dummies.test`` (a pair on ``-net tail`` built and extracted on both kits has every dummy terminal on ``tail`` and none on ``vdd``); LVS of pair ``in`` in ``signoff run`` on both ``prims`` configurations; the ``dummy`` rule of ``make check``, which holds the gate, source and drain of every dummy of every built cell to the guard ring's net; the VGA's ``supply`` bench, not built yet
      - built for the pair
    * - 10
      - An even-sized capacitor array can never put a one-unit bit on its centre, so a one-grid-step centroid rule fails every such array.
      - medium
-     - Bits of two or more units must sit on the centre. A one-unit bit and the terminating unit sit in a unit cell next to it.
-     - tcltests of the centroid rule on a 6-bit array, passing and failing
-     - not built
+     - Bits of two or more units must sit on the centre. A one-unit bit and the terminating unit sit in a unit cell next to it, within one unit pitch of the centre in x and in y.
+     - ``tests/check.test`` (check-8: the centroid rule on plans of a 6-bit array of 8 by 8 units, which pass with every bit turned about the centre and with bit 0 and the terminating unit swapped, and fail with bit 0 in a corner, bit 0 one cell past the centre's cells, and a unit of bit 4 moved left or right); on a drawn array, not yet, because ``lah::caparray`` is not built
+     - rule built, array not built
    * - R2-1
      - The corner crossings outside CI run only the shortest bench, ``supply``, which no capacitance or slow gm affects. Slow transistors with low R and C, with gm1, gm2, Rz and Cc each 15 % low, lose about 10 degrees of phase margin to 50 degrees, below the 55 degree row, and nothing shows it.
      - high
@@ -83,7 +83,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A capacitor array built with part or all of its dummy ring missing passes every check. The ``dummy`` rule counts gates at row ends, ``centroid`` sees only active units, ``ring`` sees only tap rings, LVS drops the dummies and extraction gives edge units their drawn size.
      - medium
      - The ``dummy`` rule also holds a capacitor array to K complete rings of unit-size dummies with both plates tied to the intended net. The rule stands in the reason of the pending row ``lahprims:check:lah_check``.
-     - a ``lah::check`` test with one dummy unit removed, not written yet
+     - a ``lah::check`` test with one dummy unit removed, not written yet because ``lah::caparray`` is not built
      - not built
    * - E1
      - On SG13G2 every pair shorter than 0.5 um broke rule M1.b (metal 1 space 0.18 um). At short L the PCell's source and drain metal come within 0.04 um across and 0.09 um up of the gate contact's metal, which the library adds above the diffusion. ``lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1`` gave 64 such errors and passed LVS.

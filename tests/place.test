@@ -140,13 +140,23 @@ proc via_centres {plan kind} {
     return $result
 }
 
-# take long wires as tracks; a via land is narrower than a pitch
+# take long wires as tracks, one to a band; a via land is narrower than a pitch
 proc tracks {plan} {
     set pitch [dict get $plan pitch]
-    return [lmap rect [shapes $plan m2] {
-        if {[lindex $rect 2] - [lindex $rect 0] <= $pitch} continue
-        set rect
-    }]
+    set bands {}
+    foreach rect [shapes $plan m2] {
+        lassign $rect x0 y0 x1 y1
+        if {$x1 - $x0 <= $pitch} {
+            continue
+        }
+        if {[dict exists $bands "$y0 $y1"]} {
+            lassign [dict get $bands "$y0 $y1"] bx0 -> bx1
+            set x0 [expr {min($x0, $bx0)}]
+            set x1 [expr {max($x1, $bx1)}]
+        }
+        dict set bands "$y0 $y1" [list $x0 $y0 $x1 $y1]
+    }
+    return [dict values $bands]
 }
 
 proc on_tracks {tracks x y} {
@@ -169,7 +179,7 @@ proc ring_inner {ring} {
 }
 
 # follow terminals to their tracks, by geometry rather than the plan's names
-proc wiring {plan unit} {
+proc wiring {plan unit {keys {Ag Ad As Bg Bd Bs}}} {
     set m1 [shapes $plan m1]
     set tracks [tracks $plan]
     set vias [via_centres $plan via1]
@@ -206,7 +216,7 @@ proc wiring {plan unit} {
             dict lappend result $role$terminal [lindex $found 0]
         }
     }
-    foreach key {Ag Ad As Bg Bd Bs} {
+    foreach key $keys {
         if {![dict exists $result $key]} {
             dict lappend result problems "no $key finger reaches a track"
             dict set result $key {}
@@ -480,8 +490,7 @@ proc outline_problems {plan unit} {
 }
 
 # check the dummy plates
-proc plate_problems {plan unit case} {
-    set k [option $case dummies]
+proc plate_problems {plan unit k} {
     set plates [plates $plan $unit]
     set guard [lindex [dict get $plan rings] 0]
     set inner [ring_inner $guard]
@@ -667,7 +676,7 @@ foreach {index kit case} $runs {
 foreach {index kit case} $runs {
     test place-10.$index "[about $kit $case]: dummy plates reach the ring and no active terminal" -body {
         set plan [plan $kit $case]
-        plate_problems $plan [unit_for $kit $case] $case
+        plate_problems $plan [unit_for $kit $case] [option $case dummies]
     } -result {}
 }
 
@@ -689,8 +698,13 @@ proc source_joins {kit pair guard} {
     } finally {
         lah::reset
     }
-    set half [expr {[rule ring_width] / 2}]
     set rows [lsort -integer -unique [lmap centre [via_centres $plan via2] {lindex $centre 1}]]
+    return [ring_joins $plan $rows]
+}
+
+# count the rows at given heights that run out to both sides of each ring
+proc ring_joins {plan rows} {
+    set half [expr {[rule ring_width] / 2}]
     set vias [via_centres $plan via1]
     set result {}
     foreach ring [dict get $plan rings] {
@@ -739,6 +753,265 @@ foreach kit $kits {
     test place-12.$kit.4 "$kit: a ring on tail stays apart from the source" -body {
         source_joins $kit {-dev pfet_01v8 -w 1 -l 0.5 -nf 4 -pattern ABBA -dummies 1} {-ring ntap -net tail -shield vss}
     } -result {tail 0 vss 0}
+}
+
+# name each mirror case's calls
+set mirrors {
+    tail {
+        label {the example mirror 1:4}
+        class nmos
+        mirror {-dev sg13_lv_nmos -ratio 1:4 -w 4 -l 0.5 -centroid}
+        guard {-ring ptap}
+    }
+    load {
+        label {a 2:2 PMOS mirror on a ring on s}
+        class pmos
+        mirror {-dev pfet_01v8 -ratio 2:2 -w 4 -l 0.5 -centroid}
+        guard {-ring ntap -net s}
+    }
+    wide {
+        label {a 2:6 mirror with two dummies and a shield}
+        class pmos
+        mirror {-dev pfet_01v8 -ratio 2:6 -w 4 -l 0.5 -dummies 2 -centroid}
+        guard {-ring ntap -shield vss}
+    }
+    plain {
+        label {a 1:4 mirror in order without dummies}
+        class nmos
+        mirror {-dev nfet_01v8 -ratio 1:4 -w 4 -l 0.5 -dummies 0}
+        guard {-ring ptap}
+    }
+}
+
+# place one mirror case, and keep its row and dummies
+proc mirror_plan {kit case} {
+    lah::kit $kit
+    set call [dict get $::mirrors $case]
+    try {
+        lah::mirror m {*}[dict get $call mirror]
+        lah::guard m {*}[dict get $call guard]
+        set prim [dict get $lah::prims m]
+        set plan [lah::place m [unit_of $kit [dict get $call class]]]
+        return [dict merge $plan [dict create row [dict get $prim row] dummies [dict get $prim dummies]]]
+    } finally {
+        lah::reset
+    }
+}
+
+proc mirror_unit {kit case} {
+    return [unit_of $kit [dict get $::mirrors $case class]]
+}
+
+# check the mirror's row: dummies at both ends, every unit gate up
+proc mirror_row_problems {plan} {
+    set k [dict get $plan dummies]
+    set expected [string repeat D $k][dict get $plan row][string repeat D $k]
+    set roles [join [lmap item [dict get $plan units] {lindex $item 0}] ""]
+    set problems {}
+    if {$roles ne $expected} {
+        lappend problems "roles $roles, expected $expected"
+    }
+    set index 0
+    foreach item [dict get $plan units] {
+        lassign $item role orient x dy
+        if {$orient ne "R0" || $dy != 0} {
+            lappend problems "unit $index ($role) is $orient at dy $dy"
+        }
+        if {$x != $index * [dict get $plan pitch]} {
+            lappend problems "unit $index at x $x"
+        }
+        incr index
+    }
+    return $problems
+}
+
+# check the mirror's tracks: one gate track above, then ref, out and s below
+proc mirror_track_problems {plan unit} {
+    set wires [wiring $plan $unit {Rg Rd Rs Og Od Os}]
+    set problems [dict get $wires problems]
+    foreach key {Rg Rd Rs Og Od Os} {
+        set $key [lindex [dict get $wires $key] 0]
+    }
+    if {$Rg ne $Og} {
+        lappend problems "R and O gates reach different tracks {$Rg} {$Og}"
+    }
+    if {$Rs ne $Os} {
+        lappend problems "R and O sources reach different tracks {$Rs} {$Os}"
+    }
+    lassign [dict get $unit diff] -> dy0 -> dy1
+    set sum [expr {$dy0 + $dy1}]
+    if {[lindex [reflect $Rg $sum] 1] != [lindex $Rd 1] || [lindex [reflect $Rg $sum] 3] != [lindex $Rd 3]} {
+        lappend problems "ref drain track {$Rd} does not mirror the gate track {$Rg}"
+    }
+    if {[lindex $Rg 1] <= $sum / 2.0} {
+        lappend problems "gate track is not above the row"
+    }
+    if {!([lindex $Rd 1] > [lindex $Od 3] && [lindex $Od 1] > [lindex $Rs 3] && [lindex $Rd 3] < $sum / 2.0)} {
+        lappend problems "below the row the tracks are not ref, out, s from the row down"
+    }
+    return $problems
+}
+
+# count each track's via1 and check its span
+proc mirror_span_problems {plan unit} {
+    set wires [wiring $plan $unit {Rg Rd Rs Og Od Os}]
+    set problems [dict get $wires problems]
+    set reference [regexp -all R [dict get $plan row]]
+    set output [regexp -all O [dict get $plan row]]
+    set vias [via_centres $plan via1]
+    set half [expr {[rule via1_land] / 2}]
+    set straps [lsort -integer -index 0 [shapes $plan m3]]
+    set ends [list [lindex $straps 0 0] [lindex $straps end 2]]
+    set reach {}
+    foreach key {Rg Rd Od Rs} want [list [expr {$reference + $output}] $reference $output [expr {$reference + $output}]] {
+        set track [lindex [dict get $wires $key] 0]
+        set on [lmap via $vias {
+            if {![point_in {*}$via $track] || [lindex $via 0] < [lindex $ends 0] || [lindex $via 0] > [lindex $ends 1]} continue
+            lindex $via 0
+        }]
+        if {[llength $on] != $want} {
+            lappend problems "$key track holds [llength $on] via1, not $want"
+        }
+        lappend reach {*}$on
+    }
+
+    # run gate and ref drain from strap to strap, and out over every finger's via1
+    foreach key {Rg Rd} {
+        set track [lindex [dict get $wires $key] 0]
+        if {[list [lindex $track 0] [lindex $track 2]] ne $ends} {
+            lappend problems "$key track spans [lindex $track 0] to [lindex $track 2], not the straps' $ends"
+        }
+    }
+    set out [lindex [dict get $wires Od] 0]
+    set span [list [expr {[tcl::mathfunc::min {*}$reach] - $half}] [expr {[tcl::mathfunc::max {*}$reach] + $half}]]
+    if {[list [lindex $out 0] [lindex $out 2]] ne $span} {
+        lappend problems "out track spans [lindex $out 0] to [lindex $out 2], not the fingers' via1 from $span"
+    }
+    set source [lindex [dict get $wires Rs] 0]
+    if {[lindex $source 0] > [lindex $ends 0] || [lindex $source 2] < [lindex $ends 1]} {
+        lappend problems "s track does not run to the row ends"
+    }
+    return $problems
+}
+
+# check the metal 3 joins of the gate track to the ref drain track
+proc mirror_strap_problems {plan unit} {
+    set wires [wiring $plan $unit {Rg Rd Rs Og Od Os}]
+    set problems [dict get $wires problems]
+    set joined [list [lindex [dict get $wires Rg] 0] [lindex [dict get $wires Rd] 0]]
+    set straps [shapes $plan m3]
+    set vias [via_centres $plan via2]
+    if {[llength $straps] != 2} {
+        lappend problems "[llength $straps] metal 3 straps, not 2"
+    }
+    foreach strap $straps {
+        foreach track $joined {
+            set on [lmap via $vias {
+                if {![point_in {*}$via $strap] || ![point_in {*}$via $track]} continue
+                set via
+            }]
+            if {[llength $on] != 1} {
+                lappend problems "strap {$strap} has [llength $on] via2 on track {$track}"
+            }
+        }
+    }
+    if {[llength $vias] != 4} {
+        lappend problems "[llength $vias] via2 in all, not 4"
+    }
+    return $problems
+}
+
+# check the mirror's labels: each net once on a track that carries it
+proc mirror_label_problems {plan unit} {
+    set wires [wiring $plan $unit {Rg Rd Rs Og Od Os}]
+    set problems [dict get $wires problems]
+    set labels [lsearch -all -inline -index 0 -exact [dict get $plan labels] m2]
+    dict for {net keys} {ref {Rg Rd} out Od s Rs} {
+        set found [lsearch -all -inline -index 3 -exact $labels $net]
+        if {[llength $found] != 1} {
+            lappend problems "[llength $found] labels for $net"
+            continue
+        }
+        lassign [lindex $found 0] layer x y
+        set tracks [lmap key $keys {lindex [dict get $wires $key] 0}]
+        if {$layer ne "m2" || ![llength [on_tracks $tracks $x $y]]} {
+            lappend problems "$net label on $layer at $x $y is not on its track"
+        }
+    }
+    if {[llength $labels] != 3} {
+        lappend problems "[llength $labels] labels on metal 2, not 3"
+    }
+    set rings [lsearch -all -inline -index 0 -exact [dict get $plan labels] m1]
+    if {[lmap label $rings {lindex $label 3}] ne [lmap ring [dict get $plan rings] {lindex $ring 1}]} {
+        lappend problems "ring labels {$rings} do not name the rings in order"
+    }
+    return $problems
+}
+
+# number the mirror runs
+set runs {}
+set index 0
+foreach kit $kits {
+    foreach case [dict keys $mirrors] {
+        lappend runs [incr index] $kit $case
+    }
+}
+
+proc mirror_about {kit case} {
+    return "[dict get $::mirrors $case label] on $kit"
+}
+
+foreach {index kit case} $runs {
+    test place-13.$index "[mirror_about $kit $case]: the row holds its units gate up at one pitch" -body {
+        mirror_row_problems [mirror_plan $kit $case]
+    } -result {}
+
+    test place-14.$index "[mirror_about $kit $case]: gates above, ref drains mirrored below, then out and s" -body {
+        mirror_track_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
+    } -result {}
+
+    test place-15.$index "[mirror_about $kit $case]: each track holds its via1 and keeps its span" -body {
+        mirror_span_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
+    } -result {}
+
+    test place-16.$index "[mirror_about $kit $case]: two metal 3 straps join the gate track to the ref drains" -body {
+        mirror_strap_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
+    } -result {}
+
+    test place-17.$index "[mirror_about $kit $case]: ref, out and s are labelled once on their tracks" -body {
+        mirror_label_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
+    } -result {}
+
+    test place-18.$index "[mirror_about $kit $case]: dummy plates reach the ring and no active terminal" -body {
+        set plan [mirror_plan $kit $case]
+        plate_problems $plan [mirror_unit $kit $case] [dict get $plan dummies]
+    } -result {}
+
+    test place-19.$index "[mirror_about $kit $case]: a ring on s meets the s track at both sides, other rings do not" -body {
+        set plan [mirror_plan $kit $case]
+        set wires [wiring $plan [mirror_unit $kit $case] {Rg Rd Rs Og Od Os}]
+        lassign [lindex [dict get $wires Rs] 0] -> y0 -> y1
+        set joins [ring_joins $plan [list [expr {($y0 + $y1) / 2}]]]
+        set guard [dict get $::mirrors $case guard]
+        set expected [dict create [expr {[dict exists $guard -net] ? [dict get $guard -net] : [dict get {ntap vdd ptap vss} [dict get $guard -ring]]}] 0]
+        if {[dict exists $guard -shield]} {
+            dict set expected [dict get $guard -shield] 0
+        }
+        if {[dict exists $expected s]} {
+            dict set expected s 1
+        }
+        expr {$joins eq $expected ? "" : "joins $joins, expected $expected"}
+    } -result {}
+}
+
+# keep the shapes of a mirror without a ring on s inside the ring
+foreach {index kit case} $runs {
+    if {[string match "*-net s*" [dict get $mirrors $case guard]]} {
+        continue
+    }
+    test place-20.$index "[mirror_about $kit $case]: every shape lies inside the ring's inner edge" -body {
+        containment_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
+    } -result {}
 }
 
 cleanupTests

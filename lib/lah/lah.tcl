@@ -40,6 +40,7 @@ proc lah::kit {name} {
 proc lah::reset {} {
     variable prims {}
     variable order {}
+    variable calls {}
 }
 
 proc lah::need_kit {command} {
@@ -49,14 +50,30 @@ proc lah::need_kit {command} {
     }
 }
 
-# read -option value pairs against a dict of defaults
-proc lah::options {command defaults required arguments} {
-    if {[llength $arguments] % 2} {
-        error "$command: options come in pairs, got '$arguments'"
-    }
+# read -option value pairs, and flags that stand alone, against a dict of defaults
+proc lah::options {command defaults required arguments {flags {}}} {
     set result $defaults
     set seen {}
-    foreach {key value} $arguments {
+
+    # take out the flags, which set their option to 1
+    set pairs {}
+    foreach word $arguments {
+        set name [string range $word 1 end]
+        if {[string index $word 0] ne "-" || $name ni $flags} {
+            lappend pairs $word
+            continue
+        }
+        if {$name in $seen} {
+            error "$command: option $word is given twice"
+        }
+        lappend seen $name
+        dict set result $name 1
+    }
+    if {[llength $pairs] % 2} {
+        set alone [expr {[llength $flags] ? ", except -[join $flags { -}], which take no value" : ""}]
+        error "$command: options come in pairs$alone, got '$arguments'"
+    }
+    foreach {key value} $pairs {
         set name [string range $key 1 end]
         if {[string index $key 0] ne "-" || ![dict exists $defaults $name]} {
             error "$command: unknown option '$key'; known: -[join [dict keys $defaults] { -}]"
@@ -158,32 +175,97 @@ proc lah::read_file {path} {
     return $text
 }
 
+# check a matched primitive's transistor, finger size and dummies
+proc lah::unit_finger {command what o} {
+    variable largest_dummies
+    set device [device_of $command [dict get $o dev]]
+    if {[dict get $device class] ni {nmos pmos}} {
+        error "$command: device [dict get $o dev] is a [dict get $device class], a $what needs a transistor"
+    }
+    set w [nm $command -w [dict get $o w]]
+    set l [nm $command -l [dict get $o l]]
+    set dummies [count $command -dummies [dict get $o dummies] 0 $largest_dummies]
+    check_finger $command $device $w $l
+    return [list $device $w $l $dummies]
+}
+
 # define a matched pair of devices A and B
 proc lah::pair {name args} {
     need_kit lah::pair
     variable prims
     variable order
     variable largest_count
-    variable largest_dummies
     set command "lah::pair $name"
     check_name $command $name
     set o [options $command {dev "" w "" l "" nf "" pattern "" dummies ""} {dev w l nf pattern dummies} $args]
 
-    set device [device_of $command [dict get $o dev]]
-    if {[dict get $device class] ni {nmos pmos}} {
-        error "$command: device [dict get $o dev] is a [dict get $device class], a pair needs a transistor"
-    }
-    set w [nm $command -w [dict get $o w]]
-    set l [nm $command -l [dict get $o l]]
+    lassign [unit_finger $command pair $o] device w l dummies
     set nf [count $command -nf [dict get $o nf] 1 $largest_count]
-    set dummies [count $command -dummies [dict get $o dummies] 0 $largest_dummies]
-    check_finger $command $device $w $l
     set row [expand_pattern $command [dict get $o pattern] $nf]
 
     dict set prims $name [dict create type pair call [dict get $o] device $device \
         w $w l $l nf $nf dummies $dummies row $row]
     lappend order $name
     return $name
+}
+
+# define a current mirror of K reference and M output units
+proc lah::mirror {name args} {
+    need_kit lah::mirror
+    variable prims
+    variable order
+    variable largest_count
+    set command "lah::mirror $name"
+    check_name $command $name
+    set o [options $command {dev "" ratio "" l "" w 1 dummies 1 centroid 0} {dev ratio l} $args centroid]
+
+    lassign [unit_finger $command mirror $o] device w l dummies
+
+    # read the ratio as reference and output units
+    set ratio [dict get $o ratio]
+    if {![regexp {^([0-9]+):([0-9]+)$} $ratio -> reference output]} {
+        error "$command: -ratio must be two whole numbers of units as K:M, such as 1:4, got '$ratio'"
+    }
+    set reference [count $command "the reference units of -ratio" $reference 1 $largest_count]
+    set output [count $command "the output units of -ratio" $output 1 $largest_count]
+    set centroid [dict get $o centroid]
+    set row [arrange_mirror $command $reference $output $centroid]
+
+    dict set prims $name [dict create type mirror call $o device $device \
+        w $w l $l ratio [list $reference $output] centroid $centroid dummies $dummies row $row]
+    lappend order $name
+    return $name
+}
+
+# order a mirror's units, as a palindrome where they must share a centroid
+proc lah::arrange_mirror {command reference output centroid} {
+    if {!$centroid} {
+        return [string repeat R $reference][string repeat O $output]
+    }
+    if {$reference % 2 && $output % 2} {
+        set suggestion [expr {$reference == 1 && $output == 1 ? "ask for 2:2, or build a 1:1 pair with lah::pair" \
+            : "ask for [expr {2 * $reference}]:[expr {2 * $output}]"}]
+        error "$command: ratio $reference:$output cannot share one centroid in a row, because with an odd number of units on both sides the common centre falls halfway between two units, where an odd number of units cannot balance; $suggestion"
+    }
+
+    # put the odd device's spare unit in the centre
+    set centre [expr {$reference % 2 ? "R" : ($output % 2 ? "O" : "")}]
+
+    # spread the fewer units evenly over the half row, the output on a tie
+    set size [expr {($reference + $output) / 2}]
+    if {$reference < $output} {
+        lassign {R O} few many
+        set count [expr {$reference / 2}]
+    } else {
+        lassign {O R} few many
+        set count [expr {$output / 2}]
+    }
+    set half [lrepeat $size $many]
+    for {set j 0} {$j < $count} {incr j} {
+        lset half [expr {int(($j + 0.5) * $size / $count)}] $few
+    }
+    set half [join $half ""]
+    return $half$centre[string reverse $half]
 }
 
 # put a tap ring, and a shield ring, around a primitive
@@ -212,14 +294,14 @@ proc lah::guard {name args} {
     if {$net eq ""} {
         set net [expr {$ring eq "ntap" ? "vdd" : "vss"}]
     }
-    check_net $command -net $net
+    check_net $command -net $net $prim
     set rail [dict get {ntap vss ptap vdd} $ring]
     if {$net eq $rail} {
         error "$command: [dict get {ntap an ptap a} $ring] $ring ring on $rail would forward-bias the well's junctions"
     }
     set shield [dict get $o shield]
     if {$shield ne ""} {
-        check_net $command -shield $shield
+        check_net $command -shield $shield $prim
         if {$ring eq "ptap"} {
             error "$command: a ptap ring already taps the substrate, so a shield ring of substrate taps would short to it or add nothing"
         }
@@ -241,13 +323,18 @@ proc lah::check_name {command name} {
     }
 }
 
-proc lah::check_net {command option net} {
+proc lah::check_net {command option net prim} {
     if {![regexp {^[a-z][a-z0-9_]*$} $net]} {
         error "$command: $option must be a net name of a-z, 0-9 and _, got '$net'"
     }
-    if {$net in {da db ga gb}} {
-        error "$command: $option $net is a drain or gate of the pair itself"
+    if {$net in [terminal_nets [dict get $prim type]]} {
+        error "$command: $option $net is a drain or gate of the [dict get $prim type] itself"
     }
+}
+
+# name the drain and gate nets of a primitive, which no ring may take
+proc lah::terminal_nets {type} {
+    return [dict get {pair {da db ga gb} mirror {ref out}} $type]
 }
 
 # repeat a pattern over the fingers and hold A and B to one centroid
@@ -270,10 +357,14 @@ proc lah::expand_pattern {command pattern nf} {
     return [string repeat $pattern [expr {$nf / $a}]]
 }
 
-# sum finger positions of A and B, doubled to stay whole
-proc lah::centroids {row} {
-    set sums {A 0 B 0}
-    set counts {A 0 B 0}
+# sum finger positions of each device, doubled to stay whole
+proc lah::centroids {row {devices {A B}}} {
+    set sums {}
+    set counts {}
+    foreach device $devices {
+        dict set sums $device 0
+        dict set counts $device 0
+    }
     set index 0
     foreach finger [split $row ""] {
         dict incr sums $finger [expr {2 * $index}]
@@ -281,7 +372,7 @@ proc lah::centroids {row} {
         incr index
     }
     set result {}
-    foreach device {A B} {
+    foreach device $devices {
         set n [dict get $counts $device]
         if {$n == 0} {
             lappend result 0.0
@@ -296,7 +387,7 @@ proc lah::centroids {row} {
 proc lah::ports {name} {
     variable prims
     set prim [dict get $prims $name]
-    set result {da db ga gb s}
+    set result [concat [terminal_nets [dict get $prim type]] s]
     if {[dict exists $prim ring]} {
         set net [dict get $prim ring net]
         if {$net ni $result} {
@@ -320,7 +411,7 @@ proc lah::ready {} {
     }
     foreach name $order {
         if {![dict exists $prims $name ring]} {
-            error "lah::build: pair $name has no guard ring, so nothing ties its well"
+            error "lah::build: [dict get $prims $name type] $name has no guard ring, so nothing ties its well"
         }
     }
 }
@@ -372,12 +463,16 @@ proc lah::build {calls folder} {
     foreach name $order {
         puts "lah: building $name on $kit"
         lassign [${backend}::unit [dict get $prims $name] $abstracts] unit abstract
-        set plan [place_pair $name $abstract]
+        set plan [place $name $abstract]
         ${backend}::draw $plan $unit $gds
         set handle [open [file join $out $name.spice] w]
         puts -nonewline $handle [schematic $name]
         close $handle
-        puts "lah: wrote [file join $gds $name.gds] and [file join $out $name.spice]"
+        record $name [file join $out $name.lah]
+        puts "lah: wrote [file join $gds $name.gds], [file join $out $name.spice] and [file join $out $name.lah]"
     }
     cd $start
 }
+
+source [file join $lah::home record.tcl]
+source [file join $lah::home check.tcl]

@@ -6,22 +6,28 @@ proc lah::size {nanometres} {
     return "[um $nanometres][dict get $table spice_unit]"
 }
 
-# write the SPICE schematic of a pair cell
+# write the SPICE schematic of a primitive's cell
 proc lah::schematic {name} {
     variable prims
     set prim [dict get $prims $name]
+    set type [dict get $prim type]
     set model [dict get $prim device model]
     set body [dict get $prim ring net]
-    set w [size [dict get $prim w]]
-    set l [size [dict get $prim l]]
-    set nf [dict get $prim nf]
-    set extra [dict get $prim device params]
+    set size [list w=[size [dict get $prim w]] l=[size [dict get $prim l]] {*}[dict get $prim device params]]
 
-    set lines [list "* $name: lah pair written by lah::schematic from its call" \
+    # give each device its drain, gate and source, and its unit count
+    if {$type eq "pair"} {
+        set nf [dict get $prim nf]
+        set devices [list a "da ga s" $nf b "db gb s" $nf]
+    } else {
+        lassign [dict get $prim ratio] reference output
+        set devices [list ref "ref ref s" $reference out "out ref s" $output]
+    }
+
+    set lines [list "* $name: lah $type written by lah::schematic from its call" \
         ".subckt $name [join [ports $name]]"]
-    foreach device {a b} {
-        set params [string trim "w=$w l=$l $extra m=$nf"]
-        lappend lines "X${name}_$device d$device g$device s $body $model $params"
+    foreach {device nets count} $devices {
+        lappend lines "X${name}_$device $nets $body $model [join $size] m=$count"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

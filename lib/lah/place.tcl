@@ -59,15 +59,43 @@ proc lah::unit_pitch {unit} {
     return [snap_up $pitch [expr {2 * [dict get $rules grid]}]]
 }
 
-# place a pair's row, tracks, dummies and rings
+# place a primitive by its type
+proc lah::place {name unit} {
+    variable prims
+    return [place_[dict get $prims $name type] $name $unit]
+}
+
+# place a pair: A gate up, B mirrored, the two source tracks joined
 proc lah::place_pair {name unit} {
+    set roles {
+        A {orient R0 g {above 0 ga} d {below 1 da} s {below 2 s}}
+        B {orient MX g {below 0 gb} d {above 1 db} s {above 2 s}}
+    }
+    return [place_row $name $unit $roles {{{below 2} {above 2}}}]
+}
+
+# place a mirror: every unit gate up, the gate track joined to the reference drains
+proc lah::place_mirror {name unit} {
+    set roles {
+        R {orient R0 g {above 0 ref} d {below 0 ref} s {below 2 s}}
+        O {orient R0 g {above 0 ref} d {below 1 out} s {below 2 s}}
+    }
+    return [place_row $name $unit $roles {{{above 0} {below 0}}}]
+}
+
+# place a row of units with its tracks, dummies and rings
+#
+# Each role names its orientation and, for each terminal g, d and s, the side
+# (above or below the row), the index and the net of the track it is strapped
+# to. Each join is a pair of tracks that metal 3 joins at both row ends.
+proc lah::place_row {name unit roles joins} {
     variable prims
     variable rules
     set prim [dict get $prims $name]
     set ring [dict get $prim ring]
     set k [dict get $prim dummies]
-    set roles [concat [lrepeat $k D] [split [dict get $prim row] ""] [lrepeat $k D]]
-    set count [llength $roles]
+    set row [concat [lrepeat $k D] [split [dict get $prim row] ""] [lrepeat $k D]]
+    set count [llength $row]
 
     set pitch [unit_pitch $unit]
     lassign [dict get $unit diff] dx0 dy0 dx1 dy1
@@ -77,35 +105,36 @@ proc lah::place_pair {name unit} {
     set v2 [dict get $rules via2_land]
     set track [expr {max($v1, $v2)}]
 
-    # orient the units: A and dummies gate up, B mirrored
+    # orient each unit by its role, dummies gate up
     set units {}
     set content {}
     for {set i 0} {$i < $count} {incr i} {
-        set role [lindex $roles $i]
-        set orient [expr {$role eq "B" ? "MX" : "R0"}]
+        set role [lindex $row $i]
+        set orient [expr {$role eq "D" ? "R0" : [dict get $roles $role orient]}]
         set dy [expr {$orient eq "MX" ? $mirror : 0}]
         set x [expr {$i * $pitch}]
         lappend units [list $role $orient $x $dy]
         set content [rect_union $content [rect_place [dict get $unit ext] $orient $x $dy]]
     }
 
-    # stack three tracks on each side, mirrored about the row
+    # stack the tracks on each side, mirrored about the row
+    set last 0
+    dict for {role table} $roles {
+        foreach terminal {g d s} {
+            set last [expr {max($last, [lindex [dict get $table $terminal] 1])}]
+        }
+    }
     lassign $content -> bottom -> top
     set top [expr {max($top, $mirror - $bottom)}]
     set base [expr {$top + [dict get $rules m1_space]}]
     set step [expr {$track + [dict get $rules m2_space]}]
-    set above {}
-    set below {}
-    foreach index {0 1 2} {
+    set levels {}
+    for {set index 0} {$index <= $last} {incr index} {
         set y0 [expr {$base + $index * $step}]
         set y1 [expr {$y0 + $track}]
-        lappend above [list $y0 $y1]
-        lappend below [list [expr {$mirror - $y1}] [expr {$mirror - $y0}]]
+        dict set levels [list above $index] [list $y0 $y1]
+        dict set levels [list below $index] [list [expr {$mirror - $y1}] [expr {$mirror - $y0}]]
     }
-    set tracks [dict create \
-        A [dict create g [lindex $above 0] d [lindex $below 1] s [lindex $below 2]] \
-        B [dict create g [lindex $below 0] d [lindex $above 1] s [lindex $above 2]]]
-    set nets {A {g ga d da s s} B {g gb d db s s}}
 
     # strap each active terminal to its track
     set rects {}
@@ -119,7 +148,7 @@ proc lah::place_pair {name unit} {
         foreach terminal {g d s} {
             set pin [rect_place [dict get $unit $terminal] $orient $x $dy]
             lassign $pin px0 py0 px1 py1
-            lassign [dict get $tracks $role $terminal] ty0 ty1
+            lassign [dict get $levels [lrange [dict get $roles $role $terminal] 0 1]] ty0 ty1
             set cx [centre_x $pin]
             set cy [expr {($ty0 + $ty1) / 2}]
             if {$terminal eq "g"} {
@@ -138,7 +167,7 @@ proc lah::place_pair {name unit} {
         }
     }
 
-    # join the two source tracks by metal 3 at both row ends
+    # join each pair of tracks by metal 3 at both row ends
     if {$k > 0} {
         set left [expr {$unit_x}]
         set right [expr {($count - 1) * $pitch + $unit_x}]
@@ -146,37 +175,57 @@ proc lah::place_pair {name unit} {
         set left [expr {$unit_x - $pitch}]
         set right [expr {$count * $pitch + $unit_x}]
     }
-    lassign [dict get $tracks A s] sy0 sy1
-    lassign [dict get $tracks B s] ty0 ty1
-    foreach x [list $left $right] {
-        set half [expr {$v2 / 2}]
-        lappend rects [list m3 [expr {$x - $half}] $sy0 [expr {$x + $half}] $ty1]
-        foreach y [list [expr {($sy0 + $sy1) / 2}] [expr {($ty0 + $ty1) / 2}]] {
-            lappend rects [list m2 {*}[square $x $y $v2]]
-            lappend vias [list via2 $x $y]
+    set half [expr {$v2 / 2}]
+    foreach join $joins {
+        lassign [dict get $levels [lindex $join 0]] ay0 ay1
+        lassign [dict get $levels [lindex $join 1]] by0 by1
+        set strap_y0 [expr {min($ay0, $by0)}]
+        set strap_y1 [expr {max($ay1, $by1)}]
+        foreach x [list $left $right] {
+            lappend rects [list m3 [expr {$x - $half}] $strap_y0 [expr {$x + $half}] $strap_y1]
+            foreach y [list [expr {($ay0 + $ay1) / 2}] [expr {($by0 + $by1) / 2}]] {
+                lappend rects [list m2 {*}[square $x $y $v2]]
+                lappend vias [list via2 $x $y]
+            }
+            set content [rect_union $content [list [expr {$x - $half}] $strap_y0 [expr {$x + $half}] $strap_y1]]
         }
-        set content [rect_union $content [list [expr {$x - $half}] $sy0 [expr {$x + $half}] $ty1]]
     }
 
-    # draw matched tracks over one span so each sees the same coupling
+    # run source and joined tracks to the row ends, and the others over one
+    # span, so that matched tracks see the same coupling
     lassign $reach rx0 -> rx1
-    set labels {}
-    foreach role {A B} {
+    set joined [concat {*}$joins]
+    set tracks {}
+    dict for {role table} $roles {
         foreach terminal {g d s} {
-            lassign [dict get $tracks $role $terminal] y0 y1
-            set net [dict get $nets $role $terminal]
-            if {$terminal eq "s"} {
-                set x0 [expr {$left - $v2 / 2}]
-                set x1 [expr {$right + $v2 / 2}]
+            lassign [dict get $table $terminal] side index net
+            set key [list $side $index]
+            if {[dict exists $tracks $key]} {
+                continue
+            }
+            lassign [dict get $levels $key] y0 y1
+            if {$terminal eq "s" || $key in $joined} {
+                set x0 [expr {$left - $half}]
+                set x1 [expr {$right + $half}]
             } else {
                 set x0 $rx0
                 set x1 $rx1
             }
             lappend rects [list m2 $x0 $y0 $x1 $y1]
             set content [rect_union $content [list $x0 $y0 $x1 $y1]]
-            if {$terminal ne "s" || $role eq "B"} {
-                lappend labels [list m2 [snap [expr {($x0 + $x1) / 2.0}]] [expr {($y0 + $y1) / 2}] $net]
-            }
+            dict set tracks $key [list $net $x0 $y0 $x1 $y1]
+        }
+    }
+
+    # label each net once, on the last of its tracks
+    set labels {}
+    set nets [lmap wire [dict values $tracks] {lindex $wire 0}]
+    set index 0
+    foreach wire [dict values $tracks] {
+        lassign $wire net x0 y0 x1 y1
+        incr index
+        if {$net ni [lrange $nets $index end]} {
+            lappend labels [list m2 [snap [expr {($x0 + $x1) / 2.0}]] [expr {($y0 + $y1) / 2}] $net]
         }
     }
 
@@ -199,14 +248,14 @@ proc lah::place_pair {name unit} {
     foreach placed $rings {
         lassign $placed type net x0 y0 x1 y1
         lappend labels [list m1 [expr {$x0 + $width / 2}] [expr {$y1 - $width / 2}] $net]
-        if {$net ne "s"} {
-            continue
-        }
 
-        # run both source tracks out to a ring on the source net
+        # run each track on the ring's net out to the ring's two sides
         set ends [list [expr {$x0 + $width / 2}] [expr {$x1 - $width / 2}]]
-        foreach role {A B} {
-            lassign [dict get $tracks $role s] ty0 ty1
+        foreach wire [dict values $tracks] {
+            lassign $wire track_net -> ty0 -> ty1
+            if {$track_net ne $net} {
+                continue
+            }
             set cy [expr {($ty0 + $ty1) / 2}]
             lappend rects [list m2 [expr {[lindex $ends 0] - $v1 / 2}] $ty0 [expr {[lindex $ends 1] + $v1 / 2}] $ty1]
             foreach x $ends {

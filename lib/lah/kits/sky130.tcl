@@ -20,6 +20,17 @@ dict create \
         diff {65 20} poly {66 20} li {67 20} m1 {68 20} m2 {69 20} m3 {70 20}
         nwell {64 20}
     } \
+    check {
+        layers {
+            diff 65/20 tap 65/44 poly 66/20 licon 66/44 li 67/20 mcon 67/44
+            m1 68/20 via 68/44 m2 69/20 via2 69/44 m3 70/20 nwell 64/20
+        }
+        labels {li 67/5 m1 68/5 m2 69/5 m3 70/5}
+        stack {
+            sd:licon poly:licon tap:licon licon:li li:mcon mcon:m1
+            m1:via via:m2 m2:via2 via2:m3
+        }
+    } \
     rules {
         grid 5
         device_step 10

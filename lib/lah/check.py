@@ -1,0 +1,391 @@
+# Layout rules of lah::check
+
+# Run by lah::check as "python check.py GDS RECORD LAYER=L/D ... stack=A:B,...".
+# It prints one line per finding and exits 0 when clean, 1 when a rule
+# fails and 2 when an input cannot be read.
+import sys
+
+import klayout.db as db
+
+# how far a gap in a ring may reach and still be found, in nanometres
+GAP_REACH = 1000
+
+
+class Unreadable(Exception):
+    """An input that cannot be read, which is never a pass."""
+
+
+def number(text, what, path):
+    try:
+        return int(text)
+    except ValueError:
+        raise Unreadable(f"{path}: {what} '{text}' is no whole number") from None
+
+
+def read_record(path):
+    """Read a call record into its kit, grid and primitives."""
+    try:
+        with open(path, encoding="ascii") as handle:
+            lines = handle.read().splitlines()
+    except (OSError, UnicodeDecodeError) as error:
+        raise Unreadable(f"cannot read record {path}: {error}") from None
+    record = {"kit": None, "grid": None, "calls": [], "primitives": []}
+    prim = None
+    for index, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith("#"):
+            continue
+        key, rest = words[0], words[1:]
+        where = f"{path} line {index}"
+        if key == "kit" and len(rest) == 1:
+            record["kit"] = rest[0]
+        elif key == "grid" and len(rest) == 1:
+            record["grid"] = number(rest[0], "grid", where)
+        elif key == "call" and rest:
+            record["calls"].append(" ".join(rest))
+        elif key == "primitive" and len(rest) == 2:
+            prim = {"name": rest[0], "type": rest[1], "roles": {}, "rings": []}
+            record["primitives"].append(prim)
+        elif prim is None:
+            raise Unreadable(f"{where}: '{line}' comes before any primitive or is unknown")
+        elif key == "device" and len(rest) == 2:
+            prim["model"], prim["class"] = rest
+        elif key == "finger" and len(rest) == 2:
+            prim["w"] = number(rest[0], "finger width", where)
+            prim["l"] = number(rest[1], "finger length", where)
+        elif key == "dummies" and len(rest) == 1:
+            prim["dummies"] = number(rest[0], "dummies", where)
+        elif key == "centroid" and rest in (["0"], ["1"]):
+            prim["centroid"] = rest == ["1"]
+        elif key == "row" and len(rest) == 1:
+            prim["row"] = rest[0]
+        elif key == "role" and len(rest) == 5:
+            role, gate, drain, source, count = rest
+            prim["roles"][role] = {"gate": gate, "sides": sorted((drain, source)),
+                                   "count": number(count, "role count", where)}
+        elif key in ("ring", "shield") and len(rest) == 2:
+            prim["rings"].append({"what": key, "kind": rest[0], "net": rest[1]})
+        else:
+            raise Unreadable(f"{where}: cannot read '{line}'")
+
+    # refuse a record that misses a part
+    if record["kit"] is None or record["grid"] is None:
+        raise Unreadable(f"{path}: the record names no kit or grid")
+    if not record["primitives"]:
+        raise Unreadable(f"{path}: the record holds no primitive")
+    for prim in record["primitives"]:
+        for key in ("model", "w", "l", "dummies", "centroid", "row"):
+            if key not in prim:
+                raise Unreadable(f"{path}: primitive {prim['name']} has no '{key}' line")
+        if len(prim["roles"]) < 2 or not prim["rings"] or prim["rings"][0]["what"] != "ring":
+            raise Unreadable(f"{path}: primitive {prim['name']} needs two roles or more and its ring")
+        if prim["rings"][0]["kind"] not in ("ntap", "ptap"):
+            raise Unreadable(f"{path}: ring kind '{prim['rings'][0]['kind']}' is unknown")
+    return record
+
+
+def read_kit(arguments):
+    """Read the kit's layers, label layers and connections from the arguments."""
+    layers, labels, stack = {}, {}, []
+    for argument in arguments:
+        key, _, value = argument.partition("=")
+        if key == "stack":
+            stack = [tuple(pair.split(":")) for pair in value.split(",")]
+            continue
+        try:
+            layer, datatype = (int(part) for part in value.split("/"))
+        except ValueError:
+            raise Unreadable(f"cannot read layer argument '{argument}'") from None
+        if key.endswith(".label"):
+            labels[key[:-len(".label")]] = (layer, datatype)
+        else:
+            layers[key] = (layer, datatype)
+    for needed in ("diff", "poly", "m1", "nwell"):
+        if needed not in layers:
+            raise Unreadable(f"the kit gives no '{needed}' layer")
+    if not stack:
+        raise Unreadable("the kit gives no stack of connections")
+    return layers, labels, stack
+
+
+class Cell:
+    """One built cell, flattened, with its nets traced from the labels."""
+
+    def __init__(self, gds, name, layers, labels, stack):
+        layout = db.Layout()
+        try:
+            layout.read(gds)
+        except RuntimeError as error:
+            raise Unreadable(f"cannot read GDS {gds}: {error}") from None
+        top = layout.cell(name)
+        if top is None:
+            raise Unreadable(f"GDS {gds} has no cell {name}")
+        layout.flatten(top.cell_index(), -1, True)
+        self.nm = layout.dbu * 1000
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        regions = {}
+        for key, (layer, datatype) in layers.items():
+            index = layout.find_layer(layer, datatype)
+            if index is None:
+                index = layout.layer(layer, datatype)
+            regions[key] = self.l2n.make_polygon_layer(index, key)
+
+        # split the diffusion into gates, source and drain, and taps
+        diff, poly = regions["diff"], regions["poly"]
+        device = diff.interacting(poly)
+        regions["sd"] = device - poly
+        self.l2n.register(regions["sd"], "sd")
+        if "tap" not in regions:
+            regions["tap"] = diff.not_interacting(poly)
+            self.l2n.register(regions["tap"], "tap")
+
+        # connect the stack and the labels
+        for lower, upper in stack:
+            if lower not in regions or upper not in regions:
+                raise Unreadable(f"the stack names an unknown layer in {lower}:{upper}")
+            self.l2n.connect(regions[lower])
+            self.l2n.connect(regions[upper])
+            self.l2n.connect(regions[lower], regions[upper])
+        for key, (layer, datatype) in labels.items():
+            index = layout.find_layer(layer, datatype)
+            if index is None or key not in regions:
+                continue
+            self.l2n.connect(regions[key], self.l2n.make_text_layer(index, key + ".label"))
+        self.l2n.extract_netlist()
+        self.regions = regions
+
+        # take the geometry from flat copies, because a boolean on a region
+        # of the netlist store leaves later probes of that region empty
+        self.shapes = {}
+        for key, region in regions.items():
+            flat = db.Region()
+            for polygon in region.each():
+                flat.insert(polygon)
+            self.shapes[key] = flat
+        self.gates = (self.shapes["diff"].interacting(self.shapes["poly"]) & self.shapes["poly"]).merged()
+
+    def um(self, value):
+        return value * self.nm / 1000
+
+    def net(self, layer, x, y):
+        """Name the net at a point of a layer, '?' where it has no label and '-' where it has no shape."""
+        net = self.l2n.probe_net(self.regions[layer], db.Point(x, y))
+        if net is None:
+            return "-"
+        return net.name or "?"
+
+
+def fingers_of(cell):
+    """List every gate with its size and the nets of its gate and sides."""
+    result = []
+    for gate in cell.gates.each():
+        box = gate.bbox()
+        cx, cy = box.center().x, box.center().y
+        probe = round(5 / cell.nm)
+        result.append({
+            "box": box, "rectangle": gate.is_box(), "area": gate.area(),
+            "x": cx, "y": cy,
+            "gate": cell.net("poly", cx, cy),
+            "sides": sorted((cell.net("sd", box.left - probe, cy),
+                             cell.net("sd", box.right + probe, cy))),
+        })
+    return sorted(result, key=lambda finger: (finger["x"], finger["y"]))
+
+
+def place(cell, x, y):
+    return f"at ({cell.um(x):.3f}, {cell.um(y):.3f}) um"
+
+
+def check_fingers(cell, prim, fingers, fail, say):
+    """Hold every finger to its role, its size and its row end."""
+    name = prim["name"]
+    rail = prim["rings"][0]["net"]
+    counts = {role: 0 for role in prim["roles"]}
+    for finger in fingers:
+        finger["role"] = None
+        for role, nets in prim["roles"].items():
+            if finger["gate"] == nets["gate"] and finger["sides"] == nets["sides"]:
+                finger["role"] = role
+        if finger["role"] is None and finger["gate"] == rail and finger["sides"] == [rail, rail]:
+            finger["role"] = "dummy"
+        if finger["role"] is None:
+            fail("dummy", name, f"a finger {place(cell, finger['x'], finger['y'])} has its gate on "
+                 f"{finger['gate']} and its sides on {' and '.join(finger['sides'])}, so it is no "
+                 f"{' or '.join(prim['roles'])} and no dummy tied to {rail}")
+        elif finger["role"] != "dummy":
+            counts[finger["role"]] += 1
+
+        # hold the drawn size to the call, with L across the gate
+        width, length = finger["box"].height(), finger["box"].width()
+        if not finger["rectangle"]:
+            fail("finger", name, f"the gate {place(cell, finger['x'], finger['y'])} is no rectangle")
+        elif (round(width * cell.nm), round(length * cell.nm)) != (prim["w"], prim["l"]):
+            fail("finger", name, f"the finger {place(cell, finger['x'], finger['y'])} is drawn "
+                 f"W {cell.um(width):g} um, L {cell.um(length):g} um; the call asked for "
+                 f"W {prim['w'] / 1000:g} um, L {prim['l'] / 1000:g} um")
+
+    for role, nets in prim["roles"].items():
+        if counts[role] != nets["count"]:
+            fail("finger", name, f"{role} has {counts[role]} fingers; the call asked for {nets['count']}")
+
+    # count the dummies at each row end
+    roles = [finger["role"] for finger in fingers]
+    for side, order in (("left", roles), ("right", roles[::-1])):
+        ends = next((index for index, role in enumerate(order) if role != "dummy"), len(order))
+        if ends < prim["dummies"]:
+            finger = fingers[0] if side == "left" else fingers[-1]
+            fail("dummy", name, f"the {side} row end {place(cell, finger['x'], finger['y'])} has {ends} "
+                 f"of the {prim['dummies']} dummy fingers tied to {rail} that the call asked for")
+    tally = ", ".join(f"{role} {count}" for role, count in counts.items())
+    say(f"{name}: active fingers {tally}, dummies {roles.count('dummy')}")
+
+
+def pitch_of(values):
+    """The smallest step between distinct unit centres, or None for one column."""
+    steps = [b - a for a, b in zip(sorted(set(values)), sorted(set(values))[1:])]
+    return min(steps) if steps else None
+
+
+def check_centroid(cell, prim, fingers, grid, fail, say):
+    """Hold each role's gate-area centroid to the centre of the active fingers.
+
+    A capacitor-array bit of one unit, and the terminating unit, cannot sit on
+    the centre of an even array, so such a unit must sit in a unit cell next to
+    it instead: within one unit pitch of the centre in x and in y.
+    """
+    name = prim["name"]
+    active = [finger for finger in fingers if finger["role"] in prim["roles"]]
+    if not active:
+        fail("centroid", name, "no active finger was found, so no centroid can be taken")
+        return
+    left = min(finger["box"].left for finger in active)
+    right = max(finger["box"].right for finger in active)
+    bottom = min(finger["box"].bottom for finger in active)
+    top = max(finger["box"].top for finger in active)
+    cx, cy = (left + right) / 2, (bottom + top) / 2
+    pitch = (pitch_of([finger["x"] for finger in active]), pitch_of([finger["y"] for finger in active]))
+    say(f"{name}: centre of the active fingers {place(cell, cx, cy)}")
+    for role in prim["roles"]:
+        members = [finger for finger in active if finger["role"] == role]
+        if not members:
+            continue
+        area = sum(finger["area"] for finger in members)
+        x = sum(finger["area"] * finger["x"] for finger in members) / area
+        y = sum(finger["area"] * finger["y"] for finger in members) / area
+        dx, dy = (x - cx) * cell.nm, (y - cy) * cell.nm
+        say(f"{name}: centroid of {role} {place(cell, x, y)}, off the centre by "
+            f"{dx:+.1f} nm in x and {dy:+.1f} nm in y")
+        if not prim["centroid"]:
+            continue
+        if prim["type"] == "caparray" and len(members) == 1:
+            reach = [step * cell.nm if step else 0 for step in pitch]
+            if abs(dx) > reach[0] or abs(dy) > reach[1]:
+                fail("centroid", name, f"the single unit of {role} {place(cell, x, y)} is "
+                     f"{dx:+.1f} nm in x and {dy:+.1f} nm in y off the centre, not in a unit "
+                     f"cell next to it")
+        elif abs(dx) > grid or abs(dy) > grid:
+            fail("centroid", name, f"the centroid of {role} {place(cell, x, y)} is "
+                 f"{dx:+.1f} nm in x and {dy:+.1f} nm in y off the centre; at most {grid} nm is allowed")
+
+
+def loops(region):
+    """Every polygon of a region that closes round a hole, with its filled hull."""
+    result = []
+    for polygon in region.merged().each():
+        if polygon.holes():
+            result.append((db.Region(polygon), db.Region(db.Polygon(list(polygon.each_point_hull())))))
+    return sorted(result, key=lambda item: item[1].area())
+
+
+def gap(cell, region):
+    """Find where an open ring of a region is cut."""
+    reach = round(GAP_REACH / cell.nm)
+    closed = region.sized(reach).sized(-reach)
+    missing = closed - region
+    if missing.is_empty():
+        return None
+    return missing.bbox().center()
+
+
+def check_rings(cell, prim, fingers, fail, say):
+    """Find each ring as one closed loop of tap and metal 1 round the fingers."""
+    name = prim["name"]
+    inside = db.Region()
+    for finger in fingers:
+        inside.insert(finger["box"])
+    tap, metal, nwell = cell.shapes["tap"], cell.shapes["m1"], cell.shapes["nwell"]
+    for ring in prim["rings"]:
+        kind = ring["kind"]
+        label = f"the {'guard' if ring['what'] == 'ring' else 'shield'} ring ({kind} on {ring['net']})"
+        taps = tap - nwell if kind == "ptap" else tap & nwell
+        found = None
+        for loop, filled in loops(taps):
+            if (inside - filled).is_empty() and (loop & inside).is_empty():
+                found = (loop, filled)
+                break
+        if found is None:
+            where = gap(cell, taps)
+            spot = f", cut {place(cell, where.x, where.y)}" if where else ""
+            fail("ring", name, f"{label} is no closed loop of tap diffusion round the fingers{spot}")
+            continue
+        loop, filled = found
+
+        # find the metal 1 loop that sits on the tap loop
+        closed = [m for m, hull in loops(metal) if not (m & loop).is_empty()
+                  and (inside - hull).is_empty()]
+        if not closed:
+            where = gap(cell, metal.interacting(loop))
+            spot = f", cut {place(cell, where.x, where.y)}" if where else ""
+            fail("ring", name, f"{label} has no closed loop of metal 1 on its taps{spot}")
+        else:
+            box = loop.bbox()
+            net = cell.net("tap", box.center().x, box.bottom + round(10 / cell.nm))
+            if net != ring["net"]:
+                fail("ring", name, f"{label} is on net {net}, not on {ring['net']}")
+            else:
+                say(f"{name}: {label} is closed round {len(fingers)} fingers")
+        inside = filled
+
+
+def main(arguments):
+    if len(arguments) < 3:
+        sys.stderr.write("usage: check.py GDS RECORD LAYER=L/D ... stack=A:B,...\n")
+        return 2
+    gds, path = arguments[0], arguments[1]
+    failures = []
+
+    def fail(rule, prim, text):
+        failures.append(rule)
+        print(f"lah::check: FAIL {rule}: {prim}: {text}")
+
+    def say(text):
+        print(f"lah::check: {text}")
+
+    try:
+        record = read_record(path)
+        layers, labels, stack = read_kit(arguments[2:])
+        if len(record["primitives"]) != 1:
+            raise Unreadable(f"{path}: a cell of {len(record['primitives'])} primitives cannot be checked yet")
+        prim = record["primitives"][0]
+        cell = Cell(gds, prim["name"], layers, labels, stack)
+    except Unreadable as error:
+        print(f"lah::check: FAIL: {error}")
+        return 2
+
+    fingers = fingers_of(cell)
+    if not fingers:
+        fail("finger", prim["name"], "the cell holds no gate at all")
+    else:
+        check_fingers(cell, prim, fingers, fail, say)
+        check_centroid(cell, prim, fingers, record["grid"], fail, say)
+        check_rings(cell, prim, fingers, fail, say)
+    if failures:
+        print(f"lah::check: {prim['name']} on {record['kit']}: {len(failures)} failures "
+              f"({', '.join(sorted(set(failures)))})")
+        return 1
+    say(f"{prim['name']} on {record['kit']}: clean")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

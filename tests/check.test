@@ -1,0 +1,266 @@
+# lah::check tests
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require lah
+set scratch [makeDirectory check_scratch]
+set built [file join $scratch built]
+set checker [file join $root lib lah check_cells.tcl]
+set calls [file join $here cases check_cells.tcl]
+
+# layers of each kit that a ring cut goes through, tap diffusion first
+set ring_layers {
+    sky130 {65/44 66/44 67/20 67/44 68/20}
+    sg13g2 {1/0 6/0 8/0}
+}
+set diffusion {sky130 65/20 sg13g2 1/0}
+
+# build the test cells once on each kit
+puts "building [file tail $calls] on sky130 in magic"
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set env(LAH_ARGS) [list sky130 $calls $built]
+exec magic -dnull -noconsole -rcfile $magicrc [file join $root lib lah build.tcl] </dev/null >/dev/null 2>@1
+unset env(LAH_ARGS)
+puts "building [file tail $calls] on sg13g2"
+exec [info nameofexecutable] [file join $root lib lah build.tcl] sg13g2 $calls $built >/dev/null 2>@1
+
+# copy one built cell into a case folder of its own
+proc case {kit cell name} {
+    set folder [file join $::scratch $name]
+    file delete -force $folder
+    file mkdir [file join $folder $kit gds]
+    file copy [file join $::built $kit gds $cell.gds] [file join $folder $kit gds]
+    file copy [file join $::built $kit $cell.lah] [file join $folder $kit]
+    return $folder
+}
+
+# damage a case's GDS
+proc damage {folder kit cell args} {
+    exec $::env(PYTHON_EXE) [file join $::here damage.py] [file join $folder $kit gds $cell.gds] $cell {*}$args
+}
+
+# run the checker and return its exit status and its failure lines
+proc check {folder kit cell} {
+    set status [catch {exec [info nameofexecutable] $::checker $kit $folder $cell 2>@1} output]
+    set lines [lmap line [split $output \n] {
+        if {![string match "*FAIL*" $line]} continue
+        set line
+    }]
+    return "$status [join $lines \n]"
+}
+
+# take one figure line of the checker's report
+proc report {folder kit cell pattern} {
+    catch {exec [info nameofexecutable] $::checker $kit $folder $cell 2>@1} output
+    return [lsearch -all -inline -glob [split $output \n] $pattern]
+}
+
+foreach kit {sky130 sg13g2} {
+    # pass the clean cells
+    foreach cell {pair ringed mirror} {
+        test check-$kit-1.$cell "a clean $cell passes on $kit" -body {
+            check [case $kit $cell clean] $kit $cell
+        } -result {0 }
+    }
+
+    # find a dummy missing at each row end in turn
+    test check-$kit-2.1 "a pair short of its left dummy fails on $kit" -body {
+        set folder [case $kit pair drop_left]
+        damage $folder $kit pair drop 0
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL dummy: pair: the left row end * has 0 of the 1 dummy fingers tied to vdd**}
+
+    test check-$kit-2.2 "a pair short of its right dummy fails on $kit" -body {
+        set folder [case $kit pair drop_right]
+        damage $folder $kit pair drop -1
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL dummy: pair: the right row end * has 0 of the 1 dummy fingers tied to vdd**}
+
+    # find dummies on another net than the record's ring net
+    test check-$kit-2.3 "dummies tied to another net than the call's fail on $kit" -body {
+        set folder [case $kit pair other_rail]
+        set path [file join $folder $kit pair.lah]
+        set text [lah::read_file $path]
+        set handle [open $path w]
+        puts -nonewline $handle [string map {"ring ntap vdd" "ring ntap vbias"} $text]
+        close $handle
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL dummy: pair: a finger at * has its gate on vdd and its sides on vdd and vdd, so it is no A or B and no dummy tied to vbias*FAIL ring: pair: the guard ring (ntap on vbias) is on net vdd, not on vbias*}
+
+    # hold the centroid to one grid step, with A moved left and with B moved left
+    # (row D A B B A A B B A D: A at 1 4 5 8, B at 2 3 6 7)
+    test check-$kit-3.1 "A one grid step left of B passes on $kit" -body {
+        set folder [case $kit pair a_one_step]
+        damage $folder $kit pair move -5 1 4 5 8
+        check $folder $kit pair
+    } -result {0 }
+
+    test check-$kit-3.2 "A two grid steps left of B fails on $kit" -body {
+        set folder [case $kit pair a_two_steps]
+        damage $folder $kit pair move -10 1 4 5 8
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL centroid: pair: the centroid of B * is +10.0 nm in x and +0.0 nm in y off the centre; at most 5 nm**}
+
+    test check-$kit-3.3 "B one grid step left of A passes on $kit" -body {
+        set folder [case $kit pair b_one_step]
+        damage $folder $kit pair move -5 2 3 6 7
+        check $folder $kit pair
+    } -result {0 }
+
+    test check-$kit-3.4 "B two grid steps left of A fails on $kit" -body {
+        set folder [case $kit pair b_two_steps]
+        damage $folder $kit pair move -10 2 3 6 7
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL centroid: pair: the centroid of B * is -10.0 nm in x and +0.0 nm in y off the centre**}
+
+    # compare the centroid figures with a hand calculation: the leftmost A
+    # moved 40 nm left moves A's centroid 40/4 = 10 nm left and the centre of
+    # the active row 40/2 = 20 nm left, so A sits 10 nm and B 20 nm right of it
+    test check-$kit-3.5 "the centroid figures agree with a hand calculation on $kit" -body {
+        set folder [case $kit pair hand]
+        damage $folder $kit pair move -40 1
+        list [report $folder $kit pair "lah::check: pair: centroid of A*"] \
+            [report $folder $kit pair "lah::check: pair: centroid of B*"]
+    } -match glob -result {{{*off the centre by +10.0 nm in x and +0.0 nm in y}} {{*off the centre by +20.0 nm in x and +0.0 nm in y}}}
+
+    test check-$kit-3.6 "a mirror's reference two grid steps off fails on $kit" -body {
+        set folder [case $kit mirror reference_off]
+        damage $folder $kit mirror move -10 3
+        check $folder $kit mirror
+    } -match glob -result {1 *FAIL centroid: mirror: the centroid of R * is -10.0 nm in x**}
+
+    # find a gap in each ring
+    test check-$kit-4.1 "a guard ring with a gap fails on $kit" -body {
+        set folder [case $kit pair gap]
+        damage $folder $kit pair gap inner {*}[dict get $ring_layers $kit]
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL ring: pair: the guard ring (ntap on vdd) is no closed loop of tap diffusion round the fingers, cut at (**}
+
+    test check-$kit-4.2 "a shield ring with a gap fails on $kit" -body {
+        set folder [case $kit ringed shield_gap]
+        damage $folder $kit ringed gap outer {*}[dict get $ring_layers $kit]
+        check $folder $kit ringed
+    } -match glob -result {1 *FAIL ring: ringed: the shield ring (ptap on vss) is no closed loop**}
+
+    # find a finger drawn 10 nm narrow
+    test check-$kit-5.1 "a finger 10 nm narrow fails on $kit" -body {
+        set folder [case $kit pair narrow]
+        damage $folder $kit pair narrow 1 10 [dict get $diffusion $kit]
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL finger: pair: the finger at * is drawn W 0.99 um, L 0.5 um; the call asked for W 1 um, L 0.5 um*}
+}
+
+# fail on inputs that cannot be read
+test check-6.1 {a missing GDS fails} -body {
+    set folder [case sg13g2 pair no_gds]
+    file delete [file join $folder sg13g2 gds pair.gds]
+    check $folder sg13g2 pair
+} -match glob -result {1 *FAIL: pair: cannot read *pair.gds*}
+
+test check-6.2 {a missing record fails} -body {
+    set folder [case sg13g2 pair no_record]
+    file delete [file join $folder sg13g2 pair.lah]
+    check $folder sg13g2 pair
+} -match glob -result {1 *FAIL: pair: cannot read *pair.lah*}
+
+test check-6.3 {a garbled record fails} -body {
+    set folder [case sg13g2 pair garbled]
+    set handle [open [file join $folder sg13g2 pair.lah] a]
+    puts $handle "finger wide 500"
+    close $handle
+    check $folder sg13g2 pair
+} -match glob -result {1 *FAIL: *finger width 'wide' is no whole number*}
+
+test check-6.4 {a record without its finger line fails} -body {
+    set folder [case sg13g2 pair no_finger]
+    set path [file join $folder sg13g2 pair.lah]
+    set text [lah::read_file $path]
+    set handle [open $path w]
+    puts -nonewline $handle [regsub -line {^finger .*\n} $text ""]
+    close $handle
+    check $folder sg13g2 pair
+} -match glob -result {1 *FAIL: *primitive pair has no 'w' line*}
+
+test check-6.5 {a GDS that is no GDS fails} -body {
+    set folder [case sg13g2 pair not_gds]
+    set handle [open [file join $folder sg13g2 gds pair.gds] w]
+    puts $handle "not a layout"
+    close $handle
+    check $folder sg13g2 pair
+} -match glob -result {1 *FAIL: cannot read GDS **}
+
+test check-6.6 {a GDS without the record's cell fails} -body {
+    set folder [case sg13g2 pair other_cell]
+    file copy -force [file join $built sg13g2 gds mirror.gds] [file join $folder sg13g2 gds pair.gds]
+    check $folder sg13g2 pair
+} -match glob -result {1 *FAIL: GDS * has no cell pair*}
+
+test check-6.7 {an empty build folder fails} -body {
+    lah::kit sg13g2
+    lah::check -build [file join $scratch nothing]
+} -returnCodes error -match glob -result {lah::check: no built cell in *}
+
+test check-6.8 {a check without PYTHON_EXE fails} -setup {
+    set saved $env(PYTHON_EXE)
+    unset env(PYTHON_EXE)
+} -body {
+    lah::kit sg13g2
+    lah::check -build $built pair
+} -cleanup {
+    set env(PYTHON_EXE) $saved
+} -returnCodes error -result {lah::check: PYTHON_EXE must name a Python with the klayout module}
+
+# keep what each call asked for in its record
+test check-7.1 {the record holds the calls and what they ask for} -body {
+    lrange [split [lah::read_file [file join $built sky130 ringed.lah]] \n] 1 end
+} -result {{kit sky130} {grid 5} {call lah::pair ringed -dev pfet_01v8 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 1} {call lah::guard ringed -ring ntap -net s -shield vss} {primitive ringed pair} {device sky130_fd_pr__pfet_01v8 pmos} {finger 1000 500} {dummies 1} {centroid 1} {row ABBA} {role A ga da s 2} {role B gb db s 2} {ring ntap s} {shield ptap vss} {}}
+
+# hold the bits of a 6-bit capacitor array to the centroid rule
+proc array_case {name} {
+    set status 0
+    if {[catch {exec $::env(PYTHON_EXE) [file join $::here array_centroid.py] \
+            [file join $::here cases array6_$name.txt] 2>@1} output options]} {
+        set status [lindex [dict get $options -errorcode] 2]
+    }
+    return "$status $output"
+}
+
+test check-8.1 {a 6-bit array with each bit turned about the centre passes} -body {
+    array_case centred
+} -result {0 }
+
+test check-8.2 {bit 0 and the terminating unit swapped, both next to the centre, pass} -body {
+    array_case bit0_next
+} -result {0 }
+
+test check-8.3 {bit 0 in a corner fails} -body {
+    array_case bit0_corner
+} -match glob -result {1 FAIL centroid: the single unit of 0 at (0.000, 70.000) um is -35000.0 nm in x and +35000.0 nm in y off the centre, not in a unit cell next to it*}
+
+test check-8.4 {bit 0 one cell past the centre's cells fails} -body {
+    array_case bit0_second
+} -match glob -result {1 FAIL centroid: the single unit of 0 at (30.000, 50.000) um is -5000.0 nm in x and +15000.0 nm in y off the centre*}
+
+# move one unit of bit 4 left and right: 10 um over 16 units is 625 nm
+test check-8.5 {a unit of bit 4 moved left fails} -body {
+    array_case bit4_left
+} -match glob -result {1 FAIL centroid: the centroid of 4 at (34.375, 35.000) um is -625.0 nm in x*}
+
+test check-8.6 {a unit of bit 4 moved right fails} -body {
+    array_case bit4_right
+} -match glob -result {1 FAIL centroid: the centroid of 4 at (35.625, 35.000) um is +625.0 nm in x*}
+
+test check-8.7 {a ragged array fails to read} -body {
+    array_case ragged
+} -match glob -result {2 array_centroid: *has no rows of equal length*}
+
+test check-8.8 {a missing array fails to read} -body {
+    array_case missing
+} -match glob -result {2 array_centroid: cannot read *}
+
+cleanupTests

@@ -1,0 +1,102 @@
+# Damage a built cell
+
+# Run as "python damage.py GDS CELL OPERATION ...". The tests and the planted
+# faults use it on copies, to show that lah::check finds each kind of damage.
+#   drop INDEX                  delete a unit finger
+#   move DX INDEX ...           move unit fingers by DX nanometres
+#   narrow INDEX NM DIFF        make one finger's diffusion NM narrower
+#   gap WHICH RING LAYER ...    cut the inner or outer loop of layer RING,
+#                               and each LAYER, across its top side
+# INDEX counts unit fingers from the left from 0, or from the right from -1.
+# Layers are given as L/D.
+import sys
+
+import klayout.db as db
+
+CUT = 1000
+
+
+def layer_of(layout, text):
+    number, datatype = (int(part) for part in text.split("/"))
+    return layout.layer(number, datatype)
+
+
+def fingers(top):
+    """Every unit instance of the top cell, left to right."""
+    found = [inst for inst in top.each_inst()]
+    if not found:
+        raise SystemExit("damage: the cell has no unit instance")
+    return sorted(found, key=lambda inst: (inst.trans.disp.x, inst.trans.disp.y))
+
+
+def pick(top, index):
+    units = fingers(top)
+    position = int(index)
+    if not -len(units) <= position < len(units):
+        raise SystemExit(f"damage: no finger {index} among {len(units)}")
+    return units[position]
+
+
+def drop(layout, top, index):
+    pick(top, index).delete()
+
+
+def move(layout, top, dx, *indices):
+    chosen = [pick(top, index) for index in indices]
+    for inst in chosen:
+        trans = inst.trans
+        inst.trans = db.Trans(trans.rot, trans.is_mirror(), trans.disp.x + int(dx), trans.disp.y)
+
+
+def narrow(layout, top, index, nanometres, diff):
+    inst = pick(top, index)
+    box = inst.bbox()
+    inst.flatten()
+    shapes = top.shapes(layer_of(layout, diff))
+    inside = [shape for shape in shapes.each() if shape.bbox().inside(box)]
+    if not inside:
+        raise SystemExit("damage: the finger has no diffusion to narrow")
+    for shape in inside:
+        piece = shape.bbox()
+        shape.box = db.Box(piece.left, piece.bottom, piece.right, piece.top - int(nanometres))
+
+
+def gap(layout, top, which, ring, *layers):
+    loops = [polygon for polygon in db.Region(top.shapes(layer_of(layout, ring))).merged().each()
+             if polygon.holes()]
+    if not loops:
+        raise SystemExit("damage: the cell has no closed ring to cut")
+    loops.sort(key=lambda polygon: polygon.bbox().area())
+    if which not in ("inner", "outer"):
+        raise SystemExit(f"damage: cut the inner or the outer loop, not '{which}'")
+    chosen = loops[0] if which == "inner" else loops[-1]
+    outer = chosen.bbox()
+    hole = db.Polygon(list(chosen.each_point_hole(0))).bbox()
+    middle = outer.center().x
+    cut = db.Region(db.Box(middle - CUT // 2, hole.top, middle + CUT // 2, outer.top))
+    for text in (ring,) + layers:
+        index = layer_of(layout, text)
+        kept = db.Region(top.shapes(index)) - cut
+        top.shapes(index).clear()
+        top.shapes(index).insert(kept)
+
+
+OPERATIONS = {"drop": drop, "move": move, "narrow": narrow, "gap": gap}
+
+
+def main(arguments):
+    if len(arguments) < 3 or arguments[2] not in OPERATIONS:
+        raise SystemExit(f"usage: damage.py GDS CELL {'|'.join(OPERATIONS)} ...")
+    path, name, operation = arguments[:3]
+    layout = db.Layout()
+    layout.read(path)
+    top = layout.cell(name)
+    if top is None:
+        raise SystemExit(f"damage: {path} has no cell {name}")
+    OPERATIONS[operation](layout, top, *arguments[3:])
+    layout.write(path)
+    print(f"damage: {operation} {' '.join(arguments[3:])} on {name} in {path}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -2,11 +2,13 @@
 
 lahprims is a Tcl library of matched analog primitives. You describe a matched structure once, as a short call list, and the library draws it on SKY130 and on IHP SG13G2 with the same placement, the same routing and the same matching rules. Each primitive comes with its SPICE schematic, written from the call and not from the layout, so that LVS compares two independent views.
 
-The first primitive is the matched pair with its guard ring. The example call list builds the input pair of a PMOS differential stage:
+The first primitives are the matched pair and the current mirror, each in its guard ring. The example call list builds the input pair of a PMOS differential stage and a 1:4 NMOS mirror:
 
 ```tcl
 lah::pair in -dev sg13_lv_pmos -w 4 -l 0.5 -nf 8 -pattern ABBA -dummies 2
 lah::guard in -ring ntap -shield vss
+lah::mirror tail -dev sg13_lv_nmos -ratio 1:4 -l 1 -centroid
+lah::guard tail -ring ptap
 ```
 
 ## Set-up and use
@@ -31,7 +33,9 @@ The test command ends with a line `N passed, N failed`. `make example KIT=sky130
 
 The project's sign-off is the `signoff` command, which this project needs but does not contain. `make signoff` builds the example and the edge call lists and runs `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml`. Each run checks DRC with the kit's decks, LVS, extraction and the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
 
-`.ci/run` runs the test command, builds every layout and netlist from source and runs `signoff run` on both configurations.
+Each configuration also plants three faults, each in a copy of the project with its build (`tests/faults/`). The first deletes one dummy of pair `in` from its built GDS, and `make check` must fail and print `dummy`. The second cuts the guard ring of pair `in` across its top side, and `make check` must fail and print `ring`. The third sets the Makefile's kits to `nokit`, and `make example` must fail with the list of known kits. Each leaves the call list as it is, so the call record still asks for what was meant.
+
+`.ci/run` runs the test command, builds every layout and netlist from source, runs `make check` and runs `signoff run` on both configurations.
 
 ## Calls
 
@@ -71,9 +75,36 @@ Each kit draws a device only at some sizes, and a call that asks for another siz
 
 The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies and with a ring and a shield on the source net, and the pair `short` (5 um by 0.15 um), which once broke the metal 1 spacing on SG13G2. `make edges` builds them, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, and rings and shields on `s`, `tail`, `sub` and the rails. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
 
+### lah::mirror NAME -dev D -ratio K:M -l L [-w W] [-dummies N] [-centroid]
+
+Builds a current mirror of K reference units and M output units in one row. Each unit is one finger of width W and length L. The reference is diode-connected inside the cell, so every gate sits on the reference drain. N dummy fingers stand at each row end and are tied as the pair's dummies are.
+
+| Option | Meaning | Refused when |
+|---|---|---|
+| `-dev` | transistor name of either kit (table above) | unknown on the selected kit |
+| `-ratio` | reference and output units, such as `1:4` | not two whole numbers from 1 to 256 joined by a colon, or both numbers odd with `-centroid` |
+| `-l` | channel length, um | as `-l` of a pair |
+| `-w` | width of one finger, um, 1 by default | as `-w` of a pair |
+| `-dummies` | dummy fingers at each row end, 1 by default | not a whole number from 0 to 16 |
+| `-centroid` | a flag without a value, which arranges the units about one centroid | given twice or with a value |
+
+With `-centroid` the row reads the same from both ends, so the reference and the output share one centroid exactly. A 1:4 mirror is drawn as `OOROO` and a 2:2 mirror as `ROOR`, where R is a reference unit and O an output unit. Where one count is odd, one of its units takes the centre. The device with fewer units in each half is spread evenly over that half, so a 2:6 mirror is drawn as `OOROOROO` and a 4:4 mirror as `ROROOROR`.
+
+A ratio whose two numbers are both odd, such as 1:1, 1:3 or 3:5, is refused with `-centroid`. The common centre then falls halfway between two units, where an odd number of units cannot balance, so no row puts both devices on it. Ask for 2:2 instead of 1:1, or build a 1:1 load with `lah::pair`. Without `-centroid` the K reference units are followed by the M output units, and every ratio is accepted.
+
+| Port | Description |
+|---|---|
+| `ref` | reference drain, joined to every gate inside the cell |
+| `out` | output drain |
+| `s` | common source |
+| ring net | well and dummies (`-net`, default `vdd` or `vss`) |
+| shield net | outer substrate ring (`-shield`), where given |
+
+In the schematic the devices are `XNAME_ref` with `m` equal to K and `XNAME_out` with `m` equal to M. A guard ring or shield on `ref` or `out` is refused.
+
 ### lah::guard NAME -ring ntap|ptap [-net NET] [-shield NET]
 
-Draws a closed ring of tap diffusion, with contacts and metal 1 all round, around primitive NAME. The ring ties the well of the pair, so a PMOS pair takes an `ntap` ring and an NMOS pair a `ptap` ring. `-net` names the ring's net, `vdd` for `ntap` and `vss` for `ptap` by default. The dummies tie to this net, which is the net of their well. A ring on the pair's source net (`-net s` or `-shield s`) is joined to both source tracks inside the cell. `-shield` adds an outer ring of substrate taps on another net around an `ntap` ring. A pair must have a guard before it can be built.
+Draws a closed ring of tap diffusion, with contacts and metal 1 all round, around primitive NAME. The ring ties the well of the primitive, so a PMOS primitive takes an `ntap` ring and an NMOS primitive a `ptap` ring. `-net` names the ring's net, `vdd` for `ntap` and `vss` for `ptap` by default. The dummies tie to this net, which is the net of their well. A ring on the source net (`-net s` or `-shield s`) is joined to the source tracks inside the cell. `-shield` adds an outer ring of substrate taps on another net around an `ntap` ring. Every primitive must have a guard before it can be built.
 
 ### Ports of a pair cell
 
@@ -93,6 +124,23 @@ Every finger is a unit device of its own with its own diffusion, drawn by the ki
 
 Fingers of A keep their gate contact on top and fingers of B are mirrored about the row's centre line. The metal 2 tracks are therefore mirror-symmetric: gate A, drain B and source above the row, and gate B, drain A and source below. Each matched track spans the same length, so A and B nets see the same coupling. Metal 1 straps join each finger to its tracks, and metal 3 joins the two source tracks at both row ends. The dummies are covered by a metal 1 plate that runs into the guard ring, so gate, source and drain of each dummy sit on the ring's net, as does its well. Where a ring is on the source net, both source tracks run out on metal 2 to the ring's two sides and drop onto its metal 1 there. Port labels sit on the tracks and on the rings.
 
+Every unit of a mirror keeps its gate contact on top. One metal 2 track above the row joins every gate. Below the row the reference drains, the output drains and the common source each have a track, in that order from the row outward. Metal 3 joins the gate track to the reference drain track at both row ends, which diode-connects the reference. The gate, reference drain and source tracks run to the row ends, and the output track spans the fingers, as the pair's gate and drain tracks do. A ring on the source net is joined to the source track as for the pair.
+
+## Layout checks
+
+`make check` holds every built cell of each kit to what its calls asked for. Beside each cell's layout the build writes a call record, `build/KIT/NAME.lah`. It holds the primitive's calls and what they ask for in nanometres: the device, the finger size, the dummies at each row end, the order of the fingers, the nets of each device's gate, drain and source, and the rings. The record comes from the calls, never from the layout. `lah::check` reads the GDS back with KLayout's Python API (`$PYTHON_EXE`), traces each net from the port labels, and holds the layout to the record by four rules.
+
+| Rule | Fails when |
+|---|---|
+| `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net |
+| `centroid` | the gate-area centroid of a device (A or B of a pair, the reference or output of a mirror) lies more than one grid step (5 nm) from the centre of the active fingers in x or in y. A bit of a capacitor array that has one unit, and the array's terminating unit, must instead lie in a unit cell next to the centre, within one unit pitch of it in x and in y. A mirror built without `-centroid` is not held to this rule. |
+| `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind, with a closed loop of metal 1 on it, round every finger and on the net that the call names |
+| `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for |
+
+Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
+
+`lah::caparray` is not built yet, so the capacitor-array part of the centroid rule has so far run only on array plans (`tests/cases/array6_*.txt`) and not on a drawn array.
+
 ## Repository
 
 | Path | Contents |
@@ -101,5 +149,5 @@ Fingers of A keep their gate contact on top and fingers of B are mirrored about 
 | `design/examples/` | the example call list |
 | `benches/` | the measurement scripts that `signoff` runs |
 | `signoff/` | sign-off configurations, locked limits, `pending` |
-| `tests/` | tcltest suites, `cases/` for inputs written here |
+| `tests/` | tcltest suites, `cases/` for inputs written here, `faults/` for the planted faults |
 | `doc/` | design review table and datasheets |
