@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. K1 comes from reasoning about ``lah::check``'s own rules. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -140,5 +140,11 @@ This table holds every failing case found in the plan, its severity, the fix and
      - ``tests/shapes.test`` (shapes-3 draws rings in a fresh session and finds each where asked); the example and edge cells of SKY130 built before and after the change are equal on every layer
      - mended
 
+   * - K1
+     - ``lah::check`` took the structure's centre from the bounding box of the active fingers. Every B finger of a pair lifted by two grid steps (10 nm) moved that centre up by one step, so A and B each stayed within one step of it while their centroids lay 10 nm apart, and the check passed. Found by reasoning and shown by a test before the check was first committed to CI.
+     - medium
+     - The ``centroid`` rule also holds the devices' centroids to each other within one grid step.
+     - ``tests/check.test`` (check-3.7: B lifted one step passes; check-3.8: B lifted two steps fails, on both kits)
+     - mended
 
 Watch item, found by reasoning and not yet decided: a ptap ring or a shield ring on ``s`` puts substrate taps on the pair's common source, so that node is tied to the substrate, which is the chip's ground. The library accepts such calls and draws them clean in DRC and LVS, and the edge cells ``min_nfet_01v8_lvt`` and ``long_pmos`` use them. Only a pair whose source is ground wants it, and such a pair would name the ring's net ``vss``. Whether ``lah::guard`` should refuse it is open.

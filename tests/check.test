@@ -118,6 +118,20 @@ foreach kit {sky130 sg13g2} {
         check $folder $kit pair
     } -match glob -result {1 *FAIL centroid: pair: the centroid of B * is -10.0 nm in x and +0.0 nm in y off the centre**}
 
+    # lift every B finger: the centre of the row moves up half as far, so each
+    # device alone stays within one grid step of it while A and B part by two
+    test check-$kit-3.7 "B one grid step up passes on $kit" -body {
+        set folder [case $kit pair b_up_one]
+        damage $folder $kit pair lift 5 2 3 6 7
+        check $folder $kit pair
+    } -result {0 }
+
+    test check-$kit-3.8 "B two grid steps up fails on $kit" -body {
+        set folder [case $kit pair b_up_two]
+        damage $folder $kit pair lift 10 2 3 6 7
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL centroid: pair: the centroids of A and B are +0.0 nm in x and -10.0 nm in y apart; at most 5 nm is allowed*}
+
     # compare the centroid figures with a hand calculation: the leftmost A
     # moved 40 nm left moves A's centroid 40/4 = 10 nm left and the centre of
     # the active row 40/2 = 20 nm left, so A sits 10 nm and B 20 nm right of it

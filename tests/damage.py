@@ -4,6 +4,7 @@
 # faults use it on copies, to show that lah::check finds each kind of damage.
 #   drop INDEX                  delete a unit finger
 #   move DX INDEX ...           move unit fingers by DX nanometres
+#   lift DY INDEX ...           move unit fingers up by DY nanometres
 #   narrow INDEX NM DIFF        make one finger's diffusion NM narrower
 #   gap WHICH RING LAYER ...    cut the inner or outer loop of layer RING,
 #                               and each LAYER, across its top side
@@ -41,11 +42,19 @@ def drop(layout, top, index):
     pick(top, index).delete()
 
 
-def move(layout, top, dx, *indices):
+def shift(top, dx, dy, indices):
     chosen = [pick(top, index) for index in indices]
     for inst in chosen:
         trans = inst.trans
-        inst.trans = db.Trans(trans.rot, trans.is_mirror(), trans.disp.x + int(dx), trans.disp.y)
+        inst.trans = db.Trans(trans.rot, trans.is_mirror(), trans.disp.x + dx, trans.disp.y + dy)
+
+
+def move(layout, top, dx, *indices):
+    shift(top, int(dx), 0, indices)
+
+
+def lift(layout, top, dy, *indices):
+    shift(top, 0, int(dy), indices)
 
 
 def narrow(layout, top, index, nanometres, diff):
@@ -81,7 +90,7 @@ def gap(layout, top, which, ring, *layers):
         top.shapes(index).insert(kept)
 
 
-OPERATIONS = {"drop": drop, "move": move, "narrow": narrow, "gap": gap}
+OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap}
 
 
 def main(arguments):

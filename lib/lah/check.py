@@ -265,6 +265,7 @@ def check_centroid(cell, prim, fingers, grid, fail, say):
     cx, cy = (left + right) / 2, (bottom + top) / 2
     pitch = (pitch_of([finger["x"] for finger in active]), pitch_of([finger["y"] for finger in active]))
     say(f"{name}: centre of the active fingers {place(cell, cx, cy)}")
+    centroids = {}
     for role in prim["roles"]:
         members = [finger for finger in active if finger["role"] == role]
         if not members:
@@ -283,9 +284,22 @@ def check_centroid(cell, prim, fingers, grid, fail, say):
                 fail("centroid", name, f"the single unit of {role} {place(cell, x, y)} is "
                      f"{dx:+.1f} nm in x and {dy:+.1f} nm in y off the centre, not in a unit "
                      f"cell next to it")
-        elif abs(dx) > grid or abs(dy) > grid:
-            fail("centroid", name, f"the centroid of {role} {place(cell, x, y)} is "
-                 f"{dx:+.1f} nm in x and {dy:+.1f} nm in y off the centre; at most {grid} nm is allowed")
+        else:
+            centroids[role] = (x, y)
+            if abs(dx) > grid or abs(dy) > grid:
+                fail("centroid", name, f"the centroid of {role} {place(cell, x, y)} is "
+                     f"{dx:+.1f} nm in x and {dy:+.1f} nm in y off the centre; at most {grid} nm is allowed")
+
+    # hold the devices to each other too, because a centre taken from the
+    # fingers moves half as far as one device that moves across the row
+    roles = list(centroids)
+    for index, first in enumerate(roles):
+        for second in roles[index + 1:]:
+            dx = (centroids[first][0] - centroids[second][0]) * cell.nm
+            dy = (centroids[first][1] - centroids[second][1]) * cell.nm
+            if abs(dx) > grid or abs(dy) > grid:
+                fail("centroid", name, f"the centroids of {first} and {second} are {dx:+.1f} nm in x "
+                     f"and {dy:+.1f} nm in y apart; at most {grid} nm is allowed")
 
 
 def loops(region):
