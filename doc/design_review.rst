@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. K1 comes from reasoning about ``lah::check``'s own rules. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -146,5 +146,37 @@ This table holds every failing case found in the plan, its severity, the fix and
      - The ``centroid`` rule also holds the devices' centroids to each other within one grid step.
      - ``tests/check.test`` (check-3.7: B lifted one step passes; check-3.8: B lifted two steps fails, on both kits)
      - mended
+   * - K2
+     - ``lah::check`` told an ntap ring from a ptap ring by the n-well alone. An ntap guard ring drawn under p+ implant, or a ptap ring without its p+ implant, passed.
+     - medium
+     - An ntap ring must lie inside the n-well, under no p+ implant and, where the kit draws one, wholly under n+ implant. A ptap ring must stay out of every n-well, under no n+ implant and wholly under p+ implant.
+     - ``tests/check.test`` (check-4.4: an ntap guard ring under p+ implant fails, on both kits)
+     - mended
+   * - K3
+     - A ring on ``s`` carries its own ``s`` label, and ``lah::check`` compared net names only. With the vias from the source tracks to the ring removed, the layout held two nets named ``s`` and the check passed.
+     - high
+     - The ring's extracted net must be the same net as every finger terminal of that name, and not only carry the name.
+     - ``tests/check.test`` (check-4.5: the vias of a ring on ``s`` removed, on both kits)
+     - mended
+   * - K4
+     - A tap ring cut at one corner so that its sides still touch at a single point passed, because a merge joins shapes that touch at a corner.
+     - medium
+     - Loops are found with shapes that touch only at a corner kept apart.
+     - ``tests/check.test`` (check-4.3, on both kits)
+     - mended
+   * - K5
+     - ``lah::check`` read the ring's net at one point, 10 nm above the bottom of the ring's bounding box at its centre. A short tap stub below the ring anywhere else moved that point off the ring, and a good ring failed as "on net -".
+     - low
+     - The net is read at a point inside the loop itself.
+     - ``tests/check.test`` (check-4.6: a 100 nm tap stub below the guard ring passes, on both kits)
+     - mended
+   * - K6
+     - The record names its kit, but ``lah::check`` never compared it with the kit it checked, so a SKY130 record held a SG13G2 layout and passed.
+     - low
+     - ``lah::check`` fails a record of another kit as unreadable.
+     - ``tests/check.test`` (check-6.9)
+     - mended
+
+Watch item from the probe, judged no fault: where the guard ring's metal 1 is cut beside a row end, the metal 1 on the taps can still close through the part of the dummy plate that lies over the ring, so the ring passes. The metal over the taps is then still one closed loop, which is what the ``ring`` rule asks for.
 
 Watch item, found by reasoning and not yet decided: a ptap ring or a shield ring on ``s`` puts substrate taps on the pair's common source, so that node is tied to the substrate, which is the chip's ground. The library accepts such calls and draws them clean in DRC and LVS, and the edge cells ``min_nfet_01v8_lvt`` and ``long_pmos`` use them. Only a pair whose source is ground wants it, and such a pair would name the ring's net ``vss``. Whether ``lah::guard`` should refuse it is open.

@@ -19,6 +19,8 @@ set ring_layers {
     sg13g2 {1/0 6/0 8/0}
 }
 set diffusion {sky130 65/20 sg13g2 1/0}
+set via1 {sky130 68/44 sg13g2 19/0}
+set pimplant {sky130 94/20 sg13g2 14/0}
 
 # build the test cells once on each kit
 puts "building [file tail $calls] on sky130 in magic"
@@ -161,6 +163,31 @@ foreach kit {sky130 sg13g2} {
         check $folder $kit ringed
     } -match glob -result {1 *FAIL ring: ringed: the shield ring (ptap on vss) is no closed loop**}
 
+    # hold each ring to its kind, its corners and its net
+    test check-$kit-4.3 "a guard ring closed only at a corner point fails on $kit" -body {
+        set folder [case $kit pair corner]
+        damage $folder $kit pair corner inner {*}[dict get $ring_layers $kit]
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL ring: pair: the guard ring (ntap on vdd) is no closed loop of tap diffusion round the fingers*}
+
+    test check-$kit-4.4 "an ntap guard ring under p+ implant fails on $kit" -body {
+        set folder [case $kit pair implant]
+        damage $folder $kit pair cover inner [lindex [dict get $ring_layers $kit] 0] [dict get $pimplant $kit]
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL ring: pair: the guard ring (ntap on vdd) is drawn with p+ implant*}
+
+    test check-$kit-4.5 "a ring on s cut off the source tracks fails on $kit" -body {
+        set folder [case $kit ringed untied]
+        damage $folder $kit ringed strip inner [lindex [dict get $ring_layers $kit] 0] [dict get $via1 $kit]
+        check $folder $kit ringed
+    } -match glob -result {1 *FAIL ring: ringed: the guard ring (ntap on s) is apart from the net s of 4 fingers, * although both are labelled s*}
+
+    test check-$kit-4.6 "a short tap stub below a ring passes on $kit" -body {
+        set folder [case $kit pair stub]
+        damage $folder $kit pair stub inner [lindex [dict get $ring_layers $kit] 0]
+        check $folder $kit pair
+    } -result {0 }
+
     # find a finger drawn 10 nm narrow
     test check-$kit-5.1 "a finger 10 nm narrow fails on $kit" -body {
         set folder [case $kit pair narrow]
@@ -213,6 +240,12 @@ test check-6.6 {a GDS without the record's cell fails} -body {
     file copy -force [file join $built sg13g2 gds mirror.gds] [file join $folder sg13g2 gds pair.gds]
     check $folder sg13g2 pair
 } -match glob -result {1 *FAIL: GDS * has no cell pair*}
+
+test check-6.9 {a record of another kit fails} -body {
+    set folder [case sg13g2 pair other_kit]
+    file copy -force [file join $built sky130 pair.lah] [file join $folder sg13g2 pair.lah]
+    check $folder sg13g2 pair
+} -match glob -result {1 *FAIL: *pair.lah records a build on sky130, not on sg13g2*}
 
 test check-6.7 {an empty build folder fails} -body {
     lah::kit sg13g2

@@ -8,6 +8,11 @@
 #   narrow INDEX NM DIFF        make one finger's diffusion NM narrower
 #   gap WHICH RING LAYER ...    cut the inner or outer loop of layer RING,
 #                               and each LAYER, across its top side
+#   corner WHICH RING LAYER ... cut the loop's top left corner, so that its
+#                               left and top sides touch at one point only
+#   cover WHICH RING LAYER      draw LAYER over the whole loop
+#   strip WHICH RING LAYER      delete the shapes of LAYER on the loop
+#   stub WHICH RING             add a short tap of layer RING below the loop
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
 # Layers are given as L/D.
 import sys
@@ -70,27 +75,62 @@ def narrow(layout, top, index, nanometres, diff):
         shape.box = db.Box(piece.left, piece.bottom, piece.right, piece.top - int(nanometres))
 
 
-def gap(layout, top, which, ring, *layers):
+def loop_of(layout, top, which, ring):
+    """The outer box and the hole's box of the inner or outer loop of a layer."""
     loops = [polygon for polygon in db.Region(top.shapes(layer_of(layout, ring))).merged().each()
              if polygon.holes()]
     if not loops:
         raise SystemExit("damage: the cell has no closed ring to cut")
-    loops.sort(key=lambda polygon: polygon.bbox().area())
     if which not in ("inner", "outer"):
-        raise SystemExit(f"damage: cut the inner or the outer loop, not '{which}'")
+        raise SystemExit(f"damage: pick the inner or the outer loop, not '{which}'")
+    loops.sort(key=lambda polygon: polygon.bbox().area())
     chosen = loops[0] if which == "inner" else loops[-1]
-    outer = chosen.bbox()
-    hole = db.Polygon(list(chosen.each_point_hole(0))).bbox()
-    middle = outer.center().x
-    cut = db.Region(db.Box(middle - CUT // 2, hole.top, middle + CUT // 2, outer.top))
-    for text in (ring,) + layers:
+    return chosen.bbox(), db.Polygon(list(chosen.each_point_hole(0))).bbox()
+
+
+def cut(layout, top, box, layers):
+    for text in layers:
         index = layer_of(layout, text)
-        kept = db.Region(top.shapes(index)) - cut
+        kept = db.Region(top.shapes(index)) - db.Region(box)
         top.shapes(index).clear()
         top.shapes(index).insert(kept)
 
 
-OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap}
+def gap(layout, top, which, ring, *layers):
+    outer, hole = loop_of(layout, top, which, ring)
+    middle = outer.center().x
+    cut(layout, top, db.Box(middle - CUT // 2, hole.top, middle + CUT // 2, outer.top), (ring,) + layers)
+
+
+def corner(layout, top, which, ring, *layers):
+    outer, hole = loop_of(layout, top, which, ring)
+    cut(layout, top, db.Box(outer.left, hole.top, hole.left, outer.top), (ring,) + layers)
+
+
+def cover(layout, top, which, ring, layer):
+    outer, hole = loop_of(layout, top, which, ring)
+    top.shapes(layer_of(layout, layer)).insert(outer)
+
+
+def strip(layout, top, which, ring, layer):
+    outer, hole = loop_of(layout, top, which, ring)
+    shapes = top.shapes(layer_of(layout, layer))
+    doomed = [shape for shape in shapes.each() if shape.bbox().overlaps(outer)
+              and not shape.bbox().inside(hole)]
+    if not doomed:
+        raise SystemExit("damage: no shape of that layer sits on the loop")
+    for shape in doomed:
+        shapes.erase(shape)
+
+
+def stub(layout, top, which, ring):
+    outer, hole = loop_of(layout, top, which, ring)
+    left = outer.left + outer.width() // 4
+    top.shapes(layer_of(layout, ring)).insert(db.Box(left, outer.bottom - 100, left + 1000, outer.bottom))
+
+
+OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
+              "corner": corner, "cover": cover, "strip": strip, "stub": stub}
 
 
 def main(arguments):

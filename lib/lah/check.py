@@ -1,6 +1,6 @@
 # Layout rules of lah::check
 
-# Run by lah::check as "python check.py GDS RECORD LAYER=L/D ... stack=A:B,...".
+# Run by lah::check as "python check.py GDS RECORD kit=KIT LAYER=L/D ... stack=A:B,...".
 # It prints one line per finding and exits 0 when clean, 1 when a rule
 # fails and 2 when an input cannot be read.
 import sys
@@ -86,9 +86,12 @@ def read_record(path):
 
 def read_kit(arguments):
     """Read the kit's layers, label layers and connections from the arguments."""
-    layers, labels, stack = {}, {}, []
+    layers, labels, stack, kit = {}, {}, [], None
     for argument in arguments:
         key, _, value = argument.partition("=")
+        if key == "kit":
+            kit = value
+            continue
         if key == "stack":
             stack = [tuple(pair.split(":")) for pair in value.split(",")]
             continue
@@ -103,9 +106,9 @@ def read_kit(arguments):
     for needed in ("diff", "poly", "m1", "nwell"):
         if needed not in layers:
             raise Unreadable(f"the kit gives no '{needed}' layer")
-    if not stack:
-        raise Unreadable("the kit gives no stack of connections")
-    return layers, labels, stack
+    if not stack or kit is None:
+        raise Unreadable("the kit gives no name or no stack of connections")
+    return kit, layers, labels, stack
 
 
 class Cell:
@@ -167,12 +170,16 @@ class Cell:
     def um(self, value):
         return value * self.nm / 1000
 
-    def net(self, layer, x, y):
-        """Name the net at a point of a layer, '?' where it has no label and '-' where it has no shape."""
+    def net_key(self, layer, x, y):
+        """Name the net at a point of a layer and tell it apart from others of that name."""
         net = self.l2n.probe_net(self.regions[layer], db.Point(x, y))
         if net is None:
-            return "-"
-        return net.name or "?"
+            return ("-", None)
+        return (net.name or "?", net.cluster_id)
+
+    def net(self, layer, x, y):
+        """Name the net at a point of a layer, '?' where it has no label and '-' where it has no shape."""
+        return self.net_key(layer, x, y)[0]
 
 
 def fingers_of(cell):
@@ -182,12 +189,12 @@ def fingers_of(cell):
         box = gate.bbox()
         cx, cy = box.center().x, box.center().y
         probe = round(5 / cell.nm)
+        keys = [cell.net_key("poly", cx, cy), cell.net_key("sd", box.left - probe, cy),
+                cell.net_key("sd", box.right + probe, cy)]
         result.append({
             "box": box, "rectangle": gate.is_box(), "area": gate.area(),
-            "x": cx, "y": cy,
-            "gate": cell.net("poly", cx, cy),
-            "sides": sorted((cell.net("sd", box.left - probe, cy),
-                             cell.net("sd", box.right + probe, cy))),
+            "x": cx, "y": cy, "keys": keys,
+            "gate": keys[0][0], "sides": sorted((keys[1][0], keys[2][0])),
         })
     return sorted(result, key=lambda finger: (finger["x"], finger["y"]))
 
@@ -303,9 +310,13 @@ def check_centroid(cell, prim, fingers, grid, fail, say):
 
 
 def loops(region):
-    """Every polygon of a region that closes round a hole, with its filled hull."""
+    """Every polygon of a region that closes round a hole, with its filled hull.
+
+    Shapes that only touch at a corner stay apart, so a ring closed through
+    a single point is no loop.
+    """
     result = []
-    for polygon in region.merged().each():
+    for polygon in region.merged(True, 0).each():
         if polygon.holes():
             result.append((db.Region(polygon), db.Region(db.Polygon(list(polygon.each_point_hull())))))
     return sorted(result, key=lambda item: item[1].area())
@@ -315,10 +326,35 @@ def gap(cell, region):
     """Find where an open ring of a region is cut."""
     reach = round(GAP_REACH / cell.nm)
     closed = region.sized(reach).sized(-reach)
-    missing = closed - region
-    if missing.is_empty():
+    pieces = list((closed - region).merged().each())
+    if not pieces:
         return None
-    return missing.bbox().center()
+
+    # take the largest piece, because closing also fills small notches
+    return max(pieces, key=lambda piece: piece.area()).bbox().center()
+
+
+def point_in(region):
+    """A point inside a region of rectilinear polygons."""
+    for polygon in region.each():
+        for piece in polygon.decompose_trapezoids():
+            return piece.bbox().center()
+    return None
+
+
+def implant_problem(cell, loop, kind):
+    """Say how a tap loop's well and implants disagree with its kind, if they do."""
+    shapes = cell.shapes
+    wanted, other = ("nimplant", "pimplant") if kind == "ntap" else ("pimplant", "nimplant")
+    if kind == "ntap" and not (loop - shapes["nwell"]).is_empty():
+        return "is not inside the n-well everywhere"
+    if kind == "ptap" and not (loop & shapes["nwell"]).is_empty():
+        return "reaches into an n-well"
+    if other in shapes and not (loop & shapes[other]).is_empty():
+        return f"is drawn with {other[0]}+ implant"
+    if wanted in shapes and not (loop - shapes[wanted]).is_empty():
+        return f"is not covered by {wanted[0]}+ implant everywhere"
+    return None
 
 
 def check_rings(cell, prim, fingers, fail, say):
@@ -343,27 +379,39 @@ def check_rings(cell, prim, fingers, fail, say):
             fail("ring", name, f"{label} is no closed loop of tap diffusion round the fingers{spot}")
             continue
         loop, filled = found
+        inside = filled
+        problem = implant_problem(cell, loop, kind)
+        if problem:
+            fail("ring", name, f"{label} {problem}")
 
-        # find the metal 1 loop that sits on the tap loop
-        closed = [m for m, hull in loops(metal) if not (m & loop).is_empty()
-                  and (inside - hull).is_empty()]
-        if not closed:
-            where = gap(cell, metal.interacting(loop))
+        # hold the metal 1 on the taps to a loop of its own
+        on_taps = metal & loop
+        if not loops(on_taps):
+            where = gap(cell, on_taps)
             spot = f", cut {place(cell, where.x, where.y)}" if where else ""
             fail("ring", name, f"{label} has no closed loop of metal 1 on its taps{spot}")
-        else:
-            box = loop.bbox()
-            net = cell.net("tap", box.center().x, box.bottom + round(10 / cell.nm))
-            if net != ring["net"]:
-                fail("ring", name, f"{label} is on net {net}, not on {ring['net']}")
-            else:
-                say(f"{name}: {label} is closed round {len(fingers)} fingers")
-        inside = filled
+            continue
+
+        # find the ring's net, and every finger terminal named alike on it
+        point = point_in(loop)
+        net = cell.net("tap", point.x, point.y)
+        if net != ring["net"]:
+            fail("ring", name, f"{label} is on net {net}, not on {ring['net']}")
+            continue
+        ring_key = cell.net_key("tap", point.x, point.y)
+        apart = [finger for finger in fingers
+                 if any(key[0] == net and key != ring_key for key in finger["keys"])]
+        if apart:
+            finger = apart[0]
+            fail("ring", name, f"{label} is apart from the net {net} of {len(apart)} fingers, "
+                 f"the first {place(cell, finger['x'], finger['y'])}, although both are labelled {net}")
+            continue
+        say(f"{name}: {label} is closed round {len(fingers)} fingers")
 
 
 def main(arguments):
     if len(arguments) < 3:
-        sys.stderr.write("usage: check.py GDS RECORD LAYER=L/D ... stack=A:B,...\n")
+        sys.stderr.write("usage: check.py GDS RECORD kit=KIT LAYER=L/D ... stack=A:B,...\n")
         return 2
     gds, path = arguments[0], arguments[1]
     failures = []
@@ -377,7 +425,9 @@ def main(arguments):
 
     try:
         record = read_record(path)
-        layers, labels, stack = read_kit(arguments[2:])
+        kit, layers, labels, stack = read_kit(arguments[2:])
+        if record["kit"] != kit:
+            raise Unreadable(f"{path} records a build on {record['kit']}, not on {kit}")
         if len(record["primitives"]) != 1:
             raise Unreadable(f"{path}: a cell of {len(record['primitives'])} primitives cannot be checked yet")
         prim = record["primitives"][0]

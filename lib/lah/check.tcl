@@ -31,7 +31,7 @@ proc lah::check {args} {
     }
 
     # pass the kit's layers and connections
-    set layers {}
+    set layers [list kit=$kit]
     dict for {name pair} [dict get $table check layers] {
         lappend layers $name=$pair
     }
