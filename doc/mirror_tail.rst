@@ -23,7 +23,7 @@ Ports
 Results
 -------
 
-The figures below come from ``signoff run signoff/prims_sky130.toml`` and ``signoff run signoff/prims_sg13g2.toml`` on the commit that added this page, after ``make example edges``, and from ``make check`` on the same build. Both runs ended SIGNOFF OPEN, with DRC, LVS, extraction and the planted faults passed and only the rows of primitives not built yet open. No bench measures the mirror yet.
+The figures below come from ``.ci/run`` on a clean clone of commit ``f343bc8``: its ``signoff run`` of ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``, and its ``make check``, both on the cells that its ``make example edges`` built. Both runs ended SIGNOFF OPEN, with DRC, LVS, extraction and the planted faults passed and only the rows of primitives not built yet open. No bench measures the mirror yet.
 
 .. list-table::
    :header-rows: 1
