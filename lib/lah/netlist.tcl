@@ -6,6 +6,22 @@ proc lah::size {nanometres} {
     return "[um $nanometres][dict get $table spice_unit]"
 }
 
+# name each device of a primitive: its role in the row, its instance suffix,
+# its drain, gate and source nets and its unit count
+proc lah::devices {prim} {
+    switch [dict get $prim type] {
+        pair {
+            set nf [dict get $prim nf]
+            return [list [list A a da ga s $nf] [list B b db gb s $nf]]
+        }
+        mirror {
+            lassign [dict get $prim ratio] reference output
+            return [list [list R ref ref ref s $reference] [list O out out ref s $output]]
+        }
+    }
+    error "lah::devices: no devices for a primitive of type [dict get $prim type]"
+}
+
 # write the SPICE schematic of a primitive's cell
 proc lah::schematic {name} {
     variable prims
@@ -15,19 +31,11 @@ proc lah::schematic {name} {
     set body [dict get $prim ring net]
     set size [list w=[size [dict get $prim w]] l=[size [dict get $prim l]] {*}[dict get $prim device params]]
 
-    # give each device its drain, gate and source, and its unit count
-    if {$type eq "pair"} {
-        set nf [dict get $prim nf]
-        set devices [list a "da ga s" $nf b "db gb s" $nf]
-    } else {
-        lassign [dict get $prim ratio] reference output
-        set devices [list ref "ref ref s" $reference out "out ref s" $output]
-    }
-
     set lines [list "* $name: lah $type written by lah::schematic from its call" \
         ".subckt $name [join [ports $name]]"]
-    foreach {device nets count} $devices {
-        lappend lines "X${name}_$device $nets $body $model [join $size] m=$count"
+    foreach device [devices $prim] {
+        lassign $device role suffix drain gate source count
+        lappend lines "X${name}_$suffix $drain $gate $source $body $model [join $size] m=$count"
     }
     lappend lines ".ends $name"
     return "[join $lines \n]\n"

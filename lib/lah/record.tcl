@@ -21,21 +21,6 @@ foreach command {pair mirror guard} {
     }
 }
 
-# name each role of a primitive with its gate, drain and source nets and count
-proc lah::roles {prim} {
-    switch [dict get $prim type] {
-        pair {
-            set nf [dict get $prim nf]
-            return [list A [list ga da s $nf] B [list gb db s $nf]]
-        }
-        mirror {
-            lassign [dict get $prim ratio] reference output
-            return [list R [list ref ref s $reference] O [list ref out s $output]]
-        }
-    }
-    error "lah::roles: no roles for a primitive of type [dict get $prim type]"
-}
-
 # write the call record of one primitive
 proc lah::record {name path} {
     variable kit
@@ -57,8 +42,9 @@ proc lah::record {name path} {
         "dummies [dict get $prim dummies]" \
         "centroid $centroid" \
         "row [dict get $prim row]"
-    foreach {role nets} [roles $prim] {
-        lappend lines "role $role $nets"
+    foreach device [devices $prim] {
+        lassign $device role suffix drain gate source count
+        lappend lines "role $role $gate $drain $source $count"
     }
     set ring [dict get $prim ring]
     lappend lines "ring [dict get $ring type] [dict get $ring net]"
