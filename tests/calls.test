@@ -507,7 +507,7 @@ test calls-7.11 {a shield on another net is recorded} -setup {
     lah::reset
 } -result vss
 
-# refuse a ring net that is a drain or gate
+# refuse a ring net that is a terminal
 test calls-8.1 {-net da fails as a terminal of the pair} -setup {
     lah::kit sky130
     pair p
@@ -515,7 +515,7 @@ test calls-8.1 {-net da fails as a terminal of the pair} -setup {
     lah::guard p -ring ntap -net da
 } -cleanup {
     lah::reset
-} -returnCodes error -match glob -result {lah::guard p: -net da is a drain or gate of the pair itself}
+} -returnCodes error -match glob -result {lah::guard p: -net da is a terminal of the pair itself}
 
 test calls-8.2 {each drain and gate is refused as ring or shield net} -setup {
     lah::kit sky130
@@ -525,7 +525,7 @@ test calls-8.2 {each drain and gate is refused as ring or shield net} -setup {
     foreach option {-net -shield} {
         foreach net {da db ga gb} {
             catch {lah::guard p -ring ntap $option $net} message
-            lappend result [string match "*$option $net is a drain or gate*" $message]
+            lappend result [string match "*$option $net is a terminal of*" $message]
         }
     }
     return $result
@@ -643,7 +643,7 @@ set bad_calls {
         {no primitive named 'out'}
     drain_ring {lah::pair out -dev nfet_01v8 -w 1 -l 0.5 -nf 4 -pattern ABBA -dummies 1
         lah::guard out -ring ptap -net da}
-        {-net da is a drain or gate}
+        {-net da is a terminal of}
 }
 set number 0
 foreach kit {sky130 sg13g2} {

@@ -30,7 +30,10 @@ set step [expr {[dict exists $rules device_step] ? [dict get $rules device_step]
 set fine_below [expr {[dict exists $rules finger_fine_below] ? [dict get $rules finger_fine_below] : 0}]
 set fine_step [expr {[dict exists $rules finger_fine_step] ? [dict get $rules finger_fine_step] : $step}]
 
-set names [lsort [dict keys $lah::devices]]
+# draw transistors only, because a pair takes no other device
+set names [lsort [dict keys [dict filter $lah::devices script {name device} {
+    expr {[dict get $device class] in {nmos pmos}}
+}]]]
 puts "# $count random legal pair calls on $kit, seed $seed, written by tests/draw_calls.tcl"
 for {set i 0} {$i < $count} {incr i} {
     set dev [pick $names]

@@ -82,7 +82,7 @@ set refusals [readme_table $readme {Option Meaning {Refused when}}]
 
 # every call name of a kit has exactly one row
 foreach kit {sky130 sg13g2} {
-    test limits-1.$kit "$kit: the size table holds every call name once" -body {
+    test limits-1.$kit "$kit: the size table holds every transistor call name once" -body {
         set named {}
         foreach row $sizes {
             if {[kit_name [lindex $row 0]] eq $kit} {
@@ -90,7 +90,9 @@ foreach kit {sky130 sg13g2} {
             }
         }
         lah::kit $kit
-        set known [lsort [dict keys $lah::devices]]
+        set known [lsort [dict keys [dict filter $lah::devices script {name device} {
+            expr {[dict get $device class] in {nmos pmos}}
+        }]]]
         list [expr {[lsort $named] eq $known}] [expr {[lsort -unique $named] eq $known}] [llength $known]
     } -result {1 1 6}
 }

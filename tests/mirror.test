@@ -341,7 +341,7 @@ test mirror-8.1 {ref and out are refused as ring or shield net} -setup {
     return $result
 } -cleanup {
     lah::reset
-} -result {{lah::guard m: -net ref is a drain or gate of the mirror itself} {lah::guard m: -net out is a drain or gate of the mirror itself} {lah::guard m: -shield ref is a drain or gate of the mirror itself} {lah::guard m: -shield out is a drain or gate of the mirror itself}}
+} -result {{lah::guard m: -net ref is a terminal of the mirror itself} {lah::guard m: -net out is a terminal of the mirror itself} {lah::guard m: -shield ref is a terminal of the mirror itself} {lah::guard m: -shield out is a terminal of the mirror itself}}
 
 test mirror-8.2 {a pair's own nets are free for a mirror's ring, and the mirror's for a pair's} -setup {
     lah::kit sky130

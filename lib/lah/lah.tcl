@@ -327,13 +327,17 @@ proc lah::check_net {command option net prim} {
     if {![regexp {^[a-z][a-z0-9_]*$} $net]} {
         error "$command: $option must be a net name of a-z, 0-9 and _, got '$net'"
     }
-    if {$net in [terminal_nets [dict get $prim type]]} {
-        error "$command: $option $net is a drain or gate of the [dict get $prim type] itself"
+    if {$net in [terminal_nets $prim]} {
+        error "$command: $option $net is a terminal of the [dict get $prim type] itself"
     }
 }
 
-# name the drain and gate nets of a primitive, which no ring may take
-proc lah::terminal_nets {type} {
+# name the signal nets of a primitive, which no ring may take
+proc lah::terminal_nets {prim} {
+    set type [dict get $prim type]
+    if {$type ni {pair mirror}} {
+        return [terminal_nets_$type $prim]
+    }
     return [dict get {pair {da db ga gb} mirror {ref out}} $type]
 }
 
@@ -387,7 +391,10 @@ proc lah::centroids {row {devices {A B}}} {
 proc lah::ports {name} {
     variable prims
     set prim [dict get $prims $name]
-    set result [concat [terminal_nets [dict get $prim type]] s]
+    set result [terminal_nets $prim]
+    if {[dict get $prim type] in {pair mirror}} {
+        lappend result s
+    }
     if {[dict exists $prim ring]} {
         set net [dict get $prim ring net]
         if {$net ni $result} {
@@ -410,7 +417,8 @@ proc lah::ready {} {
         error "lah::build: the call list defines no primitive"
     }
     foreach name $order {
-        if {![dict exists $prims $name ring]} {
+        set class [dict get $prims $name device class]
+        if {$class ne "cap" && ![dict exists $prims $name ring]} {
             error "lah::build: [dict get $prims $name type] $name has no guard ring, so nothing ties its well"
         }
     }
@@ -462,9 +470,13 @@ proc lah::build {calls folder} {
     }
     foreach name $order {
         puts "lah: building $name on $kit"
-        lassign [${backend}::unit [dict get $prims $name] $abstracts] unit abstract
+
+        # draw resistor and capacitor units by their own back-end procedures
+        set class [dict get $prims $name device class]
+        set kind [expr {$class in {res cap} ? "_$class" : ""}]
+        lassign [${backend}::unit$kind [dict get $prims $name] $abstracts] unit abstract
         set plan [place $name $abstract]
-        ${backend}::draw $plan $unit $gds
+        ${backend}::draw$kind $plan $unit $gds
         set handle [open [file join $out $name.spice] w]
         puts -nonewline $handle [schematic $name]
         close $handle

@@ -27,6 +27,9 @@ proc lah::schematic {name} {
     variable prims
     set prim [dict get $prims $name]
     set type [dict get $prim type]
+    if {$type ni {pair mirror}} {
+        return [schematic_$type $name]
+    }
     set model [dict get $prim device model]
     set body [dict get $prim ring net]
     set size [list w=[size [dict get $prim w]] l=[size [dict get $prim l]] {*}[dict get $prim device params]]

@@ -15,7 +15,7 @@ proc lah::remember {words code result operation} {
     }
 }
 
-foreach command {pair mirror guard} {
+foreach command {pair mirror resarray caparray guard} {
     if {[info commands ::lah::$command] ne ""} {
         trace add execution ::lah::$command leave lah::remember
     }
@@ -35,6 +35,12 @@ proc lah::record {name path} {
     }
 
     # state what the calls ask for, in nanometres
+    set type [dict get $prim type]
+    if {$type ni {pair mirror}} {
+        lappend lines {*}[record_$type $name]
+        write_lines $path $lines
+        return
+    }
     set centroid [expr {[dict get $prim type] eq "pair" || [dict get $prim centroid]}]
     lappend lines "primitive $name [dict get $prim type]" \
         "device [dict get $prim device model] [dict get $prim device class]" \
@@ -52,6 +58,10 @@ proc lah::record {name path} {
         lappend lines "shield ptap [dict get $ring shield]"
     }
 
+    write_lines $path $lines
+}
+
+proc lah::write_lines {path lines} {
     set handle [open $path w]
     puts $handle [join $lines \n]
     close $handle

@@ -3,6 +3,8 @@
 # Lengths are in nanometres on the kit's 5 nm grid.
 set pmos {class pmos well nwell wmin 150 lmin 130 model sg13_lv_pmos pcell pmos params {ng=1}}
 set nmos {class nmos well pwell wmin 150 lmin 130 model sg13_lv_nmos pcell nmos params {ng=1}}
+set rppd {class res model rppd pcell rppd}
+set cmim {class cap model cap_cmim pcell cmim}
 
 dict create \
     name sg13g2 \
@@ -15,6 +17,11 @@ dict create \
         pfet_01v8      $pmos \
         sg13_lv_pmos   $pmos \
         pfet_01v8_lvt  $pmos \
+        rppd           $rppd \
+        res_xhigh_po   $rppd \
+        res_high_po    $rppd \
+        cap_cmim       $cmim \
+        cap_mim_m3_1   $cmim \
     ] \
     layers {
         diff {1 0} poly {5 0} m1 {8 0} m2 {10 0} m3 {30 0} nwell {31 0}

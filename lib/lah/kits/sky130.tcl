@@ -3,6 +3,9 @@
 # Lengths are in nanometres on the kit's 5 nm grid.
 set pfet {class pmos well nwell wmin 420 lmin 150 params {}}
 set nfet {class nmos well pwell wmin 420 lmin 150 params {}}
+set xhigh {class res model sky130_fd_pr__res_xhigh_po}
+set high {class res model sky130_fd_pr__res_high_po}
+set mim {class cap model sky130_fd_pr__cap_mim_m3_1}
 
 dict create \
     name sky130 \
@@ -15,6 +18,11 @@ dict create \
         sg13_lv_pmos   [dict merge $pfet {model sky130_fd_pr__pfet_01v8}] \
         pfet_01v8_lvt  [dict merge $pfet {model sky130_fd_pr__pfet_01v8_lvt lmin 350}] \
         nfet_01v8_lvt  [dict merge $nfet {model sky130_fd_pr__nfet_01v8_lvt}] \
+        rppd           $xhigh \
+        res_xhigh_po   $xhigh \
+        res_high_po    $high \
+        cap_cmim       $mim \
+        cap_mim_m3_1   $mim \
     ] \
     layers {
         diff {65 20} poly {66 20} li {67 20} m1 {68 20} m2 {69 20} m3 {70 20}
