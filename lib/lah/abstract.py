@@ -89,6 +89,40 @@ def abstract(gds, cell_name, layers):
     return f"{text} span {{{' '.join(spans)}}}\n"
 
 
+def resistor(gds, cell_name, layers):
+    """Read one unit resistor: its body, its two heads on metal 1 and its box."""
+    layout = db.Layout()
+    layout.read(gds)
+    cell = layout.cell(cell_name)
+    if cell is None:
+        raise SystemExit(f"abstract: no cell {cell_name} in {gds}")
+    dbu = layout.dbu
+
+    def region(name):
+        number, datatype = layers[name]
+        index = layout.find_layer(number, datatype)
+        return db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+
+    body = region("resbody")
+    metal = region("m1")
+    if body.count() != 1 or metal.count() != 2:
+        raise SystemExit(f"abstract: cell {cell_name} needs one resistor body and two heads on metal 1, "
+                         f"found {body.count()} and {metal.count()}")
+
+    # tell the heads apart by their side of the body
+    box = body.bbox()
+    heads = sorted((polygon.bbox() for polygon in metal.each()), key=lambda head: head.bottom)
+    if heads[0].center().y >= box.bottom or heads[1].center().y <= box.top:
+        raise SystemExit(f"abstract: cell {cell_name} has its heads beside its body, not below and above it")
+    extent = db.Box()
+    for index in layout.layer_indexes():
+        extent += db.Region(cell.begin_shapes_rec(index)).bbox()
+    items = {"body": box_nm(box, dbu), "bottom": box_nm(heads[0], dbu), "top": box_nm(heads[1], dbu),
+             "m1": box_nm(metal.bbox(), dbu), "ext": box_nm(extent, dbu)}
+    text = " ".join(f"{key} {{{' '.join(str(v) for v in value)}}}" for key, value in items.items())
+    return f"{text}\n"
+
+
 def parse_layer(text):
     try:
         name, pair = text.split("=")
@@ -100,13 +134,16 @@ def parse_layer(text):
 
 if __name__ == "__main__":
     if len(sys.argv) < 5:
-        raise SystemExit("usage: abstract.py GDS CELL OUT name=L/D ... (names ending in well are wells)")
+        raise SystemExit("usage: abstract.py GDS CELL OUT name=L/D ... (names ending in well are wells; resbody=L/D reads a unit resistor)")
     gds, cell_name, out = sys.argv[1:4]
     layers = dict(parse_layer(item) for item in sys.argv[4:])
     if not os.path.isfile(gds):
         raise SystemExit(f"abstract: no GDS file {gds}")
 
     # write the abstract only once it is whole
-    text = abstract(gds, cell_name, layers)
+    if "resbody" in layers:
+        text = resistor(gds, cell_name, layers)
+    else:
+        text = abstract(gds, cell_name, layers)
     with open(out, "w") as handle:
         handle.write(text)

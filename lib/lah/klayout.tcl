@@ -36,6 +36,15 @@ proc lah::klayout::unit {prim folder} {
     return [list $name [lah::read_file $abstract]]
 }
 
+# probe and draw a resistor string as a row of fingers, by its PCell
+proc lah::klayout::unit_res {prim folder} {
+    return [unit $prim $folder]
+}
+
+proc lah::klayout::draw_res {plan unit folder} {
+    draw $plan $unit $folder
+}
+
 # turn a Tcl list of lists into a Python literal
 proc lah::klayout::python {value depth} {
     if {$depth == 0} {

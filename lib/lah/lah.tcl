@@ -486,5 +486,6 @@ proc lah::build {calls folder} {
     cd $start
 }
 
+source [file join $lah::home resarray.tcl]
 source [file join $lah::home record.tcl]
 source [file join $lah::home check.tcl]

@@ -41,12 +41,48 @@ proc lah::magic::unit {prim folder} {
 
     set out [file join $folder $name.tcl]
     set layers {}
-    dict for {layer pair} [dict get $lah::table layers] {
+    dict for {layer pair} [dict remove [dict get $lah::table layers] resbody] {
         lappend layers "$layer=[join $pair /]"
     }
     exec $::env(PYTHON_EXE) [file join $lah::home abstract.py] \
         [file join $folder $name.gds] $name $out {*}$layers
     return [list $name [lah::read_file $out]]
+}
+
+# draw one unit resistor with the kit's generator and read its abstract
+proc lah::magic::unit_res {prim folder} {
+    set model [dict get $prim device model]
+    set name "lah_[string map {sky130_fd_pr__ ""} $model]_l[string map {. p} [lah::um [dict get $prim l]]]"
+    set params [dict merge [sky130::${model}_defaults] [dict create \
+        l [lah::um [dict get $prim l]] nx 1 m 1 guard 0]]
+    ::magic::load $name
+    box 0 0 0 0
+    sky130::${model}_draw $params
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+
+    set out [file join $folder $name.tcl]
+    set layers [list m1=[join [dict get $lah::table layers m1] /] resbody=[join [dict get $lah::table layers resbody] /]]
+    exec $::env(PYTHON_EXE) [file join $lah::home abstract.py] \
+        [file join $folder $name.gds] $name $out {*}$layers
+    return [list $name [lah::read_file $out]]
+}
+
+# draw a placed resistor string flat
+#
+# Magic writes the implant and resistor markers of each unit cell on its own,
+# and the parent cell then fills only the gaps between them, so the markers
+# come out broken. Flat, the markers of neighbouring units merge as they do
+# in the kit generator's own arrays.
+proc lah::magic::draw_res {plan unit folder} {
+    set name [dict get $plan name]
+    ::magic::load ${name}_units
+    place_units $plan $unit
+    ::magic::flatten $name
+    ::magic::load $name
+    paint_plan $plan
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
 }
 
 # paint a ring of tap diffusion, contacts, local interconnect and metal 1
@@ -91,8 +127,14 @@ proc lah::magic::strip {side horizontal size trim} {
 proc lah::magic::draw {plan unit folder} {
     set name [dict get $plan name]
     ::magic::load $name
+    place_units $plan $unit
+    paint_plan $plan
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+}
 
-    # place the unit fingers
+# place the unit cells of a plan in the edit cell
+proc lah::magic::place_units {plan unit} {
     set index 0
     foreach placed [dict get $plan units] {
         lassign $placed role orient x dy
@@ -101,8 +143,10 @@ proc lah::magic::draw {plan unit folder} {
         ::magic::identify "${role}_$index"
         incr index
     }
+}
 
-    # paint wells, wires and vias
+# paint wells, wires, vias, rings and port labels
+proc lah::magic::paint_plan {plan} {
     if {[llength [dict get $plan well]]} {
         paint_rect nwell [dict get $plan well]
     }
@@ -129,6 +173,4 @@ proc lah::magic::draw {plan unit folder} {
         ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $names $layer]
         ::magic::port make
     }
-    ::magic::save $name
-    ::magic::gds write [file join $folder $name.gds]
 }

@@ -83,6 +83,27 @@ proc lah::place_mirror {name unit} {
     return [place_row $name $unit $roles {{{above 0} {below 0}}}]
 }
 
+# put a guard ring round the content, its well and its shield ring
+proc lah::rings_round {content ring} {
+    variable rules
+    set width [dict get $rules ring_width]
+    set inner [rect_grow $content [dict get $rules ring_space]]
+    set outer [rect_grow $inner $width]
+    set rings [list [list [dict get $ring type] [dict get $ring net] {*}$outer]]
+    set well {}
+    set box $outer
+    if {[dict get $ring type] eq "ntap"} {
+        set well [rect_grow $outer [dict get $rules well_enclose_tap]]
+        set box $well
+    }
+    if {[dict get $ring shield] ne ""} {
+        set shield [rect_grow $box [expr {[dict get $rules well_space_ptap] + $width}]]
+        lappend rings [list ptap [dict get $ring shield] {*}$shield]
+        set box $shield
+    }
+    return [list $rings $well $box $outer]
+}
+
 # place a row of units with its tracks, dummies and rings
 #
 # Each role names its orientation and, for each terminal g, d and s, the side
@@ -231,20 +252,7 @@ proc lah::place_row {name unit roles joins} {
 
     # ring the content, then the well and the shield
     set width [dict get $rules ring_width]
-    set inner [rect_grow $content [dict get $rules ring_space]]
-    set outer [rect_grow $inner $width]
-    set rings [list [list [dict get $ring type] [dict get $ring net] {*}$outer]]
-    set well {}
-    set box $outer
-    if {[dict get $ring type] eq "ntap"} {
-        set well [rect_grow $outer [dict get $rules well_enclose_tap]]
-        set box $well
-    }
-    if {[dict get $ring shield] ne ""} {
-        set shield [rect_grow $box [expr {[dict get $rules well_space_ptap] + $width}]]
-        lappend rings [list ptap [dict get $ring shield] {*}$shield]
-        set box $shield
-    }
+    lassign [rings_round $content $ring] rings well box outer
     foreach placed $rings {
         lassign $placed type net x0 y0 x1 y1
         lappend labels [list m1 [expr {$x0 + $width / 2}] [expr {$y1 - $width / 2}] $net]

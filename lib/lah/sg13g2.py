@@ -83,6 +83,21 @@ def unit_cell(layout, name, pcell, w, l):
     return cell
 
 
+def resistor_cell(layout, name, pcell, w, l):
+    """Draw one unit resistor from the kit's PCell, straight and with no bend."""
+    cell = layout.create_cell(name)
+    device = layout.create_cell(pcell, "SG13_dev", {
+        "w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u", "b": 0})
+    if device is None:
+        raise SystemExit(f"sg13g2: the kit has no PCell {pcell}")
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    return cell
+
+
+# draw each PCell's unit by its own maker, transistors by default
+UNIT_CELLS = {"rppd": resistor_cell}
+
+
 def cuts(cell, layout, name, x0, y0, x1, y1):
     """Fill a rectangle with as many cuts as fit, centred."""
     size = CUT[name]
@@ -125,7 +140,7 @@ def draw(plan, unit_spec, rules, gds):
     """Draw a placed primitive and write its GDS."""
     layout = new_layout()
     top = layout.create_cell(plan["name"])
-    unit = unit_cell(layout, *unit_spec)
+    unit = UNIT_CELLS.get(unit_spec[1], unit_cell)(layout, *unit_spec)
 
     # place the unit fingers
     for role, orient, x, dy in plan["units"]:

@@ -24,7 +24,7 @@ dict create \
         cap_mim_m3_1   $cmim \
     ] \
     layers {
-        diff {1 0} poly {5 0} m1 {8 0} m2 {10 0} m3 {30 0} nwell {31 0}
+        diff {1 0} poly {5 0} m1 {8 0} m2 {10 0} m3 {30 0} nwell {31 0} resbody {128 0}
     } \
     check {
         layers {
@@ -44,4 +44,5 @@ dict create \
         via1_land 290 via2_land 290
         ring_width 400 ring_metal 300 ring_space 400
         well_enclose_tap 240 well_space_ptap 310
+        res_width 1000 res_space 300
     }

@@ -26,7 +26,7 @@ dict create \
     ] \
     layers {
         diff {65 20} poly {66 20} li {67 20} m1 {68 20} m2 {69 20} m3 {70 20}
-        nwell {64 20}
+        nwell {64 20} resbody {66 13}
     } \
     check {
         layers {
@@ -50,4 +50,5 @@ dict create \
         via1_land 320 via2_land 370
         ring_width 410 ring_metal 290 ring_space 300
         well_enclose_tap 180 well_space_ptap 300
+        res_width 1410 res_space 480 res_model_per_width 1
     }
