@@ -13,6 +13,12 @@
 #   cover WHICH RING LAYER      draw LAYER over the whole loop
 #   strip WHICH RING LAYER      delete the shapes of LAYER on the loop
 #   stub WHICH RING             add a short tap of layer RING below the loop
+#   unit INDEX BODY LAYER ...   delete each LAYER across the unit resistor
+#                               whose body of layer BODY is INDEX-th
+#   between INDEX BODY LAYER ...
+#                               delete each LAYER in the gap right of it
+#   trim INDEX BODY NM          make that body NM shorter at its top
+#   unlabel NET                 delete every label of NET
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
 # Layers are given as L/D.
 import sys
@@ -129,8 +135,64 @@ def stub(layout, top, which, ring):
     top.shapes(layer_of(layout, ring)).insert(db.Box(left, outer.bottom - 100, left + 1000, outer.bottom))
 
 
+def body(layout, top, index, layer):
+    """The box of a unit resistor's body, counted from the left, in a flat cell."""
+    top.flatten(-1, True)
+    bodies = sorted((polygon.bbox() for polygon in db.Region(top.shapes(layer_of(layout, layer))).merged().each()),
+                    key=lambda box: box.left)
+    position = int(index)
+    if not -len(bodies) <= position < len(bodies):
+        raise SystemExit(f"damage: no resistor body {index} among {len(bodies)}")
+    return bodies, position
+
+
+def unit(layout, top, index, layer, *layers):
+    bodies, position = body(layout, top, index, layer)
+    box = bodies[position]
+    span = top.bbox()
+    cut(layout, top, db.Box(box.left, span.bottom, box.right, span.top), (layer,) + layers)
+
+
+def between(layout, top, index, layer, *layers):
+    bodies, position = body(layout, top, index, layer)
+    if position in (-1, len(bodies) - 1):
+        raise SystemExit("damage: the last body has no gap on its right")
+
+    # reach as far as the layers reach over the two units, leaving out loops
+    # so that the ring stays whole
+    left, right = bodies[position], bodies[position + 1]
+    columns = db.Region(db.Box(left.left, top.bbox().bottom, right.right, top.bbox().top))
+    for text in layers:
+        pieces = db.Region([polygon for polygon in db.Region(top.shapes(layer_of(layout, text))).merged().each()
+                            if not polygon.holes()])
+        reach = (pieces & columns).bbox()
+        if reach.empty():
+            raise SystemExit(f"damage: layer {text} has no shape over units {index} and next")
+        cut(layout, top, db.Box(left.right, reach.bottom, right.left, reach.top), (text,))
+
+
+def trim(layout, top, index, layer, nanometres):
+    bodies, position = body(layout, top, index, layer)
+    box = bodies[position]
+    cut(layout, top, db.Box(box.left, box.top - int(nanometres), box.right, box.top), (layer,))
+
+
+def unlabel(layout, top, net):
+    top.flatten(-1, True)
+    found = 0
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        doomed = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == net]
+        for shape in doomed:
+            shapes.erase(shape)
+        found += len(doomed)
+    if not found:
+        raise SystemExit(f"damage: no label {net} to delete")
+
+
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
-              "corner": corner, "cover": cover, "strip": strip, "stub": stub}
+              "corner": corner, "cover": cover, "strip": strip, "stub": stub,
+              "unit": unit, "between": between, "trim": trim, "unlabel": unlabel}
 
 
 def main(arguments):

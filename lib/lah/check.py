@@ -65,6 +65,15 @@ def read_record(path):
                                    "count": number(count, "role count", where)}
         elif key in ("ring", "shield") and len(rest) == 2:
             prim["rings"].append({"what": key, "kind": rest[0], "net": rest[1]})
+        elif key == "unit" and len(rest) == 3:
+            prim["w"] = number(rest[0], "unit width", where)
+            prim["l"] = number(rest[1], "unit length", where)
+        elif key == "string" and len(rest) == 1:
+            prim["units"] = number(rest[0], "string units", where)
+        elif key == "tap" and len(rest) == 2:
+            prim.setdefault("taps", {})[rest[0]] = number(rest[1], "tap units", where)
+        elif key == "ends" and len(rest) == 2:
+            prim["ends"] = rest
         else:
             raise Unreadable(f"{where}: cannot read '{line}'")
 
@@ -74,11 +83,17 @@ def read_record(path):
     if not record["primitives"]:
         raise Unreadable(f"{path}: the record holds no primitive")
     for prim in record["primitives"]:
-        for key in ("model", "w", "l", "dummies", "centroid", "row"):
+        if prim["type"] == "resarray":
+            needed, roles = ("model", "w", "l", "dummies", "units", "taps", "ends"), 0
+        else:
+            needed, roles = ("model", "w", "l", "dummies", "centroid", "row"), 2
+        for key in needed:
             if key not in prim:
                 raise Unreadable(f"{path}: primitive {prim['name']} has no '{key}' line")
-        if len(prim["roles"]) < 2 or not prim["rings"] or prim["rings"][0]["what"] != "ring":
-            raise Unreadable(f"{path}: primitive {prim['name']} needs two roles or more and its ring")
+        if len(prim["roles"]) < roles or not prim["rings"] or prim["rings"][0]["what"] != "ring":
+            raise Unreadable(f"{path}: primitive {prim['name']} needs {roles} roles or more and its ring")
+        if prim["type"] == "resarray" and any(not 0 < units < prim["units"] for units in prim["taps"].values()):
+            raise Unreadable(f"{path}: primitive {prim['name']} has a tap outside its string of {prim['units']} units")
         if prim["rings"][0]["kind"] not in ("ntap", "ptap"):
             raise Unreadable(f"{path}: ring kind '{prim['rings'][0]['kind']}' is unknown")
     return record
@@ -132,6 +147,12 @@ class Cell:
             if index is None:
                 index = layout.layer(layer, datatype)
             regions[key] = self.l2n.make_polygon_layer(index, key)
+
+        # take resistor bodies out of the poly, because the poly of a unit
+        # resistor runs through its body from one head to the other
+        if "resbody" in regions:
+            regions["poly"] = regions["poly"] - regions["resbody"]
+            self.l2n.register(regions["poly"], "poly_heads")
 
         # split the diffusion into gates, source and drain, and taps
         diff, poly = regions["diff"], regions["poly"]
@@ -309,6 +330,83 @@ def check_centroid(cell, prim, fingers, grid, fail, say):
                      f"and {dy:+.1f} nm in y apart; at most {grid} nm is allowed")
 
 
+def units_of(cell):
+    """List every resistor body with the nets at its two ends, left to right."""
+    result = []
+    if "resbody" not in cell.shapes:
+        return result
+    reach = round(50 / cell.nm)
+    for body in cell.shapes["resbody"].merged().each():
+        box = body.bbox()
+        cx = box.center().x
+        keys = [cell.net_key("poly", cx, box.bottom - reach), cell.net_key("poly", cx, box.top + reach)]
+        result.append({"box": box, "rectangle": body.is_box(), "area": body.area(),
+                       "x": cx, "y": box.center().y, "keys": keys})
+    return sorted(result, key=lambda unit: (unit["x"], unit["y"]))
+
+
+def check_string(cell, prim, units, fail, say):
+    """Hold a resistor string to its unit size, its dummies and its order of taps."""
+    name = prim["name"]
+    rail = prim["rings"][0]["net"]
+    total, dummies = prim["units"], prim["dummies"]
+
+    # hold each body to the call's size, W across the string
+    for unit in units:
+        width, length = unit["box"].width(), unit["box"].height()
+        if not unit["rectangle"]:
+            fail("finger", name, f"the resistor body {place(cell, unit['x'], unit['y'])} is no rectangle")
+        elif (round(width * cell.nm), round(length * cell.nm)) != (prim["w"], prim["l"]):
+            fail("finger", name, f"the unit {place(cell, unit['x'], unit['y'])} is drawn W {cell.um(width):g} um, "
+                 f"L {cell.um(length):g} um; the call asked for W {prim['w'] / 1000:g} um, L {prim['l'] / 1000:g} um")
+    if len(units) != total + 2 * dummies:
+        fail("finger", name, f"the cell holds {len(units)} unit resistors; the call asked for {total} "
+             f"and {dummies} dummies at each end")
+
+    # tell dummies, tied to the rail at both ends, from units of the string
+    for unit in units:
+        ends = [key[0] for key in unit["keys"]]
+        unit["role"] = "dummy" if ends == [rail, rail] else "unit"
+        if unit["role"] == "unit" and rail in ends:
+            fail("dummy", name, f"the unit {place(cell, unit['x'], unit['y'])} has one end on {rail} and the "
+                 f"other on {[end for end in ends if end != rail][0]}, so it is no dummy and no unit of the string")
+    roles = [unit["role"] for unit in units]
+    for side, order in (("left", roles), ("right", roles[::-1])):
+        ends = next((index for index, role in enumerate(order) if role != "dummy"), len(order))
+        if ends < dummies:
+            unit = units[0] if side == "left" else units[-1]
+            fail("dummy", name, f"the {side} end {place(cell, unit['x'], unit['y'])} has {ends} of the "
+                 f"{dummies} dummy units tied to {rail} that the call asked for")
+
+    # walk the string from its first end and read the net after each unit
+    first, last = prim["ends"]
+    active = [unit for unit in units if unit["role"] == "unit"]
+    starts = [key for unit in active for key in unit["keys"] if key[0] == first]
+    if len({key[1] for key in starts}) != 1:
+        fail("string", name, f"{len({key[1] for key in starts})} pieces of net {first} end the string, not one")
+        return
+    key, left, after = starts[0], list(active), {}
+    for count in range(1, len(active) + 1):
+        following = [unit for unit in left if key in unit["keys"]]
+        if len(following) != 1:
+            fail("string", name, f"the string breaks after unit {count - 1}, where its net {key[0]} leads on to "
+                 f"{len(following)} units, not one")
+            return
+        unit = following[0]
+        left.remove(unit)
+        key = unit["keys"][1] if unit["keys"][0] == key else unit["keys"][0]
+        after[count] = key[0]
+    taps = {units: tap for tap, units in prim["taps"].items()}
+    for count, net in after.items():
+        wanted = last if count == total else taps.get(count, "?")
+        if net != wanted:
+            fail("string", name, f"the net after unit {count} of the string is {net}, not {wanted}")
+    if len(active) != total:
+        fail("string", name, f"the string from {first} holds {len(active)} units; the call asked for {total}")
+    say(f"{name}: a string of {len(active)} units from {first} to {after.get(len(active), '?')}, "
+        f"dummies {roles.count('dummy')}, taps at {', '.join(f'{tap} {units}' for tap, units in prim['taps'].items())}")
+
+
 def loops(region):
     """Every polygon of a region that closes round a hole, with its filled hull.
 
@@ -406,7 +504,7 @@ def check_rings(cell, prim, fingers, fail, say):
             fail("ring", name, f"{label} is apart from the net {net} of {len(apart)} fingers, "
                  f"the first {place(cell, finger['x'], finger['y'])}, although both are labelled {net}")
             continue
-        say(f"{name}: {label} is closed round {len(fingers)} fingers")
+        say(f"{name}: {label} is closed round {len(fingers)} {'units' if prim['type'] == 'resarray' else 'fingers'}")
 
 
 def main(arguments):
@@ -436,6 +534,15 @@ def main(arguments):
         print(f"lah::check: FAIL: {error}")
         return 2
 
+    if prim["type"] == "resarray":
+        units = units_of(cell)
+        if not units:
+            fail("finger", prim["name"], "the cell holds no resistor body at all")
+        else:
+            check_string(cell, prim, units, fail, say)
+            check_rings(cell, prim, units, fail, say)
+        return verdict(prim, record, failures, say)
+
     fingers = fingers_of(cell)
     if not fingers:
         fail("finger", prim["name"], "the cell holds no gate at all")
@@ -443,6 +550,11 @@ def main(arguments):
         check_fingers(cell, prim, fingers, fail, say)
         check_centroid(cell, prim, fingers, record["grid"], fail, say)
         check_rings(cell, prim, fingers, fail, say)
+    return verdict(prim, record, failures, say)
+
+
+def verdict(prim, record, failures, say):
+    """Sum up the findings into the exit code."""
     if failures:
         print(f"lah::check: {prim['name']} on {record['kit']}: {len(failures)} failures "
               f"({', '.join(sorted(set(failures)))})")

@@ -29,7 +29,7 @@ dict create \
     check {
         layers {
             diff 1/0 poly 5/0 cont 6/0 m1 8/0 via1 19/0 m2 10/0 via2 29/0 m3 30/0
-            nwell 31/0 pimplant 14/0
+            nwell 31/0 pimplant 14/0 resbody 128/0
         }
         labels {m1 8/2 m2 10/2 m3 30/2}
         stack {sd:cont poly:cont tap:cont cont:m1 m1:via1 via1:m2 m2:via2 via2:m3}

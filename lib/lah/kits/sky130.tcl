@@ -32,7 +32,7 @@ dict create \
         layers {
             diff 65/20 tap 65/44 poly 66/20 licon 66/44 li 67/20 mcon 67/44
             m1 68/20 via 68/44 m2 69/20 via2 69/44 m3 70/20 nwell 64/20
-            nimplant 93/44 pimplant 94/20
+            nimplant 93/44 pimplant 94/20 resbody 66/13
         }
         labels {li 67/5 m1 68/5 m2 69/5 m3 70/5}
         stack {
