@@ -2,13 +2,15 @@
 
 lahprims is a Tcl library of matched analog primitives. You describe a matched structure once, as a short call list, and the library draws it on SKY130 and on IHP SG13G2 with the same placement, the same routing and the same matching rules. Each primitive comes with its SPICE schematic, written from the call and not from the layout, so that LVS compares two independent views.
 
-The first primitives are the matched pair and the current mirror, each in its guard ring. The example call list builds the input pair of a PMOS differential stage and a 1:4 NMOS mirror:
+The primitives are the matched pair, the current mirror and the tapped resistor string, each in its guard ring. The example call list builds the input pair of a PMOS differential stage, a 1:4 NMOS mirror and the feedback string of a programmable-gain amplifier with 3 dB steps:
 
 ```tcl
 lah::pair in -dev sg13_lv_pmos -w 4 -l 0.5 -nf 8 -pattern ABBA -dummies 2
 lah::guard in -ring ntap -shield vss
 lah::mirror tail -dev sg13_lv_nmos -ratio 1:4 -l 1 -centroid
 lah::guard tail -ring ptap
+lah::resarray fb -dev rppd -unit 2k -taps {1 1.41 2 2.82 4 5.62 8}
+lah::guard fb -ring ptap
 ```
 
 ## Set-up and use
@@ -102,6 +104,39 @@ A ratio whose two numbers are both odd, such as 1:1, 1:3 or 3:5, is refused with
 
 In the schematic the devices are `XNAME_ref` with `m` equal to K and `XNAME_out` with `m` equal to M. A guard ring or shield on `ref` or `out` is refused.
 
+### lah::resarray NAME -dev D -unit R -taps {G ...} [-w W] [-dummies K] [-bound DB]
+
+Builds a string of N equal unit resistors from port `vin` to port `vfb`, with a tap after every unit count that the gains ask for. The string serves an inverting amplifier whose input resistor runs from `vin` to a tap and whose feedback resistor runs from that tap to `vfb`. A tap n units from `vin` therefore gives the gain (N - n)/n, and tap `tK` serves gain K of the list.
+
+| Option | Meaning | Refused when |
+|---|---|---|
+| `-dev` | resistor name of either kit (table below) | unknown on the selected kit, or no resistor |
+| `-unit` | resistance of one unit, in ohms, with an optional `k` or `meg` | no number, not positive, below the smallest unit the kit draws at the width, or above the longest unit of the kit's table |
+| `-taps` | the gains, rising, one tap each | fewer than two, not rising, a gain below 1, or no number |
+| `-w` | width of the unit, um, 1.41 on SKY130 and 1 on SG13G2 by default | a width that the kit's resistor table does not hold |
+| `-dummies` | dummy units at each end, 1 by default | not a whole number from 0 to 16 |
+| `-bound` | largest step error allowed, dB, 0.12 by default | not a positive number, or no string of up to 256 units meets it |
+
+| Call names | SKY130 builds | SG13G2 builds |
+|---|---|---|
+| `rppd`, `res_xhigh_po` | `sky130_fd_pr__res_xhigh_po_W` | `rppd` |
+| `res_high_po` | `sky130_fd_pr__res_high_po_W` | `rppd` |
+
+On SKY130 W is the width's tag, such as `1p41`, because the kit has one model for each width (0.35, 0.69, 1.41, 2.85 and 5.73 um). On SG13G2 the table holds `rppd` at 0.5, 1, 2, 4 and 8 um.
+
+The unit counts come from the gains. The first tap takes the count nearest its gain, and every other tap the count nearest its gain relative to the first tap's realised gain, because a gain error that every code shares is no step error. The step error of tap K is its realised step from tap K - 1 in dB against the step that the gains ask for. The call takes the smallest N, from 2 up, whose worst step error is within `-bound`, and prints each tap's count, realised gain, gain error and step error. The example's gains give N = 97 with taps of 49, 41, 33, 26, 20, 15 and 11 units and a worst step error of 0.097 dB. Exact 3 dB steps give the same string with 0.113 dB.
+
+The unit's length comes from the kit's resistor table, `characterisation/KIT/resistors.tcl`. It holds each device's resistance against its length at every width, heads included, from ngspice runs of the kit's models at tt and 27 C. `make resistors` writes it again. The call interpolates the length for the asked resistance, snaps it to the kit's step and prints the value it realises. A 2 kOhm unit is 1.25 um of `res_xhigh_po` at 1.41 um on SKY130 (2005.4 Ohm) and 7.51 um of `rppd` at 1 um on SG13G2 (1999.4 Ohm). A unit below the shortest unit at its width is refused with that unit's value and the smallest value at any width. For example, 104 Ohm of `res_high_po` needs `-w 5.73` on SKY130, where the shortest unit is 96.3 Ohm.
+
+| Port | Description |
+|---|---|
+| `vin` | the string's end where taps are counted from |
+| `vfb` | the string's other end |
+| `t0` ... | one tap per gain, `t0` for the first |
+| ring net | resistor body and dummies (`-net` of the guard, `vss` by default) |
+
+In the schematic the units are `XNAME_1` to `XNAME_N` from `vin`, and the nets between them `n1`, `n2` and so on where no tap sits. A string needs a `ptap` guard ring, which ties the resistors' body.
+
 ### lah::guard NAME -ring ntap|ptap [-net NET] [-shield NET]
 
 Draws a closed ring of tap diffusion, with contacts and metal 1 all round, around primitive NAME. The ring ties the well of the primitive, so a PMOS primitive takes an `ntap` ring and an NMOS primitive a `ptap` ring. `-net` names the ring's net, `vdd` for `ntap` and `vss` for `ptap` by default. The dummies tie to this net, which is the net of their well. A ring on the source net (`-net s` or `-shield s`) is joined to the source tracks inside the cell. `-shield` adds an outer ring of substrate taps on another net around an `ntap` ring. Every primitive must have a guard before it can be built.
@@ -126,16 +161,19 @@ Fingers of A keep their gate contact on top and fingers of B are mirrored about 
 
 Every unit of a mirror keeps its gate contact on top. One metal 2 track above the row joins every gate. Below the row the reference drains, the output drains and the common source each have a track, in that order from the row outward. Metal 3 joins the gate track to the reference drain track at both row ends, which diode-connects the reference. The gate, reference drain and source tracks run to the row ends, and the output track spans the fingers, as the pair's gate and drain tracks do. A ring on the source net is joined to the source track as for the pair.
 
+A string stands in one row. Each unit is drawn upright by the kit, Magic's generator on SKY130 and the `rppd` PCell on SG13G2, and the units stand side by side at the kit's resistor spacing (0.48 um on SKY130 and 0.3 um on SG13G2, so that the implant and resistor markers of neighbours merge). Unit j is joined to unit j + 1 by metal 1 across their heads, at the top for odd j and at the bottom for even j, so every link is the same shape. Port labels sit on metal 1 on the links and on the two end heads. The dummies at each end are covered by metal 1 plates that run into the guard ring, so both their heads and their body sit on the ring's net. On SKY130 the string is drawn flat, because Magic writes the markers of each unit cell apart and leaves them broken between units.
+
 ## Layout checks
 
-`make check` holds every built cell of each kit to what its calls asked for. Beside each cell's layout the build writes a call record, `build/KIT/NAME.lah`. It holds the primitive's calls and what they ask for in nanometres: the device, the finger size, the dummies at each row end, the order of the fingers, the nets of each device's gate, drain and source, and the rings. The record comes from the calls, never from the layout. `lah::check` reads the GDS back with KLayout's Python API (`$PYTHON_EXE`), traces each net from the port labels, and holds the layout to the record by four rules.
+`make check` holds every built cell of each kit to what its calls asked for. Beside each cell's layout the build writes a call record, `build/KIT/NAME.lah`. It holds the primitive's calls and what they ask for in nanometres: the device, the finger size, the dummies at each row end, the order of the fingers, the nets of each device's gate, drain and source, and the rings. A string's record holds its unit size and value, its length and each tap's unit count. The record comes from the calls, never from the layout. `lah::check` reads the GDS back with KLayout's Python API (`$PYTHON_EXE`), traces each net from the port labels, and holds the layout to the record by five rules.
 
 | Rule | Fails when |
 |---|---|
-| `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net |
+| `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net. For a string, an end has fewer dummy units with both heads on the ring's net, or a unit has one head on it |
 | `centroid` | the gate-area centroid of a device (A or B of a pair, the reference or output of a mirror) lies more than one grid step (5 nm) from the centre of the active fingers in x or in y, or from the centroid of another device of the primitive. A bit of a capacitor array that has one unit, and the array's terminating unit, must instead lie in a unit cell next to the centre, within one unit pitch of it in x and in y. A mirror built without `-centroid` is not held to this rule. |
 | `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net. Shapes that touch only at a corner do not close a loop. |
-| `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for |
+| `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for. For a string, a unit's drawn body differs from the call's W and L, or the cell holds another number of units than the string and its dummies |
+| `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` through the units the call asked for, or a tap's net does not follow the unit count that the call gave it |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
 
@@ -147,6 +185,7 @@ Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the plac
 |---|---|
 | `lib/lah/` | the Tcl package, kit tables in `kits/`, the Magic and KLayout back ends |
 | `design/examples/` | the example call list |
+| `characterisation/` | the resistor table generator and its tables for each kit |
 | `benches/` | the measurement scripts that `signoff` runs |
 | `signoff/` | sign-off configurations, locked limits, `pending` |
 | `tests/` | tcltest suites, `cases/` for inputs written here, `faults/` for the planted faults |
