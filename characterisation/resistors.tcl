@@ -16,7 +16,22 @@ set lengths {0.5 0.6 0.8 1 1.25 1.5 2 2.5 3 4 5 6 8 10 13 16 20 25 30 40 50}
 
 # name each device, its widths in um and its instance line
 if {$kit eq "sky130"} {
-    set models "* SKY130 models, tt\n.lib $pdk/sky130A/libs.tech/ngspice/sky130.lib.spice tt"
+    # take the kit's combined models, which sign-off simulates too
+    set combined $pdk/sky130A/libs.tech/combined
+    set models [list "* SKY130 combined models, tt, typical passives" \
+        ".param MC_MM_SWITCH=0" ".param MC_PR_SWITCH=0" ".param corner_factor=1" \
+        ".param process_mc_factor=1" ".param mismatch_factor=1"]
+    foreach file {
+        continuous/parameters_fet_tt.spice continuous/parameters_res_nom.spice
+        continuous/parameters_cap_nom.spice continuous/models_global.spice
+        continuous/models_fet.spice continuous/models_bjt.spice continuous/models_diodes.spice
+        continuous/models_resistors.spice continuous/models_capacitors.spice corners/tt.spice
+        corners/tt/specialized_cells.spice rescap/res_typical__cap_typical.spice
+        rescap/res_typical__cap_typical__lin.spice
+    } {
+        lappend models ".include $combined/$file"
+    }
+    set models [join $models \n]
     set devices {}
     foreach base {sky130_fd_pr__res_xhigh_po sky130_fd_pr__res_high_po} {
         foreach width {0.35 0.69 1.41 2.85 5.73} {

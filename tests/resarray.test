@@ -100,10 +100,10 @@ test resarray-1.7 "the call prints each tap's count and rounding error" -body {
 } -result {9 {lah::resarray s: tap t1 at 41 units, gain 1.3659 for 1.41, -0.276 dB, step error -0.097 dB} {lah::resarray s: worst step error 0.097 dB}}
 
 # units sized from the kit's resistor tables
-test resarray-2.1 "a 2 kOhm unit on SKY130 is 1.25 um of res_xhigh_po at 1.41 um" -body {
+test resarray-2.1 "a 2 kOhm unit on SKY130 is 1.32 um of res_xhigh_po at 1.41 um" -body {
     set prim [quiet {string_of sky130 -dev rppd -unit 2k -taps $example}]
     list [dict get $prim device model] [dict get $prim w] [dict get $prim l] [format %.1f [dict get $prim ohms]]
-} -result {sky130_fd_pr__res_xhigh_po_1p41 1410 1250 2005.4}
+} -result {sky130_fd_pr__res_xhigh_po_1p41 1410 1320 1998.4}
 
 test resarray-2.2 "a 2 kOhm unit on SG13G2 is 7.51 um of rppd at 1 um" -body {
     set prim [quiet {string_of sg13g2 -dev rppd -unit 2k -taps $example}]
@@ -117,24 +117,24 @@ test resarray-2.3 "res_high_po maps to its own model on SKY130 and to rppd on SG
     set sky [quiet {string_of sky130 -dev res_high_po -unit 104 -w 5.73 -taps $example}]
     set ihp [quiet {string_of sg13g2 -dev res_high_po -unit 104 -w 4 -taps $example}]
     list [dict get $sky device model] [dict get $sky l] [dict get $ihp device model] [dict get $ihp l]
-} -result {sky130_fd_pr__res_high_po_5p73 640 rppd 1335}
+} -result {sky130_fd_pr__res_high_po_5p73 550 rppd 1335}
 
 test resarray-2.4 "the smallest drawable unit is accepted" -body {
-    set prim [quiet {string_of sky130 -dev rppd -unit 941.6 -taps {1 2}}]
+    set prim [quiet {string_of sky130 -dev rppd -unit 787.15 -taps {1 2}}]
     dict get $prim l
 } -result 500
 
 test resarray-2.5 "a unit just below the smallest drawable value is refused with the reason" -body {
-    quiet {string_of sky130 -dev rppd -unit 941.5 -taps {1 2}}
-} -returnCodes error -result {lah::resarray s: a unit of 941.5 ohm is below the smallest drawable unit of sky130_fd_pr__res_xhigh_po at W 1.41 um, 941.6 ohm at L 0.5 um with its contact heads; the smallest at any width is 251.6 ohm at W 5.73 um}
+    quiet {string_of sky130 -dev rppd -unit 787.14 -taps {1 2}}
+} -returnCodes error -result {lah::resarray s: a unit of 787.14 ohm is below the smallest drawable unit of sky130_fd_pr__res_xhigh_po at W 1.41 um, 787.15 ohm at L 0.5 um with its contact heads; the smallest at any width is 208.46 ohm at W 5.73 um}
 
 test resarray-2.6 "the VGA's 104 ohm unit is refused at the default width on SG13G2" -body {
     quiet {string_of sg13g2 -dev res_high_po -unit 104 -taps $example}
-} -returnCodes error -result {lah::resarray s: a unit of 104 ohm is below the smallest drawable unit of rppd at W 1 um, 198.5 ohm at L 0.5 um with its contact heads; the smallest at any width is 25.0 ohm at W 8 um}
+} -returnCodes error -result {lah::resarray s: a unit of 104 ohm is below the smallest drawable unit of rppd at W 1 um, 198.46 ohm at L 0.5 um with its contact heads; the smallest at any width is 24.98 ohm at W 8 um}
 
 test resarray-2.7 "a unit above the table is refused" -body {
     quiet {string_of sg13g2 -dev rppd -unit 30k -taps {1 2}}
-} -returnCodes error -match glob -result {lah::resarray s: a unit of 30000 ohm is above the largest that the kit table holds for rppd at W 1 um, 12915.9 ohm at L 50 um}
+} -returnCodes error -match glob -result {lah::resarray s: a unit of 30000 ohm is above the largest that the kit table holds for rppd at W 1 um, 12915.85 ohm at L 50 um}
 
 test resarray-2.8 "a width the table does not hold is refused with the widths it holds" -body {
     quiet {string_of sky130 -dev rppd -unit 2k -w 1 -taps {1 2}}
@@ -195,7 +195,7 @@ test resarray-5.1 "the schematic chains N units with the taps at their counts" -
     set lines [split [string trim [lah::schematic s]] \n]
     lah::reset
     list [llength $lines] [lindex $lines 1] [lindex $lines 2] [lindex $lines 7] [lindex $lines 16] [lindex $lines end-1]
-} -result {33 {.subckt s vin vfb t0 t1 t2 vss} {Xs_1 vin n1 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.25} {Xs_6 n5 t2 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.25} {Xs_15 n14 t0 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.25} {Xs_30 n29 vfb vss sky130_fd_pr__res_xhigh_po_1p41 l=1.25}}
+} -result {33 {.subckt s vin vfb t0 t1 t2 vss} {Xs_1 vin n1 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.32} {Xs_6 n5 t2 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.32} {Xs_15 n14 t0 vss sky130_fd_pr__res_xhigh_po_1p41 l=1.32} {Xs_30 n29 vfb vss sky130_fd_pr__res_xhigh_po_1p41 l=1.32}}
 
 test resarray-5.2 "the SG13G2 schematic gives rppd its width and length" -body {
     lah::kit sg13g2

@@ -132,10 +132,10 @@ proc lah::resistor_unit {command device width ohms} {
     set longest [lindex $pairs end]
     if {$ohms < $shortest} {
         set least [lindex [dict get $table [lindex $widths end]] 1]
-        error "$command: a unit of [format %g $ohms] ohm is below the smallest drawable unit of $base at W [um $w] um, [format %.1f $shortest] ohm at L [um [lindex $pairs 0]] um with its contact heads; the smallest at any width is [format %.1f $least] ohm at W [um [lindex $widths end]] um"
+        error "$command: a unit of [format %g $ohms] ohm is below the smallest drawable unit of $base at W [um $w] um, [format %.2f $shortest] ohm at L [um [lindex $pairs 0]] um with its contact heads; the smallest at any width is [format %.2f $least] ohm at W [um [lindex $widths end]] um"
     }
     if {$ohms > $longest} {
-        error "$command: a unit of [format %g $ohms] ohm is above the largest that the kit table holds for $base at W [um $w] um, [format %.1f $longest] ohm at L [um [lindex $pairs end-1]] um"
+        error "$command: a unit of [format %g $ohms] ohm is above the largest that the kit table holds for $base at W [um $w] um, [format %.2f $longest] ohm at L [um [lindex $pairs end-1]] um"
     }
 
     # snap the length to the kit's step, which the realised value follows
