@@ -1,0 +1,277 @@
+# Array bench helpers
+
+# The resistor and capacitor array benches and their hand cross-checks source
+# this file. Each caller sets ::tool to the name it reports under.
+
+# SPICE scale suffixes, meg ahead of m so that it wins
+set scales {meg 1e6 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
+
+# kits whose ngspice set-up the benches know
+set known_kits {sky130 sg13g2}
+
+proc report {message} {
+    puts stderr "$::tool: $message"
+}
+
+proc fail {message {status 1}} {
+    report "error: $message"
+    exit $status
+}
+
+# read a SPICE number such as 2.3e-15, 1.5f or 0.4fF
+proc parse_value {text} {
+    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)$}
+    if {![regexp $pattern $text -> mantissa suffix]} {
+        return -code error "value \"$text\" is no number"
+    }
+    # scan reads 08 as decimal where expr would take it for octal
+    scan $mantissa %g number
+    set suffix [string tolower $suffix]
+    foreach {prefix factor} $::scales {
+        if {[string first $prefix $suffix] == 0} {
+            return [expr {$number * $factor}]
+        }
+    }
+    # letters that are no scale are a unit, which SPICE ignores
+    return $number
+}
+
+proc read_text {path} {
+    set channel [open $path r]
+    try {
+        return [read $channel]
+    } finally {
+        close $channel
+    }
+}
+
+proc write_text {path text} {
+    set channel [open $path w]
+    try {
+        puts -nonewline $channel $text
+    } finally {
+        close $channel
+    }
+}
+
+# read a call record into a list of {line words}, skipping comments
+proc read_record {path} {
+    if {[catch {read_text $path} text]} {
+        return -code error "cannot read record $path: $text"
+    }
+    set lines {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} {
+            continue
+        }
+        if {[catch {llength $line}]} {
+            return -code error "record $path line $number is no word list: $line"
+        }
+        lappend lines [list $number $line]
+    }
+    return $lines
+}
+
+# pick the record lines that start with one key
+proc record_lines {lines key} {
+    set found {}
+    foreach entry $lines {
+        lassign $entry number words
+        if {[lindex $words 0] eq $key} {
+            lappend found $entry
+        }
+    }
+    return $found
+}
+
+# take the kit of a record, which must be one line naming a known kit
+proc record_kit {lines} {
+    set entries [record_lines $lines kit]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one kit line, it holds [llength $entries]"
+    }
+    lassign [lindex $entries 0] number words
+    set kit [lindex $words 1]
+    if {[llength $words] != 2 || $kit ni $::known_kits} {
+        return -code error "line $number names no known kit ([join $::known_kits {, }]): $words"
+    }
+    return $kit
+}
+
+# tell whether a word can name a net of the cell
+proc net_name {word} {
+    return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]
+}
+
+# take the body nets of an array, from its ring lines or vss by default
+proc record_body {lines} {
+    set nets {}
+    foreach key {ring shield} {
+        foreach entry [record_lines $lines $key] {
+            lassign $entry number words
+            set net [lindex $words end]
+            if {[llength $words] < 2 || ![net_name $net]} {
+                return -code error "line $number holds no net: $words"
+            }
+            lappend nets $net
+        }
+    }
+    if {![llength $nets]} {
+        set nets vss
+    }
+    return $nets
+}
+
+# join continuation lines into statements, each kept with its first line number
+proc statements {text} {
+    set result {}
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {[string index $line 0] eq "*"} {
+            continue
+        }
+        # strip trailing comments
+        regsub {;.*$} $line {} line
+        regsub {(^|\s)\$.*$} $line {} line
+        set line [string trim $line]
+        if {$line eq ""} {
+            continue
+        }
+        if {[regexp -nocase {^\.end$} $line]} {
+            break
+        }
+        if {[string index $line 0] eq "+"} {
+            if {![llength $result]} {
+                return -code error "line $number continues nothing: $line"
+            }
+            set previous [lindex $result end 1]
+            lset result end 1 "$previous [string range $line 1 end]"
+            continue
+        }
+        # glue spaced parameters such as w = 1 into one field
+        regsub -all {\s*=\s*} $line = line
+        lappend result [list $number $line]
+    }
+    return $result
+}
+
+# find the ports and body statements of one subcircuit
+proc subcircuit {statements cell} {
+    set ports {}
+    set body {}
+    set inside 0
+    set found 0
+    foreach statement $statements {
+        lassign $statement number line
+        set fields [regexp -all -inline {\S+} $line]
+        set keyword [string tolower [lindex $fields 0]]
+        if {$keyword eq ".subckt" && [string equal -nocase [lindex $fields 1] $cell]} {
+            if {$found} {
+                return -code error "subcircuit $cell is defined twice, again on line $number"
+            }
+            set found 1
+            set inside 1
+            foreach field [lrange $fields 2 end] {
+                if {[string first = $field] < 0} {
+                    lappend ports [string tolower $field]
+                }
+            }
+            continue
+        }
+        if {$inside && $keyword eq ".ends"} {
+            set inside 0
+            continue
+        }
+        if {$inside} {
+            lappend body $statement
+        }
+    }
+    if {!$found} {
+        return -code error "the netlist holds no subcircuit $cell"
+    }
+    if {$inside} {
+        return -code error "subcircuit $cell has no .ends"
+    }
+    return [list $ports $body]
+}
+
+# read the netlist and return the ports and body of the record's cell
+proc read_cell {path cell} {
+    if {[catch {read_text $path} text]} {
+        return -code error "cannot read netlist $path: $text"
+    }
+    if {[catch {statements $text} result]} {
+        return -code error "netlist $path: $result"
+    }
+    if {[catch {subcircuit $result $cell} found]} {
+        return -code error "netlist $path: $found"
+    }
+    return $found
+}
+
+# name the required environment variable's value
+proc environment {name} {
+    if {![info exists ::env($name)] || $::env($name) eq ""} {
+        fail "$name is not set: run this bench from signoff or set it by hand"
+    }
+    return $::env($name)
+}
+
+# write the ngspice start-up file of a kit into the run folder
+proc write_spiceinit {folder kit} {
+    set root [environment PDK_ROOT]
+    # the SG13G2 models need the kit's OSDI devices, loaded before the deck
+    set source [dict get {
+        sky130 sky130A/libs.tech/ngspice/spinit
+        sg13g2 ihp-sg13g2/libs.tech/ngspice/.spiceinit
+    } $kit]
+    if {[catch {read_text [file join $root $source]} text]} {
+        fail "cannot read the kit's ngspice start-up file: $text"
+    }
+    write_text [file join $folder .spiceinit] "$text\nset num_threads=1\n"
+}
+
+# run one deck in its folder and return the log, failing on any ngspice error
+proc run_ngspice {folder deck kit} {
+    write_spiceinit $folder $kit
+    set log [file join $folder [file rootname $deck].log]
+
+    # the SG13G2 start-up file finds its OSDI files through PDK
+    if {$kit eq "sg13g2"} {
+        set ::env(PDK) ihp-sg13g2
+    }
+    report "running ngspice on [file join $folder $deck]"
+    set status [catch {
+        exec sh -c {cd "$1" && exec ngspice -b "$2"} sh $folder $deck >$log 2>@1
+    } message]
+    if {[catch {read_text $log} text]} {
+        fail "ngspice left no log $log: $text"
+    }
+    if {$status} {
+        fail "ngspice failed ($message), see $log"
+    }
+    # ngspice exits 0 after some errors, so its log is searched as well
+    foreach line [split $text \n] {
+        if {[regexp -nocase {^\s*error\y|simulation interrupted|aborted} $line]} {
+            fail "ngspice reported \"[string trim $line]\", see $log"
+        }
+    }
+    return $text
+}
+
+# read the value of each name = number line that ngspice printed
+proc printed {text} {
+    set values [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*([^\s=]+)\s*=\s*(\S+)\s*$} $line -> name value]
+                && [string is double -strict $value]} {
+            dict set values $name $value
+        }
+    }
+    return $values
+}

@@ -1,0 +1,143 @@
+# Resistor string tap bench
+
+set tool res_taps
+source [file join [file dirname [file normalize [info script]]] array_common.tcl]
+
+# 0.1 V keeps the poly resistors' voltage coefficients out of the ratios
+set drive_volts 0.1
+
+# read the string length, the taps and the ends from a call record
+proc read_string {path} {
+    set lines [read_record $path]
+    set kit [record_kit $lines]
+
+    # take the one string line
+    set entries [record_lines $lines string]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one string line, it holds [llength $entries]"
+    }
+    lassign [lindex $entries 0] number words
+    set units [lindex $words 1]
+    if {[llength $words] != 2 || ![string is digit -strict $units] || $units < 2} {
+        return -code error "line $number gives no string of two units or more: $words"
+    }
+    scan $units %d units
+
+    # take the ends, driven and grounded
+    set entries [record_lines $lines ends]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one ends line, it holds [llength $entries]"
+    }
+    lassign [lindex $entries 0] number words
+    lassign $words -> top bottom
+    if {[llength $words] != 3 || ![net_name $top] || ![net_name $bottom] || $top eq $bottom} {
+        return -code error "line $number names no two distinct ends: $words"
+    }
+
+    # take each tap and its units from the top end
+    set taps {}
+    foreach entry [record_lines $lines tap] {
+        lassign $entry number words
+        lassign $words -> net count
+        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
+            return -code error "line $number is no tap NET UNITS: $words"
+        }
+        scan $count %d count
+        if {$count < 1 || $count >= $units} {
+            return -code error "line $number puts tap $net outside the string of $units units"
+        }
+        if {[dict exists $taps $net] || $net in [list $top $bottom]} {
+            return -code error "line $number names net $net twice"
+        }
+        dict set taps $net $count
+    }
+    if {![dict size $taps]} {
+        return -code error "the record holds no tap line"
+    }
+    return [dict create kit $kit units $units top $top bottom $bottom taps $taps \
+        body [record_body $lines]]
+}
+
+# check the arguments and the environment
+if {[llength $argv] != 1} {
+    fail "usage: tclsh res_taps.tcl RECORD"
+}
+set record [lindex $argv 0]
+set cell [file rootname [file tail $record]]
+set netlist [environment SIGNOFF_NETLIST]
+set header [environment SIGNOFF_HEADER]
+set folder [environment SIGNOFF_DIR]
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "none"}]
+report "measuring $cell from record $record (corner $corner)"
+
+# read the record and the cell's ports
+if {[catch {read_string $record} string]} {
+    fail "record $record: $string"
+}
+dict with string {}
+report "string of $units units from $top to $bottom, taps [dict keys $taps]"
+if {[catch {read_cell $netlist $cell} found]} {
+    fail $found
+}
+set ports [lindex $found 0]
+
+# connect every port by name, refusing one that the record does not explain
+set connections {}
+foreach port $ports {
+    if {$port eq [string tolower $top]} {
+        lappend connections drive
+    } elseif {$port eq [string tolower $bottom] || $port in [string tolower $body]} {
+        lappend connections 0
+    } elseif {$port in [string tolower [dict keys $taps]]} {
+        lappend connections tap_$port
+    } else {
+        fail "port $port of $cell is neither an end, a tap nor a body net of the record"
+    }
+}
+foreach net [concat $top $bottom [dict keys $taps]] {
+    if {[string tolower $net] ni $ports} {
+        fail "subcircuit $cell in $netlist has no port $net"
+    }
+}
+
+# write the operating point deck
+set lines [list "* tap voltages of $cell" \
+    ".include \"$header\"" \
+    ".include \"$netlist\"" \
+    "xdut $connections $cell" \
+    "vdrive drive 0 dc $drive_volts" \
+    "* tighten the solution, since the ratios are read to 0.001 %" \
+    ".option reltol=1e-7 vntol=1e-12" \
+    ".control" \
+    "set numdgt=12" \
+    "op"]
+foreach net [dict keys $taps] {
+    # print each tap alone, because a missing vector silences the whole line
+    lappend lines "print v(tap_[string tolower $net])"
+}
+lappend lines ".endc" ".end"
+write_text [file join $folder res_taps.sp] "[join $lines \n]\n"
+
+# run it and read every tap voltage
+set values [printed [run_ngspice $folder res_taps.sp $kit]]
+
+# hold each tap's ratio to its unit count and print the errors
+set worst 0.0
+dict for {net count} $taps {
+    set name v(tap_[string tolower $net])
+    if {![dict exists $values $name]} {
+        fail "ngspice printed no voltage of tap $net"
+    }
+    set volts [dict get $values $name]
+    if {$volts <= 0 || $volts >= $drive_volts} {
+        fail [format "tap %s sits at %g V, outside the string's 0 to %g V" $net $volts $drive_volts]
+    }
+
+    # R(tap..bottom) / R(top..tap) is the voltage ratio, with no current out of a tap
+    set realised [expr {$volts / ($drive_volts - $volts)}]
+    set expected [expr {double($units - $count) / $count}]
+    set error [expr {($realised / $expected - 1.0) * 100.0}]
+    puts [format "%s_err_pct = %.6f" $net $error]
+    set worst [expr {max($worst, abs($error))}]
+}
+puts [format "tap_err_pct = %.6f" $worst]
