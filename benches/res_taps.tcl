@@ -121,8 +121,7 @@ write_text [file join $folder res_taps.sp] "[join $lines \n]\n"
 # run it and read every tap voltage
 set values [printed [run_ngspice $folder res_taps.sp $kit]]
 
-# hold each tap's ratio to its unit count and print the errors
-set worst 0.0
+# take every tap voltage before printing any figure
 dict for {net count} $taps {
     set name v(tap_[string tolower $net])
     if {![dict exists $values $name]} {
@@ -132,8 +131,14 @@ dict for {net count} $taps {
     if {$volts <= 0 || $volts >= $drive_volts} {
         fail [format "tap %s sits at %g V, outside the string's 0 to %g V" $net $volts $drive_volts]
     }
+    dict set voltage $net $volts
+}
 
+# hold each tap's ratio to its unit count and print the errors
+set worst 0.0
+dict for {net count} $taps {
     # R(tap..bottom) / R(top..tap) is the voltage ratio, with no current out of a tap
+    set volts [dict get $voltage $net]
     set realised [expr {$volts / ($drive_volts - $volts)}]
     set expected [expr {double($units - $count) / $count}]
     set error [expr {($realised / $expected - 1.0) * 100.0}]

@@ -1,0 +1,145 @@
+# Capacitor array weight bench
+
+set tool cdac_weights
+source [file join [file dirname [file normalize [info script]]] array_common.tcl]
+
+# 1 MHz keeps the plates' series resistance out of the reading
+set frequency 1e6
+
+# read the top net and each bit with its units from a call record
+proc read_array {path} {
+    set lines [read_record $path]
+    set kit [record_kit $lines]
+
+    # take the one top line
+    set entries [record_lines $lines top]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one top line, it holds [llength $entries]"
+    }
+    lassign [lindex $entries 0] number words
+    set top [lindex $words 1]
+    if {[llength $words] != 2 || ![net_name $top]} {
+        return -code error "line $number names no top net: $words"
+    }
+
+    # take each bit and its units, the terminating unit included
+    set bits {}
+    foreach entry [record_lines $lines bit] {
+        lassign $entry number words
+        lassign $words -> net count
+        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
+            return -code error "line $number is no bit NET UNITS: $words"
+        }
+        scan $count %d count
+        if {$count < 1} {
+            return -code error "line $number gives bit $net no unit"
+        }
+        if {[dict exists $bits $net] || $net eq $top} {
+            return -code error "line $number names net $net twice"
+        }
+        dict set bits $net $count
+    }
+    if {[dict size $bits] < 2} {
+        return -code error "the record holds [dict size $bits] bit lines, fewer than two"
+    }
+    return [dict create kit $kit top $top bits $bits body [record_body $lines]]
+}
+
+# check the arguments and the environment
+if {[llength $argv] != 1} {
+    fail "usage: tclsh cdac_weights.tcl RECORD"
+}
+set record [lindex $argv 0]
+set cell [file rootname [file tail $record]]
+set netlist [environment SIGNOFF_NETLIST]
+set header [environment SIGNOFF_HEADER]
+set folder [environment SIGNOFF_DIR]
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "none"}]
+report "measuring $cell from record $record (corner $corner)"
+
+# read the record and the cell's ports
+if {[catch {read_array $record} array]} {
+    fail "record $record: $array"
+}
+dict with array {}
+report "top plate $top, bits [join [lmap {net count} $bits {string cat $net:$count}]]"
+if {[catch {read_cell $netlist $cell} found]} {
+    fail $found
+}
+set ports [lindex $found 0]
+
+# connect every port by name, refusing one that the record does not explain
+set connections {}
+foreach port $ports {
+    if {$port eq [string tolower $top]} {
+        lappend connections top
+    } elseif {$port in [string tolower [dict keys $bits]]} {
+        lappend connections bit_$port
+    } elseif {$port in [string tolower $body]} {
+        lappend connections 0
+    } else {
+        fail "port $port of $cell is neither the top, a bit nor a body net of the record"
+    }
+}
+foreach net [concat $top [dict keys $bits]] {
+    if {[string tolower $net] ni $ports} {
+        fail "subcircuit $cell in $netlist has no port $net"
+    }
+}
+
+# write one AC deck that drives each bit in turn, with the top plate held at 0 V
+# One circuit for all the bits keeps a mismatch sample the same across them.
+set lines [list "* bit capacitances of $cell" \
+    ".include \"$header\"" \
+    ".include \"$netlist\"" \
+    "xdut $connections $cell" \
+    "vtop top 0 dc 0"]
+foreach net [dict keys $bits] {
+    lappend lines "vbit_[string tolower $net] bit_[string tolower $net] 0 dc 0 ac 0"
+}
+lappend lines ".control" "set numdgt=12"
+set previous ""
+foreach net [dict keys $bits] {
+    set source vbit_[string tolower $net]
+
+    # switch the previous bit off and this one on
+    if {$previous ne ""} {
+        lappend lines "alter @$previous\[acmag\] = 0"
+    }
+    lappend lines "alter @$source\[acmag\] = 1" \
+        "ac lin 1 $frequency $frequency" \
+        "let cap_[string tolower $net] = imag(vtop#branch) / (2 * pi * $frequency)" \
+        "print cap_[string tolower $net]"
+    set previous $source
+}
+lappend lines ".endc" ".end"
+write_text [file join $folder cdac_weights.sp] "[join $lines \n]\n"
+
+# run it and read every bit's capacitance
+set values [printed [run_ngspice $folder cdac_weights.sp $kit]]
+set total 0.0
+set units 0
+dict for {net count} $bits {
+    set name cap_[string tolower $net]
+    if {![dict exists $values $name]} {
+        fail "ngspice printed no capacitance of bit $net"
+    }
+    set farads [dict get $values $name]
+    if {$farads <= 0} {
+        fail [format "bit %s reads %g fF to the top plate, not positive" $net [expr {$farads * 1e15}]]
+    }
+    dict set capacitance $net $farads
+    set total [expr {$total + $farads}]
+    incr units $count
+}
+
+# hold each bit's share of the total to its share of the units
+set worst 0.0
+dict for {net count} $bits {
+    set farads [dict get $capacitance $net]
+    set error [expr {($farads / $total - double($count) / $units) * 100.0}]
+    puts [format "C_%s_ff = %.6f" $net [expr {$farads * 1e15}]]
+    puts [format "%s_err_pct_fs = %.6f" $net $error]
+    set worst [expr {max($worst, abs($error))}]
+}
+puts [format "weight_err_pct_fs = %.6f" $worst]

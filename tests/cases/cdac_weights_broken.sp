@@ -1,0 +1,12 @@
+* a binary array whose terminating unit is an unknown subcircuit
+.subckt cdac top b0 b1 b2 b3 bt vss
+C0 top b0 100f
+C1 top b1 200f
+C2 top b2 400f
+C3 top b3 800f
+Xt top bt nosuch_capacitor
+* bottom plates to the substrate, which the top current does not see
+Cp0 b0 vss 20f
+Cp3 b3 vss 160f
+Cd vss vss 100f
+.ends

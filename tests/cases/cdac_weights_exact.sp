@@ -1,0 +1,12 @@
+* a binary array of 100 fF units, ports in an order of their own
+.subckt cdac b3 vss bt top b1 b0 b2
+C0 top b0 100f
+C1 top b1 200f
+C2 top b2 400f
+C3 top b3 800f
+Ct top bt 100f
+* bottom plates to the substrate, which the top current does not see
+Cp0 b0 vss 20f
+Cp3 b3 vss 160f
+Cd vss vss 100f
+.ends
