@@ -275,3 +275,145 @@ proc printed {text} {
     }
     return $values
 }
+
+# split the fields after an element's name into positional fields and parameters
+proc split_fields {fields} {
+    set positional {}
+    set parameters [dict create]
+    foreach field [lrange $fields 1 end] {
+        if {[regexp {^([^=]+)=(.*)$} $field -> name text]} {
+            dict set parameters [string tolower $name] $text
+        } else {
+            lappend positional [string tolower $field]
+        }
+    }
+    return [list $positional $parameters]
+}
+
+# split a subcircuit instance into its nodes, its model and its parameters
+proc instance {fields} {
+    lassign [split_fields $fields] positional parameters
+    if {[llength $positional] < 3} {
+        return -code error "an instance needs two nodes and a model"
+    }
+    return [list [lrange $positional 0 end-1] [lindex $positional end] $parameters]
+}
+
+# read the nodes and value of a plain R or C element, refusing other parameters
+proc element_value {fields keys} {
+    lassign [split_fields $fields] positional parameters
+    set value [lindex $positional 2]
+    foreach name [dict keys $parameters] {
+        if {$name in $keys && [llength $positional] == 2 && [dict size $parameters] == 1} {
+            set value [dict get $parameters $name]
+        } else {
+            # such as m=, which would change the value unseen
+            return -code error "parameter $name is not read"
+        }
+    }
+    if {[llength $positional] ni {2 3} || $value eq ""} {
+        return -code error "an element needs two nodes and one value"
+    }
+    return [list [lrange $positional 0 1] [parse_value $value]]
+}
+
+# name the net a node belongs to, counting NET__anything as NET
+proc owner {node nets} {
+    foreach net $nets {
+        if {$node eq $net || [string first ${net}__ $node] == 0} {
+            return $net
+        }
+    }
+    return ""
+}
+
+# read the string length, the taps and the ends from a call record
+proc read_string {path} {
+    set lines [read_record $path]
+    set kit [record_kit $lines]
+
+    # take the one string line
+    set entries [record_lines $lines string]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one string line, it holds [llength $entries]"
+    }
+    lassign [lindex $entries 0] number words
+    set units [lindex $words 1]
+    if {[llength $words] != 2 || ![string is digit -strict $units] || $units < 2} {
+        return -code error "line $number gives no string of two units or more: $words"
+    }
+    scan $units %d units
+
+    # take the ends, driven and grounded
+    set entries [record_lines $lines ends]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one ends line, it holds [llength $entries]"
+    }
+    lassign [lindex $entries 0] number words
+    lassign $words -> top bottom
+    if {[llength $words] != 3 || ![net_name $top] || ![net_name $bottom] || $top eq $bottom} {
+        return -code error "line $number names no two distinct ends: $words"
+    }
+
+    # take each tap and its units from the top end
+    set taps {}
+    foreach entry [record_lines $lines tap] {
+        lassign $entry number words
+        lassign $words -> net count
+        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
+            return -code error "line $number is no tap NET UNITS: $words"
+        }
+        scan $count %d count
+        if {$count < 1 || $count >= $units} {
+            return -code error "line $number puts tap $net outside the string of $units units"
+        }
+        if {[dict exists $taps $net] || $net in [list $top $bottom]} {
+            return -code error "line $number names net $net twice"
+        }
+        dict set taps $net $count
+    }
+    if {![dict size $taps]} {
+        return -code error "the record holds no tap line"
+    }
+    return [dict create kit $kit units $units top $top bottom $bottom taps $taps \
+        body [record_body $lines]]
+}
+
+# read the top net and each bit with its units from a call record
+proc read_array {path} {
+    set lines [read_record $path]
+    set kit [record_kit $lines]
+
+    # take the one top line
+    set entries [record_lines $lines top]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one top line, it holds [llength $entries]"
+    }
+    lassign [lindex $entries 0] number words
+    set top [lindex $words 1]
+    if {[llength $words] != 2 || ![net_name $top]} {
+        return -code error "line $number names no top net: $words"
+    }
+
+    # take each bit and its units, the terminating unit included
+    set bits {}
+    foreach entry [record_lines $lines bit] {
+        lassign $entry number words
+        lassign $words -> net count
+        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
+            return -code error "line $number is no bit NET UNITS: $words"
+        }
+        scan $count %d count
+        if {$count < 1} {
+            return -code error "line $number gives bit $net no unit"
+        }
+        if {[dict exists $bits $net] || $net eq $top} {
+            return -code error "line $number names net $net twice"
+        }
+        dict set bits $net $count
+    }
+    if {[dict size $bits] < 2} {
+        return -code error "the record holds [dict size $bits] bit lines, fewer than two"
+    }
+    return [dict create kit $kit top $top bits $bits body [record_body $lines]]
+}

@@ -6,45 +6,6 @@ source [file join [file dirname [file normalize [info script]]] array_common.tcl
 # 1 MHz keeps the plates' series resistance out of the reading
 set frequency 1e6
 
-# read the top net and each bit with its units from a call record
-proc read_array {path} {
-    set lines [read_record $path]
-    set kit [record_kit $lines]
-
-    # take the one top line
-    set entries [record_lines $lines top]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one top line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
-    set top [lindex $words 1]
-    if {[llength $words] != 2 || ![net_name $top]} {
-        return -code error "line $number names no top net: $words"
-    }
-
-    # take each bit and its units, the terminating unit included
-    set bits {}
-    foreach entry [record_lines $lines bit] {
-        lassign $entry number words
-        lassign $words -> net count
-        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
-            return -code error "line $number is no bit NET UNITS: $words"
-        }
-        scan $count %d count
-        if {$count < 1} {
-            return -code error "line $number gives bit $net no unit"
-        }
-        if {[dict exists $bits $net] || $net eq $top} {
-            return -code error "line $number names net $net twice"
-        }
-        dict set bits $net $count
-    }
-    if {[dict size $bits] < 2} {
-        return -code error "the record holds [dict size $bits] bit lines, fewer than two"
-    }
-    return [dict create kit $kit top $top bits $bits body [record_body $lines]]
-}
-
 # check the arguments and the environment
 if {[llength $argv] != 1} {
     fail "usage: tclsh cdac_weights.tcl RECORD"

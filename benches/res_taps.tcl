@@ -3,60 +3,8 @@
 set tool res_taps
 source [file join [file dirname [file normalize [info script]]] array_common.tcl]
 
-# 0.1 V keeps the poly resistors' voltage coefficients out of the ratios
-set drive_volts 0.1
-
-# read the string length, the taps and the ends from a call record
-proc read_string {path} {
-    set lines [read_record $path]
-    set kit [record_kit $lines]
-
-    # take the one string line
-    set entries [record_lines $lines string]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one string line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
-    set units [lindex $words 1]
-    if {[llength $words] != 2 || ![string is digit -strict $units] || $units < 2} {
-        return -code error "line $number gives no string of two units or more: $words"
-    }
-    scan $units %d units
-
-    # take the ends, driven and grounded
-    set entries [record_lines $lines ends]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one ends line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
-    lassign $words -> top bottom
-    if {[llength $words] != 3 || ![net_name $top] || ![net_name $bottom] || $top eq $bottom} {
-        return -code error "line $number names no two distinct ends: $words"
-    }
-
-    # take each tap and its units from the top end
-    set taps {}
-    foreach entry [record_lines $lines tap] {
-        lassign $entry number words
-        lassign $words -> net count
-        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
-            return -code error "line $number is no tap NET UNITS: $words"
-        }
-        scan $count %d count
-        if {$count < 1 || $count >= $units} {
-            return -code error "line $number puts tap $net outside the string of $units units"
-        }
-        if {[dict exists $taps $net] || $net in [list $top $bottom]} {
-            return -code error "line $number names net $net twice"
-        }
-        dict set taps $net $count
-    }
-    if {![dict size $taps]} {
-        return -code error "the record holds no tap line"
-    }
-    return [dict create kit $kit units $units top $top bottom $bottom taps $taps \
-        body [record_body $lines]]
-}
+# 10 mV keeps the poly resistors' voltage and body coefficients out of the ratios
+set drive_volts 0.01
 
 # check the arguments and the environment
 if {[llength $argv] != 1} {
