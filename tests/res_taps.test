@@ -100,14 +100,14 @@ test res_taps-5.10 {a deck that ngspice refuses fails} -body {
 } -result {1 1}
 
 test res_taps-5.11 {an ngspice that prints one tap of three fails on the missing tap} -body {
-    set path [fake_ngspice {{v(tap_t0) = 5.0e-02}}]
+    set path [fake_ngspice {{v(tap_t0) = 5.0e-03}}]
     set result [run $record res_taps_exact.sp PATH $path]
     list [refused $result tap_err_pct] [string match "*no voltage of tap t1*" [dict get $result errors]]
 } -result {1 1}
 
 test res_taps-5.12 {an ngspice that reports an error and exits 0 fails} -body {
-    set path [fake_ngspice {{Error: singular matrix} {v(tap_t0) = 5.0e-02} {v(tap_t1) = 7.0e-02}
-        {v(tap_t2) = 8.0e-02}}]
+    set path [fake_ngspice {{Error: singular matrix} {v(tap_t0) = 5.0e-03} {v(tap_t1) = 7.0e-03}
+        {v(tap_t2) = 8.0e-03}}]
     set result [run $record res_taps_exact.sp PATH $path]
     list [refused $result tap_err_pct] [string match "*singular matrix*" [dict get $result errors]]
 } -result {1 1}
