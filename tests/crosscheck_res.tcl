@@ -215,27 +215,46 @@ foreach net $body {
 }
 set kept [string tolower [dict keys $taps]]
 
-# eliminate every other node, the one of fewest neighbours first
-while 1 {
-    set best ""
-    set least 0
-    dict for {node neighbours} $graph {
-        if {[dict exists $fixed $node] || $node in $kept} {
+# file every other node under its count of neighbours
+set buckets [dict create]
+set degrees [dict create]
+dict for {node neighbours} $graph {
+    if {![dict exists $fixed $node] && $node ni $kept} {
+        set degree [dict size $neighbours]
+        dict set degrees $node $degree
+        dict set buckets $degree $node 1
+    }
+}
+
+# eliminate them, the one of fewest neighbours first, which keeps the fill small
+while {[dict size $degrees]} {
+    set degree [tcl::mathfunc::min {*}[dict keys $buckets]]
+    set node [lindex [dict keys [dict get $buckets $degree]] 0]
+    set neighbours [dict keys [dict get $graph $node]]
+    eliminate $node
+    dict unset degrees $node
+    dict unset buckets $degree $node
+    if {![dict size [dict get $buckets $degree]]} {
+        dict unset buckets $degree
+    }
+
+    # refile the neighbours, whose counts the fill has changed
+    foreach other $neighbours {
+        if {![dict exists $degrees $other]} {
             continue
         }
-        set degree [dict size $neighbours]
-        if {$best eq "" || $degree < $least} {
-            set best $node
-            set least $degree
-            if {$degree <= 2} {
-                break
-            }
+        set old [dict get $degrees $other]
+        set new [dict size [dict get $graph $other]]
+        if {$new == $old} {
+            continue
         }
+        dict unset buckets $old $other
+        if {![dict size [dict get $buckets $old]]} {
+            dict unset buckets $old
+        }
+        dict set buckets $new $other 1
+        dict set degrees $other $new
     }
-    if {$best eq ""} {
-        break
-    }
-    eliminate $best
 }
 
 # solve the taps from what is left between them and the fixed nodes
