@@ -417,3 +417,21 @@ proc read_array {path} {
     }
     return [dict create kit $kit top $top bits $bits body [record_body $lines]]
 }
+
+# find a subcircuit instance of the cell with a multiplier, which ngspice can drop
+# ngspice drops m= on sky130_fd_pr__res_xhigh_po_1p41 and keeps it on rppd, so
+# the benches and cross-checks take no multiplier on trust.
+proc multiplied {body} {
+    foreach statement $body {
+        lassign $statement number line
+        set fields [regexp -all -inline {\S+} $line]
+        if {[string tolower [string index $line 0]] ne "x" || [catch {instance $fields} parts]} {
+            continue
+        }
+        set parameters [lindex $parts 2]
+        if {[dict exists $parameters m] && ([catch {parse_value [dict get $parameters m]} count] || $count != 1)} {
+            return "line $number: $line"
+        }
+    }
+    return ""
+}

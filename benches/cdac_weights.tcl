@@ -27,7 +27,11 @@ report "top plate $top, bits [join [lmap {net count} $bits {string cat $net:$cou
 if {[catch {read_cell $netlist $cell} found]} {
     fail $found
 }
-set ports [lindex $found 0]
+lassign $found ports contents
+set line [multiplied $contents]
+if {$line ne ""} {
+    fail "an instance of $cell has a multiplier, which ngspice can drop: $line"
+}
 
 # connect every port by name, refusing one that the record does not explain
 set connections {}

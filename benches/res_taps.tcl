@@ -27,7 +27,11 @@ report "string of $units units from $top to $bottom, taps [dict keys $taps]"
 if {[catch {read_cell $netlist $cell} found]} {
     fail $found
 }
-set ports [lindex $found 0]
+lassign $found ports contents
+set line [multiplied $contents]
+if {$line ne ""} {
+    fail "an instance of $cell has a multiplier, which ngspice can drop: $line"
+}
 
 # connect every port by name, refusing one that the record does not explain
 set connections {}

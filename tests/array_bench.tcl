@@ -127,3 +127,64 @@ proc fake_ngspice {lines} {
     file attributes $path -permissions 0755
     return "$folder:$::env(PATH)"
 }
+
+# run a cross-check on its arguments and collect status, output and errors
+proc run_check {check args} {
+    set outputFile [file join $::scratch output.txt]
+    set errorFile [file join $::scratch errors.txt]
+    set status 0
+    if {[catch {exec [info nameofexecutable] $check {*}$args >$outputFile 2>$errorFile}]} {
+        set status -1
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+            set status [lindex $::errorCode 2]
+        }
+    }
+    set result [dict create status $status]
+    foreach {key path} [list output $outputFile errors $errorFile] {
+        set channel [open $path r]
+        dict set result $key [read $channel]
+        close $channel
+        file delete $path
+    }
+    return $result
+}
+
+# write a typical-corner header of a kit's models, as signoff's header at tt reads
+proc kit_header {kit} {
+    set root $::env(PDK_ROOT)
+    if {$kit eq "sky130"} {
+        set combined [file join $root sky130A libs.tech combined]
+        set lines {{.param MC_MM_SWITCH=0} {.param MC_PR_SWITCH=0} {.param corner_factor=1}
+            {.param process_mc_factor=1} {.param mismatch_factor=1}}
+        foreach name {parameters_fet_tt parameters_res_nom parameters_cap_nom models_global
+                models_fet models_bjt models_diodes models_resistors models_capacitors} {
+            lappend lines ".include [file join $combined continuous $name.spice]"
+        }
+        foreach name {corners/tt.spice corners/tt/specialized_cells.spice
+                rescap/res_typical__cap_typical.spice rescap/res_typical__cap_typical__lin.spice} {
+            lappend lines ".include [file join $combined $name]"
+        }
+    } else {
+        set models [file join $root ihp-sg13g2 libs.tech ngspice models]
+        set lines {}
+        foreach {name section} {cornerMOSlv.lib mos_tt cornerMOShv.lib mos_tt cornerRES.lib res_typ
+                cornerCAP.lib cap_typ cornerHBT.lib hbt_typ cornerDIO.lib dio_tt} {
+            lappend lines ".lib [file join $models $name] $section"
+        }
+    }
+    lappend lines ".option seed=1" ".temp 27"
+    set path [file join $::scratch header_$kit.spice]
+    set channel [open $path w]
+    puts $channel "* typical corner of $kit\n[join $lines \n]"
+    close $channel
+    return $path
+}
+
+# run a bench on a kit netlist of the cases under a kit header and return its figures
+proc kit_figures {record netlist kit} {
+    set result [run $record $netlist SIGNOFF_HEADER [kit_header $kit]]
+    if {[dict get $result status] != 0} {
+        return -code error "the bench failed: [dict get $result errors]"
+    }
+    return [figures $result]
+}

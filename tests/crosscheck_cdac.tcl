@@ -132,7 +132,11 @@ report [format "%s: %g F/um2, %g F/um of perimeter, sides grown by %g um" $model
 if {[catch {read_cell $netlist $cell} found]} {
     fail $found 2
 }
-lassign $found ports body
+lassign $found ports contents
+set line [multiplied $contents]
+if {$line ne ""} {
+    fail "an instance of $cell has a multiplier, which ngspice can drop: $line" 2
+}
 foreach net [concat $top [dict keys $bits]] {
     if {[string tolower $net] ni $ports} {
         fail "subcircuit $cell in $netlist has no port $net" 2
@@ -147,7 +151,7 @@ foreach net [dict keys $bits] {
 }
 set devices 0
 set elements 0
-foreach statement $body {
+foreach statement $contents {
     lassign $statement number line
     set fields [regexp -all -inline {\S+} $line]
     set kind [string tolower [string index $line 0]]
@@ -168,11 +172,10 @@ foreach statement $body {
         if {[catch {
             set width [expr {[micrometres [dict get $parameters w]] + $growth}]
             set length [expr {[micrometres [dict get $parameters l]] + $growth}]
-            set count [expr {[dict exists $parameters m] ? [parse_value [dict get $parameters m]] : 1}]
         } message]} {
             fail "netlist line $number: $message: $line" 2
         }
-        set farads [expr {$count * ($area * $width * $length + 2 * $perimeter * ($width + $length))}]
+        set farads [expr {$area * $width * $length + 2 * $perimeter * ($width + $length)}]
         incr devices
     } elseif {$kind eq "c"} {
         if {[catch {element_value $fields {c value}} parts]} {

@@ -155,7 +155,11 @@ foreach name [dict keys $given] {
 if {[catch {read_cell $netlist $cell} found]} {
     fail $found 2
 }
-lassign $found ports body
+lassign $found ports contents
+set line [multiplied $contents]
+if {$line ne ""} {
+    fail "an instance of $cell has a multiplier, which ngspice can drop: $line" 2
+}
 foreach net [concat $top $bottom [dict keys $taps]] {
     if {[string tolower $net] ni $ports} {
         fail "subcircuit $cell in $netlist has no port $net" 2
@@ -166,7 +170,7 @@ foreach net [concat $top $bottom [dict keys $taps]] {
 set graph [dict create]
 set devices 0
 set wires 0
-foreach statement $body {
+foreach statement $contents {
     lassign $statement number line
     set fields [regexp -all -inline {\S+} $line]
     set kind [string tolower [string index $line 0]]
@@ -182,11 +186,7 @@ foreach statement $body {
             fail "netlist line $number: device $name is not the record's $model: $line" 2
         }
         # the third node is the resistor's body, which carries no current here
-        set count [expr {[dict exists $parameters m] ? [dict get $parameters m] : 1}]
-        if {![string is double -strict $count] || $count <= 0} {
-            fail "netlist line $number: multiplier $count is no positive number: $line" 2
-        }
-        connect [lindex $nodes 0] [lindex $nodes 1] [expr {double($count) / $ohms}]
+        connect [lindex $nodes 0] [lindex $nodes 1] [expr {1.0 / $ohms}]
         incr devices
         continue
     }

@@ -120,5 +120,16 @@ test res_taps-5.14 {no SIGNOFF_HEADER fails} -body {
     refused [run $record res_taps_exact.sp SIGNOFF_HEADER ""] tap_err_pct
 } -result 1
 
+test res_taps-5.15 {a kit device with a multiplier fails, since ngspice drops it on this model} -body {
+    set result [run $record crosscheck_res_multiplier.sp]
+    list [refused $result tap_err_pct] [string match "*multiplier*X5a*" [dict get $result errors]]
+} -result {1 1}
+
+test res_taps-5.16 {a tap voltage outside the string fails} -body {
+    set path [fake_ngspice {{v(tap_t0) = 5.0e-03} {v(tap_t1) = 7.0e-03} {v(tap_t2) = 1.2e-02}}]
+    set result [run $record res_taps_exact.sp PATH $path]
+    list [refused $result tap_err_pct] [string match "*tap t2 sits at*" [dict get $result errors]]
+} -result {1 1}
+
 removeDirectory res_taps_scratch
 cleanupTests
