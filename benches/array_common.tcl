@@ -9,10 +9,12 @@ set scales {meg 1e6 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1
 # kits whose ngspice set-up the benches know
 set known_kits {sky130 sg13g2}
 
+# report progress on stderr, where signoff reads no figure
 proc report {message} {
     puts stderr "$::tool: $message"
 }
 
+# report an error and exit with its status, 1 unless given
 proc fail {message {status 1}} {
     report "error: $message"
     exit $status
@@ -36,6 +38,7 @@ proc parse_value {text} {
     return $number
 }
 
+# read a whole file
 proc read_text {path} {
     set channel [open $path r]
     try {
@@ -45,6 +48,7 @@ proc read_text {path} {
     }
 }
 
+# write a whole file
 proc write_text {path text} {
     set channel [open $path w]
     try {
@@ -214,10 +218,10 @@ proc read_cell {path cell} {
     return $found
 }
 
-# name the required environment variable's value
-proc environment {name} {
+# take a variable that the bench cannot run without
+proc environment {name {status 1}} {
     if {![info exists ::env($name)] || $::env($name) eq ""} {
-        fail "$name is not set: run this bench from signoff or set it by hand"
+        fail "$name is not set" $status
     }
     return $::env($name)
 }
@@ -418,7 +422,7 @@ proc read_array {path} {
     return [dict create kit $kit top $top bits $bits body [record_body $lines]]
 }
 
-# find a subcircuit instance of the cell with a multiplier, which ngspice can drop
+# find an instance of the cell with a multiplier
 # ngspice drops m= on sky130_fd_pr__res_xhigh_po_1p41 and keeps it on rppd, so
 # the benches and cross-checks take no multiplier on trust.
 proc multiplied {body} {

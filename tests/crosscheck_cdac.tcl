@@ -57,7 +57,7 @@ proc find_in {text pattern where} {
 
 # read a kit's MIM coefficients as F/um2 of area, F/um of perimeter and um of side growth
 proc coefficients {kit} {
-    set root [environment PDK_ROOT]
+    set root [environment PDK_ROOT 2]
     dict with ::mims $kit {}
     set parameters [file join $root $parameters]
     set equations [file join $root $equations]

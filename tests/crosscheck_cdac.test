@@ -132,7 +132,16 @@ test crosscheck_cdac-4.12 {a kit folder without the MIM model is unreadable} -se
     set env(PDK_ROOT) $saved
 } -result {2 1}
 
-test crosscheck_cdac-4.13 {the bench refuses a multiplier too} -body {
+test crosscheck_cdac-4.13 {no PDK_ROOT is unreadable} -setup {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+} -body {
+    dict get [check crosscheck_cdac_sky130.sp $record $sky130_worst] status
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result 2
+
+test crosscheck_cdac-4.14 {the bench refuses a multiplier too} -body {
     set result [run $record crosscheck_cdac_multiplier.sp]
     list [refused $result weight_err_pct_fs] [string match "*multiplier*m=8*" [dict get $result errors]]
 } -result {1 1}
