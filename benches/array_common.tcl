@@ -110,10 +110,10 @@ proc net_name {word} {
     return [regexp {^[A-Za-z_][A-Za-z0-9_]*$} $word]
 }
 
-# take the body nets of an array, from its ring lines or vss by default
+# take the body nets of an array, from its ring and dummy lines or vss by default
 proc record_body {lines} {
     set nets {}
-    foreach key {ring shield} {
+    foreach key {ring shield dummy} {
         foreach entry [record_lines $lines $key] {
             lassign $entry number words
             set net [lindex $words end]

@@ -61,6 +61,15 @@ test cdac_weights-4.1 {an SG13G2 record runs with the kit's start-up file} -body
     measure cdac_weights_sg13g2.lah cdac_weights_hand.sp weight_err_pct_fs
 } -match within -result [list [error_fs 408 1608 4]]
 
+test cdac_weights-4.2 {a record's dummy net takes the place of vss} -body {
+    measure cdac_weights_dummy_net.lah cdac_weights_dummy_net.sp weight_err_pct_fs
+} -match within -result [list [error_fs 408 1608 4]]
+
+test cdac_weights-4.3 {a dummy net that the subcircuit lacks leaves vss unexplained} -body {
+    set result [run cdac_weights_dummy_net.lah cdac_weights_hand.sp]
+    list [refused $result weight_err_pct_fs] [string match "*port vss*" [dict get $result errors]]
+} -result {1 1}
+
 test cdac_weights-5.1 {a missing record fails} -body {
     refused [run "" cdac_weights_exact.sp] weight_err_pct_fs
 } -result 1
