@@ -60,6 +60,19 @@ test crosscheck_cdac-2.4 {the worst bit of the other kit's case does not stand f
     dict get [check crosscheck_cdac_sky130.sp $record $sg13g2_worst] status
 } -result 1
 
+# The check allows 2 % of the larger figure plus 0.0005 points. Above the
+# computed 0.009952 %, that ends where b - 0.009952 = 0.02 b + 0.0005, at
+# b = 0.010452 / 0.98 = 0.010665 %.
+set edge [expr {($sky130_worst + 0.0005) / 0.98}]
+
+test crosscheck_cdac-2.5 {a figure just inside the tolerance agrees} -body {
+    dict get [check crosscheck_cdac_sky130.sp $record [expr {$edge - 0.00002}]] status
+} -result 0
+
+test crosscheck_cdac-2.6 {a figure just past the tolerance disagrees} -body {
+    dict get [check crosscheck_cdac_sky130.sp $record [expr {$edge + 0.00002}]] status
+} -result 1
+
 test crosscheck_cdac-3.1 {the bench on the SKY130 models and the check agree} -body {
     set values [kit_figures $record crosscheck_cdac_sky130.sp sky130]
     set bits [lmap net {b0 b1 b2 b3 bt} {string cat ${net}_err_pct_fs= [dict get $values ${net}_err_pct_fs]}]
