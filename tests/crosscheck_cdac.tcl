@@ -12,8 +12,8 @@ source [file join [file dirname [file normalize [info script]]] .. benches array
 # The bench's AC reading and this sum use the same model equations, so they
 # differ only by the MIM's series resistance and ngspice's rounding, far below
 # 1 %. So 2 % of the larger figure plus 0.0005 percentage points is allowed,
-# which catches a factor of 2, and a swapped sign of a bit's figure, from
-# 0.0011 % of full scale up, about 1 % of the 0.1 % limit.
+# which catches a factor of 2 from 0.0011 % of full scale up, and a swapped
+# sign of a bit's figure from 0.0003 % up.
 set relative 0.02
 set absolute 0.0005
 

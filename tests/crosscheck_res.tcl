@@ -12,8 +12,8 @@ source [file join [file dirname [file normalize [info script]]] .. benches array
 # cent (5.8 % on the SKY130 example string), which scales the figure, and the
 # kit model's voltage and body coefficients shift every tap by about 0.00025
 # percentage points at the bench's 10 mV. So 25 % of the larger figure plus
-# 0.0005 points is allowed. That catches a factor of 2 from 0.002 % up, 0.4 %
-# of the 0.5 % limit, and a swapped sign of a tap's figure from 0.0003 % up.
+# 0.0005 points is allowed. That catches a factor of 2 from 0.002 % up, and a
+# swapped sign of a tap's figure from 0.0003 % up.
 set relative 0.25
 set absolute 0.0005
 
