@@ -14,7 +14,7 @@ SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
 
-.PHONY: all deps example edges check draw test signoff resistors clean
+.PHONY: all deps example edges check draw test signoff crosscheck resistors clean
 
 all: example
 
@@ -41,6 +41,10 @@ edges-%:
 # hold every built cell of each kit to its call record, and go on after a failure
 check:
 	@status=0; for kit in $(KIT); do tclsh lib/lah/check_cells.tcl $$kit $(BUILD) || status=1; done; exit $$status
+
+# work the array benches' figures out again by hand, after signoff
+crosscheck:
+	@status=0; for kit in $(KIT); do tclsh tests/crosscheck_signoff.tcl $$kit || status=1; done; exit $$status
 
 # simulate the kits' resistor units for lah::resarray, whose tables are committed
 resistors: deps
