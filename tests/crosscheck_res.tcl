@@ -8,13 +8,12 @@
 set tool crosscheck_res
 source [file join [file dirname [file normalize [info script]]] .. benches array_common.tcl]
 
-# The record's unit value can differ from the kit model's unit by some per
-# cent (5.8 % on the SKY130 example string), which scales the figure, and the
-# kit model's voltage and body coefficients shift every tap by about 0.00025
-# percentage points at the bench's 10 mV. So 25 % of the larger figure plus
-# 0.0005 points is allowed. That catches a factor of 2 from 0.002 % up, and a
-# swapped sign of a tap's figure from 0.0003 % up.
-set relative 0.25
+# The record's unit value comes from the kit's resistor table and matches the
+# model at tt, but the model's voltage and body coefficients shift every tap
+# by about 0.00025 percentage points at the bench's 10 mV. So 10 % of the larger figure
+# plus 0.0005 points is allowed. That catches a factor of 2 from 0.0012 % up,
+# and a swapped sign of a tap's figure from 0.0003 % up.
+set relative 0.1
 set absolute 0.0005
 
 # take the record's device model and unit value

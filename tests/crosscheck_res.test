@@ -58,10 +58,10 @@ test crosscheck_res-2.4 {the worst tap of the other order does not stand for thi
     dict get [check crosscheck_res_vfb_wire.sp $record $vin_worst] status
 } -result 1
 
-# The check allows 25 % of the larger figure plus 0.0005 points. Above the
-# computed 0.0999 %, that ends where b - 0.0999 = 0.25 b + 0.0005, at
-# b = 0.1004 / 0.75 = 0.133867 %.
-set edge [expr {($vin_worst + 0.0005) / 0.75}]
+# The check allows 10 % of the larger figure plus 0.0005 points. Above the
+# computed 0.0999 %, that ends where b - 0.0999 = 0.1 b + 0.0005, at
+# b = 0.1004 / 0.9 = 0.111556 %.
+set edge [expr {($vin_worst + 0.0005) / 0.9}]
 
 test crosscheck_res-2.5 {a figure just inside the tolerance agrees} -body {
     dict get [check crosscheck_res_vin_wire.sp $record [expr {$edge - 0.0002}]] status
