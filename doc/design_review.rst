@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -17,8 +17,8 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A 10 kOhm feedback string of 181 units needs 55 Ohm units, below the smallest SKY130 ``res_xhigh_po`` unit of 208 Ohm. One strip per unit gives a 37.7 kOhm string and about 30 degrees of phase margin.
      - high
      - 97 units of about 104 Ohm in ``res_high_po`` (SKY130) and ``rppd`` (SG13G2). The sizing script computes each unit from the kit model with heads and capacitance, and stops on a unit below the smallest drawable value.
-     - the sizing report of each kit; a tcltest that the sizing script refuses a too-small unit; ``loop`` at code 0 on the extracted cell at every corner
-     - not built
+     - the sizing report of each kit; a tcltest that the sizing script refuses a too-small unit; ``loop`` at code 0 on the extracted cell at every corner. ``lah::resarray`` already sizes each unit from a table of the kit model's resistance against length, heads included, and refuses a unit below the shortest drawable unit with that unit's value (``tests/resarray.test``, resarray-2.4 to 2.6: 787.15 Ohm accepted and 787.14 Ohm refused for ``res_xhigh_po`` at 1.41 um, 104 Ohm refused for ``rppd`` at 1 um). The VGA's sizing script is not built.
+     - unit refusal built, sizing not built
    * - 2
      - Tian's probe needs the loop broken in series, but the whole loop lies inside the flat extracted cell, so ``loop`` cannot measure ``pm_deg``.
      - high
@@ -29,8 +29,8 @@ This table holds every failing case found in the plan, its severity, the fix and
      - With N = 181 a unit 50 % longer moves no step past 3.18 dB, so the planted fault cannot fail its row.
      - high
      - N = 97 with taps 49 41 33 26 20 15 11 and a worst rounding error of 0.11 dB. A unit 50 % longer between taps 11 and 15 moves step 6 to about 3.4 dB.
-     - ``[[fault]]`` with ``fails = "spec:gain_step_6"`` on both kits; a tcltest of the sizing script's printed fault shift
-     - not built
+     - ``[[fault]]`` with ``fails = "spec:gain_step_6"`` on both kits; a tcltest of the sizing script's printed fault shift. ``lah::resarray`` turns the gains into these taps (``tests/resarray.test``, resarray-1.1 and 1.2: N = 97 with taps 49 41 33 26 20 15 11, a worst step error of 0.097 dB for the example's rounded gains and 0.113 dB for exact 3 dB steps; resarray-1.3 and 1.4: a bound of 0.0973 dB keeps N = 97 and 0.0972 dB moves to N = 126). The fault and the sizing script are not built.
+     - taps built, fault not built
    * - 4
      - A two-pole phase margin budget leaves out C1, the mirror pole, the string's capacitance and the switch's on-resistance at ss_cold, and the margin falls to 48 to 54 degrees.
      - high
@@ -140,6 +140,24 @@ This table holds every failing case found in the plan, its severity, the fix and
      - ``tests/shapes.test`` (shapes-3 draws rings in a fresh session and finds each where asked); the example and edge cells of SKY130 built before and after the change are equal on every layer
      - mended
 
+   * - S1
+     - On SKY130 a string of unit resistors placed as subcells came out with broken markers. Magic writes each unit's implant and ``urpm`` marker with the unit cell and fills only the gaps between them in the parent, so the GDS held ``urpm`` only between units. DRC failed ``urpm.1a`` 98 times, and Magic extracted the units as ``res_generic_po``, so LVS failed.
+     - high
+     - The SKY130 back end flattens the string's units into the cell before it paints the links, so the markers of neighbouring units merge as in the kit generator's own arrays, 0.48 um apart.
+     - cell ``fb`` in ``signoff/prims_sky130.toml`` (DRC no violation, LVS 97 devices and 10 ports); ``tests/resarray.test`` (resarray-6: a string of 30 units built and checked)
+     - mended
+   * - S2
+     - On SG13G2 ``rppd`` units 0.4 um apart left their ``pSD`` layers 0.04 um apart and their ``EXTBlock`` layers touching, which broke rules pSD.b and EXTB.b (0.31 um) 294 and 196 times.
+     - medium
+     - The units stand 0.3 um apart, so ``pSD``, ``EXTBlock`` and ``SalBlock`` of neighbours overlap and merge, and the poly keeps its 0.18 um space.
+     - cell ``fb`` in ``signoff/prims_sg13g2.toml`` (DRC no violation)
+     - mended
+   * - S3
+     - The resistor table was first simulated with ``sky130.lib.spice``, but sign-off simulates the kit's combined models. A 2 kOhm unit of ``res_xhigh_po`` at 1.41 um was drawn 1.25 um long for 2005.4 Ohm, and the combined model gives 1895.0 Ohm at that length, 5.8 % less. It showed when the unit ran through ngspice with sign-off's tt header. The first table also fitted a head and a body per um, which was 7 to 30 % off for ``res_high_po`` below 5.73 um with the old models.
+     - medium
+     - The SKY130 table is simulated with the combined models that sign-off loads, and it holds the resistance at 21 lengths per width, between which the call interpolates.
+     - ``tests/resistor_table.test`` (eight units on both kits, each simulated with sign-off's tt models and held within 0.1 % of the value the call reports; each came within 0.0004 %)
+     - mended
    * - K1
      - ``lah::check`` took the structure's centre from the bounding box of the active fingers. Every B finger of a pair lifted by two grid steps (10 nm) moved that centre up by one step, so A and B each stayed within one step of it while their centroids lay 10 nm apart, and the check passed. Found by reasoning and shown by a test before the check was first committed to CI.
      - medium
