@@ -19,6 +19,7 @@ namespace eval lah {
 
 source [file join $lah::home place.tcl]
 source [file join $lah::home netlist.tcl]
+source [file join $lah::home caparray.tcl]
 
 # select a kit and load its table
 proc lah::kit {name} {

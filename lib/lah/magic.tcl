@@ -132,3 +132,64 @@ proc lah::magic::draw {plan unit folder} {
     ::magic::save $name
     ::magic::gds write [file join $folder $name.gds]
 }
+
+# draw one unit capacitor with the kit's generator and read its abstract
+proc lah::magic::unit_cap {prim folder} {
+    set model [dict get $prim device model]
+    set name "lah_[string map {sky130_fd_pr__ ""} $model]_w[string map {. p} [lah::um [dict get $prim w]]]_l[string map {. p} [lah::um [dict get $prim l]]]"
+    set params [dict merge [sky130::${model}_defaults] [dict create \
+        w [lah::um [dict get $prim w]] l [lah::um [dict get $prim l]] nx 1 ny 1 guard 0]]
+    ::magic::load $name
+    box 0 0 0 0
+    sky130::${model}_draw $params
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+
+    set out [file join $folder $name.tcl]
+    set layers {}
+    dict for {layer pair} [dict get [lah::cap_table] layers] {
+        lappend layers "$layer=[join $pair /]"
+    }
+    exec $::env(PYTHON_EXE) [file join $lah::home capunit.py] \
+        [file join $folder $name.gds] $name $out {*}$layers
+    return [list $name [lah::read_file $out]]
+}
+
+# draw a placed capacitor array into its own cell
+proc lah::magic::draw_cap {plan unit folder} {
+    set table [lah::cap_table]
+    set metals [dict get $table metals]
+    set name [dict get $plan name]
+    ::magic::load $name
+
+    # place the unit capacitors
+    set index 0
+    foreach placed [dict get $plan units] {
+        lassign $placed cell column row x y
+        box $x $y $x $y
+        ::magic::getcell $unit 0 child 0 0 parent [um $x] [um $y]
+        ::magic::identify "${cell}_$index"
+        incr index
+    }
+
+    # paint wires and vias
+    foreach item [dict get $plan rects] {
+        lassign $item metal x0 y0 x1 y1
+        paint_rect [dict get $metals $metal] [list $x0 $y0 $x1 $y1]
+    }
+    foreach item [dict get $plan vias] {
+        lassign $item kind cx cy
+        lassign [dict get $table vias $kind] type size
+        paint_rect $type [lah::square $cx $cy $size]
+    }
+
+    # label every port on its metal
+    foreach item [dict get $plan labels] {
+        lassign $item metal x y text
+        box [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+        ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $metals $metal]
+        ::magic::port make
+    }
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+}
