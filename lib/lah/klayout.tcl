@@ -84,3 +84,66 @@ proc lah::klayout::draw {plan unit folder} {
         error "lah::klayout: drawing $name wrote no GDS; klayout said: $output"
     }
 }
+
+# probe one unit capacitor and read its abstract
+proc lah::klayout::unit_cap {prim folder} {
+    set name "lah_[dict get $prim device pcell]_w[string map {. p} [lah::um [dict get $prim w]]]_l[string map {. p} [lah::um [dict get $prim l]]]"
+    set layers {}
+    dict for {layer pair} [dict get [lah::cap_table] layers] {
+        lappend layers "$layer=[join $pair /]"
+    }
+    set request [file join $folder $name.request]
+    set handle [open $request w]
+    puts $handle "$name [dict get $prim device pcell] [dict get $prim w] [dict get $prim l] [join $layers]"
+    close $handle
+    set abstract [file join $folder $name.tcl]
+    file delete $abstract
+    set output [run [file join $lah::home probe_cap.py] request [file normalize $request] folder [file normalize $folder]]
+    if {![file exists $abstract]} {
+        error "lah::klayout: the probe of $name wrote no abstract; klayout said: $output"
+    }
+    return [list $name [lah::read_file $abstract]]
+}
+
+# write a capacitor array's KLayout script and run it
+proc lah::klayout::draw_cap {plan unit folder} {
+    upvar 0 lah::prims prims
+    set name [dict get $plan name]
+    set prim [dict get $prims $name]
+    set table [lah::cap_table]
+    set script [file join [file dirname $folder] $name.py]
+    set gds [file normalize [file join $folder $name.gds]]
+    set metals [lmap {key pair} [dict get $table metals] {format {"%s": (%s)} $key [join $pair {, }]}]
+    set vias [lmap {key entry} [dict get $table vias] {
+        lassign $entry pair size
+        format {"%s": ((%s), %s)} $key [join $pair {, }] $size
+    }]
+    set pins [lmap {key pair} [dict get $table pins] {format {"%s": (%s)} $key [join $pair {, }]}]
+
+    set handle [open $script w]
+    puts $handle "# $name on SG13G2, written by lah::klayout::draw_cap"
+    puts $handle "import sys"
+    puts $handle "sys.path.insert(0, \"[file normalize $lah::home]\")"
+    puts $handle "import sg13g2"
+    puts $handle ""
+    puts $handle "plan = \{"
+    puts $handle "    \"name\": \"$name\","
+    puts $handle "    \"units\": [python [dict get $plan units] 2],"
+    puts $handle "    \"rects\": [python [dict get $plan rects] 2],"
+    puts $handle "    \"vias\": [python [dict get $plan vias] 2],"
+    puts $handle "    \"labels\": [python [dict get $plan labels] 2],"
+    puts $handle "\}"
+    puts $handle "table = \{"
+    puts $handle "    \"metals\": \{[join $metals {, }]\},"
+    puts $handle "    \"vias\": \{[join $vias {, }]\},"
+    puts $handle "    \"pins\": \{[join $pins {, }]\},"
+    puts $handle "\}"
+    puts $handle "unit = (\"$unit\", \"[dict get $prim device pcell]\", [dict get $prim w], [dict get $prim l])"
+    puts $handle "sg13g2.guarded(lambda: sg13g2.draw_cap(plan, unit, table, \"$gds\"))"
+    close $handle
+    file delete $gds
+    set output [run $script]
+    if {![file exists $gds]} {
+        error "lah::klayout: drawing $name wrote no GDS; klayout said: $output"
+    }
+}

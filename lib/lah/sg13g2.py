@@ -150,3 +150,39 @@ def draw(plan, unit_spec, rules, gds):
         top.shapes(index).insert(pya.Box(x - 50, y - 50, x + 50, y + 50))
         top.shapes(index).insert(pya.Text(text, pya.Trans(x, y)))
     layout.write(gds)
+
+
+def cap_unit_cell(layout, name, pcell, w, l):
+    """Draw one unit capacitor from the kit's PCell in a cell of its own."""
+    cell = layout.create_cell(name)
+    device = layout.create_cell(pcell, "SG13_dev", {"w": f"{w / 1000:g}u", "l": f"{l / 1000:g}u"})
+    if device is None:
+        raise SystemExit(f"sg13g2: the kit has no PCell {pcell}")
+    cell.insert(pya.CellInstArray(device.cell_index(), pya.Trans()))
+    return cell
+
+
+def draw_cap(plan, unit_spec, table, gds):
+    """Draw a placed capacitor array and write its GDS."""
+    layout = new_layout()
+    top = layout.create_cell(plan["name"])
+    unit = cap_unit_cell(layout, *unit_spec)
+
+    # place the unit capacitors
+    for cell, column, row, x, y in plan["units"]:
+        top.insert(pya.CellInstArray(unit.cell_index(), pya.Trans(x, y)))
+
+    # draw wires and vias on the layers that the table names
+    for metal, x0, y0, x1, y1 in plan["rects"]:
+        top.shapes(layout.layer(*table["metals"][metal])).insert(pya.Box(x0, y0, x1, y1))
+    for kind, cx, cy in plan["vias"]:
+        (number, datatype), size = table["vias"][kind]
+        half = size // 2
+        top.shapes(layout.layer(number, datatype)).insert(pya.Box(cx - half, cy - half, cx + half, cy + half))
+
+    # label every port on its metal's pin layer
+    for metal, x, y, text in plan["labels"]:
+        index = layout.layer(*table["pins"][metal])
+        top.shapes(index).insert(pya.Box(x - 50, y - 50, x + 50, y + 50))
+        top.shapes(index).insert(pya.Text(text, pya.Trans(x, y)))
+    layout.write(gds)
