@@ -351,3 +351,22 @@ proc lah::place_caparray {name unit} {
     return [dict create name $name pitch [list $pitch_x $pitch_y] units $units rects $rects \
         vias $vias labels $labels]
 }
+
+# pass the capacitor array's layers, labels and connections to lah::check
+proc lah::cap_check_arguments {} {
+    variable kit
+    variable home
+    if {![file exists [file join $home kits ${kit}_cap.tcl]]} {
+        return {}
+    }
+    set check [dict get [cap_table] check]
+    set arguments {}
+    dict for {name pair} [dict get $check layers] {
+        lappend arguments cap.$name=$pair
+    }
+    dict for {name pair} [dict get $check labels] {
+        lappend arguments cap.$name.label=$pair
+    }
+    lappend arguments capstack=[join [dict get $check stack] ,] capcut=[dict get $check cut]
+    return $arguments
+}

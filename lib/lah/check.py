@@ -65,6 +65,8 @@ def read_record(path):
                                    "count": number(count, "role count", where)}
         elif key in ("ring", "shield") and len(rest) == 2:
             prim["rings"].append({"what": key, "kind": rest[0], "net": rest[1]})
+        elif prim["type"] == "caparray" and key in CAP_KEYS:
+            read_cap_line(prim, key, rest, where, line)
         else:
             raise Unreadable(f"{where}: cannot read '{line}'")
 
@@ -74,6 +76,9 @@ def read_record(path):
     if not record["primitives"]:
         raise Unreadable(f"{path}: the record holds no primitive")
     for prim in record["primitives"]:
+        if prim["type"] == "caparray":
+            check_cap_record(prim, path)
+            continue
         for key in ("model", "w", "l", "dummies", "centroid", "row"):
             if key not in prim:
                 raise Unreadable(f"{path}: primitive {prim['name']} has no '{key}' line")
@@ -94,6 +99,8 @@ def read_kit(arguments):
             continue
         if key == "stack":
             stack = [tuple(pair.split(":")) for pair in value.split(",")]
+            continue
+        if key.startswith("cap.") or key in ("capstack", "capcut"):
             continue
         try:
             layer, datatype = (int(part) for part in value.split("/"))
@@ -409,6 +416,251 @@ def check_rings(cell, prim, fingers, fail, say):
         say(f"{name}: {label} is closed round {len(fingers)} fingers")
 
 
+def check_transistors(cell, prim, grid, fail, say):
+    """Hold a pair or a mirror to its record."""
+    fingers = fingers_of(cell)
+    if not fingers:
+        fail("finger", prim["name"], "the cell holds no gate at all")
+        return
+    check_fingers(cell, prim, fingers, fail, say)
+    check_centroid(cell, prim, fingers, grid, fail, say)
+    check_rings(cell, prim, fingers, fail, say)
+
+
+# record lines of a capacitor array beyond those of every primitive
+CAP_KEYS = ("unit", "dummyring", "top", "bit", "dummy", "plan")
+
+
+def read_cap_line(prim, key, rest, where, line):
+    """Read one line of a capacitor array's record."""
+    if key == "unit" and len(rest) == 2:
+        prim["w"] = number(rest[0], "unit width", where)
+        prim["l"] = number(rest[1], "unit length", where)
+    elif key == "dummyring" and len(rest) == 1:
+        prim["dummyring"] = number(rest[0], "dummy rings", where)
+    elif key == "top" and len(rest) == 1:
+        prim["top"] = rest[0]
+    elif key == "bit" and len(rest) == 2:
+        prim.setdefault("bits", {})[rest[0]] = number(rest[1], "bit units", where)
+    elif key == "dummy" and len(rest) == 1:
+        prim["dummy"] = rest[0]
+    elif key == "plan" and rest:
+        prim.setdefault("plan", []).append(rest)
+    else:
+        raise Unreadable(f"{where}: cannot read '{line}'")
+
+
+def check_cap_record(prim, path):
+    """Refuse a capacitor array's record that misses a part or disagrees with itself."""
+    for key in ("model", "w", "l", "dummyring", "centroid", "top", "bits", "plan"):
+        if key not in prim:
+            raise Unreadable(f"{path}: capacitor array {prim['name']} has no '{key}' line")
+    if prim["dummyring"] > 0 and "dummy" not in prim:
+        raise Unreadable(f"{path}: capacitor array {prim['name']} asks for dummy rings but names no dummy net")
+    plan = prim["plan"]
+    if any(len(row) != len(plan[0]) for row in plan):
+        raise Unreadable(f"{path}: the plan of {prim['name']} has rows of unequal length")
+    counts = {}
+    for cell in (cell for row in plan for cell in row):
+        if cell == "D":
+            continue
+        net = "bt" if cell == "T" else f"b{cell}"
+        if net not in prim["bits"]:
+            raise Unreadable(f"{path}: the plan of {prim['name']} names a unit '{cell}' of no bit")
+        counts[net] = counts.get(net, 0) + 1
+    if counts != prim["bits"]:
+        raise Unreadable(f"{path}: the plan of {prim['name']} does not hold each bit's units")
+
+
+def read_cap_kit(arguments):
+    """Read the capacitor array's layers, labels, connections and the cut that the dielectric takes."""
+    layers, labels, stack, cut = {}, {}, [], None
+    for argument in arguments:
+        key, _, value = argument.partition("=")
+        if key == "capstack":
+            stack = [tuple(pair.split(":")) for pair in value.split(",") if pair]
+        elif key == "capcut":
+            cut = value or None
+        elif key.startswith("cap."):
+            name = key[len("cap."):]
+            try:
+                layer, datatype = (int(part) for part in value.split("/"))
+            except ValueError:
+                raise Unreadable(f"cannot read layer argument '{argument}'") from None
+            if name.endswith(".label"):
+                labels[name[:-len(".label")]] = (layer, datatype)
+            else:
+                layers[name] = (layer, datatype)
+    for needed in ("cap", "stub", "plate"):
+        if needed not in layers:
+            raise Unreadable(f"the kit gives no capacitor array layer '{needed}'")
+    if not stack or not labels:
+        raise Unreadable("the kit gives no connections or no labels for a capacitor array")
+    return layers, labels, stack, cut
+
+
+class CapCell:
+    """One built capacitor array, flattened, with its nets traced from the labels."""
+
+    def __init__(self, gds, name, kit):
+        layers, labels, stack, cut = kit
+        layout = db.Layout()
+        try:
+            layout.read(gds)
+        except RuntimeError as error:
+            raise Unreadable(f"cannot read GDS {gds}: {error}") from None
+        top = layout.cell(name)
+        if top is None:
+            raise Unreadable(f"GDS {gds} has no cell {name}")
+        layout.flatten(top.cell_index(), -1, True)
+        self.nm = layout.dbu * 1000
+        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
+        regions = {}
+        for key, (layer, datatype) in layers.items():
+            index = layout.find_layer(layer, datatype)
+            if index is None:
+                index = layout.layer(layer, datatype)
+            regions[key] = self.l2n.make_polygon_layer(index, key)
+
+        # keep only the cuts off the dielectric, because on some kits the
+        # top plate's contacts share their layer with the vias between metals
+        if cut:
+            regions[cut] = regions[cut] - regions["cap"]
+            self.l2n.register(regions[cut], cut + "_off_cap")
+        for lower, upper in stack:
+            if lower not in regions or upper not in regions:
+                raise Unreadable(f"the capacitor array's stack names an unknown layer in {lower}:{upper}")
+            self.l2n.connect(regions[lower])
+            self.l2n.connect(regions[upper])
+            self.l2n.connect(regions[lower], regions[upper])
+        for key, (layer, datatype) in labels.items():
+            index = layout.find_layer(layer, datatype)
+            if index is None or key not in regions:
+                continue
+            self.l2n.connect(regions[key], self.l2n.make_text_layer(index, key + ".label"))
+        self.l2n.extract_netlist()
+        self.regions = regions
+        self.caps = db.Region()
+        for polygon in regions["cap"].each():
+            self.caps.insert(polygon)
+        self.caps.merge()
+
+    def um(self, value):
+        return value * self.nm / 1000
+
+    def net(self, layer, x, y):
+        """Name the net at a point of a layer, '?' where it has no label and '-' where it has no shape."""
+        net = self.l2n.probe_net(self.regions[layer], db.Point(x, y))
+        if net is None:
+            return "-"
+        return net.name or "?"
+
+
+def cap_units(cell):
+    """List every unit capacitor with its size and the nets of its plates."""
+    result = []
+    for polygon in cell.caps.each():
+        box = polygon.bbox()
+        cx, cy = box.center().x, box.center().y
+        result.append({
+            "box": box, "rectangle": polygon.is_box(), "area": polygon.area(), "x": cx, "y": cy,
+            "top": cell.net("plate", cx, cy), "bottom": cell.net("stub", cx, cy),
+        })
+    return sorted(result, key=lambda unit: (unit["x"], unit["y"]))
+
+
+def check_cap_units(cell, prim, units, fail, say):
+    """Give each unit its bit or make it a dummy, and hold its size to the record."""
+    name = prim["name"]
+    dummy = prim.get("dummy")
+    counts = {net: 0 for net in prim["bits"]}
+    for unit in units:
+        unit["role"] = None
+        if unit["top"] == prim["top"] and unit["bottom"] in prim["bits"]:
+            unit["role"] = unit["bottom"]
+            counts[unit["bottom"]] += 1
+        elif dummy is not None and unit["top"] == dummy and unit["bottom"] == dummy:
+            unit["role"] = "dummy"
+        else:
+            fail("dummy", name, f"a unit {place(cell, unit['x'], unit['y'])} has its top plate on "
+                 f"{unit['top']} and its bottom plate on {unit['bottom']}, so it is no unit of a bit "
+                 f"and no dummy with both plates on {dummy or 'a dummy net'}")
+
+        # hold the drawn size to the record, W across and L along the rows
+        width, length = unit["box"].width(), unit["box"].height()
+        unit["unit_size"] = unit["rectangle"] and (round(width * cell.nm), round(length * cell.nm)) == (prim["w"], prim["l"])
+        if not unit["rectangle"]:
+            fail("finger", name, f"the unit {place(cell, unit['x'], unit['y'])} is no rectangle")
+        elif not unit["unit_size"]:
+            fail("finger", name, f"the unit {place(cell, unit['x'], unit['y'])} is drawn "
+                 f"W {cell.um(width):g} um, L {cell.um(length):g} um; the call asked for "
+                 f"W {prim['w'] / 1000:g} um, L {prim['l'] / 1000:g} um")
+    for net, count in counts.items():
+        if count != prim["bits"][net]:
+            fail("finger", name, f"bit {net} has {count} units; the call asked for {prim['bits'][net]}")
+    tally = ", ".join(f"{net} {count}" for net, count in counts.items())
+    say(f"{name}: units {tally}, dummies {sum(unit['role'] == 'dummy' for unit in units)}")
+
+
+def check_cap_rings(cell, prim, units, fail, say):
+    """Hold the active units to K complete rings of unit-size dummies round them."""
+    name = prim["name"]
+    rings = prim["dummyring"]
+    active = [unit for unit in units if unit["role"] in prim["bits"]]
+    if rings == 0 or not active:
+        return
+    pitch = (pitch_of([unit["x"] for unit in units]), pitch_of([unit["y"] for unit in units]))
+    if None in pitch:
+        fail("dummy", name, f"the units stand in one row or column, so no ring of dummies surrounds them")
+        return
+
+    # put every unit on the grid of unit cells, from the leftmost and lowest
+    x0 = min(unit["x"] for unit in units)
+    y0 = min(unit["y"] for unit in units)
+    cells = {}
+    for unit in units:
+        cells[(round((unit["x"] - x0) / pitch[0]), round((unit["y"] - y0) / pitch[1]))] = unit
+    spots = [key for key, unit in cells.items() if unit["role"] in prim["bits"]]
+    left, right = min(key[0] for key in spots), max(key[0] for key in spots)
+    bottom, top = min(key[1] for key in spots), max(key[1] for key in spots)
+
+    # walk each ring round the active units and find each cell's dummy
+    complete = 0
+    for ring in range(1, rings + 1):
+        missing = []
+        for column in range(left - ring, right + ring + 1):
+            for row in range(bottom - ring, top + ring + 1):
+                if column not in (left - ring, right + ring) and row not in (bottom - ring, top + ring):
+                    continue
+                unit = cells.get((column, row))
+                if unit is None or unit["role"] != "dummy" or not unit["unit_size"]:
+                    missing.append((x0 + column * pitch[0], y0 + row * pitch[1]))
+        if missing:
+            x, y = missing[0]
+            fail("dummy", name, f"ring {ring} of the {rings} dummy rings round the active units lacks "
+                 f"{len(missing)} unit-size dummies with both plates on {prim['dummy']}, the first "
+                 f"{place(cell, x, y)}")
+        else:
+            complete += 1
+    say(f"{name}: {complete} of {rings} dummy rings complete round the active units")
+
+
+def check_caparray(cell, prim, grid, fail, say):
+    """Hold a capacitor array to its record: units, dummy rings and centroids."""
+    units = cap_units(cell)
+    if not units:
+        fail("finger", prim["name"], "the cell holds no unit capacitor at all")
+        return
+    check_cap_units(cell, prim, units, fail, say)
+    check_cap_rings(cell, prim, units, fail, say)
+
+    # take each bit's centroid as the pair's rule takes a device's
+    roles = {net: {} for net in prim["bits"]}
+    active = [unit for unit in units if unit["role"] in roles]
+    check_centroid(cell, {"name": prim["name"], "type": "caparray", "roles": roles,
+                          "centroid": prim["centroid"]}, active, grid, fail, say)
+
+
 def main(arguments):
     if len(arguments) < 3:
         sys.stderr.write("usage: check.py GDS RECORD kit=KIT LAYER=L/D ... stack=A:B,...\n")
@@ -431,18 +683,18 @@ def main(arguments):
         if len(record["primitives"]) != 1:
             raise Unreadable(f"{path}: a cell of {len(record['primitives'])} primitives cannot be checked yet")
         prim = record["primitives"][0]
-        cell = Cell(gds, prim["name"], layers, labels, stack)
+        if prim["type"] == "caparray":
+            cell = CapCell(gds, prim["name"], read_cap_kit(arguments[2:]))
+        else:
+            cell = Cell(gds, prim["name"], layers, labels, stack)
     except Unreadable as error:
         print(f"lah::check: FAIL: {error}")
         return 2
 
-    fingers = fingers_of(cell)
-    if not fingers:
-        fail("finger", prim["name"], "the cell holds no gate at all")
+    if prim["type"] == "caparray":
+        check_caparray(cell, prim, record["grid"], fail, say)
     else:
-        check_fingers(cell, prim, fingers, fail, say)
-        check_centroid(cell, prim, fingers, record["grid"], fail, say)
-        check_rings(cell, prim, fingers, fail, say)
+        check_transistors(cell, prim, record["grid"], fail, say)
     if failures:
         print(f"lah::check: {prim['name']} on {record['kit']}: {len(failures)} failures "
               f"({', '.join(sorted(set(failures)))})")

@@ -39,6 +39,7 @@ proc lah::check {args} {
         lappend layers $name.label=$pair
     }
     lappend layers stack=[join [dict get $table check stack] ,]
+    lappend layers {*}[cap_check_arguments]
 
     set failed {}
     foreach cell $cells {
