@@ -260,7 +260,7 @@ def pitch_of(values):
     return min(steps) if steps else None
 
 
-def check_centroid(cell, prim, fingers, grid, fail, say):
+def check_centroid(cell, prim, fingers, grid, fail, say, pitch=None):
     """Hold each role's gate-area centroid to the centre of the active fingers.
 
     A capacitor-array bit of one unit, and the terminating unit, cannot sit on
@@ -277,7 +277,8 @@ def check_centroid(cell, prim, fingers, grid, fail, say):
     bottom = min(finger["box"].bottom for finger in active)
     top = max(finger["box"].top for finger in active)
     cx, cy = (left + right) / 2, (bottom + top) / 2
-    pitch = (pitch_of([finger["x"] for finger in active]), pitch_of([finger["y"] for finger in active]))
+    if pitch is None:
+        pitch = (pitch_of([finger["x"] for finger in active]), pitch_of([finger["y"] for finger in active]))
     say(f"{name}: centre of the active fingers {place(cell, cx, cy)}")
     centroids = {}
     for role in prim["roles"]:
@@ -602,6 +603,17 @@ def check_cap_units(cell, prim, units, fail, say):
     say(f"{name}: units {tally}, dummies {sum(unit['role'] == 'dummy' for unit in units)}")
 
 
+def cap_pitch(cell, prim, units):
+    """The unit pitch in x and y: the smallest step between unit centres that
+    is no shorter than the unit, so that a unit moved a little adds no step."""
+    result = []
+    for key, side in (("x", prim["w"]), ("y", prim["l"])):
+        values = sorted({unit[key] for unit in units})
+        steps = [b - a for a, b in zip(values, values[1:]) if (b - a) * cell.nm >= side]
+        result.append(min(steps) if steps else None)
+    return tuple(result)
+
+
 def check_cap_rings(cell, prim, units, fail, say):
     """Hold the active units to K complete rings of unit-size dummies round them."""
     name = prim["name"]
@@ -609,7 +621,7 @@ def check_cap_rings(cell, prim, units, fail, say):
     active = [unit for unit in units if unit["role"] in prim["bits"]]
     if rings == 0 or not active:
         return
-    pitch = (pitch_of([unit["x"] for unit in units]), pitch_of([unit["y"] for unit in units]))
+    pitch = cap_pitch(cell, prim, units)
     if None in pitch:
         fail("dummy", name, f"the units stand in one row or column, so no ring of dummies surrounds them")
         return
@@ -658,7 +670,7 @@ def check_caparray(cell, prim, grid, fail, say):
     roles = {net: {} for net in prim["bits"]}
     active = [unit for unit in units if unit["role"] in roles]
     check_centroid(cell, {"name": prim["name"], "type": "caparray", "roles": roles,
-                          "centroid": prim["centroid"]}, active, grid, fail, say)
+                          "centroid": prim["centroid"]}, active, grid, fail, say, cap_pitch(cell, prim, units))
 
 
 def main(arguments):

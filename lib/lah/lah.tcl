@@ -279,6 +279,9 @@ proc lah::guard {name args} {
     }
     set o [options $command {ring "" net "" shield ""} {ring} $args]
     set prim [dict get $prims $name]
+    if {[dict get $prim device class] eq "cap"} {
+        error "$command: a capacitor array sits in no well of its own, so no guard ring ties it"
+    }
     if {[dict exists $prim ring]} {
         error "$command: primitive '$name' has a guard ring already"
     }

@@ -1,0 +1,183 @@
+# lah::check tests on a built capacitor array
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require lah
+set scratch [makeDirectory caparray_check_scratch]
+set built [file join $scratch built]
+set checker [file join $root lib lah check_cells.tcl]
+set calls [file join $here cases caparray_cells.tcl]
+
+# build the test arrays once on each kit
+puts "building [file tail $calls] on sky130 in magic"
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+set env(LAH_ARGS) [list sky130 $calls $built]
+exec magic -dnull -noconsole -rcfile $magicrc [file join $root lib lah build.tcl] </dev/null >/dev/null 2>@1
+unset env(LAH_ARGS)
+puts "building [file tail $calls] on sg13g2"
+exec [info nameofexecutable] [file join $root lib lah build.tcl] sg13g2 $calls $built >/dev/null 2>@1
+
+# copy one built cell into a case folder of its own
+proc case {kit cell name} {
+    set folder [file join $::scratch $kit.$name]
+    file delete -force $folder
+    file mkdir [file join $folder $kit gds]
+    file copy [file join $::built $kit gds $cell.gds] [file join $folder $kit gds]
+    file copy [file join $::built $kit $cell.lah] [file join $folder $kit]
+    return $folder
+}
+
+# damage a case's GDS
+proc damage {folder kit cell args} {
+    exec $::env(PYTHON_EXE) [file join $::here damage.py] [file join $folder $kit gds $cell.gds] $cell {*}$args
+}
+
+# rewrite a case's record by a string map
+proc edit_record {folder kit cell map} {
+    set path [file join $folder $kit $cell.lah]
+    set text [lah::read_file $path]
+    set handle [open $path w]
+    puts -nonewline $handle [string map $map $text]
+    close $handle
+}
+
+# run the checker and return its exit status and its failure lines
+proc check {folder kit cell} {
+    set status [catch {exec [info nameofexecutable] $::checker $kit $folder $cell 2>@1} output]
+    set lines [lmap line [split $output \n] {
+        if {![string match "*FAIL*" $line]} continue
+        set line
+    }]
+    return "$status [join $lines \n]"
+}
+
+# find the index that damage.py gives the unit of a plan cell: it counts
+# units by column from the left and within a column from the bottom
+proc unit_index {kit cell wanted} {
+    set plan {}
+    foreach line [split [lah::read_file [file join $::built $kit $cell.lah]] \n] {
+        if {[lindex $line 0] eq "plan"} {
+            lappend plan [lrange $line 1 end]
+        }
+    }
+    set rows [llength $plan]
+    for {set column 0} {$column < [llength [lindex $plan 0]]} {incr column} {
+        for {set row [expr {$rows - 1}]} {$row >= 0} {incr row -1} {
+            if {[lindex $plan $row $column] eq $wanted} {
+                return [expr {$column * $rows + ($rows - 1 - $row)}]
+            }
+        }
+    }
+    error "no cell $wanted in the plan of $cell"
+}
+
+foreach kit {sky130 sg13g2} {
+    # pass the clean arrays
+    foreach cell {cdac small bare} {
+        test caparray_check-$kit-1.$cell "a clean $cell passes on $kit" -body {
+            check [case $kit $cell clean] $kit $cell
+        } -result {0 }
+    }
+
+    # find a dummy missing from the ring, at a corner and on a side
+    test caparray_check-$kit-2.1 "cdac short of its corner dummy fails dummy on $kit" -body {
+        set folder [case $kit cdac drop_corner]
+        damage $folder $kit cdac drop 0
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL dummy: cdac: ring 1 of the 1 dummy rings round the active units lacks 1 unit-size dummies with both plates on vss, the first at (*}
+
+    test caparray_check-$kit-2.2 "cdac short of a dummy on its left side fails dummy on $kit" -body {
+        set folder [case $kit cdac drop_side]
+        damage $folder $kit cdac drop 4
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL dummy: cdac: ring 1 of the 1 dummy rings * lacks 1 unit-size dummies*}
+
+    test caparray_check-$kit-2.3 "small short of a dummy of its outer ring fails only that ring on $kit" -body {
+        set folder [case $kit small drop_outer]
+        damage $folder $kit small drop -1
+        check $folder $kit small
+    } -match glob -result {1 *FAIL dummy: small: ring 2 of the 2 dummy rings * lacks 1 unit-size dummies*}
+
+    test caparray_check-$kit-2.4 "dummies on another net than the record's fail on $kit" -body {
+        set folder [case $kit cdac other_net]
+        edit_record $folder $kit cdac {"dummy vss" "dummy vdd"}
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL dummy: cdac: a unit at * has its top plate on vss and its bottom plate on vss, so it is no unit of a bit and no dummy with both plates on vdd*FAIL dummy: cdac: ring 1 of the 1 dummy rings * lacks 36 unit-size dummies with both plates on vdd*}
+
+    # hold each bit to the centre: 40 nm over the 8 units of bit 3 is one
+    # grid step, 50 nm is 6.25 nm
+    test caparray_check-$kit-3.1 "a unit of bit 3 moved 40 nm left passes on $kit" -body {
+        set folder [case $kit cdac b3_one_step]
+        damage $folder $kit cdac move -40 [unit_index $kit cdac 3]
+        check $folder $kit cdac
+    } -result {0 }
+
+    test caparray_check-$kit-3.2 "a unit of bit 3 moved 50 nm left fails centroid on $kit" -body {
+        set folder [case $kit cdac b3_off]
+        damage $folder $kit cdac move -50 [unit_index $kit cdac 3]
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL centroid: cdac: the centroid of b3 at * is -6.2 nm in x and +0.0 nm in y off the centre; at most 5 nm is allowed*}
+
+    test caparray_check-$kit-3.3 "a unit of bit 2 moved 50 nm up fails centroid on $kit" -body {
+        set folder [case $kit cdac b2_up]
+        damage $folder $kit cdac lift 50 [unit_index $kit cdac 2]
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL centroid: cdac: the centroid of b2 at * is +0.0 nm in x and +12.5 nm in y off the centre*}
+
+    # count each bit's units and hold their size to the record
+    test caparray_check-$kit-4.1 "cdac short of a unit of bit 5 fails finger on $kit" -body {
+        set folder [case $kit cdac drop_b5]
+        damage $folder $kit cdac drop [unit_index $kit cdac 5]
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL finger: cdac: bit b5 has 31 units; the call asked for 32*}
+
+    test caparray_check-$kit-4.2 "units 10 nm shorter than the record fail finger on $kit" -body {
+        set folder [case $kit bare longer]
+        edit_record $folder $kit bare {"unit 4000 4000" "unit 4000 4010"}
+        check $folder $kit bare
+    } -match glob -result {1 *FAIL finger: bare: the unit at * is drawn W 4 um, L 4 um; the call asked for W 4 um, L 4.01 um*}
+}
+
+# fail on records that cannot be read
+test caparray_check-5.1 {a plan row one cell short fails to read} -body {
+    set folder [case sg13g2 bare ragged]
+    edit_record $folder sg13g2 bare {"plan 2 T 1 2" "plan 2 T 1"}
+    check $folder sg13g2 bare
+} -match glob -result {1 *FAIL: *the plan of bare has rows of unequal length*}
+
+test caparray_check-5.2 {a record without the bit line of bit 2 fails to read} -body {
+    set folder [case sg13g2 bare no_bit]
+    edit_record $folder sg13g2 bare {"bit b2 4\n" ""}
+    check $folder sg13g2 bare
+} -match glob -result {1 *FAIL: *the plan of bare names a unit '2' of no bit*}
+
+test caparray_check-5.3 {a record without its unit line fails to read} -body {
+    set folder [case sky130 bare no_unit]
+    edit_record $folder sky130 bare {"unit 4000 4000\n" ""}
+    check $folder sky130 bare
+} -match glob -result {1 *FAIL: *capacitor array bare has no 'w' line*}
+
+test caparray_check-5.4 {a garbled bit line fails to read} -body {
+    set folder [case sky130 bare garbled]
+    edit_record $folder sky130 bare {"bit b1 2" "bit b1 two"}
+    check $folder sky130 bare
+} -match glob -result {1 *FAIL: *bit units 'two' is no whole number*}
+
+test caparray_check-5.5 {a record whose plan holds too few units of a bit fails to read} -body {
+    set folder [case sky130 bare short_bit]
+    edit_record $folder sky130 bare {"bit b2 4" "bit b2 5"}
+    check $folder sky130 bare
+} -match glob -result {1 *FAIL: *the plan of bare does not hold each bit's units*}
+
+# keep the array's figures in the checker's report
+test caparray_check-6.1 {the report names each bit's units and the complete rings} -body {
+    catch {exec [info nameofexecutable] $checker sky130 $built cdac 2>@1} output
+    list [lsearch -all -inline -glob [split $output \n] "*units b0*"] [lsearch -all -inline -glob [split $output \n] "*rings complete*"]
+} -result {{{lah::check: cdac: units b0 1, b1 2, b2 4, b3 8, b4 16, b5 32, bt 1, dummies 36}} {{lah::check: cdac: 1 of 1 dummy rings complete round the active units}}}
+
+cleanupTests
