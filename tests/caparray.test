@@ -176,9 +176,9 @@ test caparray-3.4 {a missing device or bit count is asked for} -body {
 } -result {{lah::caparray c: option -dev is required} {lah::caparray c: option -bits is required}}
 
 test caparray-3.5 {a unit just under each kit's least side is refused, the least side passes} -body {
-    list [tried sky130 -dev cap_cmim -bits 2 -w 1.99] [llength [tried sky130 -dev cap_cmim -bits 2 -w 2]] \
-        [tried sg13g2 -dev cap_cmim -bits 2 -l 2.195] [llength [tried sg13g2 -dev cap_cmim -bits 2 -l 2.2]]
-} -result {{lah::caparray c: -w 1.99 um is below 2 um, the least unit side whose top plate holds the via to the common top plate on this kit} 4 {lah::caparray c: -l 2.195 um is below 2.2 um, the least unit side whose top plate holds the via to the common top plate on this kit} 4}
+    list [tried sky130 -dev cap_cmim -bits 2 -w 2.39] [llength [tried sky130 -dev cap_cmim -bits 2 -w 2.4]] \
+        [tried sg13g2 -dev cap_cmim -bits 2 -l 2.395] [llength [tried sg13g2 -dev cap_cmim -bits 2 -l 2.4]]
+} -result {{lah::caparray c: -w 2.39 um is below 2.4 um, the least unit side whose top plate holds the via to the common top plate on this kit} 4 {lah::caparray c: -l 2.395 um is below 2.4 um, the least unit side whose top plate holds the via to the common top plate on this kit} 4}
 
 test caparray-3.6 {a unit just over 30 um is refused, 30 um passes} -body {
     list [tried sg13g2 -dev cap_cmim -bits 2 -w 30.005] [llength [tried sg13g2 -dev cap_cmim -bits 2 -w 30]]

@@ -4,7 +4,7 @@
 # plate, and TopMetal1, its top plate. Bits run on Metal5 stubs to Metal4
 # tracks, and the common top plate on TopMetal2 above the units.
 dict create \
-    side_min 2200 side_max 30000 side_default 4000 \
+    side_min 2400 side_max 30000 side_default 4000 \
     layers {
         cap {36 0} bottom {67 0} top {126 0}
     } \
@@ -20,7 +20,7 @@ dict create \
     rules {
         cap_space 600
         track_width 290 track_space 240
-        stub_width 290 stub_space 240 stub_land 620
+        stub_width 290 stub_space 600 stub_land 620
         short_width 1640 short_gap 0 plate_space 1640
         up_width 2000 up_space 2000
         spine_length 1000

@@ -4,7 +4,7 @@
 # plate, and metal 4, its top plate. Bits run on metal 3 stubs to metal 2
 # tracks, and the common top plate on metal 5 above the units.
 dict create \
-    side_min 2000 side_max 30000 side_default 4000 \
+    side_min 2400 side_max 30000 side_default 4000 \
     layers {
         cap {89 44} bottom {70 20} top {71 20}
     } \

@@ -2,13 +2,14 @@
 
 lahprims is a Tcl library of matched analog primitives. You describe a matched structure once, as a short call list, and the library draws it on SKY130 and on IHP SG13G2 with the same placement, the same routing and the same matching rules. Each primitive comes with its SPICE schematic, written from the call and not from the layout, so that LVS compares two independent views.
 
-The first primitives are the matched pair and the current mirror, each in its guard ring. The example call list builds the input pair of a PMOS differential stage and a 1:4 NMOS mirror:
+The first primitives are the matched pair and the current mirror, each in its guard ring, and the binary-weighted capacitor array. The example call list builds the input pair of a PMOS differential stage, a 1:4 NMOS mirror and a 6-bit capacitor array:
 
 ```tcl
 lah::pair in -dev sg13_lv_pmos -w 4 -l 0.5 -nf 8 -pattern ABBA -dummies 2
 lah::guard in -ring ntap -shield vss
 lah::mirror tail -dev sg13_lv_nmos -ratio 1:4 -l 1 -centroid
 lah::guard tail -ring ptap
+lah::caparray cdac -dev cap_cmim -bits 6 -centroid -dummyring 1
 ```
 
 ## Set-up and use
@@ -102,6 +103,57 @@ A ratio whose two numbers are both odd, such as 1:1, 1:3 or 3:5, is refused with
 
 In the schematic the devices are `XNAME_ref` with `m` equal to K and `XNAME_out` with `m` equal to M. A guard ring or shield on `ref` or `out` is refused.
 
+### lah::caparray NAME -dev D -bits B [-centroid] [-dummyring K] [-w W] [-l L]
+
+Builds a binary-weighted array of unit MIM capacitors. Bit k has 2^k units, and one terminating unit completes the array, so B bits make 2^B units. K complete rings of dummy units of the same size surround the active units. The array needs no guard ring, and a guard on it is refused.
+
+| Option | Meaning | Refused when |
+|---|---|---|
+| `-dev` | capacitor name of either kit, `cap_cmim` or `cap_mim_m3_1` | unknown on the selected kit, or a transistor or a resistor |
+| `-bits` | number of bits | not a whole number from 1 to 8 |
+| `-w` | width of one unit along the rows, um, 4 by default | off the kit's 5 nm grid, below 2.4 um or above 30 um, or on SKY130 no multiple of 10 nm |
+| `-l` | length of one unit across the rows, um, 4 by default | as `-w` |
+| `-dummyring` | complete rings of dummy units round the active units, 1 by default | not a whole number from 0 to 4 |
+| `-centroid` | a flag without a value, which arranges each bit about one centre | given twice or with a value |
+
+The least side of 2.4 um comes from the via that joins each top plate to the common top plate. On SG13G2 the `cmim` PCell draws its top plate in steps of 1.26 um, and below 2.4 um it draws one step, too narrow to enclose that via. On SKY130 the via on a unit of 2.2 or 2.3 um leaves parts of the generator's MIM contact narrower than Magic's contact rule. Eight bits make 256 units, the largest array that the library draws. On SKY130 the generator also draws each side only in steps of 10 nm, as it does for transistors.
+
+| Port | Description |
+|---|---|
+| `top` | the common top plates |
+| `b0` ... | the bottom plates of bit 0 and each further bit |
+| `bt` | the bottom plate of the terminating unit |
+| `vss` | both plates of every dummy unit, where K is 1 or more |
+
+The active units stand in R rows of C cells, where R is 2 to the power B/2 and C is 2 to the power (B+1)/2, each exponent rounded down, so 6 bits make 8 by 8 cells and 5 bits 4 by 8. With `-centroid` the cells are taken in groups of four that mirror into each other about both centre lines. Bit 0 and the terminating unit take one diagonal of the four cells round the centre and bit 1 the other, and each further bit k takes 2^(k-2) groups, the nearest groups first. Every bit of two units or more therefore has its centroid exactly on the centre, and bit 0 and the terminating unit sit in the cells next to it, since an even array has no cell on its centre. The call record of a 6-bit array with one dummy ring holds this plan, top row first, where D is a dummy and T the terminating unit:
+
+```
+D D D D D D D D D D
+D 5 5 5 5 5 5 5 5 D
+D 5 5 4 4 4 4 5 5 D
+D 5 4 3 3 3 3 4 5 D
+D 5 4 2 1 0 2 4 5 D
+D 5 4 2 T 1 2 4 5 D
+D 5 4 3 3 3 3 4 5 D
+D 5 5 4 4 4 4 5 5 D
+D 5 5 5 5 5 5 5 5 D
+D D D D D D D D D D
+```
+
+Without `-centroid` the rows are filled in order from the top left, the terminating unit first and then each bit from bit 0.
+
+SKY130 draws each unit with Magic's `sky130_fd_pr__cap_mim_m3_1` generator and SG13G2 with the `cmim` PCell. All units stand unmirrored on one grid. Each unit's bottom plate drops on a stub of its own metal into the channel below its row and meets a horizontal track of its net through one via. The tracks run left to one vertical spine for each net, which carries the port label. Every unit has the same stub and the same via, so each bit is wired alike. Each active top plate rises through one via to a bar over its row, and one bar at the right joins the row bars and carries the label `top`. A dummy's stub runs to a track of `vss`, and a short piece of top-plate metal drops its top plate onto the same stub.
+
+| Part | SKY130 | SG13G2 |
+|---|---|---|
+| bottom plate, stubs and spines | metal 3 | Metal5 |
+| tracks, and the via to them | metal 2, via2 | Metal4, Via4 |
+| top plate | metal 4 | TopMetal1 |
+| top plate bars, and the via to them | metal 5, via4 | TopMetal2, TopVia2 |
+| a dummy's via from top plate to stub | via3 | TopVia1 |
+
+In the schematic the devices are `XNAME_b0` to `XNAME_b{B-1}`, each with `m` equal to its units, and `XNAME_bt`, with the top plate first. The dummies are not in the schematic, because LVS drops them as shorted devices.
+
 ### lah::guard NAME -ring ntap|ptap [-net NET] [-shield NET]
 
 Draws a closed ring of tap diffusion, with contacts and metal 1 all round, around primitive NAME. The ring ties the well of the primitive, so a PMOS primitive takes an `ntap` ring and an NMOS primitive a `ptap` ring. `-net` names the ring's net, `vdd` for `ntap` and `vss` for `ptap` by default. The dummies tie to this net, which is the net of their well. A ring on the source net (`-net s` or `-shield s`) is joined to the source tracks inside the cell. `-shield` adds an outer ring of substrate taps on another net around an `ntap` ring. Every primitive must have a guard before it can be built.
@@ -132,14 +184,14 @@ Every unit of a mirror keeps its gate contact on top. One metal 2 track above th
 
 | Rule | Fails when |
 |---|---|
-| `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net |
+| `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net. For a capacitor array, fewer than K complete rings of unit-size dummies surround the active units, or a unit is neither a unit of a bit nor a dummy with both plates on the dummy net. |
 | `centroid` | the gate-area centroid of a device (A or B of a pair, the reference or output of a mirror) lies more than one grid step (5 nm) from the centre of the active fingers in x or in y, or from the centroid of another device of the primitive. A bit of a capacitor array that has one unit, and the array's terminating unit, must instead lie in a unit cell next to the centre, within one unit pitch of it in x and in y. A mirror built without `-centroid` is not held to this rule. |
 | `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net. Shapes that touch only at a corner do not close a loop. |
 | `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
 
-`lah::caparray` is not built yet, so the capacitor-array part of the centroid rule has so far run only on array plans (`tests/cases/array6_*.txt`) and not on a drawn array.
+A capacitor array's record holds the unit's size, the dummy rings, the net of the top plates and of each bit with its units, the dummy net and the plan of unit cells. For an array the check finds each unit capacitor and the nets of its two plates. The `dummy` rule fails where the active units are not surrounded by K complete rings of dummies of the unit's size with both plates on the dummy net, or where a unit is neither a unit of a bit nor such a dummy. The `centroid` rule takes each bit as a device, with the one-unit exception above, and the `finger` rule holds each unit's drawn W and L to the record and counts each bit's units. The unit pitch is the smallest step between unit centres that is no shorter than the unit, so that a unit moved by a few nanometres does not shrink it.
 
 ## Repository
 
