@@ -103,17 +103,17 @@ proc lah::arrange_caparray {bits centroid} {
     # put bit 0 and the terminating unit on one diagonal of the centre group,
     # and bit 1 on the other
     set grid [lrepeat $rows [lrepeat $columns ""]]
-    set place {{grid x y value} {
+    set assign {{grid x y value} {
         upvar 1 $grid cells
         set rows [llength $cells]
         set columns [llength [lindex $cells 0]]
         lset cells [expr {($rows - 1 - $y) / 2}] [expr {($columns - 1 + $x) / 2}] $value
     }}
-    apply $place grid 1 [expr {$rows > 1}] 0
-    apply $place grid -1 [expr {$rows > 1 ? -1 : 0}] T
+    apply $assign grid 1 [expr {$rows > 1}] 0
+    apply $assign grid -1 [expr {$rows > 1 ? -1 : 0}] T
     if {$bits > 1} {
-        apply $place grid -1 1 1
-        apply $place grid 1 -1 1
+        apply $assign grid -1 1 1
+        apply $assign grid 1 -1 1
     }
 
     # give each further bit of 2^k units 2^(k-2) groups of four
@@ -124,7 +124,7 @@ proc lah::arrange_caparray {bits centroid} {
             incr next
             foreach sx {1 -1} {
                 foreach sy {1 -1} {
-                    apply $place grid [expr {$sx * $x}] [expr {$sy * $y}] $k
+                    apply $assign grid [expr {$sx * $x}] [expr {$sy * $y}] $k
                 }
             }
         }

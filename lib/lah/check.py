@@ -623,7 +623,7 @@ def check_cap_rings(cell, prim, units, fail, say):
         return
     pitch = cap_pitch(cell, prim, units)
     if None in pitch:
-        fail("dummy", name, f"the units stand in one row or column, so no ring of dummies surrounds them")
+        fail("dummy", name, "the units stand in one row or column, so no ring of dummies surrounds them")
         return
 
     # put every unit on the grid of unit cells, from the leftmost and lowest
