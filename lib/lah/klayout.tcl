@@ -87,7 +87,7 @@ proc lah::klayout::draw {plan unit folder} {
 
 # probe one unit capacitor and read its abstract
 proc lah::klayout::unit_cap {prim folder} {
-    set name "lah_[dict get $prim device pcell]_w[string map {. p} [lah::um [dict get $prim w]]]_l[string map {. p} [lah::um [dict get $prim l]]]"
+    set name [lah::unit_name $prim]
     set layers {}
     dict for {layer pair} [dict get [lah::cap_table] layers] {
         lappend layers "$layer=[join $pair /]"

@@ -136,7 +136,7 @@ proc lah::magic::draw {plan unit folder} {
 # draw one unit capacitor with the kit's generator and read its abstract
 proc lah::magic::unit_cap {prim folder} {
     set model [dict get $prim device model]
-    set name "lah_[string map {sky130_fd_pr__ ""} $model]_w[string map {. p} [lah::um [dict get $prim w]]]_l[string map {. p} [lah::um [dict get $prim l]]]"
+    set name [lah::unit_name $prim]
     set params [dict merge [sky130::${model}_defaults] [dict create \
         w [lah::um [dict get $prim w]] l [lah::um [dict get $prim l]] nx 1 ny 1 guard 0]]
     ::magic::load $name
