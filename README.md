@@ -118,6 +118,8 @@ Builds a binary-weighted array of unit MIM capacitors. Bit k has 2^k units, and 
 
 The least side of 2.4 um comes from the via that joins each top plate to the common top plate. On SG13G2 the `cmim` PCell draws its top plate in steps of 1.26 um, and below 2.4 um it draws one step, too narrow to enclose that via. On SKY130 the via on a unit of 2.2 or 2.3 um leaves parts of the generator's MIM contact narrower than Magic's contact rule. Eight bits make 256 units, the largest array that the library draws. On SKY130 the generator also draws each side only in steps of 10 nm, as it does for transistors.
 
+The call list `tests/cases/caparray_edges.tcl` holds arrays at these edges: 1 and 8 bits, 4 dummy rings, and sides of 2.4 um and 30 um. Its cells passed DRC, LVS and extraction on both kits in a sign-off configuration of their own, which is not committed, and `make edges` does not build them.
+
 | Port | Description |
 |---|---|
 | `top` | the common top plates |
