@@ -71,8 +71,8 @@ This table holds every failing case found in the plan, its severity, the fix and
      - An even-sized capacitor array can never put a one-unit bit on its centre, so a one-grid-step centroid rule fails every such array.
      - medium
      - Bits of two or more units must sit on the centre. A one-unit bit and the terminating unit sit in a unit cell next to it, within one unit pitch of the centre in x and in y.
-     - ``tests/check.test`` (check-8: the centroid rule on plans of a 6-bit array of 8 by 8 units, which pass with every bit turned about the centre and with bit 0 and the terminating unit swapped, and fail with bit 0 in a corner, bit 0 one cell past the centre's cells, and a unit of bit 4 moved left or right); on a drawn array, not yet, because ``lah::caparray`` is not built
-     - rule built, array not built
+     - ``tests/check.test`` (check-8: the centroid rule on plans of a 6-bit array of 8 by 8 units, which pass with every bit turned about the centre and with bit 0 and the terminating unit swapped, and fail with bit 0 in a corner, bit 0 one cell past the centre's cells, and a unit of bit 4 moved left or right); ``tests/caparray.test`` (the 6-bit plan of ``lah::caparray``, every bit of two units or more on the centre and bit 0 and the terminating unit in the cells next to it); ``tests/caparray_check.test`` on arrays built on both kits (clean arrays pass, a unit of bit 3 moved 40 nm passes and 50 nm fails); cell ``cdac`` held to the rule by ``make check`` on both kits
+     - mended
    * - R2-1
      - The corner crossings outside CI run only the shortest bench, ``supply``, which no capacitance or slow gm affects. Slow transistors with low R and C, with gm1, gm2, Rz and Cc each 15 % low, lose about 10 degrees of phase margin to 50 degrees, below the 55 degree row, and nothing shows it.
      - high
@@ -82,9 +82,9 @@ This table holds every failing case found in the plan, its severity, the fix and
    * - R2-2
      - A capacitor array built with part or all of its dummy ring missing passes every check. The ``dummy`` rule counts gates at row ends, ``centroid`` sees only active units, ``ring`` sees only tap rings, LVS drops the dummies and extraction gives edge units their drawn size.
      - medium
-     - The ``dummy`` rule also holds a capacitor array to K complete rings of unit-size dummies with both plates tied to the intended net. The rule stands in the reason of the pending row ``lahprims:check:lah_check``.
-     - a ``lah::check`` test with one dummy unit removed, not written yet because ``lah::caparray`` is not built
-     - not built
+     - The ``dummy`` rule also holds a capacitor array to K complete rings of unit-size dummies with both plates tied to the intended net. The rule is built in ``lah::check``.
+     - ``tests/caparray_check.test`` (on arrays built on both kits, a corner dummy and a side dummy removed each fail ``dummy``, and a dummy on another net fails); cell ``cdac`` held to the rule by ``make check`` on both kits
+     - mended
    * - E1
      - On SG13G2 every pair shorter than 0.5 um broke rule M1.b (metal 1 space 0.18 um). At short L the PCell's source and drain metal come within 0.04 um across and 0.09 um up of the gate contact's metal, which the library adds above the diffusion. ``lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1`` gave 64 such errors and passed LVS.
      - high

@@ -36,9 +36,19 @@ The test command ends with a line `N passed, N failed`. `make example KIT=sky130
 
 The project's sign-off is the `signoff` command, which this project needs but does not contain. `make signoff` builds the example and the edge call lists and runs `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml`. Each run checks DRC with the kit's decks, LVS, extraction and the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
 
+The `prims` configurations hold three rows, each measured by a bench of its own on the extracted cell.
+
+| Row | Bench | Figure | Limit |
+|---|---|---|---|
+| `pair_cap_mismatch` | `benches/pair_cap.tcl` | extracted capacitance of A against B, worst of the drain and gate nets of pair `in` | at most 3 % |
+| `fb_tap_error` | `benches/res_taps.tcl` | worst tap of string `fb`, its resistance ratio against its unit-count ratio, from an operating point at 10 mV | at most 0.5 % |
+| `cdac_weight_error` | `benches/cdac_weights.tcl` | worst bit of array `cdac`, its weight from an AC run against its binary weight, in % of full scale | at most 0.1 % (stretch, gates nothing) |
+
+String `fb` is extracted with wire resistance, so that the string sees its links and port wiring. `make crosscheck`, after `make signoff`, works the figures of the string and the array out a second time by hand from the netlist that the bench simulated at tt (`tests/crosscheck_signoff.tcl`). It solves the string by nodal analysis in Tcl and sums each bit's capacitors from the kit model's formula, and it fails where either disagrees with its bench. The datasheets in `doc/` give the figures of each example cell.
+
 Each configuration also plants three faults, each in a copy of the project with its build (`tests/faults/`). The first deletes one dummy of pair `in` from its built GDS, and `make check` must fail and print `dummy`. The second cuts the guard ring of pair `in` across its top side, and `make check` must fail and print `ring`. The third sets the Makefile's kits to `nokit`, and `make example` must fail with the list of known kits. Each leaves the call list as it is, so the call record still asks for what was meant.
 
-`.ci/run` runs the test command, builds every layout and netlist from source, runs `make check` and runs `signoff run` on both configurations.
+`.ci/run` runs the test command, builds every layout and netlist from source, runs `make check`, runs `signoff run` on both configurations and then `make crosscheck`.
 
 ## Calls
 
