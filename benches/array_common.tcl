@@ -91,13 +91,18 @@ proc record_lines {lines key} {
     return $found
 }
 
+# take the one record line that starts with a key, as its line number and words
+proc record_line {lines key} {
+    set entries [record_lines $lines $key]
+    if {[llength $entries] != 1} {
+        return -code error "the record must hold one $key line, it holds [llength $entries]"
+    }
+    return [lindex $entries 0]
+}
+
 # take the kit of a record, which must be one line naming a known kit
 proc record_kit {lines} {
-    set entries [record_lines $lines kit]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one kit line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
+    lassign [record_line $lines kit] number words
     set kit [lindex $words 1]
     if {[llength $words] != 2 || $kit ni $::known_kits} {
         return -code error "line $number names no known kit ([join $::known_kits {, }]): $words"
@@ -130,7 +135,8 @@ proc record_body {lines} {
 }
 
 # join continuation lines into statements, each kept with its first line number
-proc statements {text} {
+# Unless told not to, it glues spaced parameters of each first line, so that w = 1 reads as w=1.
+proc statements {text {glue 1}} {
     set result {}
     set number 0
     foreach line [split $text \n] {
@@ -158,7 +164,9 @@ proc statements {text} {
             continue
         }
         # glue spaced parameters such as w = 1 into one field
-        regsub -all {\s*=\s*} $line = line
+        if {$glue} {
+            regsub -all {\s*=\s*} $line = line
+        }
         lappend result [list $number $line]
     }
     return $result
@@ -331,17 +339,36 @@ proc owner {node nets} {
     return ""
 }
 
+# take each KEY NET UNITS line of a record as a dictionary of nets and units
+# A count under 1 or over the most, where one is given, is refused with the
+# refusal, whose %s stands for the net. A net may stand once, and none of the taken ones.
+proc record_units {lines key most taken refusal} {
+    set result {}
+    foreach entry [record_lines $lines $key] {
+        lassign $entry number words
+        lassign $words -> net count
+        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
+            return -code error "line $number is no $key NET UNITS: $words"
+        }
+        scan $count %d count
+        if {$count < 1 || ($most ne "" && $count > $most)} {
+            return -code error "line $number [format $refusal $net]"
+        }
+        if {[dict exists $result $net] || $net in $taken} {
+            return -code error "line $number names net $net twice"
+        }
+        dict set result $net $count
+    }
+    return $result
+}
+
 # read the string length, the taps and the ends from a call record
 proc read_string {path} {
     set lines [read_record $path]
     set kit [record_kit $lines]
 
     # take the one string line
-    set entries [record_lines $lines string]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one string line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
+    lassign [record_line $lines string] number words
     set units [lindex $words 1]
     if {[llength $words] != 2 || ![string is digit -strict $units] || $units < 2} {
         return -code error "line $number gives no string of two units or more: $words"
@@ -349,33 +376,15 @@ proc read_string {path} {
     scan $units %d units
 
     # take the ends, driven and grounded
-    set entries [record_lines $lines ends]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one ends line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
+    lassign [record_line $lines ends] number words
     lassign $words -> top bottom
     if {[llength $words] != 3 || ![net_name $top] || ![net_name $bottom] || $top eq $bottom} {
         return -code error "line $number names no two distinct ends: $words"
     }
 
     # take each tap and its units from the top end
-    set taps {}
-    foreach entry [record_lines $lines tap] {
-        lassign $entry number words
-        lassign $words -> net count
-        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
-            return -code error "line $number is no tap NET UNITS: $words"
-        }
-        scan $count %d count
-        if {$count < 1 || $count >= $units} {
-            return -code error "line $number puts tap $net outside the string of $units units"
-        }
-        if {[dict exists $taps $net] || $net in [list $top $bottom]} {
-            return -code error "line $number names net $net twice"
-        }
-        dict set taps $net $count
-    }
+    set taps [record_units $lines tap [expr {$units - 1}] [list $top $bottom] \
+        "puts tap %s outside the string of $units units"]
     if {![dict size $taps]} {
         return -code error "the record holds no tap line"
     }
@@ -389,33 +398,14 @@ proc read_array {path} {
     set kit [record_kit $lines]
 
     # take the one top line
-    set entries [record_lines $lines top]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one top line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
+    lassign [record_line $lines top] number words
     set top [lindex $words 1]
     if {[llength $words] != 2 || ![net_name $top]} {
         return -code error "line $number names no top net: $words"
     }
 
     # take each bit and its units, the terminating unit included
-    set bits {}
-    foreach entry [record_lines $lines bit] {
-        lassign $entry number words
-        lassign $words -> net count
-        if {[llength $words] != 3 || ![net_name $net] || ![string is digit -strict $count]} {
-            return -code error "line $number is no bit NET UNITS: $words"
-        }
-        scan $count %d count
-        if {$count < 1} {
-            return -code error "line $number gives bit $net no unit"
-        }
-        if {[dict exists $bits $net] || $net eq $top} {
-            return -code error "line $number names net $net twice"
-        }
-        dict set bits $net $count
-    }
+    set bits [record_units $lines bit "" [list $top] "gives bit %s no unit"]
     if {[dict size $bits] < 2} {
         return -code error "the record holds [dict size $bits] bit lines, fewer than two"
     }
@@ -438,4 +428,90 @@ proc multiplied {body} {
         }
     }
     return ""
+}
+
+# read the record's cell from the netlist, refusing an instance with a multiplier
+proc checked_cell {netlist cell {status 1}} {
+    if {[catch {read_cell $netlist $cell} found]} {
+        fail $found $status
+    }
+    set line [multiplied [lindex $found 1]]
+    if {$line ne ""} {
+        fail "an instance of $cell has a multiplier, which ngspice can drop: $line" $status
+    }
+    return $found
+}
+
+# refuse a cell that lacks a port for one of the record's nets
+proc require_ports {netlist cell ports nets {status 1}} {
+    foreach net $nets {
+        if {[string tolower $net] ni $ports} {
+            fail "subcircuit $cell in $netlist has no port $net" $status
+        }
+    }
+}
+
+# read a bench's one argument and its environment as record, cell, netlist, header and folder
+proc bench_arguments {script} {
+    global argv env
+    if {[llength $argv] != 1} {
+        fail "usage: tclsh $script RECORD"
+    }
+    set record [lindex $argv 0]
+    set cell [file rootname [file tail $record]]
+    set netlist [environment SIGNOFF_NETLIST]
+    set header [environment SIGNOFF_HEADER]
+    set folder [environment SIGNOFF_DIR]
+    set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "none"}]
+    report "measuring $cell from record $record (corner $corner)"
+    return [list $record $cell $netlist $header $folder]
+}
+
+# read a cross-check's netlist, record and figures, the worst one first
+# Each further figure is NAME=VALUE, with a name that ends in the suffix. The
+# usage line calls such a name by the item's word, such as BIT, and the suffix.
+proc crosscheck_arguments {script worst item suffix} {
+    global argv
+    if {[llength $argv] < 3} {
+        fail "usage: tclsh $script NETLIST RECORD FIGURE ?$item$suffix=VALUE ...?" 2
+    }
+    lassign $argv netlist record figure
+    if {![string is double -strict $figure]} {
+        fail "figure \"$figure\" is no number" 2
+    }
+    set given [dict create $worst $figure]
+    foreach argument [lrange $argv 3 end] {
+        if {![regexp "^(\\w+$suffix)=(\\S+)\$" $argument -> name value] || ![string is double -strict $value]} {
+            fail "argument \"$argument\" is no $item$suffix=VALUE" 2
+        }
+        dict set given $name $value
+    }
+    return [list $netlist $record $given]
+}
+
+# refuse a given figure whose name, less the suffix, is no item of the record
+proc require_items {given worst suffix items what} {
+    foreach name [dict keys $given] {
+        set item [string range $name 0 end-[string length $suffix]]
+        if {$name ne $worst && ![dict exists $items $item]} {
+            fail "the record has no $what for $name" 2
+        }
+    }
+}
+
+# compare every given figure with the computed one, and return 1 if any disagrees
+# The tolerance is the relative part of the larger figure plus the absolute part.
+proc compare_figures {given computed relative absolute} {
+    set status 0
+    dict for {name value} $given {
+        set mine [dict get $computed $name]
+        set allowed [expr {$relative * max(abs($mine), abs($value)) + $absolute}]
+        set verdict [expr {abs($mine - $value) <= $allowed ? "agrees" : "DISAGREES"}]
+        puts [format "%s: bench %.6f, computed %.6f, allowed difference %.6f: %s" \
+            $name $value $mine $allowed $verdict]
+        if {$verdict ne "agrees"} {
+            set status 1
+        }
+    }
+    return $status
 }

@@ -7,16 +7,7 @@ source [file join [file dirname [file normalize [info script]]] array_common.tcl
 set frequency 1e6
 
 # check the arguments and the environment
-if {[llength $argv] != 1} {
-    fail "usage: tclsh cdac_weights.tcl RECORD"
-}
-set record [lindex $argv 0]
-set cell [file rootname [file tail $record]]
-set netlist [environment SIGNOFF_NETLIST]
-set header [environment SIGNOFF_HEADER]
-set folder [environment SIGNOFF_DIR]
-set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "none"}]
-report "measuring $cell from record $record (corner $corner)"
+lassign [bench_arguments cdac_weights.tcl] record cell netlist header folder
 
 # read the record and the cell's ports
 if {[catch {read_array $record} array]} {
@@ -24,14 +15,7 @@ if {[catch {read_array $record} array]} {
 }
 dict with array {}
 report "top plate $top, bits [join [lmap {net count} $bits {string cat $net:$count}]]"
-if {[catch {read_cell $netlist $cell} found]} {
-    fail $found
-}
-lassign $found ports contents
-set line [multiplied $contents]
-if {$line ne ""} {
-    fail "an instance of $cell has a multiplier, which ngspice can drop: $line"
-}
+lassign [checked_cell $netlist $cell] ports contents
 
 # connect every port by name, refusing one that the record does not explain
 set connections {}
@@ -46,11 +30,7 @@ foreach port $ports {
         fail "port $port of $cell is neither the top, a bit nor a body net of the record"
     }
 }
-foreach net [concat $top [dict keys $bits]] {
-    if {[string tolower $net] ni $ports} {
-        fail "subcircuit $cell in $netlist has no port $net"
-    }
-}
+require_ports $netlist $cell $ports [concat $top [dict keys $bits]]
 
 # write one AC deck that drives each bit in turn, with the top plate held at 0 V
 # One circuit for all the bits keeps a mismatch sample the same across them.

@@ -1,37 +1,10 @@
 # Pair capacitance bench
 
+set tool pair_cap
+source [file join [file dirname [file normalize [info script]]] array_common.tcl]
+
 # name each matched pair and its nets on device A and device B
 set pairs {drain {da db} gate {ga gb}}
-
-# SPICE scale suffixes, meg ahead of m so that it wins
-set scales {meg 1e6 a 1e-18 f 1e-15 p 1e-12 n 1e-9 u 1e-6 m 1e-3 k 1e3 g 1e9 t 1e12}
-
-proc report {message} {
-    puts stderr "pair_cap: $message"
-}
-
-proc fail {message} {
-    report "error: $message"
-    exit 1
-}
-
-# read a SPICE number such as 2.3e-15, 1.5f or 0.4fF into farads
-proc parse_value {text} {
-    set pattern {^([+-]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][+-]?[0-9]+)?)([a-zA-Z]*)$}
-    if {![regexp $pattern $text -> mantissa suffix]} {
-        return -code error "value \"$text\" is no number"
-    }
-    # scan reads 08 as decimal where expr would take it for octal
-    scan $mantissa %g number
-    set suffix [string tolower $suffix]
-    foreach {prefix factor} $::scales {
-        if {[string first $prefix $suffix] == 0} {
-            return [expr {$number * $factor}]
-        }
-    }
-    # letters that are no scale are a unit, which SPICE ignores
-    return $number
-}
 
 # find the value field or a c= or value= parameter
 proc capacitor_value {fields} {
@@ -54,16 +27,6 @@ proc capacitor_value {fields} {
     return [parse_value $text]
 }
 
-# name the measured net a node belongs to, counting NET__anything as NET
-proc owner {node measured} {
-    foreach net $measured {
-        if {$node eq $net || [string first ${net}__ $node] == 0} {
-            return $net
-        }
-    }
-    return ""
-}
-
 # choose the netlist, a command-line path before the environment
 if {[llength $argv] > 1} {
     fail "usage: tclsh pair_cap.tcl ?netlist?"
@@ -79,45 +42,14 @@ set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "no
 report "reading $path (corner $corner)"
 
 # read the whole file
-if {[catch {
-    set channel [open $path r]
-    try {
-        set text [read $channel]
-    } finally {
-        close $channel
-    }
-} message]} {
-    fail "cannot read netlist $path: $message"
+if {[catch {read_text $path} text]} {
+    fail "cannot read netlist $path: $text"
 }
 
 # join continuation lines, keeping the first line number of each statement
-set statements {}
-set number 0
-foreach line [split $text \n] {
-    incr number
-    set line [string trim $line]
-    if {[string index $line 0] eq "*"} {
-        continue
-    }
-    # strip trailing comments
-    regsub {;.*$} $line {} line
-    regsub {(^|\s)\$.*$} $line {} line
-    set line [string trim $line]
-    if {$line eq ""} {
-        continue
-    }
-    if {[regexp -nocase {^\.end$} $line]} {
-        break
-    }
-    if {[string index $line 0] eq "+"} {
-        if {![llength $statements]} {
-            fail "line $number continues nothing: $line"
-        }
-        set previous [lindex $statements end 1]
-        lset statements end 1 "$previous [string range $line 1 end]"
-        continue
-    }
-    lappend statements [list $number $line]
+# The lines stay as written, so that an error quotes the capacitor's own line.
+if {[catch {statements $text 0} statements]} {
+    fail $statements
 }
 
 # sum each capacitor into the measured nets it touches

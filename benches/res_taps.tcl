@@ -7,16 +7,7 @@ source [file join [file dirname [file normalize [info script]]] array_common.tcl
 set drive_volts 0.01
 
 # check the arguments and the environment
-if {[llength $argv] != 1} {
-    fail "usage: tclsh res_taps.tcl RECORD"
-}
-set record [lindex $argv 0]
-set cell [file rootname [file tail $record]]
-set netlist [environment SIGNOFF_NETLIST]
-set header [environment SIGNOFF_HEADER]
-set folder [environment SIGNOFF_DIR]
-set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : "none"}]
-report "measuring $cell from record $record (corner $corner)"
+lassign [bench_arguments res_taps.tcl] record cell netlist header folder
 
 # read the record and the cell's ports
 if {[catch {read_string $record} string]} {
@@ -24,14 +15,7 @@ if {[catch {read_string $record} string]} {
 }
 dict with string {}
 report "string of $units units from $top to $bottom, taps [dict keys $taps]"
-if {[catch {read_cell $netlist $cell} found]} {
-    fail $found
-}
-lassign $found ports contents
-set line [multiplied $contents]
-if {$line ne ""} {
-    fail "an instance of $cell has a multiplier, which ngspice can drop: $line"
-}
+lassign [checked_cell $netlist $cell] ports contents
 
 # connect every port by name, refusing one that the record does not explain
 set connections {}
@@ -46,11 +30,7 @@ foreach port $ports {
         fail "port $port of $cell is neither an end, a tap nor a body net of the record"
     }
 }
-foreach net [concat $top $bottom [dict keys $taps]] {
-    if {[string tolower $net] ni $ports} {
-        fail "subcircuit $cell in $netlist has no port $net"
-    }
-}
+require_ports $netlist $cell $ports [concat $top $bottom [dict keys $taps]]
 
 # write the operating point deck
 set lines [list "* tap voltages of $cell" \

@@ -35,6 +35,27 @@ proc prepare {record} {
     return [list $folder $header $copy]
 }
 
+# run a command with its output and errors sent to files, and collect status, output and errors
+proc collect {command} {
+    set outputFile [file join $::scratch output.txt]
+    set errorFile [file join $::scratch errors.txt]
+    set status 0
+    if {[catch {exec {*}$command >$outputFile 2>$errorFile}]} {
+        set status -1
+        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
+            set status [lindex $::errorCode 2]
+        }
+    }
+    set result [dict create status $status]
+    foreach {key path} [list output $outputFile errors $errorFile] {
+        set channel [open $path r]
+        dict set result $key [read $channel]
+        close $channel
+        file delete $path
+    }
+    return $result
+}
+
 # run the bench on a record and a netlist of the cases, with extra environment
 proc run {record netlist args} {
     lassign [prepare $record] folder header copy
@@ -54,30 +75,14 @@ proc run {record netlist args} {
             set ::env($name) $value
         }
     }
-    set outputFile [file join $::scratch output.txt]
-    set errorFile [file join $::scratch errors.txt]
-    set status 0
     try {
-        if {[catch {exec [info nameofexecutable] $::script $copy >$outputFile 2>$errorFile}]} {
-            set status -1
-            if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
-                set status [lindex $::errorCode 2]
-            }
-        }
+        return [collect [list [info nameofexecutable] $::script $copy]]
     } finally {
         foreach name $names {
             unset -nocomplain ::env($name)
         }
         array set ::env $saved
     }
-    set result [dict create status $status]
-    foreach {key path} [list output $outputFile errors $errorFile] {
-        set channel [open $path r]
-        dict set result $key [read $channel]
-        close $channel
-        file delete $path
-    }
-    return $result
 }
 
 # read the name = number lines of a run into a dictionary
@@ -130,23 +135,7 @@ proc fake_ngspice {lines} {
 
 # run a cross-check on its arguments and collect status, output and errors
 proc run_check {check args} {
-    set outputFile [file join $::scratch output.txt]
-    set errorFile [file join $::scratch errors.txt]
-    set status 0
-    if {[catch {exec [info nameofexecutable] $check {*}$args >$outputFile 2>$errorFile}]} {
-        set status -1
-        if {[lindex $::errorCode 0] eq "CHILDSTATUS"} {
-            set status [lindex $::errorCode 2]
-        }
-    }
-    set result [dict create status $status]
-    foreach {key path} [list output $outputFile errors $errorFile] {
-        set channel [open $path r]
-        dict set result $key [read $channel]
-        close $channel
-        file delete $path
-    }
-    return $result
+    return [collect [list [info nameofexecutable] $check {*}$args]]
 }
 
 # write a typical-corner header of a kit's models, as signoff's header at tt reads

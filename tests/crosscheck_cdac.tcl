@@ -99,20 +99,7 @@ proc micrometres {text} {
 }
 
 # check the arguments
-if {[llength $argv] < 3} {
-    fail "usage: tclsh crosscheck_cdac.tcl NETLIST RECORD FIGURE ?BIT_err_pct_fs=VALUE ...?" 2
-}
-lassign $argv netlist record figure
-if {![string is double -strict $figure]} {
-    fail "figure \"$figure\" is no number" 2
-}
-set given [dict create weight_err_pct_fs $figure]
-foreach argument [lrange $argv 3 end] {
-    if {![regexp {^(\w+_err_pct_fs)=(\S+)$} $argument -> name value] || ![string is double -strict $value]} {
-        fail "argument \"$argument\" is no BIT_err_pct_fs=VALUE" 2
-    }
-    dict set given $name $value
-}
+lassign [crosscheck_arguments crosscheck_cdac.tcl weight_err_pct_fs BIT _err_pct_fs] netlist record given
 set cell [file rootname [file tail $record]]
 report "summing $cell of $netlist against record $record"
 
@@ -121,27 +108,12 @@ if {[catch {read_array $record} array]} {
     fail "record $record: $array" 2
 }
 dict with array {}
-foreach name [dict keys $given] {
-    if {$name ne "weight_err_pct_fs" && ![dict exists $bits [string range $name 0 end-11]]} {
-        fail "the record has no bit for $name" 2
-    }
-}
+require_items $given weight_err_pct_fs _err_pct_fs $bits bit
 lassign [coefficients $kit] area perimeter growth
 set model [dict get $mims $kit model]
 report [format "%s: %g F/um2, %g F/um of perimeter, sides grown by %g um" $model $area $perimeter $growth]
-if {[catch {read_cell $netlist $cell} found]} {
-    fail $found 2
-}
-lassign $found ports contents
-set line [multiplied $contents]
-if {$line ne ""} {
-    fail "an instance of $cell has a multiplier, which ngspice can drop: $line" 2
-}
-foreach net [concat $top [dict keys $bits]] {
-    if {[string tolower $net] ni $ports} {
-        fail "subcircuit $cell in $netlist has no port $net" 2
-    }
-}
+lassign [checked_cell $netlist $cell 2] ports contents
+require_ports $netlist $cell $ports [concat $top [dict keys $bits]] 2
 
 # sum every capacitor between a bit's net and the top net
 set nets [string tolower [concat $top [dict keys $bits]]]
@@ -224,15 +196,4 @@ dict set computed weight_err_pct_fs $worst
 puts [format "weight_err_pct_fs: computed %.6f %% of full scale" $worst]
 
 # compare every given figure within the tolerance
-set status 0
-dict for {name value} $given {
-    set mine [dict get $computed $name]
-    set allowed [expr {$relative * max(abs($mine), abs($value)) + $absolute}]
-    set verdict [expr {abs($mine - $value) <= $allowed ? "agrees" : "DISAGREES"}]
-    puts [format "%s: bench %.6f, computed %.6f, allowed difference %.6f: %s" \
-        $name $value $mine $allowed $verdict]
-    if {$verdict ne "agrees"} {
-        set status 1
-    }
-}
-exit $status
+exit [compare_figures $given $computed $relative $absolute]

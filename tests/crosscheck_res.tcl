@@ -19,20 +19,12 @@ set absolute 0.0005
 # take the record's device model and unit value
 proc read_unit {path} {
     set lines [read_record $path]
-    set entries [record_lines $lines device]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one device line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
+    lassign [record_line $lines device] number words
     set model [string tolower [lindex $words 1]]
     if {[llength $words] < 2 || ![net_name $model]} {
         return -code error "line $number names no device model: $words"
     }
-    set entries [record_lines $lines unit]
-    if {[llength $entries] != 1} {
-        return -code error "the record must hold one unit line, it holds [llength $entries]"
-    }
-    lassign [lindex $entries 0] number words
+    lassign [record_line $lines unit] number words
     set ohms [lindex $words 3]
     if {[llength $words] != 4 || ![string is double -strict $ohms] || $ohms <= 0} {
         return -code error "line $number is no unit W L OHMS: $words"
@@ -120,20 +112,7 @@ proc solve {matrix vector} {
 }
 
 # check the arguments
-if {[llength $argv] < 3} {
-    fail "usage: tclsh crosscheck_res.tcl NETLIST RECORD FIGURE ?TAP_err_pct=VALUE ...?" 2
-}
-lassign $argv netlist record figure
-if {![string is double -strict $figure]} {
-    fail "figure \"$figure\" is no number" 2
-}
-set given [dict create tap_err_pct $figure]
-foreach argument [lrange $argv 3 end] {
-    if {![regexp {^(\w+_err_pct)=(\S+)$} $argument -> name value] || ![string is double -strict $value]} {
-        fail "argument \"$argument\" is no TAP_err_pct=VALUE" 2
-    }
-    dict set given $name $value
-}
+lassign [crosscheck_arguments crosscheck_res.tcl tap_err_pct TAP _err_pct] netlist record given
 set cell [file rootname [file tail $record]]
 report "solving $cell of $netlist against record $record"
 
@@ -146,24 +125,9 @@ if {[catch {read_unit $record} unit]} {
 }
 dict with string {}
 lassign $unit model ohms
-foreach name [dict keys $given] {
-    if {$name ne "tap_err_pct" && ![dict exists $taps [string range $name 0 end-8]]} {
-        fail "the record has no tap for $name" 2
-    }
-}
-if {[catch {read_cell $netlist $cell} found]} {
-    fail $found 2
-}
-lassign $found ports contents
-set line [multiplied $contents]
-if {$line ne ""} {
-    fail "an instance of $cell has a multiplier, which ngspice can drop: $line" 2
-}
-foreach net [concat $top $bottom [dict keys $taps]] {
-    if {[string tolower $net] ni $ports} {
-        fail "subcircuit $cell in $netlist has no port $net" 2
-    }
-}
+require_items $given tap_err_pct _err_pct $taps tap
+lassign [checked_cell $netlist $cell 2] ports contents
+require_ports $netlist $cell $ports [concat $top $bottom [dict keys $taps]] 2
 
 # build the conductance graph from every resistor, skipping capacitors
 set graph [dict create]
@@ -297,15 +261,4 @@ dict set computed tap_err_pct $worst
 puts [format "tap_err_pct: computed %.6f %%" $worst]
 
 # compare every given figure within the tolerance
-set status 0
-dict for {name value} $given {
-    set mine [dict get $computed $name]
-    set allowed [expr {$relative * max(abs($mine), abs($value)) + $absolute}]
-    set verdict [expr {abs($mine - $value) <= $allowed ? "agrees" : "DISAGREES"}]
-    puts [format "%s: bench %.6f, computed %.6f, allowed difference %.6f: %s" \
-        $name $value $mine $allowed $verdict]
-    if {$verdict ne "agrees"} {
-        set status 1
-    }
-}
-exit $status
+exit [compare_figures $given $computed $relative $absolute]

@@ -6,21 +6,12 @@
 import os
 import sys
 
-try:
-    import klayout.db as db
-except ImportError:
-    import pya as db
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from abstract import box_nm, parse_layer  # noqa: E402
+from abstract import box_nm, extent_of, merged_region, read_arguments, read_cell, tcl_dict  # noqa: E402
 
 
 def abstract(gds, cell_name, layers):
-    layout = db.Layout()
-    layout.read(gds)
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise SystemExit(f"capunit: no cell {cell_name} in {gds}")
+    layout, cell = read_cell(gds, cell_name, "capunit")
     dbu = layout.dbu
 
     # take the one capacitor and the plates that cover it
@@ -29,8 +20,7 @@ def abstract(gds, cell_name, layers):
     for name in ("cap", "bottom", "top"):
         if name not in layers:
             raise SystemExit(f"capunit: no layer given for the {name}")
-        index = layout.find_layer(*layers[name])
-        region = db.Region() if index is None else db.Region(cell.begin_shapes_rec(index)).merged()
+        region = merged_region(layout, cell, layers[name])
         if name == "cap":
             if region.count() != 1:
                 raise SystemExit(f"capunit: cell {cell_name} has {region.count()} capacitors, not one")
@@ -42,20 +32,12 @@ def abstract(gds, cell_name, layers):
         items[name] = box_nm(region.bbox(), dbu)
 
     # bound every shape
-    extent = db.Box()
-    for index in layout.layer_indexes():
-        extent += db.Region(cell.begin_shapes_rec(index)).bbox()
-    items["ext"] = box_nm(extent, dbu)
-    return " ".join(f"{key} {{{' '.join(str(v) for v in value)}}}" for key, value in items.items()) + "\n"
+    items["ext"] = box_nm(extent_of(layout, cell), dbu)
+    return tcl_dict(items) + "\n"
 
 
 if __name__ == "__main__":
-    if len(sys.argv) < 5:
-        raise SystemExit("usage: capunit.py GDS CELL OUT cap=L/D bottom=L/D top=L/D")
-    gds, cell_name, out = sys.argv[1:4]
-    layers = dict(parse_layer(item) for item in sys.argv[4:])
-    if not os.path.isfile(gds):
-        raise SystemExit(f"capunit: no GDS file {gds}")
+    gds, cell_name, out, layers = read_arguments("capunit", "capunit.py GDS CELL OUT cap=L/D bottom=L/D top=L/D")
     text = abstract(gds, cell_name, layers)
     with open(out, "w") as handle:
         handle.write(text)

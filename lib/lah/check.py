@@ -97,6 +97,18 @@ def read_record(path):
     return record
 
 
+def read_layer(argument, name, value, layers, labels):
+    """Put one NAME=L/D argument among the layers, or among the labels where NAME ends in .label."""
+    try:
+        layer, datatype = (int(part) for part in value.split("/"))
+    except ValueError:
+        raise Unreadable(f"cannot read layer argument '{argument}'") from None
+    if name.endswith(".label"):
+        labels[name[:-len(".label")]] = (layer, datatype)
+    else:
+        layers[name] = (layer, datatype)
+
+
 def read_kit(arguments):
     """Read the kit's layers, label layers and connections from the arguments."""
     layers, labels, stack, kit = {}, {}, [], None
@@ -110,14 +122,7 @@ def read_kit(arguments):
             continue
         if key.startswith("cap.") or key in ("capstack", "capcut"):
             continue
-        try:
-            layer, datatype = (int(part) for part in value.split("/"))
-        except ValueError:
-            raise Unreadable(f"cannot read layer argument '{argument}'") from None
-        if key.endswith(".label"):
-            labels[key[:-len(".label")]] = (layer, datatype)
-        else:
-            layers[key] = (layer, datatype)
+        read_layer(argument, key, value, layers, labels)
     for needed in ("diff", "poly", "m1", "nwell"):
         if needed not in layers:
             raise Unreadable(f"the kit gives no '{needed}' layer")
@@ -126,10 +131,19 @@ def read_kit(arguments):
     return kit, layers, labels, stack
 
 
-class Cell:
-    """One built cell, flattened, with its nets traced from the labels."""
+def flat_copy(region):
+    """Copy a region of the netlist store into a plain region."""
+    flat = db.Region()
+    for polygon in region.each():
+        flat.insert(polygon)
+    return flat
 
-    def __init__(self, gds, name, layers, labels, stack):
+
+class TracedCell:
+    """A built cell, flattened, whose nets are traced from its labels."""
+
+    def read_layers(self, gds, name, layers):
+        """Read and flatten the cell and give each layer its region in the netlist store."""
         layout = db.Layout()
         try:
             layout.read(gds)
@@ -139,6 +153,7 @@ class Cell:
         if top is None:
             raise Unreadable(f"GDS {gds} has no cell {name}")
         layout.flatten(top.cell_index(), -1, True)
+        self.layout = layout
         self.nm = layout.dbu * 1000
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         regions = {}
@@ -147,6 +162,44 @@ class Cell:
             if index is None:
                 index = layout.layer(layer, datatype)
             regions[key] = self.l2n.make_polygon_layer(index, key)
+        return regions
+
+    def trace(self, regions, stack, labels, stack_name):
+        """Connect the stack and the labels, and extract the nets."""
+        for lower, upper in stack:
+            if lower not in regions or upper not in regions:
+                raise Unreadable(f"{stack_name} names an unknown layer in {lower}:{upper}")
+            self.l2n.connect(regions[lower])
+            self.l2n.connect(regions[upper])
+            self.l2n.connect(regions[lower], regions[upper])
+        for key, (layer, datatype) in labels.items():
+            index = self.layout.find_layer(layer, datatype)
+            if index is None or key not in regions:
+                continue
+            self.l2n.connect(regions[key], self.l2n.make_text_layer(index, key + ".label"))
+        self.l2n.extract_netlist()
+        self.regions = regions
+
+    def um(self, value):
+        return value * self.nm / 1000
+
+    def net_key(self, layer, x, y):
+        """Name the net at a point of a layer and tell it apart from others of that name."""
+        net = self.l2n.probe_net(self.regions[layer], db.Point(x, y))
+        if net is None:
+            return ("-", None)
+        return (net.name or "?", net.cluster_id)
+
+    def net(self, layer, x, y):
+        """Name the net at a point of a layer, '?' where it has no label and '-' where it has no shape."""
+        return self.net_key(layer, x, y)[0]
+
+
+class Cell(TracedCell):
+    """One built cell, flattened, with its nets traced from the labels."""
+
+    def __init__(self, gds, name, layers, labels, stack):
+        regions = self.read_layers(gds, name, layers)
 
         # take resistor bodies out of the poly, because the poly of a unit
         # resistor runs through its body from one head to the other
@@ -164,43 +217,12 @@ class Cell:
             self.l2n.register(regions["tap"], "tap")
 
         # connect the stack and the labels
-        for lower, upper in stack:
-            if lower not in regions or upper not in regions:
-                raise Unreadable(f"the stack names an unknown layer in {lower}:{upper}")
-            self.l2n.connect(regions[lower])
-            self.l2n.connect(regions[upper])
-            self.l2n.connect(regions[lower], regions[upper])
-        for key, (layer, datatype) in labels.items():
-            index = layout.find_layer(layer, datatype)
-            if index is None or key not in regions:
-                continue
-            self.l2n.connect(regions[key], self.l2n.make_text_layer(index, key + ".label"))
-        self.l2n.extract_netlist()
-        self.regions = regions
+        self.trace(regions, stack, labels, "the stack")
 
         # take the geometry from flat copies, because a boolean on a region
         # of the netlist store leaves later probes of that region empty
-        self.shapes = {}
-        for key, region in regions.items():
-            flat = db.Region()
-            for polygon in region.each():
-                flat.insert(polygon)
-            self.shapes[key] = flat
+        self.shapes = {key: flat_copy(region) for key, region in regions.items()}
         self.gates = (self.shapes["diff"].interacting(self.shapes["poly"]) & self.shapes["poly"]).merged()
-
-    def um(self, value):
-        return value * self.nm / 1000
-
-    def net_key(self, layer, x, y):
-        """Name the net at a point of a layer and tell it apart from others of that name."""
-        net = self.l2n.probe_net(self.regions[layer], db.Point(x, y))
-        if net is None:
-            return ("-", None)
-        return (net.name or "?", net.cluster_id)
-
-    def net(self, layer, x, y):
-        """Name the net at a point of a layer, '?' where it has no label and '-' where it has no shape."""
-        return self.net_key(layer, x, y)[0]
 
 
 def fingers_of(cell):
@@ -603,15 +625,7 @@ def read_cap_kit(arguments):
         elif key == "capcut":
             cut = value or None
         elif key.startswith("cap."):
-            name = key[len("cap."):]
-            try:
-                layer, datatype = (int(part) for part in value.split("/"))
-            except ValueError:
-                raise Unreadable(f"cannot read layer argument '{argument}'") from None
-            if name.endswith(".label"):
-                labels[name[:-len(".label")]] = (layer, datatype)
-            else:
-                layers[name] = (layer, datatype)
+            read_layer(argument, key[len("cap."):], value, layers, labels)
     for needed in ("cap", "stub", "plate"):
         if needed not in layers:
             raise Unreadable(f"the kit gives no capacitor array layer '{needed}'")
@@ -620,61 +634,25 @@ def read_cap_kit(arguments):
     return layers, labels, stack, cut
 
 
-class CapCell:
+class CapCell(TracedCell):
     """One built capacitor array, flattened, with its nets traced from the labels."""
 
     def __init__(self, gds, name, kit):
         layers, labels, stack, cut = kit
-        layout = db.Layout()
-        try:
-            layout.read(gds)
-        except RuntimeError as error:
-            raise Unreadable(f"cannot read GDS {gds}: {error}") from None
-        top = layout.cell(name)
-        if top is None:
-            raise Unreadable(f"GDS {gds} has no cell {name}")
-        layout.flatten(top.cell_index(), -1, True)
-        self.nm = layout.dbu * 1000
-        self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
-        regions = {}
-        for key, (layer, datatype) in layers.items():
-            index = layout.find_layer(layer, datatype)
-            if index is None:
-                index = layout.layer(layer, datatype)
-            regions[key] = self.l2n.make_polygon_layer(index, key)
+        regions = self.read_layers(gds, name, layers)
 
         # keep only the cuts off the dielectric, because on some kits the
         # top plate's contacts share their layer with the vias between metals
         if cut:
             regions[cut] = regions[cut] - regions["cap"]
             self.l2n.register(regions[cut], cut + "_off_cap")
-        for lower, upper in stack:
-            if lower not in regions or upper not in regions:
-                raise Unreadable(f"the capacitor array's stack names an unknown layer in {lower}:{upper}")
-            self.l2n.connect(regions[lower])
-            self.l2n.connect(regions[upper])
-            self.l2n.connect(regions[lower], regions[upper])
-        for key, (layer, datatype) in labels.items():
-            index = layout.find_layer(layer, datatype)
-            if index is None or key not in regions:
-                continue
-            self.l2n.connect(regions[key], self.l2n.make_text_layer(index, key + ".label"))
-        self.l2n.extract_netlist()
-        self.regions = regions
-        self.caps = db.Region()
-        for polygon in regions["cap"].each():
-            self.caps.insert(polygon)
+
+        # connect the stack and the labels
+        self.trace(regions, stack, labels, "the capacitor array's stack")
+
+        # merge a flat copy of the dielectric into one polygon a unit
+        self.caps = flat_copy(regions["cap"])
         self.caps.merge()
-
-    def um(self, value):
-        return value * self.nm / 1000
-
-    def net(self, layer, x, y):
-        """Name the net at a point of a layer, '?' where it has no label and '-' where it has no shape."""
-        net = self.l2n.probe_net(self.regions[layer], db.Point(x, y))
-        if net is None:
-            return "-"
-        return net.name or "?"
 
 
 def cap_units(cell):

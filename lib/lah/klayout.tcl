@@ -20,20 +20,25 @@ proc lah::klayout::run {script args} {
     }
 }
 
-# probe one unit finger and read its abstract
-proc lah::klayout::unit {prim folder} {
+# write a unit's request, with any further words, run a probe script on it and read its abstract
+proc lah::klayout::probe {prim folder script words} {
     set name [lah::unit_name $prim]
     set request [file join $folder $name.request]
     set handle [open $request w]
-    puts $handle "$name [dict get $prim device pcell] [dict get $prim w] [dict get $prim l]"
+    puts $handle [join [list $name [dict get $prim device pcell] [dict get $prim w] [dict get $prim l] {*}$words]]
     close $handle
     set abstract [file join $folder $name.tcl]
     file delete $abstract
-    set output [run [file join $lah::home probe.py] request [file normalize $request] folder [file normalize $folder]]
+    set output [run [file join $lah::home $script] request [file normalize $request] folder [file normalize $folder]]
     if {![file exists $abstract]} {
         error "lah::klayout: the probe of $name wrote no abstract; klayout said: $output"
     }
     return [list $name [lah::read_file $abstract]]
+}
+
+# probe one unit finger and read its abstract
+proc lah::klayout::unit {prim folder} {
+    return [probe $prim $folder probe.py {}]
 }
 
 # probe and draw a resistor string as a row of fingers, by its PCell
@@ -57,35 +62,34 @@ proc lah::klayout::python {value depth} {
     return "\[[join $items {, }]\]"
 }
 
-# write the cell's KLayout script and run it
-proc lah::klayout::draw {plan unit folder} {
+# write a cell's KLayout script and run it
+# The script calls the sg13g2 function of the drawing proc's name with the
+# plan's items, each key with its list depth, and the further argument after
+# the unit. The lines come between the plan and the unit.
+proc lah::klayout::draw_script {drawer plan unit folder items lines argument} {
     upvar 0 lah::prims prims
     set name [dict get $plan name]
     set prim [dict get $prims $name]
     set script [file join [file dirname $folder] $name.py]
     set gds [file normalize [file join $folder $name.gds]]
-    set rules {}
-    foreach key {ring_width ring_metal} {
-        lappend rules "\"$key\": [dict get $lah::rules $key]"
-    }
 
     set handle [open $script w]
-    puts $handle "# $name on SG13G2, written by lah::klayout::draw"
+    puts $handle "# $name on SG13G2, written by lah::klayout::$drawer"
     puts $handle "import sys"
     puts $handle "sys.path.insert(0, \"[file normalize $lah::home]\")"
     puts $handle "import sg13g2"
     puts $handle ""
     puts $handle "plan = \{"
     puts $handle "    \"name\": \"$name\","
-    puts $handle "    \"units\": [python [dict get $plan units] 2],"
-    puts $handle "    \"rects\": [python [dict get $plan rects] 2],"
-    puts $handle "    \"vias\": [python [dict get $plan vias] 2],"
-    puts $handle "    \"rings\": [python [dict get $plan rings] 2],"
-    puts $handle "    \"labels\": [python [dict get $plan labels] 2],"
-    puts $handle "    \"well\": [python [dict get $plan well] 1],"
+    foreach {key depth} $items {
+        puts $handle "    \"$key\": [python [dict get $plan $key] $depth],"
+    }
     puts $handle "\}"
+    foreach line $lines {
+        puts $handle $line
+    }
     puts $handle "unit = (\"$unit\", \"[dict get $prim device pcell]\", [dict get $prim w], [dict get $prim l])"
-    puts $handle "sg13g2.guarded(lambda: sg13g2.draw(plan, unit, \{[join $rules {, }]\}, \"$gds\"))"
+    puts $handle "sg13g2.guarded(lambda: sg13g2.$drawer\(plan, unit, $argument, \"$gds\"))"
     close $handle
     file delete $gds
     set output [run $script]
@@ -94,65 +98,35 @@ proc lah::klayout::draw {plan unit folder} {
     }
 }
 
+# write the cell's KLayout script and run it
+proc lah::klayout::draw {plan unit folder} {
+    set rules {}
+    foreach key {ring_width ring_metal} {
+        lappend rules "\"$key\": [dict get $lah::rules $key]"
+    }
+    draw_script draw $plan $unit $folder {units 2 rects 2 vias 2 rings 2 labels 2 well 1} {} \
+        "\{[join $rules {, }]\}"
+}
+
 # probe one unit capacitor and read its abstract
 proc lah::klayout::unit_cap {prim folder} {
-    set name [lah::unit_name $prim]
-    set layers {}
-    dict for {layer pair} [dict get [lah::cap_table] layers] {
-        lappend layers "$layer=[join $pair /]"
-    }
-    set request [file join $folder $name.request]
-    set handle [open $request w]
-    puts $handle "$name [dict get $prim device pcell] [dict get $prim w] [dict get $prim l] [join $layers]"
-    close $handle
-    set abstract [file join $folder $name.tcl]
-    file delete $abstract
-    set output [run [file join $lah::home probe_cap.py] request [file normalize $request] folder [file normalize $folder]]
-    if {![file exists $abstract]} {
-        error "lah::klayout: the probe of $name wrote no abstract; klayout said: $output"
-    }
-    return [list $name [lah::read_file $abstract]]
+    set layers [lah::layer_arguments [dict get [lah::cap_table] layers]]
+    return [probe $prim $folder probe_cap.py $layers]
 }
 
 # write a capacitor array's KLayout script and run it
 proc lah::klayout::draw_cap {plan unit folder} {
-    upvar 0 lah::prims prims
-    set name [dict get $plan name]
-    set prim [dict get $prims $name]
     set table [lah::cap_table]
-    set script [file join [file dirname $folder] $name.py]
-    set gds [file normalize [file join $folder $name.gds]]
     set metals [lmap {key pair} [dict get $table metals] {format {"%s": (%s)} $key [join $pair {, }]}]
     set vias [lmap {key entry} [dict get $table vias] {
         lassign $entry pair size
         format {"%s": ((%s), %s)} $key [join $pair {, }] $size
     }]
     set pins [lmap {key pair} [dict get $table pins] {format {"%s": (%s)} $key [join $pair {, }]}]
-
-    set handle [open $script w]
-    puts $handle "# $name on SG13G2, written by lah::klayout::draw_cap"
-    puts $handle "import sys"
-    puts $handle "sys.path.insert(0, \"[file normalize $lah::home]\")"
-    puts $handle "import sg13g2"
-    puts $handle ""
-    puts $handle "plan = \{"
-    puts $handle "    \"name\": \"$name\","
-    puts $handle "    \"units\": [python [dict get $plan units] 2],"
-    puts $handle "    \"rects\": [python [dict get $plan rects] 2],"
-    puts $handle "    \"vias\": [python [dict get $plan vias] 2],"
-    puts $handle "    \"labels\": [python [dict get $plan labels] 2],"
-    puts $handle "\}"
-    puts $handle "table = \{"
-    puts $handle "    \"metals\": \{[join $metals {, }]\},"
-    puts $handle "    \"vias\": \{[join $vias {, }]\},"
-    puts $handle "    \"pins\": \{[join $pins {, }]\},"
-    puts $handle "\}"
-    puts $handle "unit = (\"$unit\", \"[dict get $prim device pcell]\", [dict get $prim w], [dict get $prim l])"
-    puts $handle "sg13g2.guarded(lambda: sg13g2.draw_cap(plan, unit, table, \"$gds\"))"
-    close $handle
-    file delete $gds
-    set output [run $script]
-    if {![file exists $gds]} {
-        error "lah::klayout: drawing $name wrote no GDS; klayout said: $output"
-    }
+    set lines [list "table = \{" \
+        "    \"metals\": \{[join $metals {, }]\}," \
+        "    \"vias\": \{[join $vias {, }]\}," \
+        "    \"pins\": \{[join $pins {, }]\}," \
+        "\}"]
+    draw_script draw_cap $plan $unit $folder {units 2 rects 2 vias 2 labels 2} $lines table
 }

@@ -169,6 +169,15 @@ proc lah::unit_name {prim} {
     return "lah_${model}_w${w}_l$l"
 }
 
+# give each layer of a table as a LAYER=L/D argument of a probe
+proc lah::layer_arguments {layers} {
+    set result {}
+    dict for {layer pair} $layers {
+        lappend result "$layer=[join $pair /]"
+    }
+    return $result
+}
+
 proc lah::read_file {path} {
     set handle [open $path]
     set text [read $handle]

@@ -25,6 +25,20 @@ proc lah::magic::paint_rect {type rect} {
     ::magic::paint $type
 }
 
+# draw a unit cell with the kit's generator, write its GDS and read the abstract that a script takes of it
+proc lah::magic::generate {model name params folder script layers} {
+    ::magic::load $name
+    box 0 0 0 0
+    sky130::${model}_draw $params
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+
+    set out [file join $folder $name.tcl]
+    exec $::env(PYTHON_EXE) [file join $lah::home $script] \
+        [file join $folder $name.gds] $name $out {*}$layers
+    return [list $name [lah::read_file $out]]
+}
+
 # draw one unit finger with the kit's generator and read its abstract
 proc lah::magic::unit {prim folder} {
     set name [lah::unit_name $prim]
@@ -33,20 +47,8 @@ proc lah::magic::unit {prim folder} {
     set params [dict merge $defaults [dict create \
         w [lah::um [dict get $prim w]] l [lah::um [dict get $prim l]] \
         nf 1 m 1 guard 0 topc 1 botc 0]]
-    ::magic::load $name
-    box 0 0 0 0
-    sky130::${model}_draw $params
-    ::magic::save $name
-    ::magic::gds write [file join $folder $name.gds]
-
-    set out [file join $folder $name.tcl]
-    set layers {}
-    dict for {layer pair} [dict remove [dict get $lah::table layers] resbody] {
-        lappend layers "$layer=[join $pair /]"
-    }
-    exec $::env(PYTHON_EXE) [file join $lah::home abstract.py] \
-        [file join $folder $name.gds] $name $out {*}$layers
-    return [list $name [lah::read_file $out]]
+    set layers [lah::layer_arguments [dict remove [dict get $lah::table layers] resbody]]
+    return [generate $model $name $params $folder abstract.py $layers]
 }
 
 # draw one unit resistor with the kit's generator and read its abstract
@@ -55,17 +57,8 @@ proc lah::magic::unit_res {prim folder} {
     set name "lah_[string map {sky130_fd_pr__ ""} $model]_l[string map {. p} [lah::um [dict get $prim l]]]"
     set params [dict merge [sky130::${model}_defaults] [dict create \
         l [lah::um [dict get $prim l]] nx 1 m 1 guard 0]]
-    ::magic::load $name
-    box 0 0 0 0
-    sky130::${model}_draw $params
-    ::magic::save $name
-    ::magic::gds write [file join $folder $name.gds]
-
-    set out [file join $folder $name.tcl]
     set layers [list m1=[join [dict get $lah::table layers m1] /] resbody=[join [dict get $lah::table layers resbody] /]]
-    exec $::env(PYTHON_EXE) [file join $lah::home abstract.py] \
-        [file join $folder $name.gds] $name $out {*}$layers
-    return [list $name [lah::read_file $out]]
+    return [generate $model $name $params $folder abstract.py $layers]
 }
 
 # draw a placed resistor string flat
@@ -181,20 +174,8 @@ proc lah::magic::unit_cap {prim folder} {
     set name [lah::unit_name $prim]
     set params [dict merge [sky130::${model}_defaults] [dict create \
         w [lah::um [dict get $prim w]] l [lah::um [dict get $prim l]] nx 1 ny 1 guard 0]]
-    ::magic::load $name
-    box 0 0 0 0
-    sky130::${model}_draw $params
-    ::magic::save $name
-    ::magic::gds write [file join $folder $name.gds]
-
-    set out [file join $folder $name.tcl]
-    set layers {}
-    dict for {layer pair} [dict get [lah::cap_table] layers] {
-        lappend layers "$layer=[join $pair /]"
-    }
-    exec $::env(PYTHON_EXE) [file join $lah::home capunit.py] \
-        [file join $folder $name.gds] $name $out {*}$layers
-    return [list $name [lah::read_file $out]]
+    set layers [lah::layer_arguments [dict get [lah::cap_table] layers]]
+    return [generate $model $name $params $folder capunit.py $layers]
 }
 
 # draw a placed capacitor array into its own cell
