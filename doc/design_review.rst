@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -194,6 +194,50 @@ This table holds every failing case found in the plan, its severity, the fix and
      - ``lah::check`` fails a record of another kit as unreadable.
      - ``tests/check.test`` (check-6.9)
      - mended
+   * - K7
+     - ``lah::check`` took a capacitor unit's top plate from the metal above it, never from the dielectric's own electrode. A unit, active or dummy, with every via between its dielectric and its top-plate metal removed passed on both kits.
+     - high
+     - The dielectric is the unit's top electrode and joins the top plate's metal only through the vias on it (via3 over capm on SKY130, Vmim on SG13G2). The unit's top net is probed on the dielectric.
+     - ``tests/caparray_check.test`` (caparray_check-KIT-7.1: a unit of bit 3 without its vias fails ``dummy`` and ``finger`` on both kits)
+     - mended
+   * - K8
+     - On SKY130 ``lah::check`` measured a unit resistor by its body marker alone, so poly cut open or narrowed under the marker passed. Neither kit held the unit to the layers that make its device, so a unit without its resistor marker or implant (SKY130) or without its salicide block, p+ implant or EXTBlock (SG13G2) passed.
+     - high
+     - Each kit table names the layers that make each resistor, and the ``finger`` rule holds every body to be covered all over by each of them.
+     - ``tests/resarray.test`` (resarray-KIT-6.12: a unit without its marker fails on both kits; resarray-7.1 and 7.2: poly slit 200 nm across a body, and pared 100 nm from its side, fail on SKY130; resarray-7.3: a record of a device the kit names no layers for fails)
+     - mended
+   * - K9
+     - A capacitor unit whose bottom plate was cut back under its dielectric passed, because the bottom plate was probed at one point.
+     - medium
+     - The ``finger`` rule fails a unit whose bottom plate leaves any of its dielectric bare.
+     - ``tests/caparray_check.test`` (caparray_check-KIT-7.2: 1.5 um cut off a 4 um unit leaves 6 um2 bare and fails on both kits)
+     - mended
+   * - K10
+     - A bit's track or the dummy net cut into two pieces that each carried the net's label passed, because bits were matched by name.
+     - medium
+     - The ``finger`` rule (top net and bits) and the ``dummy`` rule (dummy net) fail a net whose units lie in pieces that are not joined.
+     - ``tests/caparray_check.test`` (caparray_check-KIT-7.4: a unit of bit 5 cut from its stub and labelled ``b5`` fails on both kits; 7.5: the same unit unlabelled fails); the probe's reproducers ``cut_track 1,5 b5`` and ``cut_track 1,9 vss`` on both kits, rerun after the fix and failing
+     - mended
+   * - K11
+     - The capacitor array's plan in the record was read but never compared with the layout. A unit of bit 5 swapped with a unit of bit 4, together with the mirror-image swap, kept every centroid and passed.
+     - medium
+     - The ``centroid`` rule puts every unit on the grid of unit cells and fails a unit that stands where the record's plan puts another bit.
+     - ``tests/caparray_check.test`` (caparray_check-KIT-7.3: a record whose plan swaps two cells fails on both kits); the probe's mirrored swap, rerun and failing
+     - mended
+   * - K12
+     - On SKY130 a string unit with one of the two contact slots of a head removed passes. The ``string`` rule sees the head still joined, and no rule counts contacts.
+     - low
+     - None yet. By reasoning, LVS and extraction still see the head joined through its other slot, so only its contact resistance rises.
+     - the probe's reproducer ``thin_contacts 10 top`` on the built ``fb``; no tcltest
+     - open
+   * - K13
+     - After one dummy of a capacitor array moves by 300 nm to 1 um, the step to its neighbour becomes the grid pitch, and the ``dummy`` rule's failure names a unit far from the moved one. The verdict is right, only the place is wrong. A string dummy with a damaged head is also counted as a unit of the string, which adds a ``string`` failure at the string's end.
+     - low
+     - None yet.
+     - the probe's reproducers ``move_unit 0,9 300 0`` on an 8-bit array and ``cut_dummy_head 0 top`` on ``fb``
+     - open
+
+Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 
 Watch item from the probe, judged no fault: where the guard ring's metal 1 is cut beside a row end, the metal 1 on the taps can still close through the part of the dummy plate that lies over the ring, so the ring passes. The metal over the taps is then still one closed loop, which is what the ``ring`` rule asks for.
 

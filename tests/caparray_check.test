@@ -143,6 +143,50 @@ foreach kit {sky130 sg13g2} {
     } -match glob -result {1 *FAIL finger: bare: the unit at * is drawn W 4 um, L 4 um; the call asked for W 4 um, L 4.01 um*}
 }
 
+foreach kit {sky130 sg13g2} {
+    set cut [dict get {sky130 70/44 sg13g2 129/0} $kit]
+    set bottom [dict get {sky130 70/20 sg13g2 67/0} $kit]
+
+    # join each unit's dielectric to the common top plate through its own vias
+    test caparray_check-$kit-7.1 "a unit of bit 3 without its top-plate vias fails on $kit" -body {
+        set folder [case $kit cdac lifted]
+        damage $folder $kit cdac inner [unit_index $kit cdac 3] $cut
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL dummy: cdac: a unit at * has its top plate on ? and its bottom plate on b3*FAIL finger: cdac: bit b3 has 7 units; the call asked for 8*}
+
+    # hold the bottom plate under the whole dielectric: 1.5 um off a 4 um
+    # square leaves 1.5 x 4 = 6 um2 bare
+    test caparray_check-$kit-7.2 "a unit whose bottom plate is cut back fails on $kit" -body {
+        set folder [case $kit cdac cut_back]
+        damage $folder $kit cdac clip [unit_index $kit cdac 4] [dict get {sky130 89/44 sg13g2 36/0} $kit] 1500 $bottom
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL finger: cdac: the bottom plate of the unit at * leaves 6 um2 of its dielectric bare*}
+
+    # hold a bit to one net, whatever its labels say: a unit of bit 5 cut
+    # from its stub 1 um below its plate, and its plate labelled b5
+    test caparray_check-$kit-7.4 "a unit of bit 5 cut off and labelled b5 fails on $kit" -body {
+        set folder [case $kit cdac split]
+        damage $folder $kit cdac sever [unit_index $kit cdac 5] [dict get {sky130 89/44 sg13g2 36/0} $kit] \
+            1000 $bottom b5 [dict get {sky130 70/5 sg13g2 67/2} $kit]
+        check $folder $kit cdac
+    } -result {1 lah::check: FAIL finger: cdac: the net b5 of the units lies in 2 pieces that are not joined}
+
+    test caparray_check-$kit-7.5 "the same unit cut off without a label fails on $kit" -body {
+        set folder [case $kit cdac severed]
+        damage $folder $kit cdac sever [unit_index $kit cdac 5] [dict get {sky130 89/44 sg13g2 36/0} $kit] \
+            1000 $bottom - [dict get {sky130 70/5 sg13g2 67/2} $kit]
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL dummy: cdac: a unit at * has its top plate on top and its bottom plate on ?*FAIL finger: cdac: bit b5 has 31 units; the call asked for 32*}
+
+    # hold every unit to its cell of the plan: units of bits 2 and 3 swapped
+    # with their mirror images keep every centroid, but not the plan
+    test caparray_check-$kit-7.3 "units swapped against the plan fail on $kit" -body {
+        set folder [case $kit bare swapped]
+        edit_record $folder $kit bare {"plan 2 T 1 2" "plan 2 1 T 2" "plan 2 1 0 2" "plan 2 0 1 2"}
+        check $folder $kit bare
+    } -match glob -result {1 *FAIL centroid: bare: the unit at * is * where the plan puts *}
+}
+
 # fail on records that cannot be read
 test caparray_check-5.1 {a plan row one cell short fails to read} -body {
     set folder [case sg13g2 bare ragged]

@@ -19,6 +19,20 @@
 #                               delete each LAYER in the gap right of it
 #   trim INDEX BODY NM          make that body NM shorter at its top
 #   unlabel NET                 delete every label of NET
+#   slit INDEX BODY NM LAYER ...
+#                               delete each LAYER in a band NM tall across
+#                               the middle of that body, keeping the body
+#   pare INDEX BODY NM LAYER ...
+#                               delete each LAYER NM in from the right side
+#                               of that body, over the body's height
+#   inner INDEX LAYER ...       delete each LAYER inside unit INDEX's box
+#   clip INDEX CAP NM LAYER ... delete each LAYER from NM inside the right
+#                               side of unit INDEX's shape of layer CAP, out
+#                               to the unit's box, over that shape's height
+#   sever INDEX CAP NM LAYER NET LABEL
+#                               cut LAYER in a band across unit INDEX NM
+#                               below its shape of layer CAP, and label the
+#                               part above NET on layer LABEL (- for none)
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
 # Layers are given as L/D.
 import sys
@@ -177,6 +191,53 @@ def trim(layout, top, index, layer, nanometres):
     cut(layout, top, db.Box(box.left, box.top - int(nanometres), box.right, box.top), (layer,))
 
 
+def slit(layout, top, index, layer, nanometres, *layers):
+    bodies, position = body(layout, top, index, layer)
+    box, half = bodies[position], int(nanometres) // 2
+    middle = box.center().y
+    cut(layout, top, db.Box(box.left, middle - half, box.right, middle + half), layers)
+
+
+def pare(layout, top, index, layer, nanometres, *layers):
+    bodies, position = body(layout, top, index, layer)
+    box = bodies[position]
+    cut(layout, top, db.Box(box.right - int(nanometres), box.bottom, box.right, box.top), layers)
+
+
+def unit_box(layout, top, index):
+    """Flatten one unit instance into the top cell and return its box."""
+    inst = pick(top, index)
+    box = inst.bbox()
+    inst.flatten()
+    return box
+
+
+def inner(layout, top, index, *layers):
+    cut(layout, top, unit_box(layout, top, index), layers)
+
+
+def clip(layout, top, index, cap, nanometres, *layers):
+    box = unit_box(layout, top, index)
+    plate = (db.Region(top.shapes(layer_of(layout, cap))) & db.Region(box)).bbox()
+    if plate.empty():
+        raise SystemExit(f"damage: unit {index} has no shape of layer {cap}")
+    cut(layout, top, db.Box(plate.right - int(nanometres), plate.bottom, box.right, plate.top), layers)
+
+
+def sever(layout, top, index, cap, nanometres, layer, net, label):
+    """Cut LAYER in a band NM below unit INDEX's shape of layer CAP, and
+    label the cut-off part NET on layer LABEL, or leave it unlabelled for -."""
+    box = unit_box(layout, top, index)
+    plate = (db.Region(top.shapes(layer_of(layout, cap))) & db.Region(box)).bbox()
+    if plate.empty():
+        raise SystemExit(f"damage: unit {index} has no shape of layer {cap}")
+    below = plate.bottom - int(nanometres)
+    cut(layout, top, db.Box(box.left, below - 100, box.right, below), (layer,))
+    if net != "-":
+        middle = plate.center()
+        top.shapes(layer_of(layout, label)).insert(db.Text(net, db.Trans(middle.x, middle.y)))
+
+
 def unlabel(layout, top, net):
     top.flatten(-1, True)
     found = 0
@@ -192,7 +253,8 @@ def unlabel(layout, top, net):
 
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
               "corner": corner, "cover": cover, "strip": strip, "stub": stub,
-              "unit": unit, "between": between, "trim": trim, "unlabel": unlabel}
+              "unit": unit, "between": between, "trim": trim, "unlabel": unlabel,
+              "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever}
 
 
 def main(arguments):

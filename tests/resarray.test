@@ -308,6 +308,14 @@ foreach kit {sky130 sg13g2} {
         check $folder $kit
     } -match glob -result {1 *FAIL ring: str: the guard ring (ptap on vss) is no closed loop of tap diffusion*}
 
+    # hold each body to the layers that make its device
+    set marker [dict get {sky130 79/20 sg13g2 28/0} $kit]
+    test resarray-6.$kit.12 "a unit without its resistor marker fails on $kit" -body {
+        set folder [case $kit marker]
+        damage $folder $kit slit 12 [dict get $body $kit] 9000 $marker
+        check $folder $kit
+    } -match glob -result "1 *FAIL finger: str: the unit at * is not covered all over by layer $marker, which makes a *"
+
     test resarray-6.$kit.9 "a record of another string length fails on $kit" -body {
         set folder [case $kit record]
         set path [file join $folder $kit str.lah]
@@ -338,5 +346,28 @@ foreach kit {sky130 sg13g2} {
         check $folder $kit
     } -match glob -result {1 *FAIL: * primitive str has no 'taps' line*}
 }
+
+# hold the SKY130 poly under the whole body, which the body marker alone hides
+test resarray-7.1 "a unit cut open under its body marker fails on sky130" -body {
+    set folder [case sky130 open]
+    damage $folder sky130 slit 12 66/13 200 66/20
+    check $folder sky130
+} -match glob -result {1 *FAIL finger: str: the unit at * is not covered all over by layer 66/20, which makes a sky130_fd_pr__res_xhigh_po_1p41*}
+
+test resarray-7.2 "a unit's poly 100 nm narrower than its marker fails on sky130" -body {
+    set folder [case sky130 narrow]
+    damage $folder sky130 pare 12 66/13 100 66/20
+    check $folder sky130
+} -match glob -result {1 *FAIL finger: str: the unit at * is not covered all over by layer 66/20*}
+
+test resarray-7.3 "a record of a device the kit names no layers for cannot be held" -body {
+    set folder [case sg13g2 model]
+    set path [file join $folder sg13g2 str.lah]
+    set text [string map {"device rppd res" "device nokit_res res"} [lah::read_file $path]]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    check $folder sg13g2
+} -match glob -result {1 *FAIL finger: str: the kit names no layers that make a nokit_res, so no unit can be held to its device*}
 
 cleanupTests

@@ -111,7 +111,7 @@ def read_layer(argument, name, value, layers, labels):
 
 def read_kit(arguments):
     """Read the kit's layers, label layers and connections from the arguments."""
-    layers, labels, stack, kit = {}, {}, [], None
+    layers, labels, stack, kit, devices = {}, {}, [], None, {}
     for argument in arguments:
         key, _, value = argument.partition("=")
         if key == "kit":
@@ -122,13 +122,20 @@ def read_kit(arguments):
             continue
         if key.startswith("cap.") or key in ("capstack", "capcut"):
             continue
+        if key.startswith("device."):
+            try:
+                devices[key[len("device."):]] = [tuple(int(part) for part in pair.split("/"))
+                                                 for pair in value.split("+")]
+            except ValueError:
+                raise Unreadable(f"cannot read device layers '{argument}'") from None
+            continue
         read_layer(argument, key, value, layers, labels)
     for needed in ("diff", "poly", "m1", "nwell"):
         if needed not in layers:
             raise Unreadable(f"the kit gives no '{needed}' layer")
     if not stack or kit is None:
         raise Unreadable("the kit gives no name or no stack of connections")
-    return kit, layers, labels, stack
+    return kit, layers, labels, stack, devices
 
 
 def flat_copy(region):
@@ -154,6 +161,7 @@ class TracedCell:
             raise Unreadable(f"GDS {gds} has no cell {name}")
         layout.flatten(top.cell_index(), -1, True)
         self.layout = layout
+        self.top = top
         self.nm = layout.dbu * 1000
         self.l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, top, []))
         regions = {}
@@ -180,6 +188,13 @@ class TracedCell:
         self.l2n.extract_netlist()
         self.regions = regions
 
+    def plain(self, layer, datatype):
+        """A merged flat region of one layer, outside the netlist store."""
+        index = self.layout.find_layer(layer, datatype)
+        if index is None:
+            return db.Region()
+        return db.Region(self.top.begin_shapes_rec(index)).merged()
+
     def um(self, value):
         return value * self.nm / 1000
 
@@ -198,8 +213,9 @@ class TracedCell:
 class Cell(TracedCell):
     """One built cell, flattened, with its nets traced from the labels."""
 
-    def __init__(self, gds, name, layers, labels, stack):
+    def __init__(self, gds, name, layers, labels, stack, devices=None):
         regions = self.read_layers(gds, name, layers)
+        self.devices = devices or {}
 
         # take resistor bodies out of the poly, because the poly of a unit
         # resistor runs through its body from one head to the other
@@ -404,6 +420,20 @@ def check_string(cell, prim, units, fail, say):
     if len(units) != total + 2 * dummies:
         fail("finger", name, f"the cell holds {len(units)} unit resistors; the call asked for {total} "
              f"and {dummies} dummies at each end")
+
+    # hold each body to the layers that make the recorded device all over it
+    bases = sorted((base for base in cell.devices if prim["model"].startswith(base)), key=len)
+    if not bases:
+        fail("finger", name, f"the kit names no layers that make a {prim['model']}, so no unit can be "
+             f"held to its device")
+    else:
+        makers = {pair: cell.plain(*pair) for pair in cell.devices[bases[-1]]}
+        for unit in units:
+            bare = [f"{layer}/{datatype}" for (layer, datatype), region in makers.items()
+                    if not (db.Region(unit["box"]) - region).is_empty()]
+            if bare:
+                fail("finger", name, f"the unit {place(cell, unit['x'], unit['y'])} is not covered all over "
+                     f"by layer {', '.join(bare)}, which makes a {prim['model']}")
 
     # tell dummies, tied to the rail at both ends, from units of the string
     for unit in units:
@@ -641,18 +671,25 @@ class CapCell(TracedCell):
         layers, labels, stack, cut = kit
         regions = self.read_layers(gds, name, layers)
 
-        # keep only the cuts off the dielectric, because on some kits the
+        # split the cuts on and off the dielectric, because on some kits the
         # top plate's contacts share their layer with the vias between metals
         if cut:
+            regions["top_via"] = regions[cut] & regions["cap"]
+            self.l2n.register(regions["top_via"], "top_via")
             regions[cut] = regions[cut] - regions["cap"]
             self.l2n.register(regions[cut], cut + "_off_cap")
+        if "top_via" not in regions:
+            raise Unreadable("the kit gives no via between the dielectric and the top plate's metal")
 
-        # connect the stack and the labels
-        self.trace(regions, stack, labels, "the capacitor array's stack")
+        # join each unit's top electrode to its metal only through its own vias
+        self.trace(regions, stack + [("cap", "top_via"), ("top_via", "plate")], labels,
+                   "the capacitor array's stack")
 
         # merge a flat copy of the dielectric into one polygon a unit
         self.caps = flat_copy(regions["cap"])
         self.caps.merge()
+        self.bottoms = flat_copy(regions["stub"])
+        self.bottoms.merge()
 
 
 def cap_units(cell):
@@ -661,9 +698,11 @@ def cap_units(cell):
     for polygon in cell.caps.each():
         box = polygon.bbox()
         cx, cy = box.center().x, box.center().y
+        top, bottom = cell.net_key("cap", cx, cy), cell.net_key("stub", cx, cy)
+        uncovered = (db.Region(polygon) - cell.bottoms).area()
         result.append({
             "box": box, "rectangle": polygon.is_box(), "area": polygon.area(), "x": cx, "y": cy,
-            "top": cell.net("plate", cx, cy), "bottom": cell.net("stub", cx, cy),
+            "top": top[0], "bottom": bottom[0], "keys": (top, bottom), "uncovered": uncovered,
         })
     return sorted(result, key=lambda unit: (unit["x"], unit["y"]))
 
@@ -694,9 +733,23 @@ def check_cap_units(cell, prim, units, fail, say):
             fail("finger", name, f"the unit {place(cell, unit['x'], unit['y'])} is drawn "
                  f"W {cell.um(width):g} um, L {cell.um(length):g} um; the call asked for "
                  f"W {prim['w'] / 1000:g} um, L {prim['l'] / 1000:g} um")
+        # hold the bottom plate under the whole dielectric
+        if unit["uncovered"]:
+            fail("finger", name, f"the bottom plate of the unit {place(cell, unit['x'], unit['y'])} leaves "
+                 f"{cell.um(cell.um(unit['uncovered'])):g} um2 of its dielectric bare")
     for net, count in counts.items():
         if count != prim["bits"][net]:
             fail("finger", name, f"bit {net} has {count} units; the call asked for {prim['bits'][net]}")
+
+    # hold every net of the array to one piece, whatever its labels say
+    pieces = {}
+    for unit in units:
+        for net, cluster in unit["keys"]:
+            pieces.setdefault(net, set()).add(cluster)
+    for net in [prim["top"], *prim["bits"], dummy]:
+        if net is not None and len(pieces.get(net, ())) > 1:
+            fail("dummy" if net == dummy else "finger", name,
+                 f"the net {net} of the units lies in {len(pieces[net])} pieces that are not joined")
     tally = ", ".join(f"{net} {count}" for net, count in counts.items())
     say(f"{name}: units {tally}, dummies {sum(unit['role'] == 'dummy' for unit in units)}")
 
@@ -755,6 +808,34 @@ def check_cap_rings(cell, prim, units, fail, say):
     say(f"{name}: {complete} of {rings} dummy rings complete round the active units")
 
 
+def check_cap_plan(cell, prim, units, fail, say):
+    """Hold every unit to the bit that the record's plan gives its cell."""
+    name = prim["name"]
+    pitch = cap_pitch(cell, prim, units)
+    plan = prim["plan"]
+    if len(plan) > 1 and pitch[1] is None or len(plan[0]) > 1 and pitch[0] is None:
+        fail("centroid", name, "the units stand in fewer rows or columns than the plan")
+        return
+    left = min(unit["x"] for unit in units)
+    top = max(unit["y"] for unit in units)
+    roles = {"D": "dummy", "T": "bt"}
+    wrong = []
+    for unit in units:
+        column = round((unit["x"] - left) / pitch[0]) if pitch[0] else 0
+        row = round((top - unit["y"]) / pitch[1]) if pitch[1] else 0
+        if not (0 <= row < len(plan) and 0 <= column < len(plan[0])):
+            wrong.append((unit, "outside the plan"))
+            continue
+        wanted = plan[row][column]
+        wanted = roles.get(wanted, f"b{wanted}")
+        if unit["role"] != wanted:
+            wrong.append((unit, f"{unit['role'] or 'no unit'} where the plan puts {wanted}"))
+    for unit, text in wrong[:4]:
+        fail("centroid", name, f"the unit {place(cell, unit['x'], unit['y'])} is {text}")
+    if len(wrong) > 4:
+        fail("centroid", name, f"{len(wrong) - 4} more units stand off the plan")
+
+
 def check_caparray(cell, prim, grid, fail, say):
     """Hold a capacitor array to its record: units, dummy rings and centroids."""
     units = cap_units(cell)
@@ -763,6 +844,7 @@ def check_caparray(cell, prim, grid, fail, say):
         return
     check_cap_units(cell, prim, units, fail, say)
     check_cap_rings(cell, prim, units, fail, say)
+    check_cap_plan(cell, prim, units, fail, say)
 
     # take each bit's centroid as the pair's rule takes a device's
     roles = {net: {} for net in prim["bits"]}
@@ -787,7 +869,7 @@ def main(arguments):
 
     try:
         record = read_record(path)
-        kit, layers, labels, stack = read_kit(arguments[2:])
+        kit, layers, labels, stack, devices = read_kit(arguments[2:])
         if record["kit"] != kit:
             raise Unreadable(f"{path} records a build on {record['kit']}, not on {kit}")
         if len(record["primitives"]) != 1:
@@ -796,7 +878,7 @@ def main(arguments):
         if prim["type"] == "caparray":
             cell = CapCell(gds, prim["name"], read_cap_kit(arguments[2:]))
         else:
-            cell = Cell(gds, prim["name"], layers, labels, stack)
+            cell = Cell(gds, prim["name"], layers, labels, stack, devices)
     except Unreadable as error:
         print(f"lah::check: FAIL: {error}")
         return 2

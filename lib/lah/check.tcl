@@ -39,6 +39,9 @@ proc lah::check {args} {
         lappend layers $name.label=$pair
     }
     lappend layers stack=[join [dict get $table check stack] ,]
+    dict for {model pairs} [dict get $table check devices] {
+        lappend layers device.$model=[join $pairs +]
+    }
     lappend layers {*}[cap_check_arguments]
 
     set failed {}

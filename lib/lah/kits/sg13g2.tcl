@@ -33,6 +33,7 @@ dict create \
         }
         labels {m1 8/2 m2 10/2 m3 30/2}
         stack {sd:cont poly:cont tap:cont cont:m1 m1:via1 via1:m2 m2:via2 via2:m3}
+        devices {rppd {14/0 28/0 111/0}}
     } \
     rules {
         grid 5

@@ -28,7 +28,7 @@ dict create \
     check {
         layers {
             cap 36/0 track 50/0 track_via 66/0 stub 67/0 short_via 125/0
-            plate 126/0 up_via 133/0 up 134/0
+            plate 126/0 up_via 133/0 up 134/0 top_via 129/0
         }
         labels {stub 67/2 up 134/2}
         stack {track:track_via track_via:stub stub:short_via short_via:plate plate:up_via up_via:up}
