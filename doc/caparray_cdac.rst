@@ -23,7 +23,7 @@ Ports
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit ``9dcdc30``: its ``signoff run`` of ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``, which both ended SIGNOFF PASS, its ``make check`` and its ``make crosscheck``. The cell is extracted with wiring capacitance (parasitics ``c``).
+The figures below come from ``.ci/run`` on a clean clone of commit ``9dcdc30``: its ``signoff run`` of ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``, which both ended SIGNOFF PASS, its ``make check`` and its ``make crosscheck``. ``.ci/run`` on a clean clone of ``265b19b``, after the last change to the library's code, gave the same figures to the last printed digit. The cell is extracted with wiring capacitance (parasitics ``c``).
 
 The bench ``cdac`` (``benches/cdac_weights.tcl``) holds ``top`` at 0 V, drives one bottom plate at a time with 1 V at 1 MHz, and takes each bit's capacitance from the current into ``top``. A bit's weight is its capacitance over the sum of all bits and ``bt``, and its error is that weight less its binary weight, in % of full scale. The limit of the stretch row ``cdac_weight_error`` gates nothing.
 

@@ -41,7 +41,7 @@ Tap ``tK`` gives the gain (97 - n)/n of code K. Against the gains of the call, t
 Results
 -------
 
-The figures below come from ``.ci/run`` on a clean clone of commit ``9dcdc30``: its ``signoff run`` of ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``, which both ended SIGNOFF PASS, its ``make check`` and its ``make crosscheck``. The cell is extracted with wire resistance (parasitics ``rc``), so the links between units and the metal to each port are in the netlist that the bench simulates.
+The figures below come from ``.ci/run`` on a clean clone of commit ``9dcdc30``: its ``signoff run`` of ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``, which both ended SIGNOFF PASS, its ``make check`` and its ``make crosscheck``. ``.ci/run`` on a clean clone of ``265b19b``, after the last change to the library's code, gave the same figures to the last printed digit. The cell is extracted with wire resistance (parasitics ``rc``), so the links between units and the metal to each port are in the netlist that the bench simulates.
 
 The bench ``res`` (``benches/res_taps.tcl``) drives ``vin`` at 10 mV with ``vfb`` and ``vss`` at 0 V, takes each tap voltage V from an operating point, and compares the realised ratio V/(10 mV - V), which is R(tap to ``vfb``)/R(``vin`` to tap), with (97 - n)/n. The low drive keeps the resistors' voltage and body coefficients out of the ratio.
 
