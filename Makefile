@@ -14,7 +14,7 @@ SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
 
-.PHONY: all deps example edges check draw test signoff crosscheck resistors clean
+.PHONY: all deps example edges check draw test signoff crosscheck resistors vga clean
 
 all: example
 
@@ -45,6 +45,14 @@ check:
 # work the array benches' figures out again by hand, after signoff
 crosscheck:
 	@status=0; for kit in $(KIT); do tclsh tests/crosscheck_signoff.tcl $$kit || status=1; done; exit $$status
+
+# size the VGA, write its kit netlist and its benches
+vga: deps $(addprefix vga-,$(KIT))
+
+vga-%:
+	@echo "== sizing and netlisting the VGA on $*"
+	tclsh design/vga/size.tcl $* -params $(BUILD)/$*/vga.params.tcl -report $(BUILD)/$*/vga.sizing.txt
+	tclsh lib/lah/write_netlist.tcl $* design/vga/vga.sp $(BUILD)/$*/vga.params.tcl $(BUILD)/$*/vga.spice
 
 # simulate the kits' resistor units for lah::resarray, whose tables are committed
 resistors: deps

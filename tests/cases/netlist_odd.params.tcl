@@ -1,0 +1,2 @@
+# parameters of the netlist tests that return no dict
+return {pw 5 pl}
