@@ -8,13 +8,13 @@ MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky1
 CONFIGS = $(foreach kit,$(KIT),signoff/prims_$(kit).toml)
 
 APT_PACKAGES = tcl tcllib make
-TOOLS = magic klayout netgen ngspice signoff
+TOOLS = magic klayout netgen ngspice signoff iverilog verilator
 
 SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
 
-.PHONY: all deps example edges check draw test signoff crosscheck resistors clean
+.PHONY: all deps example edges check draw test signoff crosscheck resistors rtl clean
 
 all: example
 
@@ -66,6 +66,20 @@ test: deps
 
 signoff: example edges
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# build the decoder's Verilator model, and its d_cosim subcircuit with $ROOT filled in for plain ngspice runs
+# vlnggen exits 0 when Verilator fails, so the model file itself is the test of success.
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	@if [ ! -f $(BUILD)/rtl/gain_decoder.so ] || [ rtl/gain_decoder.v -nt $(BUILD)/rtl/gain_decoder.so ]; then \
+		echo "== building the decoder model in $(BUILD)/rtl"; \
+		rm -rf $(BUILD)/rtl/gain_decoder.so $(BUILD)/rtl/gain_decoder_obj_dir; \
+		(cd $(BUILD)/rtl && ngspice vlnggen $(CURDIR)/rtl/gain_decoder.v > vlnggen.log 2>&1); \
+	fi
+	@test -f $(BUILD)/rtl/gain_decoder.so || { cat $(BUILD)/rtl/vlnggen.log; echo "vlnggen built no decoder model"; exit 1; }
+	@{ echo "* Written by make rtl from benches/vga/decoder_cosim.sp, with the project's root for \$$ROOT"; \
+		sed -e 's|\$$ROOT/build/rtl/|$(abspath $(BUILD))/rtl/|g' -e 's|\$$ROOT\b|$(CURDIR)|g' -e 's|\$${ROOT}|$(CURDIR)|g' \
+		benches/vga/decoder_cosim.sp; } > $(BUILD)/rtl/decoder_cosim.sp
 
 clean:
 	rm -rf $(BUILD)
