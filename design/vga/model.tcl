@@ -273,8 +273,10 @@ proc vga::closed_bandwidth {amp net {start 1e3} {stop 1e10} {per_decade 40}} {
         if {$low eq ""} {
             set low $gain
         } elseif {$gain < $low / sqrt(2.0)} {
-            return $f
+            set share [expr {log($previous / ($low / sqrt(2.0))) / log($previous / $gain)}]
+            return [expr {$f / pow(10.0, (1.0 - $share) / $per_decade)}]
         }
+        set previous $gain
     }
     error "vga::closed_bandwidth: no -3 dB point below [format %g $stop] Hz"
 }
