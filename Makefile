@@ -14,7 +14,7 @@ SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
 
-.PHONY: all deps example edges check draw test signoff crosscheck resistors clean
+.PHONY: all deps example edges check draw test signoff crosscheck resistors characterise clean
 
 all: example
 
@@ -49,6 +49,10 @@ crosscheck:
 # simulate the kits' resistor units for lah::resarray, whose tables are committed
 resistors: deps
 	@for kit in $(KIT); do tclsh characterisation/resistors.tcl $$kit || exit 1; done
+
+# simulate the kits' transistors for the gm/Id, noise and switch tables, and the resistor units
+characterise: resistors
+	@for kit in $(KIT); do tclsh characterisation/gmid.tcl $$kit || exit 1; done
 
 # build random legal calls and check their cells' DRC, LVS and extraction
 draw: deps $(addprefix draw-,$(KIT))
