@@ -45,10 +45,10 @@ set targets [dict create \
     swing 0.2 ron_max 300 \
     in_w 5 in_l 0.5 load_w 4 load_l 2 load_units 2 load_area_min 16 \
     tail_l 1 tail_gm_id 10 bias_l 1 bias_gm_id 12 drive_w 5 drive_l 0.5 drive_gm_id 10 \
-    rz_w 1.41 rz_factor 1.4 cc_side 10 fb_w 5.73]
+    rz_w 1.41 rz_factor 1.4 cc_side 10 fb_w 5.73 finger_max 20]
 set kit_targets [dict create \
     sky130 {vcm 0.70 sw_dev nfet_01v8_lvt} \
-    sg13g2 {vcm 0.40 sw_dev nfet_01v8_lvt rz_w 1 cc_side 8.17 fb_w 4 tail_gm_id 20 tail_l 0.5 drive_gm_id 14}]
+    sg13g2 {vcm 0.40 sw_dev nfet_01v8_lvt rz_w 1 cc_side 8.17 fb_w 4 tail_gm_id 20 tail_l 0.5 drive_gm_id 14 finger_max 10}]
 set targets [dict merge $targets [dict get $kit_targets $kit]]
 foreach {key value} $changes {
     if {![dict exists $targets $key]} {
@@ -235,10 +235,11 @@ set in_total [width_for tt pfet_01v8_lvt $in_l $i1 [expr {$gm1_target / $i1}]]
 set in_nf [expr {max(2, int(round_up($in_total / $in_w / 2.0, 1)) * 2)}]
 
 # size the tail, bias, load, second stage and switches
-set tail_w [expr {round_up([width_for tt pfet_01v8 $tail_l $i_diode $tail_gm_id], 0.5)}]
-set tail_ref 1
-set tail_out [expr {int(round($i_tail / $i_diode))}]
-set source_units [expr {int(round($i_out / $i_diode))}]
+set tail_total [width_for tt pfet_01v8 $tail_l $i_diode $tail_gm_id]
+set tail_ref [expr {int(round_up($tail_total / double($finger_max), 1))}]
+set tail_w [expr {round_up($tail_total / $tail_ref, 0.5)}]
+set tail_out [expr {$tail_ref * int(round($i_tail / $i_diode))}]
+set source_units [expr {$tail_ref * int(round($i_out / $i_diode))}]
 set bias_w [expr {round_up([width_for tt nfet_01v8 $bias_l $ibias $bias_gm_id], 0.5)}]
 set bias_ref 1
 set bias_out [expr {int(round($i_diode / $ibias))}]
@@ -249,7 +250,9 @@ set drive_total [width_for tt nfet_01v8 $drive_l $i_out $drive_gm_id]
 set drive_nf [expr {max(1, int(round_up($drive_total / $drive_w, 1)))}]
 set switch [gmid::switch $kit ss_cold]
 set sw_l [lah::um [dict get [lah::device_of size.tcl $sw_dev] lmin]]
-set sw_w [expr {round_up([dict get $switch ron_w] / $ron_max, 0.5)}]
+set sw_total [expr {double([dict get $switch ron_w]) / $ron_max}]
+set sw_nf [expr {int(round_up($sw_total / double($finger_max), 1))}]
+set sw_w [expr {round_up($sw_total / $sw_nf, 0.5)}]
 
 # set Rz for a zero near the output pole
 set drive_tt [device tt nfet_01v8 $drive_l $i_out [expr {$drive_nf * $drive_w}]]
@@ -275,7 +278,7 @@ dict for {name corner} $corners {
 proc evaluate {name code} {
     global corners passives units taps kit
     global in_l in_w in_nf i_tail i1 tail_l tail_w tail_out source_units i_out i_diode
-    global load_l load_w load_units drive_l drive_w drive_nf sw_w sw_l cc_units cload
+    global load_l load_w load_units drive_l drive_w drive_nf sw_w sw_l sw_nf cc_units cload
     set pass [dict get $passives $name]
     set pair [device $name pfet_01v8_lvt $in_l $i1 [expr {$in_nf * $in_w}]]
     set tail [device $name pfet_01v8 $tail_l $i_tail [expr {$tail_out * $tail_w}]]
@@ -283,8 +286,8 @@ proc evaluate {name code} {
     set drive [device $name nfet_01v8 $drive_l $i_out [expr {$drive_nf * $drive_w}]]
     set source [device $name pfet_01v8 $tail_l $i_out [expr {$source_units * $tail_w}]]
     set switch [gmid::switch $kit $name]
-    set ron [expr {[dict get $switch ron_w] / $sw_w}]
-    set cj [expr {[dict get $switch cj_w] * $sw_w}]
+    set ron [expr {[dict get $switch ron_w] / ($sw_w * $sw_nf)}]
+    set cj [expr {[dict get $switch cj_w] * $sw_w * $sw_nf}]
 
     set amp [dict create \
         gm1 [dict get $pair gm] gds1 [dict get $pair gds] gds_tail [dict get $tail gds] \
@@ -477,22 +480,22 @@ set sizes [dict create vcm $vcm ibias $ibias units $units taps $taps \
     drive_w $drive_w drive_l $drive_l drive_nf $drive_nf \
     rz_w $rz_w rz_l $rz_l cc_w $cc_side cc_l $cc_side cc_units $cc_units \
     fb_w $fb_w fb_l $fb_l fb_units $units fb_taps $taps \
-    sw_w [format %g $sw_w] sw_l $sw_l]
+    sw_w [format %g $sw_w] sw_l $sw_l sw_nf $sw_nf]
 proc model {call} {
     return [dict get [lah::device_of size.tcl $call] model]
 }
 say "Sizes (um)"
 say [format "  input pair    %d + %d fingers of %s/%s %s, gm1 %.3f mS for %.3f mS" $in_nf $in_nf $in_w $in_l [model pfet_01v8_lvt] \
     [expr {[dict get $results tt amp gm1] * 1e3}] [expr {$gm1_target * 1e3}]]
-say [format "  tail          1:%d of %s/%s %s, %.0f uA" $tail_out $tail_w $tail_l [model pfet_01v8] [expr {$i_tail * 1e6}]]
+say [format "  tail          %d:%d of %g/%s %s, %.0f uA" $tail_ref $tail_out $tail_w $tail_l [model pfet_01v8] [expr {$i_tail * 1e6}]]
 say [format "  load          %d:%d of %s/%s %s, %g um2 per side" $load_units $load_units $load_w $load_l [model nfet_01v8] [expr {$load_units * $load_w * $load_l}]]
 say [format "  drive         %d fingers of %s/%s %s, gm2 %.3f mS at %.0f uA" $drive_nf $drive_w $drive_l [model nfet_01v8] \
     [expr {[dict get $results tt amp gm2] * 1e3}] [expr {$i_out * 1e6}]]
-say [format "  source        %d units of %s/%s %s" $source_units $tail_w $tail_l [model pfet_01v8]]
+say [format "  source        %d units of %g/%s %s" $source_units $tail_w $tail_l [model pfet_01v8]]
 say [format "  bias          1:%d of %s/%s %s" $bias_out $bias_w $bias_l [model nfet_01v8]]
 say [format "  Rz            %s/%s %s, %.0f ohm for %.0f ohm" $rz_w $rz_l [model res_high_po] [dict get $passives tt rz ohms] $rz_target]
 say [format "  Cc            %d units of %s x %s %s, %.3f pF" $cc_units $cc_side $cc_side [model cap_mim_m3_1] [expr {$cc_real * 1e12}]]
-say [format "  switches      %s/%s %s, %.0f ohm at tt and %.0f ohm at ss_cold" $sw_w $sw_l [model $sw_dev] \
+say [format "  switches      %d fingers of %g/%s %s, %.0f ohm at tt and %.0f ohm at ss_cold" $sw_nf $sw_w $sw_l [model $sw_dev] \
     [dict get $results tt parts ron] [dict get $results ss_cold parts ron]]
 say [format "  vcm           %.2f V" $vcm]
 

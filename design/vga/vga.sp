@@ -37,12 +37,12 @@ Xcc cz vout cap_mim_m3_1 w={cc_w} l={cc_l} m={cc_units}
 Xfb vin vfb t0 t1 t2 t3 t4 t5 t6 vss res_high_po w={fb_w} l={fb_l} units={fb_units} taps={fb_taps}
 
 * gain switches between the taps and the inverting input
-Xsw0 t0 sel0 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l}
-Xsw1 t1 sel1 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l}
-Xsw2 t2 sel2 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l}
-Xsw3 t3 sel3 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l}
-Xsw4 t4 sel4 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l}
-Xsw5 t5 sel5 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l}
-Xsw6 t6 sel6 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l}
+Xsw0 t0 sel0 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l} m={sw_nf}
+Xsw1 t1 sel1 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l} m={sw_nf}
+Xsw2 t2 sel2 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l} m={sw_nf}
+Xsw3 t3 sel3 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l} m={sw_nf}
+Xsw4 t4 sel4 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l} m={sw_nf}
+Xsw5 t5 sel5 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l} m={sw_nf}
+Xsw6 t6 sel6 vinn vss nfet_01v8_lvt w={sw_w} l={sw_l} m={sw_nf}
 
 .ends vga
