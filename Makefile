@@ -7,14 +7,14 @@ BUILD ?= build
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS = $(foreach kit,$(KIT),signoff/prims_$(kit).toml)
 
-APT_PACKAGES = tcl tcllib make
-TOOLS = magic klayout netgen ngspice signoff
+APT_PACKAGES = tcl tcllib make patch g++
+TOOLS = magic klayout netgen ngspice signoff iverilog verilator
 
 SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
 
-.PHONY: all deps example edges check draw test signoff crosscheck resistors clean
+.PHONY: all deps example edges check draw test signoff crosscheck resistors rtl vga clean
 
 all: example
 
@@ -46,6 +46,14 @@ check:
 crosscheck:
 	@status=0; for kit in $(KIT); do tclsh tests/crosscheck_signoff.tcl $$kit || status=1; done; exit $$status
 
+# size the VGA, write its kit netlist and its benches
+vga: deps $(addprefix vga-,$(KIT))
+
+vga-%:
+	@echo "== sizing and netlisting the VGA on $*"
+	tclsh design/vga/size.tcl $* -params $(BUILD)/$*/vga.params.tcl -report $(BUILD)/$*/vga.sizing.txt
+	tclsh lib/lah/write_netlist.tcl $* design/vga/vga.sp $(BUILD)/$*/vga.params.tcl $(BUILD)/$*/vga.spice
+
 # simulate the kits' resistor units for lah::resarray, whose tables are committed
 resistors: deps
 	@for kit in $(KIT); do tclsh characterisation/resistors.tcl $$kit || exit 1; done
@@ -66,6 +74,20 @@ test: deps
 
 signoff: example edges
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+# build the decoder's Verilator model, and its d_cosim subcircuit with $ROOT filled in for plain ngspice runs
+# vlnggen exits 0 when Verilator fails, so the model file itself is the test of success.
+rtl:
+	@mkdir -p $(BUILD)/rtl
+	@if [ ! -f $(BUILD)/rtl/gain_decoder.so ] || [ rtl/gain_decoder.v -nt $(BUILD)/rtl/gain_decoder.so ]; then \
+		echo "== building the decoder model in $(BUILD)/rtl"; \
+		rm -rf $(BUILD)/rtl/gain_decoder.so $(BUILD)/rtl/gain_decoder_obj_dir; \
+		(cd $(BUILD)/rtl && ngspice vlnggen $(CURDIR)/rtl/gain_decoder.v > vlnggen.log 2>&1); \
+	fi
+	@test -f $(BUILD)/rtl/gain_decoder.so || { cat $(BUILD)/rtl/vlnggen.log; echo "vlnggen built no decoder model"; exit 1; }
+	@{ echo "* Written by make rtl from benches/vga/decoder_cosim.sp, with the project's root for \$$ROOT"; \
+		sed -e 's|\$$ROOT/build/rtl/|$(abspath $(BUILD))/rtl/|g' -e 's|\$$ROOT\b|$(CURDIR)|g' -e 's|\$${ROOT}|$(CURDIR)|g' \
+		benches/vga/decoder_cosim.sp; } > $(BUILD)/rtl/decoder_cosim.sp
 
 clean:
 	rm -rf $(BUILD)
