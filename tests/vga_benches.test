@@ -252,5 +252,21 @@ test vga_benches-8.3 {a decoder file that is gone when the bench runs fails it} 
     voided [simulate $folder bw]
 } -result 1
 
+# The project's decoders drop in for the stand-ins: the gates as they are,
+# and d_cosim in the copy that make rtl writes with the project's root filled
+# in, as signoff fills in $ROOT.
+test vga_benches-9.1 {the project's decoders run every bench} -body {
+    report "make rtl"
+    if {[catch {exec make -C $root --no-print-directory rtl 2>@1} output]} {
+        error "make rtl failed: $output"
+    }
+    set folder [decks project_decoders $working -gates [file join $root benches vga decoder_gates.sp] \
+        -cosim [file join $root build rtl decoder_cosim.sp]]
+    set results [lmap bench $benches {simulate $folder $bench}]
+    list [lmap result $results {voided $result}] \
+        [regexp {selects at code 6: 0 0 0 0 0 0 1.8 V} [dict get [lindex $results 1] log]] \
+        [within 1e-3 0.4 [figures [lindex $results 3] out_vpp]]
+} -result {{0 0 0 0 0 0 0 0} 1 1}
+
 removeDirectory vga_benches_scratch
 cleanupTests

@@ -14,23 +14,25 @@ proc distortion {name changes {source ""}} {
     return [simulate [decks $name $netlist] thd]
 }
 
-# The thd deck sums harmonics 2 to 9 of ten periods against the fundamental.
-# ngspice's fourier command takes the same harmonics from the last period
-# alone, so a copy of the deck that also runs fourier on the same waveform
-# gives a second figure.
+# The thd deck sums harmonics 2 to 9 of ten periods against the fundamental,
+# in the second of its two runs. ngspice's fourier command takes the same
+# harmonics from the last period alone, so a copy of the deck that also runs
+# fourier on the same waveforms gives a second figure.
 test vga_thd-1.1 {the bench agrees with ngspice's fourier on one distorted waveform} -body {
     set netlist [standin distorted {a0 1e5 f1 1e3 f2 150e6 k2 0.5 k3 3}]
     set folder [decks distorted $netlist]
     set deck [file join $folder thd.sp]
     set text [read_text $deck]
-    if {![regsub -line {^linearize v\(vout\)$} $text "fourier 1meg v(vout)\n&" text]} {
+    if {![regsub -line {^\s*linearize v\(vout\)$} $text "fourier 1meg v(vout)\n&" text]} {
         error "the thd deck has no linearize line"
     }
     write_text $deck $text
     set result [simulate $folder thd]
-    if {![regexp {THD: ([0-9.eE+-]+) %} [dict get $result log] -> percent]} {
-        error "fourier printed no THD:\n[dict get $result log]"
+    set found [regexp -all -inline {THD: ([0-9.eE+-]+) %} [dict get $result log]]
+    if {[llength $found] != 4} {
+        error "fourier printed no THD for each run:\n[dict get $result log]"
     }
+    set percent [lindex $found end]
     set fourier [expr {20*log10($percent/100)}]
     lassign [figures $result thd_dbc] thd_dbc
     report "fourier [format %.3f $fourier] dBc, bench $thd_dbc dBc"

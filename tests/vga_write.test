@@ -57,8 +57,9 @@ test vga_write-1.2 {every include is relative to the deck's folder and reaches i
 test vga_write-1.3 {the distortion and offset decks take the units and tap 6} -body {
     set folder [file join $scratch sky130]
     list [string match "*.param units=97 tap6=11*" [read_text [file join $folder thd.sp]]] \
-        [string match "*.param units=97 tap6=11*" [read_text [file join $folder offset.sp]]]
-} -result {1 1}
+        [string match "*let amplitude = 0.2*11/(97 - 11)*" [read_text [file join $folder thd.sp]]] \
+        [string match "*(v(vout) - v(vcm))*11/97*1e3*" [read_text [file join $folder offset.sp]]]
+} -result {1 1 1}
 
 test vga_write-1.4 {SKY130 decks load the combined models for runs by hand} -body {
     lassign [attempt sky130_models sky130 -models kit] status

@@ -52,9 +52,10 @@ ac dec 200 10 10g
 let voltage_v = {$voltage_run}.v(vout)
 let voltage_i = {$voltage_run}.vprobe#branch
 let current_v = v(vout)
-let current_i = i(vprobe)
+let current_i = vprobe#branch
 
-* combine the two runs into the loop gain
+* Tian's formula gives the loop gain from both runs, whatever the impedance
+* on either side of the break.
 let product = voltage_i*current_v - voltage_v*current_i
 let loop = -1/(1 - 1/(2*product + voltage_v + current_i))
 let gain = db(loop)
@@ -62,7 +63,7 @@ let phase = cph(loop)*180/pi
 let hertz = real(frequency)
 let points = length(gain)
 
-* take the least margin over every crossing of 0 dB
+* take the least margin over every crossing of 0 dB, and the last crossing
 let pm_deg = 1e9
 let crossings = 0
 let index = 1

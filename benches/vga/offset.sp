@@ -1,7 +1,6 @@
 VGA input offset at code 6
 @models@
 .param vdd=@vdd@ vcm=@vcm@ ibias=@ibias@
-.param units=@units@ tap6=@tap6@
 .include @netlist@
 .include @decoder_gates@
 
@@ -40,7 +39,7 @@ if (s6 lt top) or (s0 gt bottom) or (s1 gt bottom) or (s2 gt bottom) or (s3 gt b
   quit 1
 end
 
-* divide the output offset by the noise gain
+* divide the output offset by the noise gain, units over tap 6
 let vos_mv = (v(vout) - v(vcm))*@tap6@/@units@*1e3
 print vos_mv
 .endc

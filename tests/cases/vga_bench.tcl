@@ -10,7 +10,7 @@ set standin [file join $cases vga_ideal.sp]
 set gates [file join $cases vga_decoder_gates.sp]
 set cosim [file join $cases vga_decoder_cosim.sp]
 
-# SG13G2 and SKY130 parameters of the sizing script, as the real file gives them
+# parameters of each kit in the form that the sizing script writes
 set params_text(sky130) "return \[dict create vcm 0.70 ibias 1e-05 units 97 taps {49 41 33 26 20 15 11}\]\n"
 set params_text(sg13g2) "return \[dict create vcm 0.40 ibias 1e-05 units 97 taps {49 41 33 26 20 15 11}\]\n"
 
