@@ -47,12 +47,13 @@ crosscheck:
 	@status=0; for kit in $(KIT); do tclsh tests/crosscheck_signoff.tcl $$kit || status=1; done; exit $$status
 
 # size the VGA, write its kit netlist and its benches
-vga: deps $(addprefix vga-,$(KIT))
+vga: deps rtl $(addprefix vga-,$(KIT))
 
 vga-%:
 	@echo "== sizing and netlisting the VGA on $*"
 	tclsh design/vga/size.tcl $* -params $(BUILD)/$*/vga.params.tcl -report $(BUILD)/$*/vga.sizing.txt
 	tclsh lib/lah/write_netlist.tcl $* design/vga/vga.sp $(BUILD)/$*/vga.params.tcl $(BUILD)/$*/vga.spice
+	tclsh benches/vga/write.tcl $* -params $(BUILD)/$*/vga.params.tcl -netlist $(BUILD)/$*/vga.spice -out $(BUILD)/$*/benches
 
 # simulate the kits' resistor units for lah::resarray, whose tables are committed
 resistors: deps

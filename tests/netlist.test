@@ -46,9 +46,9 @@ proc lines_of {text prefix} {
 
 puts "netlist: the small schematic on both kits"
 
-test sky130_pair {device names, sizes in um and m= on a kit device} -body {
+test sky130_pair {device names, sizes in um, and m= with mult= on a kit transistor} -body {
     lines_of [netlist_on sky130 $source $params] Xp_
-} -result {{Xp_a a b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4}}
+} -result {{Xp_a a b vdd vdd sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 m=4 mult=4}}
 
 test sg13g2_pair {sizes with the unit suffix and the kit's own parameters} -body {
     lines_of [netlist_on sg13g2 $source $params] Xp_

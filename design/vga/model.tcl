@@ -262,14 +262,30 @@ proc vga::margin {amp net {start 1e3} {stop 1e10} {per_decade 40}} {
     error "vga::margin: the loop gain stays above 1 up to [format %g $stop] Hz"
 }
 
-# closed-loop -3 dB frequency from the loop gain and the ideal gain
+# closed-loop gain at one frequency, vout over vin
+#
+# The string feeds the inverting input from both ends, so the gain is
+# A a / (1 + T), where a is vinn over vin with vfb held and T the loop gain.
+proc vga::closed_gain {frequency amp net} {
+    set s [c 0 [expr {2 * acos(-1) * $frequency}]]
+    lassign [feedback $s $net] from_vfb admittance
+    set total [dict get $net units]
+    set mirrored [dict merge $net [list tap [expr {$total - [dict get $net tap]}] \
+        taps [lmap tap [dict get $net taps] {expr {$total - $tap}}]]]
+    set from_vin [lindex [feedback $s $mirrored] 0]
+    set load [add [mul $s [c [dict get $amp c_load]]] $admittance]
+    set gain [opamp $s $amp $load]
+    set loop [mul [c -1] [mul $gain $from_vfb]]
+    return [div [mul $gain $from_vin] [add [c 1] $loop]]
+}
+
+# closed-loop -3 dB frequency from the closed-loop gain
 proc vga::closed_bandwidth {amp net {start 1e3} {stop 1e10} {per_decade 40}} {
     set low {}
     set steps [expr {int(round(log10($stop / $start) * $per_decade))}]
     for {set k 0} {$k <= $steps} {incr k} {
         set f [expr {$start * pow(10.0, double($k) / $per_decade)}]
-        set t [loop_gain $f $amp $net]
-        set gain [magnitude [div $t [add [c 1] $t]]]
+        set gain [magnitude [closed_gain $f $amp $net]]
         if {$low eq ""} {
             set low $gain
         } elseif {$gain < $low / sqrt(2.0)} {

@@ -39,16 +39,16 @@ foreach {option value} [lrange $argv 1 end] {
 
 # design targets, the same on both kits unless a kit names its own
 set targets [dict create \
-    gbw 100e6 cc 1.0e-12 cload 2e-12 pm_min 60.0 \
-    i_tail 80e-6 i_out 220e-6 i_diode 20e-6 ibias 10e-6 \
+    gbw 125e6 cc 1.0e-12 cload 2e-12 pm_min 60.0 \
+    i_tail 120e-6 i_out 220e-6 i_diode 20e-6 ibias 10e-6 \
     gains {1.0 1.4125 1.9953 2.8184 3.9811 5.6234 7.9433} step_bound 0.12 unit 104 \
     swing 0.2 ron_max 300 \
-    in_w 5 in_l 0.5 load_w 4 load_l 2 load_units 2 load_area_min 16 \
+    in_w 5 in_l 0.5 load_w 6 load_l 2 load_units 2 load_area_min 16 \
     tail_l 1 tail_gm_id 10 bias_l 1 bias_gm_id 12 drive_w 5 drive_l 0.5 drive_gm_id 10 \
     rz_w 1.41 rz_factor 1.4 cc_side 10 fb_w 5.73 finger_max 20]
 set kit_targets [dict create \
-    sky130 {vcm 0.70 sw_dev nfet_01v8_lvt} \
-    sg13g2 {vcm 0.40 sw_dev nfet_01v8_lvt rz_w 1 cc_side 8.17 fb_w 4 tail_gm_id 20 tail_l 0.5 drive_gm_id 14 finger_max 10}]
+    sky130 {vcm 0.70 sw_dev nfet_01v8_lvt in_w 10 load_w 8} \
+    sg13g2 {vcm 0.40 sw_dev nfet_01v8_lvt rz_w 1 cc_side 8.17 fb_w 4 tail_gm_id 20 tail_l 0.5 drive_gm_id 14 finger_max 10 gbw 115e6 rz_factor 1.6}]
 set targets [dict merge $targets [dict get $kit_targets $kit]]
 foreach {key value} $changes {
     if {![dict exists $targets $key]} {

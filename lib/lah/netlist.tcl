@@ -170,7 +170,13 @@ proc lah::netlist_device {where line} {
     }
     set size [concat $size $params]
     if {[dict exists $values m]} {
-        lappend size m=[count "lah::netlist $where" m [dict get $values m] 1 $lah::largest_count]
+        set m [count "lah::netlist $where" m [dict get $values m] 1 $lah::largest_count]
+        lappend size m=$m
+
+        # the SKY130 models divide a device's mismatch by the root of mult, not of m
+        if {$class in {pmos nmos} && [dict exists $rules mos_mult] && [dict get $rules mos_mult]} {
+            lappend size mult=$m
+        }
     }
 
     # write a string of equal units, or one device

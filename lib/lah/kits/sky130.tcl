@@ -55,4 +55,5 @@ dict create \
         ring_width 410 ring_metal 290 ring_space 300
         well_enclose_tap 180 well_space_ptap 300
         res_width 1410 res_space 480 res_model_per_width 1
+        mos_mult 1
     }
