@@ -5,7 +5,7 @@ KIT ?= $(KITS)
 CALLS ?= design/examples/example.tcl
 BUILD ?= build
 MAGIC = magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-CONFIGS = $(foreach kit,$(KIT),signoff/prims_$(kit).toml)
+CONFIGS = $(foreach kit,$(KIT),signoff/prims_$(kit).toml signoff/vga_$(kit).toml)
 
 APT_PACKAGES = tcl tcllib make patch g++
 TOOLS = magic klayout netgen ngspice signoff iverilog verilator
@@ -77,7 +77,7 @@ draw-%:
 test: deps
 	tclsh tests/all.tcl
 
-signoff: example edges
+signoff: example edges vga
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 # build the decoder's Verilator model, and its d_cosim subcircuit with $ROOT filled in for plain ngspice runs

@@ -111,7 +111,8 @@ foreach kit {sky130 sg13g2} vcm {0.7 0.4} {
 
     test gm1_$kit "gm1 of the sized pair within 10 % of the sizing report on $kit" -body {
         set pair [lsearch -all -inline -regexp [split [read [open $netlist]] \n] {^Xin_[ab] }]
-        set output [simulate $kit gm1_$kit "[join $pair \n]\nItail 0 tail 80u\nVdd vdd 0 {vdd}\nVa da 0 0.3\nVx x1 0 0.3\nVcm vcm 0 {vcm}\nVinn vinn 0 dc {vcm} ac 1\n.control\nop\nac lin 1 1e3 1e3\nlet gm1 = 2 * abs(real(va#branch))\nprint gm1\n.endc"]
+        set tail [figure $report {Targets: [^\n]*, tail ([0-9.]+) uA}]
+        set output [simulate $kit gm1_$kit "[join $pair \n]\nItail 0 tail ${tail}u\nVdd vdd 0 {vdd}\nVa da 0 0.3\nVx x1 0 0.3\nVcm vcm 0 {vcm}\nVinn vinn 0 dc {vcm} ac 1\n.control\nop\nac lin 1 1e3 1e3\nlet gm1 = 2 * abs(real(va#branch))\nprint gm1\n.endc"]
         set simulated [figure $output {gm1 = ([-+.0-9e]+)}]
         set sized [expr {[figure $report {gm1 mS\s+gm2 mS[^\n]*\n\s+tt\s+([0-9.]+)}] * 1e-3}]
         puts "vga_size: $kit gm1 [format %.4g $simulated] S simulated, [format %.4g $sized] S sized"

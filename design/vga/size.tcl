@@ -206,7 +206,10 @@ gmid::load $kit
 set corners [read_corners [file join $root signoff vga_$kit.limits.toml]]
 set folder [file join [file dirname [file normalize $params_path]] size]
 set vdd_nominal [dict get $corners tt vdd]
-say "VGA sizing on $kit, from design/vga/size.tcl"
+say "VGA sizing report on $kit, written by design/vga/size.tcl (make vga)"
+say ""
+say [format "Targets: GBW %g MHz with Cc %g pF, tail %g uA, second stage %g uA, load %g pF, phase margin %g degrees at code 0, unit %g ohm, switches %g ohm at ss_cold, vcm %.2f V" \
+    [expr {$gbw / 1e6}] [expr {$cc * 1e12}] [expr {$i_tail * 1e6}] [expr {$i_out * 1e6}] [expr {$cload * 1e12}] $pm_min $unit $ron_max $vcm]
 say ""
 
 # choose the string
@@ -346,7 +349,7 @@ foreach name {tt ss_hot ss_cold ff_cold} {
         [expr {$output / 1e6}] [expr {$rz_pole / 1e6}] [expr {$null / 1e6}] [expr {$mirror / 1e6}] \
         [expr {2 * $mirror / 1e6}] [expr {$feedback / 1e6}]]
 }
-say "  The null zero is in the left half-plane where it is negative."
+say "  A positive null zero lies in the left half-plane."
 say ""
 
 # refer each noise source to vin at code 6
@@ -495,7 +498,7 @@ say [format "  source        %d units of %g/%s %s" $source_units $tail_w $tail_l
 say [format "  bias          1:%d of %s/%s %s" $bias_out $bias_w $bias_l [model nfet_01v8]]
 say [format "  Rz            %s/%s %s, %.0f ohm for %.0f ohm" $rz_w $rz_l [model res_high_po] [dict get $passives tt rz ohms] $rz_target]
 say [format "  Cc            %d units of %s x %s %s, %.3f pF" $cc_units $cc_side $cc_side [model cap_mim_m3_1] [expr {$cc_real * 1e12}]]
-say [format "  switches      %d fingers of %g/%s %s, %.0f ohm at tt and %.0f ohm at ss_cold" $sw_nf $sw_w $sw_l [model $sw_dev] \
+say [format "  switches      %d x %g/%s %s, %.0f ohm at tt and %.0f ohm at ss_cold" $sw_nf $sw_w $sw_l [model $sw_dev] \
     [dict get $results tt parts ron] [dict get $results ss_cold parts ron]]
 say [format "  vcm           %.2f V" $vcm]
 
