@@ -43,12 +43,12 @@ set targets [dict create \
     i_tail 120e-6 i_out 220e-6 i_diode 20e-6 ibias 10e-6 \
     gains {1.0 1.4125 1.9953 2.8184 3.9811 5.6234 7.9433} step_bound 0.12 unit 104 \
     swing 0.2 ron_max 300 \
-    in_w 5 in_l 0.5 load_w 6 load_l 2 load_units 2 load_area_min 16 \
-    tail_l 1 tail_gm_id 10 bias_l 1 bias_gm_id 12 drive_w 5 drive_l 0.5 drive_gm_id 10 \
+    in_w 5 in_l 0.5 load_dev nfet_01v8_lvt load_w 6 load_l 2 load_units 2 load_area_min 16 \
+    tail_l 1 tail_gm_id 10 bias_l 1 bias_gm_id 12 drive_w 5 drive_l 0.5 pair_margin_min 0.2 \
     rz_w 1.41 rz_factor 1.4 cc_side 10 fb_w 5.73 finger_max 20]
 set kit_targets [dict create \
     sky130 {vcm 0.70 sw_dev nfet_01v8_lvt in_w 10 load_w 8} \
-    sg13g2 {vcm 0.40 sw_dev nfet_01v8_lvt rz_w 1 cc_side 8.17 fb_w 4 tail_gm_id 20 tail_l 0.5 drive_gm_id 14 finger_max 10 gbw 115e6 rz_factor 1.6}]
+    sg13g2 {vcm 0.40 sw_dev nfet_01v8_lvt rz_w 1 cc_side 8.17 fb_w 4 tail_gm_id 20 tail_l 0.5 finger_max 10 gbw 115e6 rz_factor 2.0 load_w 8 load_l 1 load_units 4}]
 set targets [dict merge $targets [dict get $kit_targets $kit]]
 foreach {key value} $changes {
     if {![dict exists $targets $key]} {
@@ -208,7 +208,7 @@ set folder [file join [file dirname [file normalize $params_path]] size]
 set vdd_nominal [dict get $corners tt vdd]
 say "VGA sizing report on $kit, written by design/vga/size.tcl (make vga)"
 say ""
-say [format "Targets: GBW %g MHz with Cc %g pF, tail %g uA, second stage %g uA, load %g pF, phase margin %g degrees at code 0, unit %g ohm, switches %g ohm at ss_cold, vcm %.2f V" \
+say [format "Targets: GBW %g MHz with Cc %g pF, tail %g uA, second stage %g uA, load %g pF, phase margin %g degrees at code 0, unit %g ohm, switches %g ohm at their worst corner, vcm %.2f V" \
     [expr {$gbw / 1e6}] [expr {$cc * 1e12}] [expr {$i_tail * 1e6}] [expr {$i_out * 1e6}] [expr {$cload * 1e12}] $pm_min $unit $ron_max $vcm]
 say ""
 
@@ -249,16 +249,25 @@ set bias_out [expr {int(round($i_diode / $ibias))}]
 if {$load_units * $load_w * $load_l < $load_area_min} {
     refuse "the first-stage load has [expr {$load_units * $load_w * $load_l}] um2 of gate per side, below $load_area_min um2"
 }
-set drive_total [width_for tt nfet_01v8 $drive_l $i_out $drive_gm_id]
-set drive_nf [expr {max(1, int(round_up($drive_total / $drive_w, 1)))}]
-set switch [gmid::switch $kit ss_cold]
+# match the drive's Vgs to the load's, so that x1 sits at da with no systematic offset
+set load_tt [device tt $load_dev $load_l $i1 [expr {$load_units * $load_w}]]
+set model [dict get [lah::device_of size.tcl $load_dev] model]
+if {[catch {gmid::at $kit tt $model [expr {round($drive_l * 1000)}] vgs [dict get $load_tt vgs]} matched]} {
+    refuse "the drive cannot take the load's Vgs: $matched"
+}
+set drive_total [expr {$i_out / [dict get $matched id_w]}]
+set drive_nf [expr {max(1, int(round($drive_total / $drive_w)))}]
+set ron_w 0.0
+foreach name {tt ss_hot ss_cold ff_cold} {
+    set ron_w [expr {max($ron_w, [dict get [gmid::switch $kit $name] ron_w])}]
+}
 set sw_l [lah::um [dict get [lah::device_of size.tcl $sw_dev] lmin]]
-set sw_total [expr {double([dict get $switch ron_w]) / $ron_max}]
+set sw_total [expr {double($ron_w) / $ron_max}]
 set sw_nf [expr {int(round_up($sw_total / double($finger_max), 1))}]
 set sw_w [expr {round_up($sw_total / $sw_nf, 0.5)}]
 
 # set Rz for a zero near the output pole
-set drive_tt [device tt nfet_01v8 $drive_l $i_out [expr {$drive_nf * $drive_w}]]
+set drive_tt [device tt $load_dev $drive_l $i_out [expr {$drive_nf * $drive_w}]]
 set source_tt [device tt pfet_01v8 $tail_l $i_out [expr {$source_units * $tail_w}]]
 set c_out [expr {$cload + [dict get $drive_tt cdd] + [dict get $source_tt cdd]}]
 set rz_target [expr {$rz_factor * (1.0 + $c_out / $cc_real) / [dict get $drive_tt gm]}]
@@ -281,12 +290,12 @@ dict for {name corner} $corners {
 proc evaluate {name code} {
     global corners passives units taps kit
     global in_l in_w in_nf i_tail i1 tail_l tail_w tail_out source_units i_out i_diode
-    global load_l load_w load_units drive_l drive_w drive_nf sw_w sw_l sw_nf cc_units cload
+    global load_dev load_l load_w load_units drive_l drive_w drive_nf sw_w sw_l sw_nf cc_units cload
     set pass [dict get $passives $name]
     set pair [device $name pfet_01v8_lvt $in_l $i1 [expr {$in_nf * $in_w}]]
     set tail [device $name pfet_01v8 $tail_l $i_tail [expr {$tail_out * $tail_w}]]
-    set load [device $name nfet_01v8 $load_l $i1 [expr {$load_units * $load_w}]]
-    set drive [device $name nfet_01v8 $drive_l $i_out [expr {$drive_nf * $drive_w}]]
+    set load [device $name $load_dev $load_l $i1 [expr {$load_units * $load_w}]]
+    set drive [device $name $load_dev $drive_l $i_out [expr {$drive_nf * $drive_w}]]
     set source [device $name pfet_01v8 $tail_l $i_out [expr {$source_units * $tail_w}]]
     set switch [gmid::switch $kit $name]
     set ron [expr {[dict get $switch ron_w] / ($sw_w * $sw_nf)}]
@@ -394,7 +403,7 @@ say [format "Supply current %.0f uA: tail %.0f, second stage %.0f, bias diode %.
 say ""
 
 # hold each corner's headroom, with vdsat taken as 2 Id / gm
-say "Headroom, V (margin over vdsat, negative fails)"
+say "Headroom, V (margin over vdsat; negative fails, and the input pair needs $pair_margin_min V)"
 say [format "  %-8s %6s %7s %7s %7s %7s %7s %7s" corner vdd "vsg in" tail "pair sd" "x1" "out lo" "out hi"]
 set short {}
 foreach name {tt ss_hot ss_cold ff_cold} {
@@ -410,9 +419,10 @@ foreach name {tt ss_hot ss_cold ff_cold} {
     set low [expr {$vcm - $swing - [dict get $parts drive vdsat]}]
     set high [expr {$supply - $vcm - $swing - [dict get $parts source vdsat]}]
     say [format "  %-8s %6.2f %7.3f %7.3f %7.3f %7.3f %7.3f %7.3f" $name $supply $vsg $tail_margin $pair_margin $x1 $low $high]
-    foreach {what value} [list tail $tail_margin "input pair" $pair_margin "output low" $low "output high" $high] {
-        if {$value < 0} {
-            lappend short "$what at $name ([format %.3f $value] V)"
+    foreach {what value least} [list tail $tail_margin 0 "input pair" $pair_margin $pair_margin_min \
+            "output low" $low 0 "output high" $high 0] {
+        if {$value < $least} {
+            lappend short "$what at $name ([format %.3f $value] V, below $least V)"
         }
     }
 }
@@ -478,7 +488,7 @@ say $summary
 set sizes [dict create vcm $vcm ibias $ibias units $units taps $taps \
     in_w $in_w in_l $in_l in_nf $in_nf \
     tail_w $tail_w tail_l $tail_l tail_ref $tail_ref tail_out $tail_out source_units $source_units \
-    load_w $load_w load_l $load_l load_units $load_units \
+    load_dev $load_dev load_w $load_w load_l $load_l load_units $load_units \
     bias_w $bias_w bias_l $bias_l bias_ref $bias_ref bias_out $bias_out \
     drive_w $drive_w drive_l $drive_l drive_nf $drive_nf \
     rz_w $rz_w rz_l $rz_l cc_w $cc_side cc_l $cc_side cc_units $cc_units \
@@ -491,8 +501,8 @@ say "Sizes (um)"
 say [format "  input pair    %d + %d fingers of %s/%s %s, gm1 %.3f mS for %.3f mS" $in_nf $in_nf $in_w $in_l [model pfet_01v8_lvt] \
     [expr {[dict get $results tt amp gm1] * 1e3}] [expr {$gm1_target * 1e3}]]
 say [format "  tail          %d:%d of %g/%s %s, %.0f uA" $tail_ref $tail_out $tail_w $tail_l [model pfet_01v8] [expr {$i_tail * 1e6}]]
-say [format "  load          %d:%d of %s/%s %s, %g um2 per side" $load_units $load_units $load_w $load_l [model nfet_01v8] [expr {$load_units * $load_w * $load_l}]]
-say [format "  drive         %d fingers of %s/%s %s, gm2 %.3f mS at %.0f uA" $drive_nf $drive_w $drive_l [model nfet_01v8] \
+say [format "  load          %d:%d of %s/%s %s, %g um2 per side" $load_units $load_units $load_w $load_l [model $load_dev] [expr {$load_units * $load_w * $load_l}]]
+say [format "  drive         %d fingers of %s/%s %s, gm2 %.3f mS at %.0f uA" $drive_nf $drive_w $drive_l [model $load_dev] \
     [expr {[dict get $results tt amp gm2] * 1e3}] [expr {$i_out * 1e6}]]
 say [format "  source        %d units of %g/%s %s" $source_units $tail_w $tail_l [model pfet_01v8]]
 say [format "  bias          1:%d of %s/%s %s" $bias_out $bias_w $bias_l [model nfet_01v8]]

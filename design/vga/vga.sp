@@ -18,15 +18,15 @@ Xtail_ref pb pb vdd vdd pfet_01v8 w={tail_w} l={tail_l} m={tail_ref}
 Xtail_out tail pb vdd vdd pfet_01v8 w={tail_w} l={tail_l} m={tail_out}
 
 * first-stage load
-Xload_ref da da vss vss nfet_01v8 w={load_w} l={load_l} m={load_units}
-Xload_out x1 da vss vss nfet_01v8 w={load_w} l={load_l} m={load_units}
+Xload_ref da da vss vss {load_dev} w={load_w} l={load_l} m={load_units}
+Xload_out x1 da vss vss {load_dev} w={load_w} l={load_l} m={load_units}
 
 * bias mirror, from the reference current into ibias
 Xbias_ref ibias ibias vss vss nfet_01v8 w={bias_w} l={bias_l} m={bias_ref}
 Xbias_out pb ibias vss vss nfet_01v8 w={bias_w} l={bias_l} m={bias_out}
 
 * second stage and its current source
-Xdrive vout x1 vss vss nfet_01v8 w={drive_w} l={drive_l} m={drive_nf}
+Xdrive vout x1 vss vss {load_dev} w={drive_w} l={drive_l} m={drive_nf}
 Xsource vout pb vdd vdd pfet_01v8 w={tail_w} l={tail_l} m={source_units}
 
 * Miller compensation with its nulling resistor

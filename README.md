@@ -16,7 +16,7 @@ lah::caparray cdac -dev cap_cmim -bits 6 -centroid -dummyring 1
 
 ## Set-up and use
 
-You need a Debian machine with Magic, KLayout, Netgen, ngspice and the sign-off command `signoff` on the PATH, `PDK_ROOT` pointing at a folder that holds `sky130A` and `ihp-sg13g2`, and `PYTHON_EXE` naming a Python that has the `klayout` module. Both commands below install Tcl and tcllib with apt where they are missing, and stop with a message where a tool or kit is missing.
+You need a Debian machine with Magic, KLayout, Netgen, ngspice, Icarus Verilog, Verilator and the sign-off command `signoff` on the PATH, `PDK_ROOT` pointing at a folder that holds `sky130A` and `ihp-sg13g2`, and `PYTHON_EXE` naming a Python that has the `klayout` module. Both commands below install Tcl, tcllib, patch and g++ with apt where they are missing, and stop with a message where a tool or kit is missing.
 
 Build the example on both kits:
 
@@ -34,7 +34,7 @@ The test command ends with a line `N passed, N failed`. `make example KIT=sky130
 
 ## Sign-off
 
-The project's sign-off is the `signoff` command, which this project needs but does not contain. `make signoff` builds the example and the edge call lists and runs `signoff run signoff/prims_sky130.toml` and `signoff run signoff/prims_sg13g2.toml`. Each run checks DRC with the kit's decks, LVS, extraction and the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
+The project's sign-off is the `signoff` command, which this project needs but does not contain. `make signoff` builds the example and the edge call lists and the VGA, and runs `signoff run` on `signoff/prims_sky130.toml`, `signoff/prims_sg13g2.toml`, `signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml`. Each run checks DRC with the kit's decks, LVS, extraction and the specification's rows. Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`, the one list of what is not met or not built yet.
 
 The `prims` configurations hold three rows, each measured by a bench of its own on the extracted cell.
 
@@ -48,7 +48,62 @@ String `fb` is extracted with wire resistance, so that the string sees its links
 
 Each configuration also plants three faults, each in a copy of the project with its build (`tests/faults/`). The first deletes one dummy of pair `in` from its built GDS, and `make check` must fail and print `dummy`. The second cuts the guard ring of pair `in` across its top side, and `make check` must fail and print `ring`. The third sets the Makefile's kits to `nokit`, and `make example` must fail with the list of known kits. Each leaves the call list as it is, so the call record still asks for what was meant.
 
-`.ci/run` runs the test command, builds every layout and netlist from source, runs `make check`, runs `signoff run` on both configurations and then `make crosscheck`.
+`.ci/run` runs the test command, builds every layout and netlist from source (`make example edges vga`), runs `make check`, runs `signoff run` on all four configurations and then `make crosscheck`.
+
+## The VGA
+
+The library's first block is the programmable-gain baseband amplifier (VGA) of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. One string of 97 equal resistor units runs from `vin` to `vfb`, and seven NMOS switches join the string's taps to the op-amp's inverting input, so that the gain steps by 3 dB from 0 dB (code 0) to 18 dB (code 6). The VGA is sized, netlisted and held to its rows on the schematic of both kits. Its layout is not built yet.
+
+```sh
+make vga
+```
+
+For each kit `make vga` runs three steps and first builds the gain decoder's Verilator model (`make rtl`).
+
+| Step | Writes |
+|---|---|
+| `design/vga/size.tcl KIT` sizes every device from the kit's gm/Id tables and a small-signal model of the whole loop | `build/KIT/vga.params.tcl` and the sizing report `build/KIT/vga.sizing.txt` |
+| `lib/lah/write_netlist.tcl` runs `lah::netlist` on the kit-neutral schematic `design/vga/vga.sp` | `build/KIT/vga.spice`, the cell `vga` |
+| `benches/vga/write.tcl KIT` fills in the kit's common-mode voltage, the string's taps and the paths of the netlist and decoder | `build/KIT/benches/NAME.sp` |
+
+The sizing script stops with the reason when a target cannot be met: a phase margin below 60 degrees in the model at tt, ss_cold or ff_cold, a headroom below a device's saturation voltage at any corner, a gm/Id outside the tables, or a resistor unit below the kit's smallest drawable unit. `-set KEY=VALUE` changes a target for a study. Its report gives the loop at each corner, the poles and zeros, the noise budget at 1 MHz, the supply current, the headroom, the string with the step shift of one unit drawn 50 % longer at each position, and every size. The committed reports `doc/vga_sizing_sky130.txt` and `doc/vga_sizing_sg13g2.txt` must equal the ones that `make vga` writes, which `signoff run` checks. `doc/vga.rst` is the VGA's datasheet.
+
+### Ports
+
+| Port | Description |
+|---|---|
+| `vin` | signal input, referred to `vcm` |
+| `vout` | op-amp output, which drives 2 pF |
+| `vfb` | top of the feedback string, joined to `vout` by the level above |
+| `vcm` | common-mode reference, 0.70 V on SKY130 and 0.40 V on SG13G2 |
+| `ibias` | 10 uA reference current into the block |
+| `sel0` to `sel6` | one-hot gain selects, high at `vdd` |
+| `vdd`, `vss` | 1.8 V on SKY130, 1.2 V on SG13G2 |
+
+### The kit-neutral schematic
+
+`design/vga/vga.sp` is plain SPICE with device names of the library's device table, sizing parameters in braces and w and l in um. `lah::netlist SOURCE -params FILE ?-out FILE?` writes the selected kit's SPICE from it: the kit's model names, its units, its own device parameters, and on SKY130 `mult=` beside each transistor's `m=`, because the kit's models divide a device's mismatch by the root of `mult` and not of `m`. A resistor with `units=N` and `taps=` is written as a string of N devices `NAME_1` to `NAME_N` with each tap net at its unit count from the first node. A parameter the file lacks, a size off the kit's grid or below the device's least, and an unknown device or key are refused with the file's line.
+
+### Gain decoder
+
+`rtl/gain_decoder.v` turns a 3-bit code into the seven one-hot selects, and code 7 also selects 18 dB. `tests/gain_decoder_tb.v` tests it over every code in Icarus Verilog. The benches drive the selects through the decoder in two forms with the same ports. Operating-point, AC and noise benches use native XSPICE gates (`benches/vga/decoder_gates.sp`). The transient bench uses d_cosim with the Verilator model (`benches/vga/decoder_cosim.sp`), because a d_cosim model holds its outputs at 0 in the other analyses, and applies the code after 10 ns. Every bench reads the seven select voltages and stops with an ngspice error unless the intended select is above 0.9 `vdd` and every other below 0.1 `vdd`.
+
+### Rows and benches
+
+`signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml` run eight benches at the four corners of the specification. Until the layout exists, each row is held to the schematic.
+
+| Row | Bench | Figure | Limit |
+|---|---|---|---|
+| `gain_step_1` to `gain_step_6` | `gain`, AC at each code | gain at 1 MHz of code K less that of code K - 1 | 2.7 to 3.3 dB |
+| `bandwidth` | `bw`, AC at code 6 | closed-loop -3 dB frequency | at least 8 MHz |
+| `phase_margin` | `loop`, Tian's probe between `vout` and `vfb` at code 0 | phase margin, with the unity-gain frequency and gain margin | at least 55 degrees |
+| `thd` | `thd`, transient at code 6, 1 MHz, 0.4 Vpp at the output | distortion from the harmonics 2 to 9 in a coherent window | at most -45 dBc |
+| `input_noise` | `noise` at code 6 | noise density at 1 MHz referred to `vin` | at most 20 nV/rtHz |
+| `supply_current` | `supply`, operating point at code 6 | current from `vdd` plus the reference current | at most 800 uA |
+| `offset_sigma` (stretch) | `offset`, 40 mismatch samples | output offset over the noise gain | at most 2 mV |
+| `psrr` (stretch) | `psrr`, AC from `vdd` at code 6 | gain from `vin` over gain from `vdd` at 1 MHz | at least 40 dB |
+
+`make characterise` writes the gm/Id, noise and switch tables of both kits (`characterisation/KIT/gmid.tcl`, read through `characterisation/lookup.tcl`) and the resistor tables, from ngspice runs of the kit models at the four corners. The tables are committed, so `make vga` needs no characterisation run.
 
 ## Calls
 
@@ -249,8 +304,10 @@ A capacitor array's record holds the unit's size, the dummy rings, the net of th
 |---|---|
 | `lib/lah/` | the Tcl package, kit tables in `kits/`, the Magic and KLayout back ends |
 | `design/examples/` | the example call list |
-| `characterisation/` | the resistor table generator and its tables for each kit |
-| `benches/` | the measurement scripts that `signoff` runs |
+| `design/vga/` | the VGA's kit-neutral schematic, sizing script and small-signal model |
+| `rtl/` | the gain decoder |
+| `characterisation/` | the resistor and gm/Id table generators, their tables for each kit and the gm/Id lookup |
+| `benches/` | the measurement scripts that `signoff` runs, and in `vga/` the VGA's decks, decoders and deck writer |
 | `signoff/` | sign-off configurations, locked limits, `pending` |
 | `tests/` | tcltest suites, `cases/` for inputs written here, `faults/` for the planted faults |
-| `doc/` | design review table and datasheets |
+| `doc/` | design review table, datasheets and the VGA's sizing reports |
