@@ -90,17 +90,20 @@ test missing_lock {a missing corner file is refused} -body {
 
 puts "vga_size: the printed fault shift against a hand calculation"
 
-test fault_shift {step 6 with unit 12 drawn 50 % longer, from the printed unit values} -body {
-    lassign [size sg13g2 plain] status output
-    set unit [figure $output {L [0-9.]+ um, ([0-9.]+) ohm and}]
-    set long [figure $output {long unit \(L x 1.5\) ([0-9.]+) ohm}]
-    set printed [figure $output {units 12 to 15: worst at unit 12, step 6 at ([0-9.]+) dB}]
-    # taps 15 and 11 from vin, unit 12 above tap 11 and below tap 15
-    set g5 [expr {(82 * $unit) / (14 * $unit + $long)}]
-    set g6 [expr {(85 * $unit + $long) / (11 * $unit)}]
-    set hand [expr {20 * log10($g6 / $g5)}]
-    expr {abs($hand - $printed) < 0.0015}
-} -result 1
+foreach kit {sky130 sg13g2} {
+    test fault_shift_$kit "step 6 with unit 12 drawn 50 % longer on $kit, from the printed unit values" -body {
+        lassign [size $kit shift_$kit] status output
+        set unit [figure $output {L [0-9.]+ um, ([0-9.]+) ohm and}]
+        set long [figure $output {long unit \(L x 1.5\) ([0-9.]+) ohm}]
+        set printed [figure $output {units 12 to 15: worst at unit 12, step 6 at ([0-9.]+) dB}]
+        # taps 15 and 11 from vin, unit 12 above tap 11 and below tap 15
+        set g5 [expr {(82 * $unit) / (14 * $unit + $long)}]
+        set g6 [expr {(85 * $unit + $long) / (11 * $unit)}]
+        set hand [expr {20 * log10($g6 / $g5)}]
+        puts "vga_size: $kit step 6 with unit 12 long, [format %.4f $hand] dB by hand, $printed dB printed"
+        expr {abs($hand - $printed) < 0.0015}
+    } -result 1
+}
 
 puts "vga_size: gm1, phase margin and noise against ngspice runs of the sized schematic"
 

@@ -508,8 +508,14 @@ say [format "  source        %d units of %g/%s %s" $source_units $tail_w $tail_l
 say [format "  bias          1:%d of %s/%s %s" $bias_out $bias_w $bias_l [model nfet_01v8]]
 say [format "  Rz            %s/%s %s, %.0f ohm for %.0f ohm" $rz_w $rz_l [model res_high_po] [dict get $passives tt rz ohms] $rz_target]
 say [format "  Cc            %d units of %s x %s %s, %.3f pF" $cc_units $cc_side $cc_side [model cap_mim_m3_1] [expr {$cc_real * 1e12}]]
-say [format "  switches      %d x %g/%s %s, %.0f ohm at tt and %.0f ohm at ss_cold" $sw_nf $sw_w $sw_l [model $sw_dev] \
-    [dict get $results tt parts ron] [dict get $results ss_cold parts ron]]
+set worst_ron tt
+foreach name {ss_hot ss_cold ff_cold} {
+    if {[dict get $results $name parts ron] > [dict get $results $worst_ron parts ron]} {
+        set worst_ron $name
+    }
+}
+say [format "  switches      %d x %g/%s %s, %.0f ohm at tt and %.0f ohm at %s, the worst corner" $sw_nf $sw_w $sw_l [model $sw_dev] \
+    [dict get $results tt parts ron] [dict get $results $worst_ron parts ron] $worst_ron]
 say [format "  vcm           %.2f V" $vcm]
 
 if {[llength $problems]} {
