@@ -50,6 +50,7 @@ proc read_text {path} {
 
 # write a whole file
 proc write_text {path text} {
+    file mkdir [file dirname $path]
     set channel [open $path w]
     try {
         puts -nonewline $channel $text

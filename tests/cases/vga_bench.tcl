@@ -14,31 +14,9 @@ set cosim [file join $cases vga_decoder_cosim.sp]
 set params_text(sky130) "return \[dict create vcm 0.70 ibias 1e-05 units 97 taps {49 41 33 26 20 15 11}\]\n"
 set params_text(sg13g2) "return \[dict create vcm 0.40 ibias 1e-05 units 97 taps {49 41 33 26 20 15 11}\]\n"
 
-# report progress on stderr
-proc report {message} {
-    puts stderr "vga tests: $message"
-}
-
-# read a whole file
-proc read_text {path} {
-    set channel [open $path r]
-    try {
-        return [read $channel]
-    } finally {
-        close $channel
-    }
-}
-
-# write a whole file
-proc write_text {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    try {
-        puts -nonewline $channel $text
-    } finally {
-        close $channel
-    }
-}
+# report progress, read and write files as the array benches do
+set tool "vga tests"
+source [file join $root benches array_common.tcl]
 
 # give a copy of the stand-in with some of its parameters changed
 proc standin {name changes {source ""}} {
@@ -134,28 +112,8 @@ proc within {tolerance expected actual} {
     return 1
 }
 
-# multiply, divide and measure complex numbers held as {real imaginary}
-proc cmul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    return [list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]]
-}
-
-proc cdiv {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set scale [expr {$br*$br + $bi*$bi}]
-    return [list [expr {($ar*$br + $ai*$bi)/$scale}] [expr {($ai*$br - $ar*$bi)/$scale}]]
-}
-
-proc cadd {a b} {
-    return [list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]]
-}
-
-proc cabs {a} {
-    return [expr {hypot([lindex $a 0], [lindex $a 1])}]
-}
-
-proc carg {a} {
-    return [expr {atan2([lindex $a 1], [lindex $a 0])*180/acos(-1)}]
+# take complex numbers held as {real imaginary} from the sizing model
+source [file join $root design vga model.tcl]
+foreach {name target} {cmul mul cdiv div cadd add cabs magnitude carg phase} {
+    interp alias {} $name {} vga::$target
 }
