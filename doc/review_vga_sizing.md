@@ -238,3 +238,278 @@ Fix: correct the sentence and size the switch at its largest on-resistance over 
 - The load probes of finding 1 were run at six cases only, and their offset and mirror matching were not checked.
 - `gain` and `supply` were not run with mismatch at the crossings, and `offset` ran with mismatch at tt (sign-off) and SG13G2 ss_hot only.
 - The SKY130 sf and fs sections of the combined models skew the lvt PMOS far more than the regular devices (+0.155 V and -0.149 V in `vth0`), so the fs hot case depends on those model files.
+
+## Second round
+
+The second round repeats the cases above on commit `2f132b3` (`2f132b368c6bf5fd99bebcadfecc76129d11d0c4`). In that design the first-stage load and the drive are low-Vt NMOS (`nfet_01v8_lvt` on SKY130, `sg13_lv_nmos` on SG13G2), the drive's width gives it the load's Vgs at tt, the switches are sized for 300 Ohm at their worst CI corner, and the sizing script refuses an input pair with less than 0.2 V of Vsd over Vdsat at a CI corner. The SG13G2 load is 4:4 of 8/1 um and its Rz factor is 2.0. Every figure is again a schematic figure.
+
+### How the second round was run
+
+```
+make vga
+signoff run signoff/vga_sky130.toml --only spec
+signoff run signoff/vga_sg13g2.toml --only spec
+tclsh tests/all.tcl vga_size.test
+```
+
+Every other case used the deck copies described in "How the runs were made", taken from the new `build/signoff/vga_KIT/spec/BENCH/tt/run.sp`. Run this way at the four CI corners, the six binding benches reproduced the 88 figures of both `values.csv` files within a relative difference of 4.6e-6. The faults were planted as before, in copies of the new netlists (`cc_units` 10 and 20, `Xfb_12` at `l=0.825` and `l=2.0025u`).
+
+The mean offset is taken from the 40 samples that sign-off ran at tt (seeds 1 to 40). The same 40 seeds were also run with the netlist of `c686599`, which gives back the first round's -2.85 mV and 1.25 mV on SG13G2. Operating points are the `supply` bench with device figures printed, at the CI corners and at every crossing.
+
+Four crossings were run beyond the first round's table, with all six benches:
+
+| Name | Process | Supply | Temperature | R and C |
+|---|---|---|---|---|
+| `fs_hot_nom` | fs | nominal | 85 C | typical |
+| `fs_hot_low_typ` | fs | low | 85 C | typical |
+| `ff_hot_nom_hRC` | ff | nominal | 85 C | high, wcs |
+| `tt_hot_low_hRC` | tt | low | 85 C | high, wcs |
+
+| Case set | Runs |
+|---|---|
+| CI corners reproduced, six benches | 48 |
+| 14 crossings, six benches | 168 |
+| `vcm` 50 mV low and high, `thd` and `bw` at the CI corners, `thd` at the 14 crossings | 88 |
+| `ibias` 8 and 12 uA, six benches at the CI corners, `bw` at 8 uA and `thd` at 12 uA at the 14 crossings | 152 |
+| Cc doubled (`bw`) and long unit (`gain`) at the CI corners | 16 |
+| Four extra crossings, six benches | 48 |
+| Operating points with device figures | 38 |
+| Operating point and `loop` at tt on the netlist of `c686599` | 2 |
+| DC sweeps of `vin` at code 6 | 11 |
+| Mismatch, 40 seeds: `offset` at tt and ss_hot, `thd` at ss_hot (both kits) and tt (SG13G2), `offset` at tt on the old netlist | 360 |
+
+All 931 runs ended with their figures printed. The transient code steps, the overdrive recovery, the phase margin at codes 1 to 6 and the `mult=` test of the first round were not repeated.
+
+### Summary of the second round
+
+| # | First-round finding | Second round |
+|---|---|---|
+| 1 | SKY130 pair in triode at fs and 85 C | rows met at every crossing, but the pair keeps only 0.08 V of margin there, and two variations fail or come close (finding 1 below) |
+| 2 | SKY130 long-unit fault cannot fail | remains |
+| 3 | SG13G2 long-unit fault caught by 3 to 19 mdB | worse, the fault now escapes at every CI corner |
+| 4 | SG13G2 THD with `vcm` 50 mV low | gone on the schematic |
+| 5 | `vga_size.test` fails two cases | gone |
+| 6 | SG13G2 mirrors and systematic offset | mean offset down to +0.89 mV, mirrors unchanged, sigma up to 1.65 mV |
+| 7 | `ibias` 20 % low with fast transistors hot | remains, now at SKY130 `fs_hot_low` |
+| 8 | Sizing model against simulation | no row affected, figures updated below |
+| 9 | Two statements of the sizing report | gone, one printed label left |
+| 10 | new: SKY130 `offset_sigma` above 2 mV | stretch row missed on the schematic |
+| 11 | new: SG13G2 noise and bandwidth margins at ss_hot shrank | no row fails |
+
+### Worst figure of each binding row over the crossings
+
+Each figure is the worst of the 14 crossings of the first round's table, against the worst of the four CI corners from sign-off and the worst of the same 14 crossings in the first round. A gain step's worst is the one nearest to a limit.
+
+SKY130:
+
+| Row | Limit | Worst over crossings | Crossing | CI corners (sign-off) | First round, crossings |
+|---|---|---|---|---|---|
+| `gain_step_1` | 2.7 to 3.3 dB | 2.875 | `fs_hot_low` | 2.881 (ss_hot) | 2.858 (`fs_hot_low`) |
+| `gain_step_2` | 2.7 to 3.3 dB | 3.035 | `sf_cold_low` | 3.034 (ss_cold) | 3.035 (`sf_cold_low`) |
+| `gain_step_3` | 2.7 to 3.3 dB | 2.928 | `fs_hot_low` | 2.949 (ss_hot) | 2.850 (`fs_hot_low`) |
+| `gain_step_4` | 2.7 to 3.3 dB | 2.914 | `fs_hot_low` | 2.947 (ss_hot) | 2.798 (`fs_hot_low`) |
+| `gain_step_5` | 2.7 to 3.3 dB | 2.940 | `fs_hot_low` | 2.989 (ss_hot) | 2.771 (`fs_hot_low`) |
+| `gain_step_6` | 2.7 to 3.3 dB | 2.948 | `fs_hot_low` | 3.043 (ss_cold) | 2.710 (`fs_hot_low`) |
+| `bandwidth` | at least 8 MHz | 8.88 | `fs_hot_low` | 10.17 (ss_hot) | **7.07** (`fs_hot_low`) |
+| `phase_margin` | at least 55 deg | 67.7 | `ss_hot_lRC` | 73.0 (ff_cold) | 68.2 (`ss_hot_lRC`) |
+| `thd` | at most -45 dBc | -55.3 | `fs_hot_low` | -71.4 (ss_hot) | **-44.6** (`fs_hot_low`) |
+| `input_noise` | at most 20 nV/rtHz | 14.53 | `fs_hot_low` | 13.52 (ss_hot) | **21.00** (`fs_hot_low`) |
+| `supply_current` | at most 800 uA | 376.7 | `ff_hot_high_hRC` | 367.7 (ff_cold) | 376.6 (`ff_hot_high_hRC`) |
+
+SG13G2:
+
+| Row | Limit | Worst over crossings | Crossing | CI corners (sign-off) | First round, crossings |
+|---|---|---|---|---|---|
+| `gain_step_1` | 2.7 to 3.3 dB | 2.873 | `ff_hot_low_hRC` | 2.873 (ss_hot) | 2.876 (`ff_hot_high_hRC`) |
+| `gain_step_2` | 2.7 to 3.3 dB | 3.028 | `fs_cold_high` | 3.028 (ss_cold) | 3.034 (`fs_cold_high`) |
+| `gain_step_3` | 2.7 to 3.3 dB | 2.936 | `ff_hot_low` | 2.937 (ss_hot) | 2.942 (`ff_hot_high_hRC`) |
+| `gain_step_4` | 2.7 to 3.3 dB | 2.930 | `ff_hot_low` | 2.931 (ss_hot) | 2.939 (`ff_hot_high_hRC`) |
+| `gain_step_5` | 2.7 to 3.3 dB | 2.965 | `fs_hot_low` | 2.966 (ss_hot) | 2.978 (`ff_hot_high_hRC`) |
+| `gain_step_6` | 2.7 to 3.3 dB | 3.025 | `fs_cold_high` | 3.024 (ff_cold) | 3.051 (`fs_cold_high`) |
+| `bandwidth` | at least 8 MHz | 9.83 | `fs_hot_low` | 9.54 (ss_hot) | 10.15 (`fs_hot_low`) |
+| `phase_margin` | at least 55 deg | 71.6 | `ss_hot_lRC` | 71.4 (ff_cold) | 65.5 (`ss_hot_lRC`) |
+| `thd` | at most -45 dBc | -55.9 | `ff_hot_high_hRC` | -56.9 (ss_hot) | -50.7 (`ff_hot_high_hRC`) |
+| `input_noise` | at most 20 nV/rtHz | 18.12 | `ss_hot_lRC` | 18.23 (ss_hot) | 16.91 (`ss_hot_lRC`) |
+| `supply_current` | at most 800 uA | 484.4 | `ff_cold_hRC` | 484.4 (ff_cold) | 485.3 (`ff_cold_hRC`) |
+
+Every binding row is met at every crossing on both kits. The four extra crossings stay within these figures except on SKY130, where `fs_hot_low_typ` gives steps 3 to 6 up to 6 mdB lower (step 6 at 2.942 dB) and `fs_hot_nom` gives `thd` at -54.3 dBc. On SG13G2 the CI corners are tighter than any crossing in `bandwidth` and `input_noise` (ss_hot) and in `phase_margin` (ff_cold).
+
+### Finding 1, second round: the SKY130 pair at fs and 85 C
+
+The low-Vt load holds the pair's drains at 0.70 to 0.71 V at fs and 85 C, against 0.80 V before, and every row is met there. The pair still has its least margin there, 0.08 V against the 0.2 V that the sizing script demands. The script's headroom table covers the CI corners only, and three other crossings also fall just under 0.2 V.
+
+| Case | Pair threshold | Vsg | Vsd | Vdsat | Margin | gm/gds of pair | Drain `da` |
+|---|---|---|---|---|---|---|---|
+| tt | 0.427 V | 0.460 V | 0.477 V | 0.095 V | 0.381 V | 19.3 | 0.683 V |
+| ss_hot | 0.407 V | 0.446 V | 0.451 V | 0.109 V | 0.342 V | 19.4 | 0.695 V |
+| `fs_tt` | 0.260 V | 0.321 V | 0.303 V | 0.112 V | 0.191 V | 15.4 | 0.713 V |
+| `ff_hot_low` | 0.205 V | 0.271 V | 0.315 V | 0.124 V | 0.192 V | 14.9 | 0.654 V |
+| `ff_hot_high_hRC` | 0.205 V | 0.274 V | 0.312 V | 0.126 V | 0.187 V | 14.7 | 0.661 V |
+| `fs_hot_low` | 0.139 V | 0.222 V | 0.217 V | 0.134 V | 0.082 V | 8.9 | 0.705 V |
+| `fs_hot_nom` | 0.139 V | 0.224 V | 0.215 V | 0.136 V | 0.079 V | 8.7 | 0.709 V |
+
+The sizing model gives 0.324, 0.284, 0.541 and 0.390 V at tt, ss_hot, ss_cold and ff_cold, 0.035 to 0.058 V below the simulated 0.381, 0.342, 0.576 and 0.438 V.
+
+The fs hot crossings meet every row, with the worst THD of any SKY130 case:
+
+| Case | step6 (dB) | f3dB (MHz) | THD (dBc) | Noise (nV/rtHz) | PM (deg) |
+|---|---|---|---|---|---|
+| `fs_hot_low` | 2.948 | 8.88 | -55.3 | 14.53 | 81.4 |
+| `fs_hot_nom` | 2.943 | 10.36 | -54.3 | 14.25 | 77.0 |
+| `fs_hot_low_typ` | 2.942 | 10.24 | -54.8 | 14.42 | 76.7 |
+| tt (sign-off) | 3.027 | 12.81 | -74.1 | 11.67 | 76.2 |
+
+THD at fs and 85 C is 19 dB worse than at tt. A DC sweep of `vin` at code 6 keeps the gain within 1 % only down to 0.489 V at `fs_hot_low` (`vcm` less 0.211 V), against 0.315 V at tt and 0.344 V at ss_hot. Two variations of `fs_hot_low` come close to a row or fail it:
+
+| Variation at `fs_hot_low` | Figure | Row |
+|---|---|---|
+| `vcm` 0.65 V | `thd` -48.3 dBc (-62.3 dBc at 0.75 V) | met by 3.3 dB |
+| `ibias` 12 uA | `thd` -52.9 dBc | met |
+| `ibias` 8 uA | `bw` **7.80 MHz** | fails (finding 7) |
+
+No tcltest shows the script refusing a pair with too little margin at fs and 85 C, and the script has no fs or hot ff corner to check.
+
+Severity is medium. Nothing fails at the nominal `vcm` and `ibias`, but the pair's margin at fs and 85 C is 0.08 V.
+
+Fix: add fs and ff at 85 C and low supply to the sizing script's headroom table and hold the pair there to the same 0.2 V, for example by a wider load whose Vgs is about 0.12 V lower at that corner, with the drive matched to it again. Add the refusal test.
+
+Shown gone by: the sizing report printing the pair's margin at fs, 1.62 V, 85 C above 0.2 V, and `thd` at `fs_hot_low` with `vcm` 0.65 V below -55 dBc on the extracted cell.
+
+### Finding 2, second round: the SKY130 long-unit fault
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `step6_db`, clean (sign-off) | 3.027 | 3.020 | 3.043 | 3.038 |
+| `step6_db` with `Xfb_12` at l = 0.825 | 3.127 | 3.121 | 3.141 | 3.134 |
+
+The fault stays 0.16 dB inside the 3.3 dB limit at every CI corner, as in the first round. `fault_shift` in `tests/vga_size.test` still runs on SG13G2 only, and the sizing report still prints 3.211 dB for this fault. The finding stands unchanged, with severity high.
+
+### Finding 3, second round: the SG13G2 long-unit fault now escapes
+
+| Corner | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| `step6_db`, clean (sign-off) | 3.007 | 2.987 | 3.022 | 3.024 |
+| `step6_db` with `Xfb_12` at l = 2.0025u | **3.279** | **3.264** | **3.292** | **3.289** |
+| First round, with the fault | 3.312 | 3.303 | 3.319 | 3.315 |
+
+The fault stays 8 to 36 mdB inside the limit at every CI corner, so `faults` on `vga_sg13g2` cannot pass. The sizing report still predicts 3.386 dB. The clean step 6 at tt is now 0.101 dB below the resistor ratio (3.007 against 3.108 dB), against 0.07 dB before, because the loop gain at 1 MHz fell. Code 6 gives 17.48 dB at tt against 17.61 dB in the first round and 17.86 dB from the ratio.
+
+The operating point at tt points to the new load. With L = 1 um its output conductance is 39 uS per side against 15.5 uS for the old 6/2 um load, while the pair's is 9 uS. The first stage's gain falls from about 29 to about 17.
+
+Severity is high, because the planned sign-off of `vga_sg13g2` can no longer pass its faults check.
+
+Fix: the first round's fixes still apply (a fault that the row can see with 0.1 dB of margin, and a prediction that includes the loop-gain error at 1 MHz). A longer SG13G2 load would restore the first-stage gain and also lower the offset sigma (finding 6, second round).
+
+Shown gone by: `step6_db` with the planted fault above 3.4 dB at every CI corner on the schematic, then on the extracted cell.
+
+### Finding 4, second round: SG13G2 THD with `vcm` 50 mV low is gone
+
+| Case | `vcm` 0.35 V | 0.40 V | 0.45 V |
+|---|---|---|---|
+| tt | -55.9 | -58.2 | -59.5 |
+| ss_hot | -53.2 | -56.9 | -59.1 |
+| ss_cold | -58.8 | -60.2 | -62.1 |
+| ff_cold | -57.9 | -59.3 | -60.4 |
+| `ff_hot_low` (first round -40.0 at 0.35 V) | -52.2 | -57.3 | -59.9 |
+| `ff_hot_high_hRC` | **-51.0** | -55.9 | -58.0 |
+
+Values are `thd_dbc` in dBc. The worst over the CI corners and the 14 crossings is -51.0 dBc. With 40 mismatch samples at ss_hot the worst THD is -55.4 dBc (mean -56.9), against -49.6 dBc before. `bw` with `vcm` moved stays at or above 9.36 MHz (SG13G2 ss_hot, 0.45 V) and 10.16 MHz (SKY130 ss_hot, 0.65 V).
+
+The lowest output at which the closed-loop gain holds within 1 % moved little (tt 0.170 V, ss_hot 0.191 V, ss_cold 0.136 V, ff_cold 0.147 V, against 0.176, 0.199, 0.142 and 0.154 V). The output's resting level moved more, to 6 mV above `vcm` at tt and 7 mV at ss_hot from 27 to 31 mV below, which raises the bottom of the tone by about 35 mV. The hot corners remain the tightest ones, not ss_cold as the plan's watch item says, and the plan still states no `vcm` tolerance.
+
+### Finding 5, second round: `vga_size.test` is gone
+
+`tclsh tests/all.tcl vga_size.test` ends with 12 passed and 0 failed. `gm1_sky130` simulates 0.822 mS against 0.828 mS sized, and `gm1_sg13g2` 0.750 against 0.746 mS.
+
+### Finding 6, second round: SG13G2 offset and mirrors
+
+| Figure | First round | Second round |
+|---|---|---|
+| Mean of `vos_mv`, 40 samples at tt | -2.85 mV | +0.89 mV |
+| Mean of `vos_mv`, 40 samples at ss_hot | -3.31 mV | +0.97 mV |
+| Sigma of `vos_mv` at tt (sign-off's `offset_sigma`) | 1.25 mV | 1.65 mV |
+| Output at rest, tt (`vcm` 0.40 V) | 0.373 V | 0.406 V |
+| `supply` at tt, ss_hot, ss_cold, ff_cold (sized 370 uA) | 441, 406, 389, 485 uA | 440, 405, 388, 484 uA |
+| Tail, second stage, bias output at tt (ratios 120, 220, 20 uA) | 137, 273, 23.3 uA | 137, 269, 23.3 uA |
+
+The matched Vgs removes most of the systematic offset. The mean is still 0.89 mV, above the 0.5 mV named in the first round. The drive carries 269 uA and not the 220 uA it was matched for, and x1 rests at 0.338 V against 0.326 V at `da`. The mirrors are unchanged, so `supply` is still 19 % above the report at tt and 31 % at ff_cold.
+
+The sigma rose with the load's gm. A threshold mismatch of the load is referred to the input multiplied by the load's gm over the pair's, which is now 0.97 over 0.81 mS (1.19) at tt, against 0.51 over 0.81 mS (0.63) with the old load.
+
+Severity is medium. No binding row fails.
+
+Fix: size the SG13G2 mirrors for their ratios at their own drain voltages, then match the drive at the current it really carries, and lower the load's gm/Id with a longer device.
+
+Shown gone by: `supply` within 5 % of the sizing report at every corner on SG13G2, and the mean of `vos_mv` within 0.5 mV of zero.
+
+### Finding 7, second round: `ibias` 20 % low
+
+At the CI corners `ibias` at 8 uA and 12 uA passes every binding row on both kits. The least margins are `bandwidth` 8.61 MHz (SKY130 ss_hot, 8 uA) and 8.51 MHz (SG13G2 ss_hot, 8 uA, against 8.80 MHz before), `input_noise` 18.64 nV/rtHz (SG13G2 ss_hot, 8 uA) and `thd` -56.1 dBc (SG13G2 ss_hot, 8 uA).
+
+At the crossings, `bw` with 8 uA and `thd` with 12 uA:
+
+| Case | First round | Second round |
+|---|---|---|
+| SKY130 `fs_hot_low`, 8 uA, `bw` | 6.60 MHz | **7.80 MHz** |
+| SKY130 `ff_hot_low_hRC`, 8 uA, `bw` | **7.96 MHz** | 8.28 MHz |
+| SG13G2 `fs_hot_low`, 8 uA, `bw` | 9.08 MHz | 8.79 MHz |
+| SG13G2 `sf_hot_low`, 8 uA, `bw` | 9.27 MHz | 8.97 MHz |
+| SKY130 `fs_hot_low`, 12 uA, `thd` | not run | -52.9 dBc |
+| SG13G2 `ff_hot_high_hRC`, 12 uA, `thd` | -47.2 dBc | -55.5 dBc |
+
+SKY130 `fs_hot_low` with 8 uA is the one failing case. Severity stays low while the lock states no `ibias` tolerance. The fix and the run that shows it gone are those of the first round, with `fs_hot_low` added.
+
+### Finding 8, second round: the sizing model against the simulation
+
+| Figure | Kit | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|---|
+| PM, model / `loop` (deg) | SKY130 | 68.6 / 76.2 | 71.8 / 79.0 | 67.8 / 77.3 | 65.6 / 73.0 |
+| PM, model / `loop` (deg) | SG13G2 | 74.0 / 77.0 | 77.6 / 80.1 | 73.7 / 77.1 | 69.2 / 71.4 |
+| UGF, model / `loop` (MHz) | SG13G2 | 52.3 / 55.5 | 42.1 / 41.0 | 62.7 / 58.8 | 67.7 / 78.6 |
+| f3dB, model / `bw` (MHz) | SKY130 | 13.50 / 12.81 | 10.85 / 10.17 | 16.33 / 14.43 | 18.12 / 17.39 |
+| f3dB, model / `bw` (MHz) | SG13G2 | 12.14 / 12.55 | 9.65 / 9.54 | 13.94 / 12.98 | 16.04 / 17.23 |
+| Noise, model / `noise` (nV/rtHz) | SKY130 | 11.50 / 11.67 | 13.27 / 13.52 | 9.47 / 9.76 | 9.47 / 9.58 |
+| Noise, model / `noise` (nV/rtHz) | SG13G2 | 15.96 / 15.73 | 18.34 / 18.23 | 14.02 / 14.03 | 13.30 / 13.05 |
+| Supply, model / `supply` (uA) | SG13G2 | 370 / 440 | 370 / 405 | 370 / 388 | 370 / 484 |
+
+The model is 7.2 to 9.5 degrees pessimistic on SKY130, up to 13 % optimistic on SKY130 bandwidth (ss_cold) and 14 % below the SG13G2 crossover at ff_cold. No row depends on these gaps at the CI corners. No tcltest of `f3db` against `bw` or of the supply was added.
+
+### Finding 9, second round: the sizing report's statements
+
+The report now says "A positive null zero lies in the left half-plane." The switches are sized at their worst CI corner. The model gives 296 Ohm at ss_hot on SKY130, and `gds` of `Xsw6` gives 284 Ohm at ss_hot and at most 285 Ohm over the crossings (`fs_hot_low`). On SG13G2 the model gives 288 Ohm at ss_cold and the simulation at most 243 Ohm (ss_cold). One label is left. The report's "switches" line still names ss_cold (238 Ohm on SKY130), not the corner that sized them. Severity is low.
+
+Fix: print the on-resistance at the worst corner in the "switches" line.
+
+### Finding 10, second round (new): SKY130 `offset_sigma` above 2 mV
+
+Sign-off reports the stretch row `offset_sigma` missed on the schematic at 2.012 mV (at most 2). The same 40 seeds on the netlist of `c686599` give 1.95 mV, so the change of design raised it by 0.06 mV. The mean is -0.22 mV at tt and -0.36 mV at ss_hot, and the sigma at ss_hot is 2.01 mV. The row gates nothing. Severity is low.
+
+Fix: a larger load area on SKY130, or a note in the datasheet that the stretch row is missed.
+
+### Finding 11, second round (new): SG13G2 margins at ss_hot shrank
+
+| Row at SG13G2 ss_hot | First round | Second round | With `ibias` 8 uA |
+|---|---|---|---|
+| `bandwidth` | 9.85 MHz | 9.54 MHz | 8.51 MHz |
+| `input_noise` | 17.03 nV/rtHz | 18.23 nV/rtHz | 18.64 nV/rtHz |
+
+The noise margin at ss_hot is now 1.8 nV/rtHz (9 %) on the schematic, before wiring and the extracted switch are added. The sizing model gives the load 9.76 nV/rtHz at ss_hot against 6.98 before, because its gm has almost doubled. No row fails. Severity is low.
+
+Fix: the longer SG13G2 load of findings 3 and 6 lowers its gm and its noise.
+
+Shown gone by: `noise` at SG13G2 ss_hot on the extracted cell at least 2 nV/rtHz below the row.
+
+### Faults at the CI corners
+
+| Fault | Kit | tt | ss_hot | ss_cold | ff_cold | Caught |
+|---|---|---|---|---|---|---|
+| Cc doubled, `f3db_mhz` | SKY130 | 6.09 | 4.84 | 6.83 | 8.23 | at tt, ss_hot and ss_cold |
+| Cc doubled, `f3db_mhz` | SG13G2 | 6.15 | 4.69 | 6.34 | 8.39 | at tt, ss_hot and ss_cold |
+| Long unit, `step6_db` | SKY130 | 3.127 | 3.121 | 3.141 | 3.134 | no (finding 2) |
+| Long unit, `step6_db` | SG13G2 | 3.279 | 3.264 | 3.292 | 3.289 | no (finding 3) |
+
+### Open points of the second round
+
+- Every figure is still on the schematic. The crossings must be repeated on the extracted cell.
+- The pair's margin at fs and 85 C was read from operating points only, and the fs hot cases were not run with mismatch.
+- The transient code steps, the overdrive recovery and the phase margin at codes 1 to 6 were not repeated on the new design.
