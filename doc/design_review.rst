@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -17,38 +17,38 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A 10 kOhm feedback string of 181 units needs 55 Ohm units, below the smallest SKY130 ``res_xhigh_po`` unit of 208 Ohm. One strip per unit gives a 37.7 kOhm string and about 30 degrees of phase margin.
      - high
      - 97 units of about 104 Ohm in ``res_high_po`` (SKY130) and ``rppd`` (SG13G2). The sizing script computes each unit from the kit model with heads and capacitance, and stops on a unit below the smallest drawable value.
-     - the sizing report of each kit; a tcltest that the sizing script refuses a too-small unit; ``loop`` at code 0 on the extracted cell at every corner. ``lah::resarray`` already sizes each unit from a table of the kit model's resistance against length, heads included, and refuses a unit below the shortest drawable unit with that unit's value (``tests/resarray.test``, resarray-2.4 to 2.6: 787.15 Ohm accepted and 787.14 Ohm refused for ``res_xhigh_po`` at 1.41 um, 104 Ohm refused for ``rppd`` at 1 um). The VGA's sizing script is not built.
-     - unit refusal built, sizing not built
+     - the sizing reports ``doc/vga_sizing_sky130.txt`` and ``doc/vga_sizing_sg13g2.txt``, which give each unit's resistance and capacitance from an ngspice run of the kit model at each corner (103.91 Ohm and 1.60 fF on SKY130, 104.02 Ohm and 1.10 fF on SG13G2 at tt) and the feedback pole; ``tests/vga_size.test`` small_unit (a 50 Ohm unit refused with the smallest SKY130 unit of 101.08 Ohm); ``loop`` at code 0 on the schematic at every corner in ``signoff run`` of both ``vga`` configurations (72.95 to 78.99 degrees on SKY130, 71.37 to 80.15 on SG13G2). ``loop`` on the extracted cell waits for the layout.
+     - built on the schematic, extracted cell not built
    * - 2
      - Tian's probe needs the loop broken in series, but the whole loop lies inside the flat extracted cell, so ``loop`` cannot measure ``pm_deg``.
      - high
      - Port ``vfb`` at the top of the string, joined to ``vout`` by the bench through the probe and by a wire at the level above.
-     - ``loop`` on the extracted cell of both kits; the probe on a two-pole macromodel returns its known phase margin
-     - not built
+     - port ``vfb`` of ``design/vga/vga.sp``; bench ``loop`` (``benches/vga/loop.sp``) with Tian's probe between ``vout`` and ``vfb``; ``tests/vga_loop.test``, two-pole macromodels with phase margins worked out by hand, within 1 degree; ``loop`` on the schematic of both kits as in row 1. ``loop`` on the extracted cell waits for the layout.
+     - built on the schematic, extracted cell not built
    * - 3
      - With N = 181 a unit 50 % longer moves no step past 3.18 dB, so the planted fault cannot fail its row.
      - high
      - N = 97 with taps 49 41 33 26 20 15 11 and a worst rounding error of 0.11 dB. A unit 50 % longer between taps 11 and 15 moves step 6 to about 3.4 dB.
-     - ``[[fault]]`` with ``fails = "spec:gain_step_6"`` on both kits; a tcltest of the sizing script's printed fault shift. ``lah::resarray`` turns the gains into these taps (``tests/resarray.test``, resarray-1.1 and 1.2: N = 97 with taps 49 41 33 26 20 15 11, a worst step error of 0.097 dB for the example's rounded gains and 0.113 dB for exact 3 dB steps; resarray-1.3 and 1.4: a bound of 0.0973 dB keeps N = 97 and 0.0972 dB moves to N = 126). The fault and the sizing script are not built.
-     - taps built, fault not built
+     - ``tests/vga_size.test`` fault_shift_sky130 and fault_shift_sg13g2 (the printed step 6 with unit 12 drawn 50 % longer equals the ratio worked by hand from the printed unit values); the sizing reports' table of the shift at each position. ``lah::resarray`` turns the gains into these taps (``tests/resarray.test``, resarray-1.1 and 1.2). On SG13G2 the shift is to 3.386 dB in the sizing model. On SKY130 it is only to 3.211 dB, which row V4 covers. The ``[[fault]]`` is not built.
+     - taps and printed shift built, fault not built (see V4)
    * - 4
      - A two-pole phase margin budget leaves out C1, the mirror pole, the string's capacitance and the switch's on-resistance at ss_cold, and the margin falls to 48 to 54 degrees.
      - high
      - Rz for a left-half-plane zero near the output pole. Every pole and zero in the sizing model, the switch sized at ss_cold, at least 60 degrees in the model at tt, ss_cold and ff_cold.
-     - sizing report; ``loop`` at code 0 on the extracted cell at every corner
-     - not built
+     - ``design/vga/model.tcl``, which keeps every node of the op-amp and every unit of the string, compared with an ngspice AC run of the same small-signal circuit (``tests/vga_model.test``: within 0.1 % and 0.05 degrees at three frequencies, phase margin within 0.3 degrees); the sizing reports (model margin at tt, ss_cold and ff_cold of 68.6, 67.8 and 65.6 degrees on SKY130 and 74.0, 73.7 and 69.2 on SG13G2); ``tests/vga_size.test`` low_margin and one_degree (an unreachable margin refused, a target 0.1 degree above the model's refused and 0.1 degree below met) and pm_sky130, pm_sg13g2 (the model against a loop of the sized schematic broken by an inductor); ``loop`` on the schematic as in row 1. The extracted cell waits for the layout.
+     - built on the schematic, extracted cell not built
    * - 5
      - The d_cosim decoder holds its outputs at 0 V in operating-point, AC and noise analyses, and takes the first node of a bracket list as the MSB.
      - high
      - Native XSPICE gates for the decoder in op, AC and noise benches, d_cosim only in transient benches with the code applied after t = 0. Every bench stops unless exactly the intended select is high.
-     - a bench that prints the seven select voltages at code 6; a bit-order test (code 1 lights ``sel1``)
-     - not built
+     - ``benches/vga/decoder_gates.sp`` and ``benches/vga/decoder_cosim.sp``; ``tests/decoder_spice.test`` (the gate form at every code at 1.8 V and 1.2 V at the operating point and in AC and noise, the seven selects at code 6 at the operating point and in a transient, code 1 lighting ``sel1`` alone and code 4 ``sel4`` through d_cosim, and the reversed bit order lighting ``sel2`` for code 1); ``tests/gain_decoder.test`` (Icarus over every code, and two planted RTL bugs failing); every bench's select check, which stops a run of ``signoff sim`` with a reversed decoder (``tests/vga_write.test``, vga_write-5.2).
+     - mended
    * - 6
      - Flicker noise dominates at 1 MHz on SKY130, and a 4/1 um NMOS load gives 22 nV/rtHz at ``vin`` against the 20 nV/rtHz row.
      - medium
      - First-stage load of at least 16 um2 per side, flicker noise taken from ngspice noise runs of the kit models in the sizing script.
-     - ``noise`` at code 6 on the extracted cell at every corner; the sizing figure compared once with a ``.noise`` run of the first stage
-     - not built
+     - the gm/Id tables' thermal and flicker columns at 1 MHz (``characterisation/KIT/gmid.tcl``, checked against independent ngspice runs in ``tests/gmid.test``); the sizing reports' noise budget; ``tests/vga_size.test`` noise_sky130 and noise_sg13g2 (the sizing total against a ``.noise`` run of the sized schematic at code 6: 11.50 against 11.67 nV/rtHz on SKY130 and 15.96 against 15.73 on SG13G2); ``noise`` on the schematic at every corner (at most 13.52 nV/rtHz on SKY130 and 18.23 on SG13G2). The load is 2:2 units of 8/2 um, 32 um2 per side, on SKY130 and 4:4 units of 8/1 um, 32 um2 per side, on SG13G2. The extracted cell waits for the layout.
+     - built on the schematic, extracted cell not built
    * - 7
      - A 1:1 mirror cannot put reference and output on one centroid in a row.
      - medium
@@ -236,9 +236,77 @@ This table holds every failing case found in the plan, its severity, the fix and
      - None yet.
      - the probe's reproducers ``move_unit 0,9 300 0`` on an 8-bit array and ``cut_dummy_head 0 top`` on ``fb``
      - open
+   * - V1
+     - With the plan's budget of a 100 MHz GBW and a first stage of 2 x 40 uA, the SKY130 bandwidth on the schematic is 7.56 MHz at ss_hot, against the 8 MHz row. The sizing model had predicted 8.55 MHz, because the pair's Vsd at its real operating point is well below the tables' 0.6 V.
+     - high
+     - GBW target 125 MHz on SKY130 and 115 MHz on SG13G2 with a first stage of 2 x 60 uA, so that the model leaves room for its own optimism.
+     - ``bandwidth`` on the schematic at every corner in ``signoff run`` of both ``vga`` configurations: 10.17 MHz at ss_hot on SKY130 and 9.54 MHz on SG13G2, the least of each kit
+     - mended on the schematic
+   * - V2
+     - The plan's switch figures (0.2 kOhm at tt and 1.0 kOhm at ss_cold for 10/0.15 um) are those of the regular ``nfet_01v8``. The low-Vt switch gives 152 and 309 Ohm. On SKY130 its worst corner is ss_hot, not ss_cold where the plan sized it.
+     - low
+     - The switches are sized from the kits' switch tables for 300 Ohm at the worst of the four corners.
+     - ``tests/gmid.test`` (the switch table against an independent ngspice run within 0.3 %); the sizing reports (SKY130 117 Ohm at tt and 296 Ohm at ss_hot; SG13G2 90 Ohm at tt and 288 Ohm at ss_cold)
+     - mended
+   * - V3
+     - On SKY130 ``m=`` multiplies a transistor's current, but the kit's models draw one mismatch sample for all its units and divide it by the root of ``mult``, not of ``m``. The offset sigma of the first sizing was 10.2 mV with ``m=`` alone.
+     - medium
+     - ``lah::netlist`` writes ``mult=`` equal to ``m=`` on every SKY130 transistor. Netgen's SKY130 set-up deletes ``mult`` before it compares.
+     - ``tests/netlist.test`` sky130_pair; the ``offset_sigma`` stretch row of ``vga_sky130`` on the schematic (2.04 mV for the same sizing with ``mult=``, 2.012 mV now). The primitive schematics that ``lah::schematic`` writes for the ``prims`` cells still carry ``m=`` alone, and no mismatch bench reads them.
+     - mended for the VGA
+   * - V4
+     - On SKY130 a string unit of about 104 Ohm in ``res_high_po`` holds most of its resistance in its two contact heads (the shortest unit at 5.73 um is 101.08 Ohm). One unit drawn 50 % longer is 119.77 Ohm, 15 % more, and moves step 6 only to 3.211 dB at tt in the sizing model. The review found 3.12 to 3.14 dB at every CI corner on the schematic, and 3.42 dB even for a unit three times as long. The planted fault ``long_feedback_unit`` therefore cannot fail ``gain_step_6`` on SKY130. On SG13G2 the sizing model gives 3.386 dB, but on the schematic the fault moved step 6 to 3.303 to 3.319 dB on the first sizing and to only 3.264 to 3.292 dB after the load went to 8/1 um for phase margin, which lowered the first stage's gain from about 29 to about 17 and with it the loop gain at 18 dB.
+     - high
+     - None in the design: a longer or narrower unit would weaken the phase margin and noise to make a fault visible. The fault stays in ``signoff/pending`` and must be planned again, with its own review, before it is built.
+     - the sizing reports' shift table; ``tests/vga_size.test`` fault_shift_sky130 and fault_shift_sg13g2; ``doc/review_vga_sizing.md``, findings 2 and 3 of both rounds
+     - open
+   * - V5
+     - The gm/Id tables hold per-um figures that are right only near their reference width. ``sg13_lv_pmos`` fingers wider than 10 um fall apart (0.07 uA/um at 40 um), and an early sizing had a tail unit of 55 um on SG13G2.
+     - medium
+     - The sizing splits each device into fingers of at most 20 um on SKY130 and 10 um on SG13G2, and the SG13G2 tables are taken at 5 um.
+     - ``tests/gmid.test`` (table figures against ngspice runs at another width, within 10 %); ``tests/vga_size.test`` gm1_sky130 and gm1_sg13g2 (0.8219 against 0.828 mS and 0.7497 against 0.746 mS)
+     - mended
+   * - V6
+     - On SKY130 at fs and 85 C the first-stage load held the pair's drains at about 0.80 V, so the pair left saturation (Vsd 0.136 V against Vdsat 0.144 V). At fs, 1.62 V, 85 C with high R and C the bandwidth was 7.07 MHz, THD -44.6 dBc and noise 21.0 nV/rtHz, and at fs, 1.8 V, 85 C step 6 was 2.687 dB.
+     - high
+     - The load and the second stage are low-Vt NMOS, and the sizing script refuses an input pair with less than 0.2 V of Vsd over its Vdsat at any of the four corners (the least is now 0.284 V on SKY130, at ss_hot).
+     - the sizing reports' headroom table; ``doc/review_vga_sizing.md``, second round: every binding row met at all 14 crossings on the schematic, with the least bandwidth 8.88 MHz, the worst THD -55.3 dBc and the most noise 14.53 nV/rtHz, all at fs, 1.62 V, 85 C. The pair keeps only 0.082 V over its Vdsat there, because the script's check covers the four CI corners only.
+     - mended on the schematic, watch
+   * - V7
+     - On SG13G2 the second stage's Vgs differed from the load's, which gave a systematic input offset of -2.85 mV at tt and -3.31 mV at ss_hot, unseen by the ``offset_sigma`` row, which measures the spread only.
+     - medium
+     - The second stage's width is chosen so that its Vgs equals the load's at tt.
+     - ``doc/review_vga_sizing.md``, second round: a mean offset of +0.89 mV at tt and +0.97 mV at ss_hot over 40 samples. The SG13G2 mirrors still run the supply current 19 % (tt) to 31 % (ff_cold) above the 370 uA of their ratios.
+     - mended
+   * - V8
+     - On SG13G2 the output's low swing has little room over the second stage's saturation voltage, and THD was -43.1 dBc at ss_hot and -40.0 dBc at ff, 1.08 V, 85 C with ``vcm`` 50 mV low.
+     - medium
+     - With the systematic offset gone (V7) the output sits at ``vcm`` again. ``vcm`` cannot rise instead, because the 1.08 V supply leaves the tail 45 mV over its Vdsat at ss_cold.
+     - ``doc/review_vga_sizing.md``, second round: with ``vcm`` 50 mV low or high the worst THD is -51.0 dBc (ff, 1.32 V, 85 C, high R and C), and -55.4 dBc over 40 mismatch samples at ss_hot
+     - mended on the schematic
+   * - V9
+     - With Cc doubled the bandwidth still passes at ff_cold (8.23 MHz on SKY130 and 8.39 MHz on SG13G2 on the schematic), so the planted fault rests on the other corners.
+     - low
+     - None needed: the fault fails ``bandwidth`` at tt, ss_hot and ss_cold, and a row fails at any corner.
+     - ``doc/review_vga_sizing.md``, both rounds: caught at tt, ss_hot and ss_cold on both kits; the ``[[fault]]`` itself is not built
+     - watch
+   * - V10
+     - With ``ibias`` 20 % low at SKY130 ff, 1.62 V, 85 C and high R and C the bandwidth was 7.96 MHz on the first sizing. The specification gives no tolerance for ``ibias``.
+     - low
+     - None yet.
+     - ``doc/review_vga_sizing.md``, second round: 7.80 MHz at fs, 1.62 V, 85 C with high R and C and ``ibias`` at 8 uA; every case passes at the four CI corners
+     - open
+   * - V11
+     - Two d_cosim decoders in one ngspice 45 deck crash it (exit 139), and a d_cosim model file that is missing gives only a message and exit 0, with every select at 0.
+     - low
+     - Each transient bench carries one d_cosim decoder. The select check fails a run whose decoder loaded no model, and sign-off's log patterns do too.
+     - ``tests/decoder_spice.test`` (a missing model file fails); the crash has no test
+     - open
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 
 Watch item from the probe, judged no fault: where the guard ring's metal 1 is cut beside a row end, the metal 1 on the taps can still close through the part of the dummy plate that lies over the ring, so the ring passes. The metal over the taps is then still one closed loop, which is what the ``ring`` rule asks for.
 
 Watch item, found by reasoning and not yet decided: a ptap ring or a shield ring on ``s`` puts substrate taps on the pair's common source, so that node is tied to the substrate, which is the chip's ground. The library accepts such calls and draws them clean in DRC and LVS, and the edge cells ``min_nfet_01v8_lvt`` and ``long_pmos`` use them. Only a pair whose source is ground wants it, and such a pair would name the ring's net ``vss``. Whether ``lah::guard`` should refuse it is open.
+
+Watch items from the VGA's review, on the schematic: the SG13G2 noise at ss_hot is 18.23 nV/rtHz against the 20 nV/rtHz row (18.64 with ``ibias`` at 8 uA). The sizing model's phase margin is 7 to 10 degrees below the probe's on SKY130 and its bandwidth up to 14 % above the bench's, so the model alone cannot hold the rows and the benches decide. The plan named ss_cold as the tightest THD case on SG13G2, but the hot corners are tighter (a 1 % gain loss at 0.199 V of output at ss_hot against 0.142 V at ss_cold). The SKY130 offset sigma is 2.012 mV against the 2 mV stretch row, which gates nothing and which sign-off prints as missed.
