@@ -205,7 +205,6 @@ lah::kit $kit
 gmid::load $kit
 set corners [read_corners [file join $root signoff vga_$kit.limits.toml]]
 set folder [file join [file dirname [file normalize $params_path]] size]
-set vdd_nominal [dict get $corners tt vdd]
 say "VGA sizing report on $kit, written by design/vga/size.tcl (make vga)"
 say ""
 say [format "Targets: GBW %g MHz with Cc %g pF, tail %g uA, second stage %g uA, load %g pF, phase margin %g degrees at code 0, unit %g ohm, switches %g ohm at their worst corner, vcm %.2f V" \
@@ -221,11 +220,10 @@ set taps [dict get $string taps]
 if {[catch {lah::resistor_unit "size.tcl string unit" [lah::device_of size.tcl res_high_po] $fb_w $unit} chosen]} {
     refuse $chosen
 }
-lassign $chosen fb_model fb_wnm fb_lnm fb_table
+lassign $chosen fb_model fb_wnm fb_lnm
 set fb_l [lah::um $fb_lnm]
 
 # choose Cc's units and the first-stage transconductance
-set cc_l $cc_side
 set probe [simulate_passives $kit tt [dict get $corners tt] [list \
     cc "Xcc a b cap_mim_m3_1 w=$cc_side l=$cc_side" cap] $folder]
 set cc_units [expr {max(1, round($cc / [dict get $probe cc farads]))}]
@@ -237,7 +235,7 @@ set i1 [expr {$i_tail / 2.0}]
 set in_total [width_for tt pfet_01v8_lvt $in_l $i1 [expr {$gm1_target / $i1}]]
 set in_nf [expr {max(2, int(round_up($in_total / $in_w / 2.0, 1)) * 2)}]
 
-# size the tail, bias, load, second stage and switches
+# size the tail, bias and load
 set tail_total [width_for tt pfet_01v8 $tail_l $i_diode $tail_gm_id]
 set tail_ref [expr {int(round_up($tail_total / double($finger_max), 1))}]
 set tail_w [expr {round_up($tail_total / $tail_ref, 0.5)}]
@@ -249,14 +247,17 @@ set bias_out [expr {int(round($i_diode / $ibias))}]
 if {$load_units * $load_w * $load_l < $load_area_min} {
     refuse "the first-stage load has [expr {$load_units * $load_w * $load_l}] um2 of gate per side, below $load_area_min um2"
 }
+
 # match the drive's Vgs to the load's, so that x1 sits at da with no systematic offset
 set load_tt [device tt $load_dev $load_l $i1 [expr {$load_units * $load_w}]]
-set model [dict get [lah::device_of size.tcl $load_dev] model]
-if {[catch {gmid::at $kit tt $model [expr {round($drive_l * 1000)}] vgs [dict get $load_tt vgs]} matched]} {
+set drive_model [dict get [lah::device_of size.tcl $load_dev] model]
+if {[catch {gmid::at $kit tt $drive_model [expr {round($drive_l * 1000)}] vgs [dict get $load_tt vgs]} matched]} {
     refuse "the drive cannot take the load's Vgs: $matched"
 }
 set drive_total [expr {$i_out / [dict get $matched id_w]}]
 set drive_nf [expr {max(1, int(round($drive_total / $drive_w)))}]
+
+# size the switches at their worst corner
 set ron_w 0.0
 foreach name {tt ss_hot ss_cold ff_cold} {
     set ron_w [expr {max($ron_w, [dict get [gmid::switch $kit $name] ron_w])}]
