@@ -265,7 +265,7 @@ test check-6.8 {a check without PYTHON_EXE fails} -setup {
 # keep what each call asked for in its record
 test check-7.1 {the record holds the calls and what they ask for} -body {
     lrange [split [lah::read_file [file join $built sky130 ringed.lah]] \n] 1 end
-} -result {{kit sky130} {grid 5} {call lah::pair ringed -dev pfet_01v8 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 1} {call lah::guard ringed -ring ntap -net s -shield vss} {primitive ringed pair} {device sky130_fd_pr__pfet_01v8 pmos} {finger 1000 500} {dummies 1} {centroid 1} {row ABBA} {role A ga da s 2} {role B gb db s 2} {ring ntap s} {shield ptap vss} {}}
+} -result {{kit sky130} {grid 5} {call lah::pair ringed -dev pfet_01v8 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 1} {call lah::guard ringed -ring ntap -net s -shield vss} {primitive ringed pair} {device sky130_fd_pr__pfet_01v8 pmos} {finger 1000 500} {dummies 1} {centroid 1} {row ABBA} {role A ga da s 2} {role B gb db s 2} {ring ntap s} {shield ptap vss} {ports da db ga gb s vss} {}}
 
 # hold the bits of a 6-bit capacitor array to the centroid rule
 proc array_case {name} {

@@ -65,6 +65,12 @@ def read_record(path):
                                    "count": number(count, "role count", where)}
         elif key in ("ring", "shield") and len(rest) == 2:
             prim["rings"].append({"what": key, "kind": rest[0], "net": rest[1]})
+        elif key == "ports" and rest:
+            prim["ports"] = rest
+        elif key == "pin" and len(rest) == 7 and rest[2] in ("top", "bottom"):
+            net, layer, side = rest[:3]
+            box = [number(value, "pin corner", where) for value in rest[3:]]
+            prim.setdefault("pins", []).append({"net": net, "layer": layer, "side": side, "box": box})
         elif prim["type"] == "resarray" and key in STRING_KEYS:
             read_string_line(prim, key, rest, where, line)
         elif prim["type"] == "caparray" and key in CAP_KEYS:

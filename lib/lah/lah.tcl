@@ -489,6 +489,7 @@ proc lah::build {calls folder} {
         set kind [expr {$class in {res cap} ? "_$class" : ""}]
         lassign [${backend}::unit$kind [dict get $prims $name] $abstracts] unit abstract
         set plan [place $name $abstract]
+        dict set prims $name pins [expr {[dict exists $plan pins] ? [dict get $plan pins] : {}}]
         ${backend}::draw$kind $plan $unit $gds
         set handle [open [file join $out $name.spice] w]
         puts -nonewline $handle [schematic $name]

@@ -38,7 +38,7 @@ proc lah::record {name path} {
     set type [dict get $prim type]
     if {$type ni {pair mirror}} {
         lappend lines {*}[record_$type $name]
-        write_lines $path $lines
+        write_lines $path [concat $lines [record_pins $name]]
         return
     }
     set centroid [expr {[dict get $prim type] eq "pair" || [dict get $prim centroid]}]
@@ -58,7 +58,20 @@ proc lah::record {name path} {
         lappend lines "shield ptap [dict get $ring shield]"
     }
 
-    write_lines $path $lines
+    write_lines $path [concat $lines [record_pins $name]]
+}
+
+# list the cell's ports and the metal 2 pin that the placer gave each
+proc lah::record_pins {name} {
+    variable prims
+    set lines [list "ports [ports $name]"]
+    if {[dict exists $prims $name pins]} {
+        foreach pin [dict get $prims $name pins] {
+            lassign $pin net side x0 y0 x1 y1
+            lappend lines "pin $net m2 $side $x0 $y0 $x1 $y1"
+        }
+    }
+    return $lines
 }
 
 proc lah::write_lines {path lines} {
