@@ -32,11 +32,12 @@ example-%:
 	@echo "== building $(CALLS) on $*"
 	$(if $(filter sky130,$*),LAH_ARGS="$* $(CALLS) $(BUILD)" $(MAGIC) lib/lah/build.tcl </dev/null,tclsh lib/lah/build.tcl $* $(CALLS) $(BUILD))
 
-# build the edge call list of each kit beside the example
+# build the edge call lists of each kit and the capacitor array's edges beside the example
 edges: deps $(addprefix edges-,$(KIT))
 
 edges-%:
 	@$(MAKE) --no-print-directory example-$* CALLS=tests/cases/edges_$*.tcl
+	@$(MAKE) --no-print-directory example-$* CALLS=tests/cases/caparray_edges.tcl
 
 # hold every built cell of each kit to its call record, and go on after a failure
 check:

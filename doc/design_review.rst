@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. Finding 13 comes from reasoning about a watch item of the edge cells, the p-tap rings on ``s``, and finding 14 from the same reasoning about the n-tap rings beside them. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -85,6 +85,18 @@ This table holds every failing case found in the plan, its severity, the fix and
      - The ``dummy`` rule also holds a capacitor array to K complete rings of unit-size dummies with both plates tied to the intended net. The rule is built in ``lah::check``.
      - ``tests/caparray_check.test`` (on arrays built on both kits, a corner dummy and a side dummy removed each fail ``dummy``, and a dummy on another net fails); cell ``cdac`` held to the rule by ``make check`` on both kits
      - mended
+   * - 13
+     - An NMOS pair whose p-tap guard ring stands on its source net ``s`` passes DRC and LVS alone, because the cell's substrate is then named ``s``. In a block every cell shares one p-substrate, so that ring shorts ``s`` to ``vss`` and to every other p-tap ring. The library accepted such calls, and the edge cells ``min_nfet_01v8_lvt`` (ring on ``s``), ``min_nfet_01v8`` (ring on ``tail``) and ``long_pmos`` (shield on ``s``) used them.
+     - high
+     - One substrate net for each call list. ``lah::ready``, which runs after the whole list and before anything is written, refuses a list whose p-tap rings and p-tap shields stand on more than one net, and names each ring and shield with its primitive and net. The dummies sit on their ring's net, so they follow. A ring on ``s`` stands on its own primitive's source, so ``s`` of two primitives counts as two nets. The edge cells' p-tap rings and shield moved to ``vss``, and ``make draw`` picks one substrate net for each list.
+     - ``tests/substrate.test`` (substrate-1: rings on ``s`` and ``vss`` refused in either order of the calls with both nets named and nothing written, built on sg13g2 by ``lib/lah/build.tcl``, and a shield on ``sub`` beside a ring on ``vss`` refused; substrate-2: both rings on ``vss`` built, and n-tap rings on ``vdd`` and ``tail`` beside a p-tap ring and a shield on ``vss`` built; substrate-3: rings on ``s`` of two primitives, and a string's ring on ``vss`` beside a ring on ``tail``, refused; substrate-5: lists drawn for 12 seeds on both kits accepted whole); ``tests/limits.test`` limits-14 (200 drawn calls accepted as one list); the edge cells DRC and LVS clean in ``signoff run --only drc,lvs,pex`` of both ``prims`` configurations. LVS of the VGA block, the run that would show a short through the substrate, waits for ``lah::block``, which is not built yet.
+     - mended in the library, block not built
+   * - 14
+     - An n-tap ring on the list's substrate net, such as ``-net tail`` on a PMOS pair beside p-tap rings on ``tail``, ties the n-well to the p-substrate. In a block its junctions are forward-biased, as with an n-tap ring on ``vss``, which ``lah::guard`` refuses. The library accepted it, and ``make draw`` could write it.
+     - medium
+     - ``lah::ready`` also refuses an n-tap ring on the substrate net of its list. ``make draw`` keeps its n-tap rings off that net.
+     - ``tests/substrate.test`` (substrate-6: an n-tap ring on ``tail`` beside a p-tap ring on ``tail`` refused, and an n-tap ring on ``s`` beside another pair's p-tap ring on its own ``s`` accepted)
+     - mended
    * - E1
      - On SG13G2 every pair shorter than 0.5 um broke rule M1.b (metal 1 space 0.18 um). At short L the PCell's source and drain metal come within 0.04 um across and 0.09 um up of the gate contact's metal, which the library adds above the diffusion. ``lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1`` gave 64 such errors and passed LVS.
      - high
@@ -95,7 +107,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A ring on the pair's source net (``-net s`` or ``-shield s``) was drawn apart from the source tracks, so LVS found port ``s`` open on both kits.
      - high
      - Both source tracks run out on metal 2 to the ring's two sides and drop onto its metal 1 by a via.
-     - ``tests/place.test`` (place-12: joined for ``-net s`` with and without dummies and for ``-shield s``, not joined for ``-net tail``); edge cells ``min_pfet_01v8`` and ``min_nfet_01v8_lvt`` with a ring on ``s`` and ``long_pmos`` with a shield on ``s``, LVS clean on both kits in ``.ci/run`` on commit ``8ffd599``
+     - ``tests/place.test`` (place-12: joined for ``-net s`` with and without dummies and for ``-shield s``, not joined for ``-net tail``); edge cells ``min_pfet_01v8`` and ``min_nfet_01v8_lvt`` with a ring on ``s`` and ``long_pmos`` with a shield on ``s``, LVS clean on both kits in ``.ci/run`` on commit ``8ffd599``. Since row 13 the ring of ``min_nfet_01v8_lvt`` and the shield of ``long_pmos`` stand on ``vss``, so of the edge cells only ``min_pfet_01v8`` (an n-tap ring on ``s``) still holds the join in sign-off.
      - mended
    * - E3
      - On SG13G2 the ring's contacts on the top or bottom side and on a left or right side could meet at a corner as little as 0.17 um apart on the diagonal, below rule Cnt.b (0.18 um), depending on the ring's size. Edge cell ``min_nfet_01v8_lvt`` had 8 such errors.
@@ -306,7 +318,5 @@ This table holds every failing case found in the plan, its severity, the fix and
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 
 Watch item from the probe, judged no fault: where the guard ring's metal 1 is cut beside a row end, the metal 1 on the taps can still close through the part of the dummy plate that lies over the ring, so the ring passes. The metal over the taps is then still one closed loop, which is what the ``ring`` rule asks for.
-
-Watch item, found by reasoning and not yet decided: a ptap ring or a shield ring on ``s`` puts substrate taps on the pair's common source, so that node is tied to the substrate, which is the chip's ground. The library accepts such calls and draws them clean in DRC and LVS, and the edge cells ``min_nfet_01v8_lvt`` and ``long_pmos`` use them. Only a pair whose source is ground wants it, and such a pair would name the ring's net ``vss``. Whether ``lah::guard`` should refuse it is open.
 
 Watch items from the VGA's review, on the schematic: the SG13G2 noise at ss_hot is 18.23 nV/rtHz against the 20 nV/rtHz row (18.64 with ``ibias`` at 8 uA). The sizing model's phase margin is 7 to 10 degrees below the probe's on SKY130 and its bandwidth up to 14 % above the bench's, so the model alone cannot hold the rows and the benches decide. The plan named ss_cold as the tightest THD case on SG13G2, but the hot corners are tighter (a 1 % gain loss at 0.199 V of output at ss_hot against 0.142 V at ss_cold). The SKY130 offset sigma is 2.012 mV against the 2 mV stretch row, which gates nothing and which sign-off prints as missed.

@@ -34,7 +34,12 @@ set fine_step [expr {[dict exists $rules finger_fine_step] ? [dict get $rules fi
 set names [lsort [dict keys [dict filter $lah::devices script {name device} {
     expr {[dict get $device class] in {nmos pmos}}
 }]]]
+
+# put every p-tap ring and shield of the list on one substrate net
+set substrate [pick {vss vss vss tail sub}]
+
 puts "# $count random legal pair calls on $kit, seed $seed, written by tests/draw_calls.tcl"
+puts "# every p-tap ring and shield stands on $substrate"
 for {set i 0} {$i < $count} {incr i} {
     set dev [pick $names]
     set device [dict get $lah::devices $dev]
@@ -64,21 +69,21 @@ for {set i 0} {$i < $count} {incr i} {
     set dummies [pick {0 1 2 3 16}]
     puts "lah::pair c$i -dev $dev -w [lah::um $w] -l [lah::um $l] -nf $nf -pattern $pattern -dummies $dummies"
 
-    # vary the ring's net and the shield
+    # vary the n-well's net and the shield
     set guard [list lah::guard c$i]
     if {[dict get $device class] eq "pmos"} {
         lappend guard -ring ntap
+        set net [pick {{} {} s tail}]
+        if {$net ne "" && $net ne $substrate} {
+            lappend guard -net $net
+        }
+        if {rand() < 0.5} {
+            lappend guard -shield $substrate
+        }
     } else {
         lappend guard -ring ptap
-    }
-    set net [pick {{} {} s tail}]
-    if {$net ne ""} {
-        lappend guard -net $net
-    }
-    if {[dict get $device class] eq "pmos" && rand() < 0.5} {
-        set shield [pick {vss vss s sub}]
-        if {$shield ne $net} {
-            lappend guard -shield $shield
+        if {$substrate ne "vss" || rand() < 0.5} {
+            lappend guard -net $substrate
         }
     }
     puts [join $guard]

@@ -199,11 +199,12 @@ test limits-13.3 {a refusal without its number fails} -body {
 # keep every drawn call within the limits, and each draw repeatable
 set drawer [file join $here draw_calls.tcl]
 foreach kit {sky130 sg13g2} {
-    test limits-14.$kit "$kit: 200 drawn calls are all accepted, and a seed repeats its draw" -body {
+    test limits-14.$kit "$kit: 200 drawn calls are all accepted, as a list too, and a seed repeats its draw" -body {
         set calls [exec [info nameofexecutable] $drawer $kit 7 200]
         set again [exec [info nameofexecutable] $drawer $kit 7 200]
         lah::kit $kit
         namespace eval :: $calls
+        lah::ready
         set count [llength $lah::order]
         lah::reset
         list $count [expr {$calls eq $again}]

@@ -435,6 +435,61 @@ proc lah::ready {} {
             error "lah::build: [dict get $prims $name type] $name has no guard ring, so nothing ties its well"
         }
     }
+    check_substrate
+}
+
+# hold every p-tap ring and shield of the list to one net
+# The p-substrate is one node under every cell of a block, so a p-tap tie on a
+# second net shorts it to the first. A tie on s is its primitive's own source,
+# so ties on s of two primitives stand on two nets.
+proc lah::check_substrate {} {
+    variable prims
+    variable order
+    set nets {}
+    set ties {}
+    foreach name $order {
+        if {![dict exists $prims $name ring]} {
+            continue
+        }
+        set prim [dict get $prims $name]
+        set ring [dict get $prim ring]
+        set type [dict get $prim type]
+
+        # gather the ring, where it taps the substrate, and the shield
+        set found {}
+        if {[dict get $ring type] eq "ptap"} {
+            lappend found ring [dict get $ring net]
+        }
+        if {[dict get $ring shield] ne ""} {
+            lappend found shield [dict get $ring shield]
+        }
+        foreach {what net} $found {
+            if {$net eq "s" && $type in {pair mirror}} {
+                set key "s of $name"
+                lappend ties "$type $name's $what on its own source s"
+            } else {
+                set key $net
+                lappend ties "$type $name's $what on $net"
+            }
+            if {$key ni $nets} {
+                lappend nets $key
+            }
+        }
+    }
+    if {[llength $nets] > 1} {
+        error "lah::build: p-tap rings and shields tie the p-substrate, which every cell of a block shares, so they must all stand on one net, but this list puts them on [llength $nets] nets: [join $ties {, }]; put every p-tap ring and shield on one net, such as vss"
+    }
+
+    # keep every n-well off the substrate's net
+    set substrate [lindex $nets 0]
+    foreach name $order {
+        if {![dict exists $prims $name ring] || [dict get $prims $name ring type] ne "ntap"} {
+            continue
+        }
+        if {[dict get $prims $name ring net] eq $substrate} {
+            error "lah::build: [dict get $prims $name type] $name's n-tap ring on $substrate ties its n-well to the p-substrate, which the list's p-tap rings and shields put on $substrate, and would forward-bias the well's junctions"
+        }
+    }
 }
 
 # run a call list on the selected kit and write every cell

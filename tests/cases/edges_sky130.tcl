@@ -4,9 +4,9 @@
 lah::pair min_sg13_lv_nmos -dev sg13_lv_nmos -w 0.42 -l 0.15 -nf 2 -pattern ABBA -dummies 0
 lah::guard min_sg13_lv_nmos -ring ptap
 lah::pair min_nfet_01v8 -dev nfet_01v8 -w 0.42 -l 0.15 -nf 4 -pattern BAAB -dummies 16
-lah::guard min_nfet_01v8 -ring ptap -net tail
+lah::guard min_nfet_01v8 -ring ptap -net vss
 lah::pair min_nfet_01v8_lvt -dev nfet_01v8_lvt -w 0.42 -l 0.15 -nf 4 -pattern ABBABAAB -dummies 1
-lah::guard min_nfet_01v8_lvt -ring ptap -net s
+lah::guard min_nfet_01v8_lvt -ring ptap
 lah::pair min_sg13_lv_pmos -dev sg13_lv_pmos -w 0.42 -l 0.15 -nf 2 -pattern ABBA -dummies 16
 lah::guard min_sg13_lv_pmos -ring ntap -shield vss
 lah::pair min_pfet_01v8 -dev pfet_01v8 -w 0.42 -l 0.15 -nf 4 -pattern BAAB -dummies 0
@@ -18,7 +18,7 @@ lah::guard min_pfet_01v8_lvt -ring ntap -net tail -shield vss
 lah::pair long_nmos -dev sg13_lv_nmos -w 1 -l 10 -nf 2 -pattern ABBA -dummies 1
 lah::guard long_nmos -ring ptap
 lah::pair long_pmos -dev sg13_lv_pmos -w 2 -l 10 -nf 2 -pattern BAAB -dummies 1
-lah::guard long_pmos -ring ntap -shield s
+lah::guard long_pmos -ring ntap -shield vss
 
 # short channel at a wide finger
 lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1

@@ -141,7 +141,7 @@ Each kit draws a device only at some sizes, and a call that asks for another siz
 | SKY130 | `pfet_01v8_lvt` | 0.42 | 0.35 | 10 | 10 |
 | SG13G2 | `sg13_lv_nmos`, `nfet_01v8`, `nfet_01v8_lvt`, `sg13_lv_pmos`, `pfet_01v8`, `pfet_01v8_lvt` | 0.15 | 0.13 | 5 | 10 |
 
-The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies and with a ring and a shield on the source net, and the pair `short` (5 um by 0.15 um), which once broke the metal 1 spacing on SG13G2. `make edges` builds them, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, and rings and shields on `s`, `tail`, `sub` and the rails. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
+The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies, with n-tap rings on the source net and on `tail`, and the pair `short` (5 um by 0.15 um), which once broke the metal 1 spacing on SG13G2. Every p-tap ring and shield of these lists stands on `vss`, their one substrate net (see `lah::guard`). `make edges` builds them and the capacitor array's edge list, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, n-tap rings on `vdd`, `s` and `tail`, and shields. Each list draws one substrate net, `vss`, `tail` or `sub`, for all its p-tap rings and shields, and keeps its n-tap rings off that net. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
 
 ### lah::mirror NAME -dev D -ratio K:M -l L [-w W] [-dummies N] [-centroid]
 
@@ -218,7 +218,7 @@ Builds a binary-weighted array of unit MIM capacitors. Bit k has 2^k units, and 
 
 The least side of 2.4 um comes from the via that joins each top plate to the common top plate. On SG13G2 the `cmim` PCell draws its top plate in steps of 1.26 um, and below 2.4 um it draws one step, too narrow to enclose that via. On SKY130 the via on a unit of 2.2 or 2.3 um leaves parts of the generator's MIM contact narrower than Magic's contact rule. Eight bits make 256 units, the largest array that the library draws. On SKY130 the generator also draws each side only in steps of 10 nm, as it does for transistors.
 
-The call list `tests/cases/caparray_edges.tcl` holds arrays at these edges: 1 and 8 bits, 4 dummy rings, and sides of 2.4 um and 30 um. Its cells passed DRC, LVS and extraction on both kits in a sign-off configuration of their own, which is not committed, and `make edges` does not build them.
+The call list `tests/cases/caparray_edges.tcl` holds arrays at these edges: 1 and 8 bits, 4 dummy rings, and sides of 2.4 um and 30 um. `make edges` builds it on both kits, and both `prims` configurations sign its cells off with DRC, LVS and extraction of the wiring capacitance, as they do `cdac`.
 
 | Port | Description |
 |---|---|
@@ -259,6 +259,14 @@ In the schematic the devices are `XNAME_b0` to `XNAME_b{B-1}`, each with `m` equ
 ### lah::guard NAME -ring ntap|ptap [-net NET] [-shield NET]
 
 Draws a closed ring of tap diffusion, with contacts and metal 1 all round, around primitive NAME. The ring ties the well of the primitive, so a PMOS primitive takes an `ntap` ring and an NMOS primitive a `ptap` ring. `-net` names the ring's net, `vdd` for `ntap` and `vss` for `ptap` by default. The dummies tie to this net, which is the net of their well. A ring on the source net (`-net s` or `-shield s`) is joined to the source tracks inside the cell. `-shield` adds an outer ring of substrate taps on another net around an `ntap` ring. Every primitive must have a guard before it can be built.
+
+A `ptap` ring and a shield ring tap the p-substrate, which every cell of a block shares. Every `ptap` ring and shield of a call list must therefore stand on one net, the list's substrate net, and the dummies on them follow, because they sit on their ring's net. The substrate is the chip's ground, so this net is normally `vss`. A cell whose `ptap` ring stands on `s` passes DRC and LVS alone, because its substrate is then named `s`, but in a block it shorts `s` to every other cell's substrate. A ring or shield on `s` stands on its own primitive's source, so `s` of two primitives counts as two nets. An `ntap` ring ties an n-well of its own, such as the input pair's n-well on `s`, and may stand on any other net. An `ntap` ring on the substrate net is refused, as one on `vss` is, because it would forward-bias the well's junctions.
+
+The build holds the list to this rule in `lah::ready`, after the whole call list has run and before anything is written. Only the whole list shows every ring, and the verdict then does not depend on the order of the calls. A list that breaks the rule is refused with each ring and shield and its net, and no file is written:
+
+```
+lah::build: p-tap rings and shields tie the p-substrate, which every cell of a block shares, so they must all stand on one net, but this list puts them on 2 nets: pair one's ring on its own source s, pair two's ring on vss; put every p-tap ring and shield on one net, such as vss
+```
 
 ### Ports of a pair cell
 
