@@ -199,7 +199,7 @@ test caparray-3.9 {a guard ring on a capacitor array is refused} -setup {
     lah::guard c -ring ptap
 } -cleanup {
     lah::reset
-} -returnCodes error -result {lah::guard c: a capacitor array sits in no well of its own, so no guard ring ties it}
+} -returnCodes error -result {lah::guard c: a capacitor sits in no well of its own, so no guard ring ties it}
 
 test caparray-3.10 {a refused array after a good one writes nothing} -body {
     lah::kit sg13g2

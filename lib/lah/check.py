@@ -22,6 +22,10 @@ def number(text, what, path):
         raise Unreadable(f"{path}: {what} '{text}' is no whole number") from None
 
 
+# read a single device as the primitive that places it alike
+DEVICE_TYPES = {"mos": "transistor", "res": "resarray", "cap": "caparray"}
+
+
 def read_record(path):
     """Read a call record into its kit, grid and primitives."""
     try:
@@ -48,6 +52,11 @@ def read_record(path):
             record["primitives"].append(prim)
         elif prim is None:
             raise Unreadable(f"{where}: '{line}' comes before any primitive or is unknown")
+        elif key == "kind" and prim["type"] == "device" and len(rest) == 1 and rest[0] in DEVICE_TYPES:
+            prim["kind"] = rest[0]
+            prim["type"] = DEVICE_TYPES[rest[0]]
+            if rest[0] == "res":
+                prim["taps"] = {}
         elif key == "device" and len(rest) == 2:
             prim["model"], prim["class"] = rest
         elif key == "finger" and len(rest) == 2:
@@ -89,8 +98,10 @@ def read_record(path):
             continue
         if prim["type"] == "resarray":
             needed, roles = ("model", "w", "l", "dummies", "units", "taps", "ends"), 0
+        elif prim["type"] in ("pair", "mirror", "transistor"):
+            needed, roles = ("model", "w", "l", "dummies", "centroid", "row"), 1 if "kind" in prim else 2
         else:
-            needed, roles = ("model", "w", "l", "dummies", "centroid", "row"), 2
+            raise Unreadable(f"{path}: primitive {prim['name']} is of no known type '{prim['type']}'")
         for key in needed:
             if key not in prim:
                 raise Unreadable(f"{path}: primitive {prim['name']} has no '{key}' line")
@@ -481,8 +492,9 @@ def check_string(cell, prim, units, fail, say):
             fail("string", name, f"the net after unit {count} of the string is {net}, not {wanted}")
     if len(active) != total:
         fail("string", name, f"the string from {first} holds {len(active)} units; the call asked for {total}")
+    listed = ", ".join(f"{tap} {units}" for tap, units in prim["taps"].items())
     say(f"{name}: a string of {len(active)} units from {first} to {after.get(len(active), '?')}, "
-        f"dummies {roles.count('dummy')}, taps at {', '.join(f'{tap} {units}' for tap, units in prim['taps'].items())}")
+        f"dummies {roles.count('dummy')}, " + (f"taps at {listed}" if listed else "no taps"))
 
 
 def loops(region):
@@ -643,12 +655,20 @@ def check_cap_record(prim, path):
     for cell in (cell for row in plan for cell in row):
         if cell == "D":
             continue
-        net = "bt" if cell == "T" else f"b{cell}"
+        net = cell_net(prim, cell)
         if net not in prim["bits"]:
             raise Unreadable(f"{path}: the plan of {prim['name']} names a unit '{cell}' of no bit")
         counts[net] = counts.get(net, 0) + 1
     if counts != prim["bits"]:
         raise Unreadable(f"{path}: the plan of {prim['name']} does not hold each bit's units")
+
+
+def cell_net(prim, cell):
+    """Name the net of a plan cell: a bit's number, T for the terminating
+    unit, or a single device's own net."""
+    if cell == "T":
+        return "bt"
+    return cell if cell in prim["bits"] else f"b{cell}"
 
 
 def read_cap_kit(arguments):
@@ -833,7 +853,7 @@ def check_cap_plan(cell, prim, units, fail, say):
             wrong.append((unit, "outside the plan"))
             continue
         wanted = plan[row][column]
-        wanted = roles.get(wanted, f"b{wanted}")
+        wanted = roles.get(wanted) or cell_net(prim, wanted)
         if unit["role"] != wanted:
             wrong.append((unit, f"{unit['role'] or 'no unit'} where the plan puts {wanted}"))
     for unit, text in wrong[:4]:

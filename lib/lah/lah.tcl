@@ -289,7 +289,7 @@ proc lah::guard {name args} {
     set o [options $command {ring "" net "" shield ""} {ring} $args]
     set prim [dict get $prims $name]
     if {[dict get $prim device class] eq "cap"} {
-        error "$command: a capacitor array sits in no well of its own, so no guard ring ties it"
+        error "$command: a capacitor sits in no well of its own, so no guard ring ties it"
     }
     if {[dict exists $prim ring]} {
         error "$command: primitive '$name' has a guard ring already"
@@ -405,7 +405,7 @@ proc lah::ports {name} {
     variable prims
     set prim [dict get $prims $name]
     set result [terminal_nets $prim]
-    if {[dict get $prim type] in {pair mirror}} {
+    if {[dict get $prim type] in {pair mirror} || [dict get $prim device class] in {nmos pmos}} {
         lappend result s
     }
     if {[dict exists $prim ring]} {
@@ -501,5 +501,6 @@ proc lah::build {calls folder} {
 }
 
 source [file join $lah::home resarray.tcl]
+source [file join $lah::home device.tcl]
 source [file join $lah::home record.tcl]
 source [file join $lah::home check.tcl]

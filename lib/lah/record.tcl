@@ -15,7 +15,7 @@ proc lah::remember {words code result operation} {
     }
 }
 
-foreach command {pair mirror resarray caparray guard} {
+foreach command {pair mirror resarray caparray device guard} {
     if {[info commands ::lah::$command] ne ""} {
         trace add execution ::lah::$command leave lah::remember
     }

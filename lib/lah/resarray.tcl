@@ -231,9 +231,10 @@ proc lah::terminal_nets_resarray {prim} {
 # name the net after each unit of the string, counted from vin
 proc lah::string_nets {prim} {
     set total [dict get $prim units]
+    set ends [expr {[dict exists $prim ends] ? [dict get $prim ends] : {vin vfb}}]
     set nets [lrepeat [expr {$total + 1}] ""]
-    lset nets 0 vin
-    lset nets $total vfb
+    lset nets 0 [lindex $ends 0]
+    lset nets $total [lindex $ends 1]
     dict for {tap units} [dict get $prim taps] {
         lset nets $units $tap
     }
@@ -321,7 +322,7 @@ proc lah::place_resarray {name unit} {
     }
 
     # label the string's ends on their heads
-    foreach net {vin vfb} j [list 1 $total] side [list bottom [expr {$total % 2 ? "top" : "bottom"}]] {
+    foreach net [list [lindex $nets 0] [lindex $nets end]] j [list 1 $total] side [list bottom [expr {$total % 2 ? "top" : "bottom"}]] {
         lassign [dict get $heads $side] hx0 hy0 hx1 hy1
         set x [expr {($k + $j - 1) * $pitch + ($hx0 + $hx1) / 2}]
         lappend labels [list m1 $x [expr {($hy0 + $hy1) / 2}] $net]

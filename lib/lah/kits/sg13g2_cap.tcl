@@ -3,8 +3,12 @@
 # Lengths are in nanometres. The cmim unit sits between Metal5, its bottom
 # plate, and TopMetal1, its top plate. Bits run on Metal5 stubs to Metal4
 # tracks, and the common top plate on TopMetal2 above the units.
+# The value line gives the unit's capacitance at tt from the kit's model of
+# cap_cmim: fF/um2 of area, the nm that each side grows by, and fF/um of
+# perimeter.
 dict create \
     side_min 2400 side_max 30000 side_default 4000 \
+    value {1.5 0 0.04} \
     layers {
         cap {36 0} bottom {67 0} top {126 0}
     } \

@@ -3,8 +3,12 @@
 # Lengths are in nanometres. The MIM unit sits between metal 3, its bottom
 # plate, and metal 4, its top plate. Bits run on metal 3 stubs to metal 2
 # tracks, and the common top plate on metal 5 above the units.
+# The value line gives the unit's capacitance at tt from the kit's model of
+# sky130_fd_pr__cap_mim_m3_1: fF/um2 of area, the nm that each side grows
+# by, and fF/um of perimeter.
 dict create \
     side_min 2400 side_max 30000 side_default 4000 \
+    value {2.0 150 0} \
     layers {
         cap {89 44} bottom {70 20} top {71 20}
     } \
