@@ -27,8 +27,9 @@ deps:
 
 example: deps $(addprefix example-,$(KIT))
 
-# SKY130 builds inside magic, which takes its arguments from LAH_ARGS
-example-%:
+# SKY130 builds inside magic, which takes its arguments from LAH_ARGS; the
+# example's single devices take the VGA's sizes
+example-%: $(BUILD)/%/vga.params.tcl
 	@echo "== building $(CALLS) on $*"
 	$(if $(filter sky130,$*),LAH_ARGS="$* $(CALLS) $(BUILD)" $(MAGIC) lib/lah/build.tcl </dev/null,tclsh lib/lah/build.tcl $* $(CALLS) $(BUILD))
 
@@ -49,11 +50,16 @@ crosscheck:
 # size the VGA, write its kit netlist and its benches
 vga: deps rtl $(addprefix vga-,$(KIT))
 
-vga-%:
-	@echo "== sizing and netlisting the VGA on $*"
-	tclsh design/vga/size.tcl $* -params $(BUILD)/$*/vga.params.tcl -report $(BUILD)/$*/vga.sizing.txt
+vga-%: $(BUILD)/%/vga.params.tcl
+	@echo "== netlisting the VGA on $*"
 	tclsh lib/lah/write_netlist.tcl $* design/vga/vga.sp $(BUILD)/$*/vga.params.tcl $(BUILD)/$*/vga.spice
 	tclsh benches/vga/write.tcl $* -params $(BUILD)/$*/vga.params.tcl -netlist $(BUILD)/$*/vga.spice -out $(BUILD)/$*/benches
+
+# size the VGA from the kit's tables
+$(BUILD)/%/vga.params.tcl: design/vga/size.tcl design/vga/model.tcl characterisation/lookup.tcl \
+		characterisation/%/gmid.tcl characterisation/%/resistors.tcl signoff/vga_%.limits.toml
+	@echo "== sizing the VGA on $*"
+	tclsh design/vga/size.tcl $* -params $@ -report $(BUILD)/$*/vga.sizing.txt
 
 # simulate the kits' resistor units for lah::resarray, whose tables are committed
 resistors: deps

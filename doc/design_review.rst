@@ -17,7 +17,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A 10 kOhm feedback string of 181 units needs 55 Ohm units, below the smallest SKY130 ``res_xhigh_po`` unit of 208 Ohm. One strip per unit gives a 37.7 kOhm string and about 30 degrees of phase margin.
      - high
      - 97 units of about 104 Ohm in ``res_high_po`` (SKY130) and ``rppd`` (SG13G2). The sizing script computes each unit from the kit model with heads and capacitance, and stops on a unit below the smallest drawable value.
-     - the sizing reports ``doc/vga_sizing_sky130.txt`` and ``doc/vga_sizing_sg13g2.txt``, which give each unit's resistance and capacitance from an ngspice run of the kit model at each corner (103.91 Ohm and 1.60 fF on SKY130, 104.02 Ohm and 1.10 fF on SG13G2 at tt) and the feedback pole; ``tests/vga_size.test`` small_unit (a 50 Ohm unit refused with the smallest SKY130 unit of 101.08 Ohm); ``loop`` at code 0 on the schematic at every corner in ``signoff run`` of both ``vga`` configurations (72.95 to 78.99 degrees on SKY130, 71.37 to 80.15 on SG13G2). ``loop`` on the extracted cell waits for the layout.
+     - the sizing reports ``doc/vga_sizing_sky130.txt`` and ``doc/vga_sizing_sg13g2.txt``, which give each unit's resistance and capacitance from an ngspice run of the kit model at each corner (103.91 Ohm and 1.60 fF on SKY130, 104.02 Ohm and 1.10 fF on SG13G2 at tt) and the feedback pole; ``tests/vga_size.test`` small_unit (a 50 Ohm unit refused with the smallest SKY130 unit of 101.65 Ohm, at 0.51 um, see D2); ``loop`` at code 0 on the schematic at every corner in ``signoff run`` of both ``vga`` configurations (72.95 to 78.99 degrees on SKY130, 71.37 to 80.15 on SG13G2). ``loop`` on the extracted cell waits for the layout.
      - built on the schematic, extracted cell not built
    * - 2
      - Tian's probe needs the loop broken in series, but the whole loop lies inside the flat extracted cell, so ``loop`` cannot measure ``pm_deg``.
@@ -255,7 +255,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - ``tests/netlist.test`` sky130_pair; the ``offset_sigma`` stretch row of ``vga_sky130`` on the schematic (2.04 mV for the same sizing with ``mult=``, 2.012 mV now). The primitive schematics that ``lah::schematic`` writes for the ``prims`` cells still carry ``m=`` alone, and no mismatch bench reads them.
      - mended for the VGA
    * - V4
-     - On SKY130 a string unit of about 104 Ohm in ``res_high_po`` holds most of its resistance in its two contact heads (the shortest unit at 5.73 um is 101.08 Ohm). One unit drawn 50 % longer is 119.77 Ohm, 15 % more, and moves step 6 only to 3.211 dB at tt in the sizing model. The review found 3.12 to 3.14 dB at every CI corner on the schematic, and 3.42 dB even for a unit three times as long. The planted fault ``long_feedback_unit`` therefore cannot fail ``gain_step_6`` on SKY130. On SG13G2 the sizing model gives 3.386 dB, but on the schematic the fault moved step 6 to 3.303 to 3.319 dB on the first sizing and to only 3.264 to 3.292 dB after the load went to 8/1 um for phase margin, which lowered the first stage's gain from about 29 to about 17 and with it the loop gain at 18 dB.
+     - On SKY130 a string unit of about 104 Ohm in ``res_high_po`` holds most of its resistance in its two contact heads (the shortest unit at 5.73 um is 101.65 Ohm). One unit drawn 50 % longer is 119.77 Ohm, 15 % more, and moves step 6 only to 3.211 dB at tt in the sizing model. The review found 3.12 to 3.14 dB at every CI corner on the schematic, and 3.42 dB even for a unit three times as long. The planted fault ``long_feedback_unit`` therefore cannot fail ``gain_step_6`` on SKY130. On SG13G2 the sizing model gives 3.386 dB, but on the schematic the fault moved step 6 to 3.303 to 3.319 dB on the first sizing and to only 3.264 to 3.292 dB after the load went to 8/1 um for phase margin, which lowered the first stage's gain from about 29 to about 17 and with it the loop gain at 18 dB.
      - high
      - None in the design: a longer or narrower unit would weaken the phase margin and noise to make a fault visible. The fault stays in ``signoff/pending`` and must be planned again, with its own review, before it is built.
      - the sizing reports' shift table; ``tests/vga_size.test`` fault_shift_sky130 and fault_shift_sg13g2; ``doc/review_vga_sizing.md``, findings 2 and 3 of both rounds

@@ -52,7 +52,7 @@ puts "vga_size: refusals"
 
 test small_unit {a string unit below the kit's smallest is refused} -body {
     lassign [size sky130 small unit=50] status output
-    list $status [string match "*a unit of 50 ohm is below the smallest drawable unit*101.08 ohm*" $output]
+    list $status [string match "*a unit of 50 ohm is below the smallest drawable unit*101.65 ohm*" $output]
 } -result {1 1}
 
 test unknown_target {a target the script lacks is refused} -body {

@@ -107,10 +107,10 @@ proc lah::resistor_strip {command device table width length} {
         error "$command: -w [um $w] um is not a width of $base that the kit table holds; widths: [join [lmap value $widths {um $value}] {, }] um"
     }
     set pairs [dict get $table $w]
-    set shortest [lindex $pairs 0]
+    set shortest [shortest_strip $pairs]
     set longest [lindex $pairs end-1]
     if {$l < $shortest || $l > $longest} {
-        error "$command: -l [um $l] um lies outside the lengths of $base at W [um $w] um that the kit table holds, [um $shortest] to [um $longest] um; ask for a longer resistor with -unit, which joins strips in series"
+        error "$command: -l [um $l] um lies outside [um $shortest] to [um $longest] um, the strips of $base at W [um $w] um that the kit draws clean and its table holds; ask for a longer resistor with -unit, which joins strips in series"
     }
     if {[dict exists $rules device_step] && $l % [dict get $rules device_step]} {
         error "$command: -l [um $l] um is no multiple of [dict get $rules device_step] nm; the kit's generator grows each side from the centre"
@@ -286,7 +286,8 @@ proc lah::report_device {name} {
                 [um [dict get $prim l]] [expr {$strips * [dict get $prim ohms]}]]
         }
         cap {
-            set text [format "%d units of %s by %s um %s, %.3f pF" [dict get $prim units] \
+            set units [dict get $prim units]
+            set text [format "%d unit%s of %s by %s um %s, %.4g pF" $units [expr {$units > 1 ? "s" : ""}] \
                 [um [dict get $prim w]] [um [dict get $prim l]] $model [expr {[dict get $prim farads] * 1e12}]]
         }
     }

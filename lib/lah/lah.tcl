@@ -437,6 +437,21 @@ proc lah::ready {} {
     }
 }
 
+# read a block's sizing parameters from the build folder of the selected kit
+proc lah::params {block} {
+    variable kit
+    variable folder_of_build
+    need_kit lah::params
+    if {![info exists folder_of_build]} {
+        error "lah::params: a call list reads parameters only while lah::build runs it"
+    }
+    set path [file join $folder_of_build $kit $block.params.tcl]
+    if {![file readable $path]} {
+        error "lah::params: no parameters file $path; run the sizing script first (make $block-$kit)"
+    }
+    return [read_params $path]
+}
+
 # run a call list on the selected kit and write every cell
 proc lah::build {calls folder} {
     variable kit
@@ -447,6 +462,7 @@ proc lah::build {calls folder} {
     reset
 
     # run the whole list before anything is written
+    variable folder_of_build [file normalize $folder]
     if {![file readable $calls]} {
         error "lah::build: cannot read call list $calls"
     }

@@ -188,15 +188,19 @@ proc lah::place_row {name unit roles joins} {
         }
     }
 
-    # join each pair of tracks by metal 3 at both row ends
+    # join each pair of tracks by metal 3 at both row ends, over the end
+    # dummies or just past the outer terminals, because a whole pitch past
+    # a long finger leaves its diffusion out of the kit's latch-up reach
+    set half [expr {$v2 / 2}]
     if {$k > 0} {
         set left [expr {$unit_x}]
         set right [expr {($count - 1) * $pitch + $unit_x}]
     } else {
-        set left [expr {$unit_x - $pitch}]
-        set right [expr {$count * $pitch + $unit_x}]
+        lassign $reach rx0 -> rx1
+        set clear [expr {[dict get $rules m2_space] + $half}]
+        set left [expr {-[snap_up [expr {$clear - $rx0}] [dict get $rules grid]]}]
+        set right [snap_up [expr {$rx1 + $clear}] [dict get $rules grid]]
     }
-    set half [expr {$v2 / 2}]
     foreach join $joins {
         lassign [dict get $levels [lindex $join 0]] ay0 ay1
         lassign [dict get $levels [lindex $join 1]] by0 by1

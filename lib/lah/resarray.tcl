@@ -113,6 +113,16 @@ proc lah::interpolate {pairs value {inverse 0}} {
     error "lah::interpolate: $value lies outside the table"
 }
 
+# give the shortest strip the kit draws clean, no shorter than its table
+proc lah::shortest_strip {pairs} {
+    variable rules
+    set shortest [lindex $pairs 0]
+    if {[dict exists $rules res_lmin]} {
+        set shortest [expr {max($shortest, [dict get $rules res_lmin])}]
+    }
+    return $shortest
+}
+
 # choose the unit's width and length for a resistance
 proc lah::resistor_unit {command device width ohms} {
     variable rules
@@ -128,11 +138,13 @@ proc lah::resistor_unit {command device width ohms} {
         error "$command: -w [um $w] um is not a width of $base that the kit table holds; widths: [join [lmap value $widths {um $value}] {, }] um"
     }
     set pairs [dict get $table $w]
-    set shortest [lindex $pairs 1]
+    set lmin [shortest_strip $pairs]
+    set shortest [interpolate $pairs $lmin]
     set longest [lindex $pairs end]
     if {$ohms < $shortest} {
-        set least [lindex [dict get $table [lindex $widths end]] 1]
-        error "$command: a unit of [format %g $ohms] ohm is below the smallest drawable unit of $base at W [um $w] um, [format %.2f $shortest] ohm at L [um [lindex $pairs 0]] um with its contact heads; the smallest at any width is [format %.2f $least] ohm at W [um [lindex $widths end]] um"
+        set widest [dict get $table [lindex $widths end]]
+        set least [interpolate $widest [shortest_strip $widest]]
+        error "$command: a unit of [format %g $ohms] ohm is below the smallest drawable unit of $base at W [um $w] um, [format %.2f $shortest] ohm at L [um $lmin] um with its contact heads; the smallest at any width is [format %.2f $least] ohm at W [um [lindex $widths end]] um"
     }
     if {$ohms > $longest} {
         error "$command: a unit of [format %g $ohms] ohm is above the largest that the kit table holds for $base at W [um $w] um, [format %.2f $longest] ohm at L [um [lindex $pairs end-1]] um"
@@ -141,7 +153,7 @@ proc lah::resistor_unit {command device width ohms} {
     # snap the length to the kit's step, which the realised value follows
     set step [expr {[dict exists $rules device_step] ? [dict get $rules device_step] : [dict get $rules grid]}]
     set l [expr {round([interpolate $pairs $ohms 1] / $step) * $step}]
-    set l [expr {max($l, [lindex $pairs 0])}]
+    set l [expr {max($l, $lmin)}]
     set realised [interpolate $pairs $l]
 
     # name the model of one width where the kit has one per width

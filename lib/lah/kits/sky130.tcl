@@ -1,6 +1,8 @@
 # SKY130 kit table
 
-# Lengths are in nanometres on the kit's 5 nm grid.
+# Lengths are in nanometres on the kit's 5 nm grid. Magic's full DRC flags
+# every 0.5 um strip that the kit's resistor generator draws as narrower than
+# 0.35 um (P+ poly.1a), and 0.51 um passes, so res_lmin holds strips to 0.51 um.
 set pfet {class pmos well nwell wmin 420 lmin 150 params {}}
 set nfet {class nmos well pwell wmin 420 lmin 150 params {}}
 set xhigh {class res model sky130_fd_pr__res_xhigh_po}
@@ -54,6 +56,6 @@ dict create \
         via1_land 320 via2_land 370
         ring_width 410 ring_metal 290 ring_space 300
         well_enclose_tap 180 well_space_ptap 300
-        res_width 1410 res_space 480 res_model_per_width 1
+        res_width 1410 res_space 480 res_model_per_width 1 res_lmin 510
         mos_mult 1
     }

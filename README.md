@@ -192,7 +192,7 @@ On SKY130 W is the width's tag, such as `1p41`, because the kit has one model fo
 
 The unit counts come from the gains. The first tap takes the count nearest its gain, and every other tap the count nearest its gain relative to the first tap's realised gain, because a gain error that every code shares is no step error. The step error of tap K is its realised step from tap K - 1 in dB against the step that the gains ask for. The call takes the smallest N, from 2 up, whose worst step error is within `-bound`, and prints each tap's count, realised gain, gain error and step error. The example's gains give N = 97 with taps of 49, 41, 33, 26, 20, 15 and 11 units and a worst step error of 0.097 dB. Exact 3 dB steps give the same string with 0.113 dB.
 
-The unit's length comes from the kit's resistor table, `characterisation/KIT/resistors.tcl`. It holds each device's resistance against its length at every width, heads included, from ngspice runs of the kit's models at tt and 27 C (on SKY130 the combined models, which sign-off simulates). `make resistors` writes it again. The call interpolates the length for the asked resistance, snaps it to the kit's step and prints the value it realises. A 2 kOhm unit is 1.32 um of `res_xhigh_po` at 1.41 um on SKY130 (1998.4 Ohm) and 7.51 um of `rppd` at 1 um on SG13G2 (1999.4 Ohm). A unit below the shortest unit at its width is refused with that unit's value and the smallest value at any width. For example, 104 Ohm of `res_high_po` needs `-w 5.73` on SKY130, where the shortest unit is 101.08 Ohm.
+The unit's length comes from the kit's resistor table, `characterisation/KIT/resistors.tcl`. It holds each device's resistance against its length at every width, heads included, from ngspice runs of the kit's models at tt and 27 C (on SKY130 the combined models, which sign-off simulates). `make resistors` writes it again. The call interpolates the length for the asked resistance, snaps it to the kit's step and prints the value it realises. A 2 kOhm unit is 1.32 um of `res_xhigh_po` at 1.41 um on SKY130 (1998.4 Ohm) and 7.51 um of `rppd` at 1 um on SG13G2 (1999.4 Ohm). A unit below the shortest unit at its width is refused with that unit's value and the smallest value at any width. For example, 104 Ohm of `res_high_po` needs `-w 5.73` on SKY130, where the shortest unit is 101.65 Ohm. On SKY130 no unit is shorter than 0.51 um, because Magic's full DRC flags every 0.5 um strip of the kit's generator (P+ poly.1a).
 
 | Port | Description |
 |---|---|
