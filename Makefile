@@ -27,17 +27,21 @@ deps:
 
 example: deps $(addprefix example-,$(KIT))
 
-# SKY130 builds inside magic, which takes its arguments from LAH_ARGS; the
-# example's single devices take the VGA's sizes
-example-%: $(BUILD)/%/vga.params.tcl
+# the example's single devices take the VGA's sizes
+example-sky130: $(BUILD)/sky130/vga.params.tcl
+example-sg13g2: $(BUILD)/sg13g2/vga.params.tcl
+
+# SKY130 builds inside magic, which takes its arguments from LAH_ARGS
+example-%:
 	@echo "== building $(CALLS) on $*"
 	$(if $(filter sky130,$*),LAH_ARGS="$* $(CALLS) $(BUILD)" $(MAGIC) lib/lah/build.tcl </dev/null,tclsh lib/lah/build.tcl $* $(CALLS) $(BUILD))
 
-# build the edge call list of each kit beside the example
+# build the edge call lists of each kit beside the example
 edges: deps $(addprefix edges-,$(KIT))
 
 edges-%:
 	@$(MAKE) --no-print-directory example-$* CALLS=tests/cases/edges_$*.tcl
+	@$(MAKE) --no-print-directory example-$* CALLS=tests/cases/device_edges_$*.tcl
 
 # hold every built cell of each kit to its call record, and go on after a failure
 check:
@@ -55,7 +59,9 @@ vga-%: $(BUILD)/%/vga.params.tcl
 	tclsh lib/lah/write_netlist.tcl $* design/vga/vga.sp $(BUILD)/$*/vga.params.tcl $(BUILD)/$*/vga.spice
 	tclsh benches/vga/write.tcl $* -params $(BUILD)/$*/vga.params.tcl -netlist $(BUILD)/$*/vga.spice -out $(BUILD)/$*/benches
 
-# size the VGA from the kit's tables
+# size the VGA from the kit's tables, and keep the parameters, which make
+# would otherwise delete as an intermediate file
+.PRECIOUS: $(BUILD)/%/vga.params.tcl
 $(BUILD)/%/vga.params.tcl: design/vga/size.tcl design/vga/model.tcl characterisation/lookup.tcl \
 		characterisation/%/gmid.tcl characterisation/%/resistors.tcl signoff/vga_%.limits.toml
 	@echo "== sizing the VGA on $*"

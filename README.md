@@ -256,6 +256,55 @@ SKY130 draws each unit with Magic's `sky130_fd_pr__cap_mim_m3_1` generator and S
 
 In the schematic the devices are `XNAME_b0` to `XNAME_b{B-1}`, each with `m` equal to its units, and `XNAME_bt`, with the top plate first. The dummies are not in the schematic, because LVS drops them as shorted devices.
 
+### lah::device NAME -dev D ...
+
+Builds one unmatched device in a cell of its own: a transistor, a resistor or a MIM capacitor. The device name decides the kind, and each kind takes its own options. A transistor or a resistor needs a guard ring, as the primitives do, and a capacitor takes none.
+
+| Kind | Call | Builds |
+|---|---|---|
+| transistor | `lah::device NAME -dev D -w W -l L [-nf N] [-dummies K]` | N fingers of W by L joined in parallel, with K dummy fingers at each row end |
+| resistor | `lah::device NAME -dev D -unit R [-w W] [-dummies K]` | a resistor of value R, as one strip or as K equal strips in series where one strip cannot reach R |
+| resistor | `lah::device NAME -dev D -w W -l L [-dummies K]` | one strip of W by L |
+| capacitor | `lah::device NAME -dev D -w W -l L [-count K]` | K MIM units of W by L in parallel |
+
+| Device option | Meaning | Refused when |
+|---|---|---|
+| `-dev` | a call name of the transistor, resistor or capacitor tables | unknown on the selected kit |
+| `-w` | the finger width of a transistor, the strip width of a resistor, the unit width of a capacitor, um | as `-w` of a pair, of a resistor string or of a capacitor array |
+| `-l` | the channel length, the strip length or the unit length, um | as `-l` of a pair or of a capacitor array, outside the strip lengths of the table below, or given with `-unit` |
+| `-nf` | fingers, 1 by default | not a whole number from 1 to 256 |
+| `-dummies` | dummy fingers or strips at each end, 0 by default | not a whole number from 0 to 16 |
+| `-unit` | the resistor's value in ohms, with an optional `k` or `meg` | as `-unit` of a resistor string, or more than 256 strips |
+| `-count` | capacitor units, 1 by default | not a whole number from 1 to 256 |
+
+An option of another kind, such as `-nf` on a resistor, is refused with the options that the device's kind takes. A transistor takes the finger sizes of the pair's table. A resistor takes the widths of the kit's resistor table, and a strip's length must lie within the table and on the kit's step.
+
+| Kit | Resistor call names | Widths, um | Shortest L, um | Longest L, um | Step of L, nm |
+|---|---|---|---|---|---|
+| SKY130 | `rppd`, `res_xhigh_po`, `res_high_po` | 0.35, 0.69, 1.41, 2.85, 5.73 | 0.51 | 50 | 10 |
+| SG13G2 | `rppd`, `res_xhigh_po`, `res_high_po` | 0.5, 1, 2, 4, 8 | 0.5 | 50 | 5 |
+
+With `-unit` the call takes the length from the table as `lah::resarray` does. A value above the longest strip at the width is split into the fewest equal strips that reach it, so 1 MOhm of `rppd` is 14 strips of 48.32 um at 1.41 um on SKY130. A capacitor's unit sides follow the capacitor array's rules (2.4 to 30 um), and the K units stand in the rows and columns nearest a square that hold them exactly.
+
+The call prints what it realises. A resistor's value comes from the kit's resistor table. A capacitor's value comes from the kit's MIM model at tt, 2 fF/um2 over each side grown by 0.15 um on SKY130, and 1.5 fF/um2 with 0.04 fF/um of perimeter on SG13G2. The example builds the VGA's Rz and Cc at the sizes of the VGA's sizing script.
+
+| Kit | Device | Size | Printed value |
+|---|---|---|---|
+| SKY130 | `rz` | 1.41 by 6.87 um of `res_high_po` | 1860.1 ohm |
+| SKY130 | `cc` | 5 units of 10 by 10 um | 1.03 pF |
+| SG13G2 | `rz` | 1 by 7.14 um of `rppd` | 1904.4 ohm |
+| SG13G2 | `cc` | 10 units of 8.17 by 8.17 um | 1.014 pF |
+
+`tests/device.test` compares these values with an ngspice run of each device's schematic at tt.
+
+| Kind | Ports |
+|---|---|
+| transistor | `d`, `g`, `s`, the ring net (the body) and the shield net, where given |
+| resistor | `p`, `n` and the ring net (the body) |
+| capacitor | `top` (the top plate) and `bottom` |
+
+In the schematic a transistor is `XNAME` with `m` equal to N, a resistor is `XNAME_1` to `XNAME_K` from `p` to `n`, and a capacitor is `XNAME` with `m` equal to K. A transistor is drawn as a row of fingers with its gate track above the row and its drain and source tracks below, a resistor as a string and a capacitor as an array without dummies. The edge call lists `tests/cases/device_edges_sky130.tcl` and `tests/cases/device_edges_sg13g2.tcl` build each kind at the smallest and largest sizes that the library accepts, and `make edges` builds them.
+
 ### lah::guard NAME -ring ntap|ptap [-net NET] [-shield NET]
 
 Draws a closed ring of tap diffusion, with contacts and metal 1 all round, around primitive NAME. The ring ties the well of the primitive, so a PMOS primitive takes an `ntap` ring and an NMOS primitive a `ptap` ring. `-net` names the ring's net, `vdd` for `ntap` and `vss` for `ptap` by default. The dummies tie to this net, which is the net of their well. A ring on the source net (`-net s` or `-shield s`) is joined to the source tracks inside the cell. `-shield` adds an outer ring of substrate taps on another net around an `ntap` ring. Every primitive must have a guard before it can be built.
