@@ -262,6 +262,34 @@ test check-6.8 {a check without PYTHON_EXE fails} -setup {
     set env(PYTHON_EXE) $saved
 } -returnCodes error -result {lah::check: PYTHON_EXE must name a Python with the klayout module}
 
+# hold single devices to their records
+set resistor_body {sky130 66/13 sg13g2 128/0}
+foreach kit {sky130 sg13g2} {
+    foreach cell {sw rz cc} {
+        test check-$kit-9.$cell "a clean device $cell passes on $kit" -body {
+            check [case $kit $cell clean] $kit $cell
+        } -result {0 }
+    }
+
+    test check-$kit-9.1 "a transistor short of a finger fails on $kit" -body {
+        set folder [case $kit sw finger]
+        damage $folder $kit sw drop 2
+        check $folder $kit sw
+    } -result "1 lah::check: FAIL finger: sw: M has 2 fingers; the call asked for 3"
+
+    test check-$kit-9.2 "a capacitor short of a unit fails on $kit" -body {
+        set folder [case $kit cc unit]
+        damage $folder $kit cc drop 1
+        check $folder $kit cc
+    } -match glob -result "1 *FAIL finger: cc: bit bottom has 3 units; the call asked for 4*"
+
+    test check-$kit-9.3 "a resistor strip 5 nm short fails on $kit" -body {
+        set folder [case $kit rz strip]
+        damage $folder $kit rz trim 1 [dict get $resistor_body $kit] 5
+        check $folder $kit rz
+    } -match glob -result "1 *FAIL finger: rz: the unit at * is drawn W *, L *; the call asked for W *"
+}
+
 # keep what each call asked for in its record
 test check-7.1 {the record holds the calls and what they ask for} -body {
     lrange [split [lah::read_file [file join $built sky130 ringed.lah]] \n] 1 end

@@ -196,6 +196,77 @@ test limits-13.3 {a refusal without its number fails} -body {
     refusal {{-w width {not positive}}} -w {above ([0-9.]+) um}
 } -returnCodes error -match glob -result {README refusal of -w has no*}
 
+# call one device, and forget it
+proc call_device {kit args} {
+    lah::kit $kit
+    set status [catch {lah::device d {*}$args} message]
+    lah::reset
+    if {!$status} {
+        return accepted
+    }
+    return $message
+}
+
+# hold a single transistor to each call name's smallest size
+set number 0
+foreach row $sizes {
+    lassign $row kit names wmin lmin step narrow
+    set kit [kit_name $kit]
+    foreach dev [names_in $names] {
+        incr number
+        test limits-20.$number "$kit $dev: a device of $wmin by $lmin passes, 5 nm less or half a step more fails" -body {
+            list [call_device $kit -dev $dev -w $wmin -l $lmin] [call_device $kit -dev $dev -w [plus $wmin -5] -l $lmin] \
+                [call_device $kit -dev $dev -w $wmin -l [plus $lmin [expr {$step / 2.0}]]]
+        } -match glob -result [list accepted "*finger width [plus $wmin -5] um is below $wmin um*" \
+            [expr {$step == 5 ? "*off the kit's 5 nm grid*" : "*length * no multiple of $step nm*"}]]
+    }
+}
+
+# hold each strip of a single resistor to the README's table
+set strips [readme_table $readme {Kit {Resistor call names}}]
+foreach kit {sky130 sg13g2} {
+    test limits-21.$kit "$kit: the strip table holds every resistor call name once" -body {
+        set named {}
+        foreach row $strips {
+            if {[kit_name [lindex $row 0]] eq $kit} {
+                lappend named {*}[names_in [lindex $row 1]]
+            }
+        }
+        lah::kit $kit
+        set known [lsort [dict keys [dict filter $lah::devices script {name device} {
+            expr {[dict get $device class] eq "res"}
+        }]]]
+        list [expr {[lsort $named] eq $known}] [llength $known]
+    } -result {1 3}
+}
+set number 0
+foreach row $strips {
+    lassign $row kit names widths shortest longest step
+    set kit [kit_name $kit]
+    foreach dev [names_in $names] {
+        foreach w [regexp -all -inline {[0-9.]+} $widths] {
+            incr number
+            test limits-22.$number "$kit $dev at $w um: strips of $shortest to $longest um pass, one step past fails" -body {
+                list [call_device $kit -dev $dev -w $w -l $shortest] [call_device $kit -dev $dev -w $w -l $longest] \
+                    [call_device $kit -dev $dev -w $w -l [plus $shortest -$step]] \
+                    [call_device $kit -dev $dev -w $w -l [plus $longest $step]]
+            } -match glob -result [list accepted accepted "*-l [plus $shortest -$step] um lies outside $shortest to $longest um*" \
+                "*-l [plus $longest $step] um lies outside $shortest to $longest um*"]
+
+            test limits-23.$number "$kit $dev at $w um: a strip half a step off is refused" -body {
+                call_device $kit -dev $dev -w $w -l [plus $shortest [expr {$step * 1.5}]]
+            } -match glob -result [expr {$step == 5 ? "*off the kit's 5 nm grid*" : "*-l * no multiple of $step nm*"}]
+        }
+        test limits-24.$number "$kit $dev: a width that the table lacks is refused" -body {
+            call_device $kit -dev $dev -w [plus [lindex [regexp -all -inline {[0-9.]+} $widths] 0] 10] -l 5
+        } -match glob -result "*-w * um is not a width of * that the kit table holds*"
+    }
+}
+
+test limits-25.1 {a strip table with a short row fails} -body {
+    readme_table [makeFile "| Kit | Resistor call names | Widths |\n|---|---|---|\n| SKY130 | rppd |\n" strips.md] {Kit {Resistor call names}}
+} -returnCodes error -match glob -result {*a row has 2 cells, not 3*}
+
 # keep every drawn call within the limits, and each draw repeatable
 set drawer [file join $here draw_calls.tcl]
 foreach kit {sky130 sg13g2} {
