@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,18 @@ This table holds every failing case found in the plan, its severity, the fix and
      - Each transient bench carries one d_cosim decoder. The select check fails a run whose decoder loaded no model, and sign-off's log patterns do too.
      - ``tests/decoder_spice.test`` (a missing model file fails); the crash has no test
      - open
+   * - D1
+     - A dummy-less row ran its source tracks and the ring one whole finger pitch past its outer fingers. A single finger of 100 by 100 um on SKY130 then stood about 50 um from every tap, and Magic's full DRC failed it on LU.2 (n-diffusion more than 15 um from a p-tap). Pairs and mirrors without dummies and with long fingers had the same fault, and no edge cell built one.
+     - high
+     - A row without dummies ends its tracks, its metal 3 joins and its ring just past its outer terminals, one metal 2 space and half a via2 landing away.
+     - device edge cell ``dmax_nmos`` (100 by 100 um, no dummies) in ``signoff run`` of ``prims_sky130`` and ``prims_sg13g2`` (DRC, LVS, extraction); the pair edge cells without dummies (``min_sg13_lv_nmos``, ``min_pfet_01v8``) in the same runs
+     - fixed
+   * - D2
+     - On SKY130 Magic's full DRC flags every resistor strip of 0.5 um that the kit's generator draws (P+ poly.1a, "resistor width < 0.35um"), at every width tried and for ``res_xhigh_po`` and ``res_high_po`` alike, while 0.51 um passes. The resistor table starts at 0.5 um, so ``lah::resarray`` with the smallest value at a width, and a device strip of 0.5 um, would have built a cell that fails DRC.
+     - medium
+     - Strips on SKY130 are at least 0.51 um (kit rule ``res_lmin``). A shorter strip is refused with the reason, and a value below the strip of 0.51 um is refused as below the smallest drawable unit (101.65 Ohm for ``res_high_po`` at 5.73 um).
+     - ``tests/device.test`` device-3.1 (0.5 um refused, 0.51 um accepted); ``tests/limits.test`` limits-22 (each width's shortest strip from the README's table accepted, one step shorter refused); device edge cell ``dmin_res`` (0.35 by 0.51 um) in ``signoff run`` of ``prims_sky130``
+     - fixed
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 
