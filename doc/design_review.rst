@@ -303,7 +303,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - ``tests/decoder_spice.test`` (a missing model file fails); the crash has no test
      - open
    * - D1
-     - A dummy-less row ran its source tracks and the ring one whole finger pitch past its outer fingers. A single finger of 100 by 100 um on SKY130 then stood about 50 um from every tap, and Magic's full DRC failed it on LU.2 (n-diffusion more than 15 um from a p-tap). Pairs and mirrors without dummies and with long fingers had the same fault, and no edge cell built one.
+     - A dummy-less row ran its source tracks and the ring one whole finger pitch past its outer fingers. A single finger of 100 by 100 um on SKY130 then stood about 50 um from every tap, and Magic's full DRC failed it on LU.2 (n-diffusion more than 15 um from a p-tap). Pairs and mirrors without dummies share that code, so a long finger there would fail alike. No pair or mirror was built to show it, and no edge cell built one.
      - high
      - A row without dummies ends its tracks, its metal 3 joins and its ring just past its outer terminals, one metal 2 space and half a via2 landing away.
      - device edge cell ``dmax_nmos`` (100 by 100 um, no dummies) in ``signoff run`` of ``prims_sky130`` and ``prims_sg13g2`` (DRC, LVS, extraction); the pair edge cells without dummies (``min_sg13_lv_nmos``, ``min_pfet_01v8``) in the same runs
