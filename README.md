@@ -2,7 +2,7 @@
 
 lahprims is a Tcl library of matched analog primitives. You describe a matched structure once, as a short call list, and the library draws it on SKY130 and on IHP SG13G2 with the same placement, the same routing and the same matching rules. Each primitive comes with its SPICE schematic, written from the call and not from the layout, so that LVS compares two independent views.
 
-The primitives are the matched pair, the current mirror and the tapped resistor string, each in its guard ring, and the binary-weighted capacitor array. The example call list builds the input pair of a PMOS differential stage, a 1:4 NMOS mirror, the feedback string of a programmable-gain amplifier with 3 dB steps and a 6-bit capacitor array:
+The primitives are the matched pair, the current mirror and the tapped resistor string, each in its guard ring, and the binary-weighted capacitor array. Single devices (switches, bias devices, a nulling resistor, a Miller capacitor) are drawn alone with the same rules. The example call list builds the input pair of a PMOS differential stage, a 1:4 NMOS mirror, the feedback string of a programmable-gain amplifier with 3 dB steps and a 6-bit capacitor array:
 
 ```tcl
 lah::pair in -dev sg13_lv_pmos -w 4 -l 0.5 -nf 8 -pattern ABBA -dummies 2
@@ -13,6 +13,8 @@ lah::resarray fb -dev rppd -unit 2k -taps {1 1.41 2 2.82 4 5.62 8}
 lah::guard fb -ring ptap
 lah::caparray cdac -dev cap_cmim -bits 6 -centroid -dummyring 1
 ```
+
+It also builds four single devices of the VGA (a gain switch, the second-stage NMOS, Rz and Cc) at the sizes of the VGA's sizing script, which it reads from `build/KIT/vga.params.tcl` through `lah::params vga`. `make example` runs the sizing script first where that file is missing or older than its sources.
 
 ## Set-up and use
 
