@@ -270,7 +270,7 @@ test caparray-4.5 {the record file starts with the kit, the grid and the call} -
     lrange [split [lah::read_file $path] \n] 1 end
 } -cleanup {
     lah::reset
-} -result {{kit sky130} {grid 5} {call lah::caparray c -dev cap_cmim -bits 1 -dummyring 0} {primitive c caparray} {device sky130_fd_pr__cap_mim_m3_1 cap} {unit 4000 4000} {dummyring 0} {centroid 0} {top top} {bit b0 1} {bit bt 1} {plan T 0} {}}
+} -result {{kit sky130} {grid 5} {call lah::caparray c -dev cap_cmim -bits 1 -dummyring 0} {primitive c caparray} {device sky130_fd_pr__cap_mim_m3_1 cap} {unit 4000 4000} {dummyring 0} {centroid 0} {top top} {bit b0 1} {bit bt 1} {plan T 0} {ports top b0 bt} {}}
 
 # hold the front end's 6-bit plan to lah::check's centroid rule
 test caparray-5.1 {lah::check's centroid rule passes the 6-bit plan} -body {

@@ -119,14 +119,14 @@ test resarray-2.3 "res_high_po maps to its own model on SKY130 and to rppd on SG
     list [dict get $sky device model] [dict get $sky l] [dict get $ihp device model] [dict get $ihp l]
 } -result {sky130_fd_pr__res_high_po_5p73 550 rppd 1335}
 
-test resarray-2.4 "the smallest drawable unit is accepted" -body {
-    set prim [quiet {string_of sky130 -dev rppd -unit 787.15 -taps {1 2}}]
+test resarray-2.4 "the smallest drawable unit, 0.51 um long on SKY130, is accepted" -body {
+    set prim [quiet {string_of sky130 -dev rppd -unit 801.92 -taps {1 2}}]
     dict get $prim l
-} -result 500
+} -result 510
 
 test resarray-2.5 "a unit just below the smallest drawable value is refused with the reason" -body {
-    quiet {string_of sky130 -dev rppd -unit 787.14 -taps {1 2}}
-} -returnCodes error -result {lah::resarray s: a unit of 787.14 ohm is below the smallest drawable unit of sky130_fd_pr__res_xhigh_po at W 1.41 um, 787.15 ohm at L 0.5 um with its contact heads; the smallest at any width is 208.46 ohm at W 5.73 um}
+    quiet {string_of sky130 -dev rppd -unit 801.91 -taps {1 2}}
+} -returnCodes error -result {lah::resarray s: a unit of 801.91 ohm is below the smallest drawable unit of sky130_fd_pr__res_xhigh_po at W 1.41 um, 801.92 ohm at L 0.51 um with its contact heads; the smallest at any width is 211.98 ohm at W 5.73 um}
 
 test resarray-2.6 "the VGA's 104 ohm unit is refused at the default width on SG13G2" -body {
     quiet {string_of sg13g2 -dev res_high_po -unit 104 -taps $example}
