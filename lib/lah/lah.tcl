@@ -289,7 +289,7 @@ proc lah::guard {name args} {
     set o [options $command {ring "" net "" shield ""} {ring} $args]
     set prim [dict get $prims $name]
     if {[dict get $prim device class] eq "cap"} {
-        error "$command: a capacitor array sits in no well of its own, so no guard ring ties it"
+        error "$command: a capacitor sits in no well of its own, so no guard ring ties it"
     }
     if {[dict exists $prim ring]} {
         error "$command: primitive '$name' has a guard ring already"
@@ -405,7 +405,7 @@ proc lah::ports {name} {
     variable prims
     set prim [dict get $prims $name]
     set result [terminal_nets $prim]
-    if {[dict get $prim type] in {pair mirror}} {
+    if {[dict get $prim type] in {pair mirror} || [dict get $prim device class] in {nmos pmos}} {
         lappend result s
     }
     if {[dict exists $prim ring]} {
@@ -464,7 +464,7 @@ proc lah::check_substrate {} {
             lappend found shield [dict get $ring shield]
         }
         foreach {what net} $found {
-            if {$net eq "s" && $type in {pair mirror}} {
+            if {$net eq "s" && ($type in {pair mirror} || [dict get $prim device class] in {nmos pmos})} {
                 set key "s of $name"
                 lappend ties "$type $name's $what on its own source s"
             } else {
@@ -492,6 +492,21 @@ proc lah::check_substrate {} {
     }
 }
 
+# read a block's sizing parameters from the build folder of the selected kit
+proc lah::params {block} {
+    variable kit
+    variable folder_of_build
+    need_kit lah::params
+    if {![info exists folder_of_build]} {
+        error "lah::params: a call list reads parameters only while lah::build runs it"
+    }
+    set path [file join $folder_of_build $kit $block.params.tcl]
+    if {![file readable $path]} {
+        error "lah::params: no parameters file $path; run the sizing script first (make $block-$kit)"
+    }
+    return [read_params $path]
+}
+
 # run a call list on the selected kit and write every cell
 proc lah::build {calls folder} {
     variable kit
@@ -502,6 +517,7 @@ proc lah::build {calls folder} {
     reset
 
     # run the whole list before anything is written
+    variable folder_of_build [file normalize $folder]
     if {![file readable $calls]} {
         error "lah::build: cannot read call list $calls"
     }
@@ -556,5 +572,6 @@ proc lah::build {calls folder} {
 }
 
 source [file join $lah::home resarray.tcl]
+source [file join $lah::home device.tcl]
 source [file join $lah::home record.tcl]
 source [file join $lah::home check.tcl]

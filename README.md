@@ -2,7 +2,7 @@
 
 lahprims is a Tcl library of matched analog primitives. You describe a matched structure once, as a short call list, and the library draws it on SKY130 and on IHP SG13G2 with the same placement, the same routing and the same matching rules. Each primitive comes with its SPICE schematic, written from the call and not from the layout, so that LVS compares two independent views.
 
-The primitives are the matched pair, the current mirror and the tapped resistor string, each in its guard ring, and the binary-weighted capacitor array. The example call list builds the input pair of a PMOS differential stage, a 1:4 NMOS mirror, the feedback string of a programmable-gain amplifier with 3 dB steps and a 6-bit capacitor array:
+The primitives are the matched pair, the current mirror and the tapped resistor string, each in its guard ring, and the binary-weighted capacitor array. Single devices (switches, bias devices, a nulling resistor, a Miller capacitor) are drawn alone with the same rules. The example call list builds the input pair of a PMOS differential stage, a 1:4 NMOS mirror, the feedback string of a programmable-gain amplifier with 3 dB steps and a 6-bit capacitor array:
 
 ```tcl
 lah::pair in -dev sg13_lv_pmos -w 4 -l 0.5 -nf 8 -pattern ABBA -dummies 2
@@ -13,6 +13,8 @@ lah::resarray fb -dev rppd -unit 2k -taps {1 1.41 2 2.82 4 5.62 8}
 lah::guard fb -ring ptap
 lah::caparray cdac -dev cap_cmim -bits 6 -centroid -dummyring 1
 ```
+
+It also builds four single devices of the VGA (a gain switch, the second-stage NMOS, Rz and Cc) at the sizes of the VGA's sizing script, which it reads from `build/KIT/vga.params.tcl` through `lah::params vga`. `make example` runs the sizing script first where that file is missing or older than its sources.
 
 ## Set-up and use
 
@@ -192,7 +194,7 @@ On SKY130 W is the width's tag, such as `1p41`, because the kit has one model fo
 
 The unit counts come from the gains. The first tap takes the count nearest its gain, and every other tap the count nearest its gain relative to the first tap's realised gain, because a gain error that every code shares is no step error. The step error of tap K is its realised step from tap K - 1 in dB against the step that the gains ask for. The call takes the smallest N, from 2 up, whose worst step error is within `-bound`, and prints each tap's count, realised gain, gain error and step error. The example's gains give N = 97 with taps of 49, 41, 33, 26, 20, 15 and 11 units and a worst step error of 0.097 dB. Exact 3 dB steps give the same string with 0.113 dB.
 
-The unit's length comes from the kit's resistor table, `characterisation/KIT/resistors.tcl`. It holds each device's resistance against its length at every width, heads included, from ngspice runs of the kit's models at tt and 27 C (on SKY130 the combined models, which sign-off simulates). `make resistors` writes it again. The call interpolates the length for the asked resistance, snaps it to the kit's step and prints the value it realises. A 2 kOhm unit is 1.32 um of `res_xhigh_po` at 1.41 um on SKY130 (1998.4 Ohm) and 7.51 um of `rppd` at 1 um on SG13G2 (1999.4 Ohm). A unit below the shortest unit at its width is refused with that unit's value and the smallest value at any width. For example, 104 Ohm of `res_high_po` needs `-w 5.73` on SKY130, where the shortest unit is 101.08 Ohm.
+The unit's length comes from the kit's resistor table, `characterisation/KIT/resistors.tcl`. It holds each device's resistance against its length at every width, heads included, from ngspice runs of the kit's models at tt and 27 C (on SKY130 the combined models, which sign-off simulates). `make resistors` writes it again. The call interpolates the length for the asked resistance, snaps it to the kit's step and prints the value it realises. A 2 kOhm unit is 1.32 um of `res_xhigh_po` at 1.41 um on SKY130 (1998.4 Ohm) and 7.51 um of `rppd` at 1 um on SG13G2 (1999.4 Ohm). A unit below the shortest unit at its width is refused with that unit's value and the smallest value at any width. For example, 104 Ohm of `res_high_po` needs `-w 5.73` on SKY130, where the shortest unit is 101.65 Ohm. On SKY130 no unit is shorter than 0.51 um, because Magic's full DRC flags every 0.5 um strip of the kit's generator (P+ poly.1a).
 
 | Port | Description |
 |---|---|
@@ -255,6 +257,55 @@ SKY130 draws each unit with Magic's `sky130_fd_pr__cap_mim_m3_1` generator and S
 | a dummy's via from top plate to stub | via3 | TopVia1 |
 
 In the schematic the devices are `XNAME_b0` to `XNAME_b{B-1}`, each with `m` equal to its units, and `XNAME_bt`, with the top plate first. The dummies are not in the schematic, because LVS drops them as shorted devices.
+
+### lah::device NAME -dev D ...
+
+Builds one unmatched device in a cell of its own: a transistor, a resistor or a MIM capacitor. The device name decides the kind, and each kind takes its own options. A transistor or a resistor needs a guard ring, as the primitives do, and a capacitor takes none.
+
+| Kind | Call | Builds |
+|---|---|---|
+| transistor | `lah::device NAME -dev D -w W -l L [-nf N] [-dummies K]` | N fingers of W by L joined in parallel, with K dummy fingers at each row end |
+| resistor | `lah::device NAME -dev D -unit R [-w W] [-dummies K]` | a resistor of value R, as one strip or as K equal strips in series where one strip cannot reach R |
+| resistor | `lah::device NAME -dev D -w W -l L [-dummies K]` | one strip of W by L |
+| capacitor | `lah::device NAME -dev D -w W -l L [-count K]` | K MIM units of W by L in parallel |
+
+| Device option | Meaning | Refused when |
+|---|---|---|
+| `-dev` | a call name of the transistor, resistor or capacitor tables | unknown on the selected kit |
+| `-w` | the finger width of a transistor, the strip width of a resistor, the unit width of a capacitor, um | as `-w` of a pair, of a resistor string or of a capacitor array |
+| `-l` | the channel length, the strip length or the unit length, um | as `-l` of a pair or of a capacitor array, outside the strip lengths of the table below, or given with `-unit` |
+| `-nf` | fingers, 1 by default | not a whole number from 1 to 256 |
+| `-dummies` | dummy fingers or strips at each end, 0 by default | not a whole number from 0 to 16 |
+| `-unit` | the resistor's value in ohms, with an optional `k` or `meg` | as `-unit` of a resistor string, or more than 256 strips |
+| `-count` | capacitor units, 1 by default | not a whole number from 1 to 256 |
+
+An option of another kind, such as `-nf` on a resistor, is refused with the options that the device's kind takes. A transistor takes the finger sizes of the pair's table. A resistor takes the widths of the kit's resistor table, and a strip's length must lie within the table and on the kit's step.
+
+| Kit | Resistor call names | Widths, um | Shortest L, um | Longest L, um | Step of L, nm |
+|---|---|---|---|---|---|
+| SKY130 | `rppd`, `res_xhigh_po`, `res_high_po` | 0.35, 0.69, 1.41, 2.85, 5.73 | 0.51 | 50 | 10 |
+| SG13G2 | `rppd`, `res_xhigh_po`, `res_high_po` | 0.5, 1, 2, 4, 8 | 0.5 | 50 | 5 |
+
+With `-unit` the call takes the length from the table as `lah::resarray` does. A value above the longest strip at the width is split into the fewest equal strips that reach it, so 1 MOhm of `rppd` is 14 strips of 48.32 um at 1.41 um on SKY130. A capacitor's unit sides follow the capacitor array's rules (2.4 to 30 um), and the K units stand in the rows and columns nearest a square that hold them exactly.
+
+The call prints what it realises. A resistor's value comes from the kit's resistor table. A capacitor's value comes from the kit's MIM model at tt, 2 fF/um2 over each side grown by 0.15 um on SKY130, and 1.5 fF/um2 with 0.04 fF/um of perimeter on SG13G2. The example builds the VGA's Rz and Cc at the sizes of the VGA's sizing script.
+
+| Kit | Device | Size | Printed value |
+|---|---|---|---|
+| SKY130 | `rz` | 1.41 by 6.87 um of `res_high_po` | 1860.1 ohm |
+| SKY130 | `cc` | 5 units of 10 by 10 um | 1.03 pF |
+| SG13G2 | `rz` | 1 by 7.14 um of `rppd` | 1904.4 ohm |
+| SG13G2 | `cc` | 10 units of 8.17 by 8.17 um | 1.014 pF |
+
+`tests/device.test` compares these values with an ngspice run of each device's schematic at tt.
+
+| Kind | Ports |
+|---|---|
+| transistor | `d`, `g`, `s`, the ring net (the body) and the shield net, where given |
+| resistor | `p`, `n` and the ring net (the body) |
+| capacitor | `top` (the top plate) and `bottom` |
+
+In the schematic a transistor is `XNAME` with `m` equal to N, a resistor is `XNAME_1` to `XNAME_K` from `p` to `n`, and a capacitor is `XNAME` with `m` equal to K. A transistor is drawn as a row of fingers with its gate track above the row and its drain and source tracks below, a resistor as a string and a capacitor as an array without dummies. The edge call lists `tests/cases/device_edges_sky130.tcl` and `tests/cases/device_edges_sg13g2.tcl` build each kind at the smallest and largest sizes that the library accepts, and `make edges` builds them.
 
 ### lah::guard NAME -ring ntap|ptap [-net NET] [-shield NET]
 
