@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -302,6 +302,18 @@ This table holds every failing case found in the plan, its severity, the fix and
      - Each transient bench carries one d_cosim decoder. The select check fails a run whose decoder loaded no model, and sign-off's log patterns do too.
      - ``tests/decoder_spice.test`` (a missing model file fails); the crash has no test
      - open
+   * - Q1
+     - ``make check`` passes array ``cdac`` with the via under the pin of ``b3`` deleted, so that the pin is cut off from its net, where a second label ``b3`` sits on the spine of ``b3``. The check traces each net from every label and holds only the nets of the units to one piece. ``signoff run --only drc,lvs,pex`` on the same copy fails LVS on both kits (the port ``b3`` is open). A built array carries one label per net, on its pin, so only a damaged or changed layout can show this.
+     - medium
+     - The ``pin`` rule of ``lah::check`` is to hold each pin to the net of the units it names and to fail a net labelled more than once. It is not built yet.
+     - ``tests/caparray_check.test`` (caparray_check-sky130-8.6 and caparray_check-sg13g2-8.6, which fail until that rule exists); a cut pin without the second label fails today (8.4 on both kits)
+     - open
+   * - Q2
+     - ``tests/caparray.test`` caparray-4.5 failed from commit ``c1c5e20`` on, because the call record gained its ``ports`` line and the test still expected the record without it.
+     - low
+     - The test expects the ``ports`` line.
+     - ``tests/caparray.test`` (caparray-4.5)
+     - mended
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 

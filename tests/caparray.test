@@ -270,7 +270,7 @@ test caparray-4.5 {the record file starts with the kit, the grid and the call} -
     lrange [split [lah::read_file $path] \n] 1 end
 } -cleanup {
     lah::reset
-} -result {{kit sky130} {grid 5} {call lah::caparray c -dev cap_cmim -bits 1 -dummyring 0} {primitive c caparray} {device sky130_fd_pr__cap_mim_m3_1 cap} {unit 4000 4000} {dummyring 0} {centroid 0} {top top} {bit b0 1} {bit bt 1} {plan T 0} {}}
+} -result {{kit sky130} {grid 5} {call lah::caparray c -dev cap_cmim -bits 1 -dummyring 0} {primitive c caparray} {device sky130_fd_pr__cap_mim_m3_1 cap} {unit 4000 4000} {dummyring 0} {centroid 0} {top top} {bit b0 1} {bit bt 1} {plan T 0} {ports top b0 bt} {}}
 
 # hold the front end's 6-bit plan to lah::check's centroid rule
 test caparray-5.1 {lah::check's centroid rule passes the 6-bit plan} -body {
@@ -278,6 +278,126 @@ test caparray-5.1 {lah::check's centroid rule passes the 6-bit plan} -body {
     set path [makeFile [join [lmap row $rows {join $row}] \n] array6_plan.txt $scratch]
     list [catch {exec $env(PYTHON_EXE) [file join $here array_centroid.py] $path 2>@1} output] $output
 } -result {0 {}}
+
+# the abstracts that the probes of both kits record for a unit of 4 um
+set abstracts {
+    sky130 {cap {-2730 -2000 1270 2000} bottom {-2930 -2200 2930 2200} top {-2535 -1805 1075 1805} ext {-2930 -2200 2930 2200}}
+    sg13g2 {cap {0 0 4000 4000} bottom {-600 -600 4600 4600} top {110 110 3890 3890} ext {-600 -600 4600 4600}}
+}
+
+# place an accepted call, with a plan of its own where one is given
+proc placed {kit plan args} {
+    lah::kit $kit
+    try {
+        lah::caparray c -dev cap_cmim {*}$args
+        if {[llength $plan]} {
+            dict set lah::prims c plan $plan
+        }
+        return [lah::place_caparray c [dict get $::abstracts $kit]]
+    } finally {
+        lah::reset
+    }
+}
+
+# list what breaks the pin conventions in a placed array
+proc pin_problems {placement} {
+    set table [lah::cap_table]
+    set pitch [dict get $lah::rules m2_pitch]
+    set problems {}
+
+    # find the highest shape that is no pin
+    set highest {}
+    foreach rect [dict get $placement rects] {
+        if {[lindex $rect 0] ne "pin"} {
+            lappend highest [lindex $rect 4]
+        }
+    }
+    foreach via [dict get $placement vias] {
+        lassign $via kind cx cy
+        lappend highest [expr {$cy + [lindex [dict get $table vias $kind] 1] / 2}]
+    }
+    set highest [tcl::mathfunc::max {*}$highest]
+
+    set ends [lsort -unique [lmap pin [dict get $placement pins] {lindex $pin 5}]]
+    if {[llength $ends] != 1 || $ends <= $highest} {
+        lappend problems "pins end at $ends, other shapes at $highest"
+    }
+    foreach pin [dict get $placement pins] {
+        lassign $pin net side x0 y0 x1 y1
+        if {$side ne "top"} {
+            lappend problems "$net on the $side side"
+        }
+        if {($x0 + $x1) % (2 * $pitch)} {
+            lappend problems "$net centred off the $pitch nm pitch"
+        }
+        if {[list pin $x0 $y0 $x1 $y1] ni [dict get $placement rects]} {
+            lappend problems "$net has no pin metal"
+        }
+    }
+    set labels [lmap pin [dict get $placement pins] {list pin {*}[lrange $pin 2 5] [lindex $pin 0]}]
+    if {$labels ne [dict get $placement labels]} {
+        lappend problems "labels [dict get $placement labels]"
+    }
+    return $problems
+}
+
+# take the shapes of each pin's stack above the top row, from the pin's corner
+proc stacks {kit placement} {
+    set table [lah::cap_table]
+    set top [lindex [dict get $::abstracts $kit ext] 3]
+    set result {}
+    foreach pin [dict get $placement pins] {
+        lassign $pin net side x0 y0 x1 y1
+        set x [expr {($x0 + $x1) / 2}]
+        set shapes {}
+        foreach rect [dict get $placement rects] {
+            lassign $rect metal rx0 ry0 rx1 ry1
+            if {$rx0 + $rx1 == 2 * $x && $ry1 > $top} {
+                lappend shapes [list $metal [expr {$rx0 - $x0}] [expr {max($ry0, $top) - $y0}] \
+                    [expr {$rx1 - $x0}] [expr {$ry1 - $y0}]]
+            }
+        }
+        foreach via [dict get $placement vias] {
+            lassign $via kind cx cy
+            if {$cx == $x && $cy > $top} {
+                lappend shapes [list $kind [expr {$cx - $x0}] [expr {$cy - $y0}]]
+            }
+        }
+        dict set result $net [lsort $shapes]
+    }
+    return $result
+}
+
+foreach kit {sky130 sg13g2} {
+    test caparray-6.1-$kit "$kit: each port of a 6-bit array has one pin at the top edge, on the pitch" -body {
+        set placement [placed $kit {} -bits 6 -centroid -dummyring 1]
+        list [lmap pin [dict get $placement pins] {lindex $pin 0}] [pin_problems $placement]
+    } -result {{top b0 b1 b2 b3 b4 b5 bt vss} {}}
+
+    test caparray-6.2-$kit "$kit: every bit, bt and vss rise to their pins on stacks of one shape" -body {
+        set shapes [stacks $kit [placed $kit {} -bits 6 -centroid -dummyring 1]]
+        list [llength [lsort -unique [dict values [dict remove $shapes top]]]] [llength [dict get $shapes b0]] \
+            [expr {[dict get $shapes top] ne [dict get $shapes b0]}]
+    } -result [dict get {sky130 {1 3 1} sg13g2 {1 7 1}} $kit]
+
+    # keep a plan of one bit without the terminating unit or dummies, as a
+    # single device of K units in parallel takes it
+    test caparray-6.3-$kit "$kit: a plan of one bit only gets pins for top and that bit" -body {
+        set placement [placed $kit {{0 0 0 0}} -bits 1 -dummyring 0]
+        list [lmap pin [dict get $placement pins] {lindex $pin 0}] [pin_problems $placement] \
+            [llength [dict get $placement units]]
+    } -result {{top b0} {} 4}
+
+    test caparray-6.4-$kit "$kit: a plan of one unit gets pins for top and its bit" -body {
+        set placement [placed $kit {{0}} -bits 1 -dummyring 0]
+        list [lmap pin [dict get $placement pins] {lindex $pin 0}] [pin_problems $placement]
+    } -result {{top b0} {}}
+
+    test caparray-6.5-$kit "$kit: two rows of one bit keep the pins" -body {
+        set placement [placed $kit {{0 0} {0 0}} -bits 1 -dummyring 0 -w 6 -l 3]
+        list [lmap pin [dict get $placement pins] {lindex $pin 0}] [pin_problems $placement]
+    } -result {{top b0} {}}
+}
 
 removeDirectory caparray_scratch_[pid]
 cleanupTests

@@ -187,6 +187,142 @@ foreach kit {sky130 sg13g2} {
     } -match glob -result {1 *FAIL centroid: bare: the unit at * is * where the plan puts *}
 }
 
+# read a built cell's ports and the pins that its record lists
+proc record_pins {kit cell} {
+    set ports {}
+    set pins {}
+    foreach line [split [lah::read_file [file join $::built $kit $cell.lah]] \n] {
+        switch -- [lindex $line 0] {
+            ports {set ports [lrange $line 1 end]}
+            pin {lappend pins [lrange $line 1 end]}
+        }
+    }
+    return [list $ports $pins]
+}
+
+# read a built cell's box, the top of each layer, the boxes of the layers named and its labels
+proc shapes {kit cell args} {
+    set path [file join $::built $kit gds $cell.gds]
+    set result {box {} reach {} shapes {} texts {}}
+    foreach line [split [exec $::env(PYTHON_EXE) [file join $::here cell_shapes.py] $path $cell {*}$args] \n] {
+        switch -- [lindex $line 0] {
+            box {dict set result box [lrange $line 1 end]}
+            reach {dict set result reach [lindex $line 1] [lindex $line 2]}
+            shape {dict lappend result shapes [lrange $line 2 end]}
+            text {dict lappend result texts [lrange $line 1 end]}
+        }
+    }
+    return $result
+}
+
+foreach kit {sky130 sg13g2} {
+    set metal2 [dict get {sky130 69/20 sg13g2 10/0} $kit]
+    set label [dict get {sky130 69/5 sg13g2 10/2} $kit]
+    set pin_layers [dict get {sky130 {69/20 69/16} sg13g2 {10/0 10/2}} $kit]
+    set pitch [dict get {sky130 460 sg13g2 480} $kit]
+    set via2 [dict get {sky130 69/44 sg13g2 29/0} $kit]
+    set via3 [dict get {sky130 70/44 sg13g2 49/0} $kit]
+
+    foreach cell {cdac small bare} {
+        # give every port one metal 2 pin that ends on the top edge, on the pitch
+        test caparray_check-$kit-8.1.$cell "each port of $cell has one metal 2 pin at the top edge on $kit" -body {
+            lassign [record_pins $kit $cell] ports pins
+            set drawn [shapes $kit $cell $metal2]
+            set top [lindex [dict get $drawn box] 3]
+            set problems {}
+            if {[lsort [lmap pin $pins {lindex $pin 0}]] ne [lsort $ports]} {
+                lappend problems "pins [lmap pin $pins {lindex $pin 0}] against ports $ports"
+            }
+            foreach pin $pins {
+                lassign $pin net layer side x0 y0 x1 y1
+                if {$layer ne "m2" || $side ne "top" || $y1 != $top} {
+                    lappend problems "$net is $layer $side to $y1, the top edge is $top"
+                }
+                if {[list $x0 $y0 $x1 $y1] ni [dict get $drawn shapes]} {
+                    lappend problems "$net has no metal 2 shape of its box"
+                }
+                if {($x0 + $x1) % (2 * $pitch)} {
+                    lappend problems "$net is centred off the $pitch nm pitch"
+                }
+            }
+            return $problems
+        } -result {}
+
+        # label each net once, on its pin
+        test caparray_check-$kit-8.2.$cell "each net of $cell is labelled once, on metal 2 over its pin on $kit" -body {
+            lassign [record_pins $kit $cell] ports pins
+            set boxes {}
+            foreach pin $pins {
+                dict set boxes [lindex $pin 0] [lrange $pin 3 6]
+            }
+            set problems {}
+            set seen {}
+            foreach text [dict get [shapes $kit $cell] texts] {
+                lassign $text layer net x y
+                lappend seen $net
+                if {$layer ne $label || ![dict exists $boxes $net]} {
+                    lappend problems "$net labelled on $layer"
+                    continue
+                }
+                lassign [dict get $boxes $net] x0 y0 x1 y1
+                if {$x < $x0 || $x > $x1 || $y < $y0 || $y > $y1} {
+                    lappend problems "$net labelled off its pin at $x $y"
+                }
+            }
+            if {[lsort $seen] ne [lsort $ports]} {
+                lappend problems "labels [lsort $seen] against ports [lsort $ports]"
+            }
+            return $problems
+        } -result {}
+
+        # keep every other shape below the pins' ends
+        test caparray_check-$kit-8.3.$cell "nothing but the pins of $cell reaches its top edge on $kit" -body {
+            lassign [record_pins $kit $cell] ports pins
+            set drawn [shapes $kit $cell $metal2]
+            set top [lindex [dict get $drawn box] 3]
+            set problems {}
+            dict for {layer reach} [dict get $drawn reach] {
+                if {$reach >= $top && $layer ni $pin_layers} {
+                    lappend problems "$layer reaches $reach"
+                }
+            }
+            set ends [lmap shape [dict get $drawn shapes] {
+                if {[lindex $shape 3] != $top} continue
+                set shape
+            }]
+            if {[llength $ends] != [llength $pins]} {
+                lappend problems "[llength $ends] metal 2 shapes end on the edge for [llength $pins] pins"
+            }
+            return $problems
+        } -result {}
+    }
+
+    # trace each net from its pin only: a pin without its via leaves its net unlabelled
+    test caparray_check-$kit-8.4 "cdac with the via under the pin of b3 deleted fails on $kit" -body {
+        set folder [case $kit cdac pin_via]
+        set pin [lsearch -inline -index 0 [lindex [record_pins $kit cdac] 1] b3]
+        damage $folder $kit cdac window {*}[lrange $pin 3 6] $via2
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL dummy: cdac: a unit at * has its top plate on top and its bottom plate on ?*FAIL finger: cdac: bit b3 has 0 units; the call asked for 8*}
+
+    # cut the pin of b3 off and label b3 again on its spine, which joins them by name only
+    test caparray_check-$kit-8.6 "cdac with the pin of b3 cut off and b3 labelled on its spine fails on $kit" -body {
+        set folder [case $kit cdac pin_stray]
+        set pin [lsearch -inline -index 0 [lindex [record_pins $kit cdac] 1] b3]
+        lassign [lrange $pin 3 6] x0 y0 x1 y1
+        damage $folder $kit cdac window $x0 $y0 $x1 $y1 $via2
+        damage $folder $kit cdac label b3 [dict get {sky130 70/5 sg13g2 67/2} $kit] [expr {($x0 + $x1) / 2}] [expr {$y0 - 2000}]
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL*}
+
+    test caparray_check-$kit-8.5 "cdac with the stack of top cut at its via3 fails on $kit" -body {
+        set folder [case $kit cdac top_stack]
+        set pin [lsearch -inline -index 0 [lindex [record_pins $kit cdac] 1] top]
+        damage $folder $kit cdac window {*}[lrange $pin 3 6] $via3
+        check $folder $kit cdac
+    } -match glob -result {1 *FAIL dummy: cdac: a unit at * has its top plate on ? and its bottom plate on b*}
+}
+
 # fail on records that cannot be read
 test caparray_check-5.1 {a plan row one cell short fails to read} -body {
     set folder [case sg13g2 bare ragged]

@@ -33,6 +33,10 @@
 #                               cut LAYER in a band across unit INDEX NM
 #                               below its shape of layer CAP, and label the
 #                               part above NET on layer LABEL (- for none)
+#   window X0 Y0 X1 Y1 LAYER ...
+#                               delete each LAYER inside the box, given in
+#                               nanometres
+#   label NET LAYER X Y         add a label NET on LAYER at the point
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
 # Layers are given as L/D.
 import sys
@@ -238,6 +242,18 @@ def sever(layout, top, index, cap, nanometres, layer, net, label):
         top.shapes(layer_of(layout, label)).insert(db.Text(net, db.Trans(middle.x, middle.y)))
 
 
+def window(layout, top, x0, y0, x1, y1, *layers):
+    box = db.Box(int(x0), int(y0), int(x1), int(y1))
+    for text in layers:
+        if (db.Region(top.shapes(layer_of(layout, text))) & db.Region(box)).is_empty():
+            raise SystemExit(f"damage: layer {text} has no shape in the window")
+    cut(layout, top, box, layers)
+
+
+def label(layout, top, net, layer, x, y):
+    top.shapes(layer_of(layout, layer)).insert(db.Text(net, db.Trans(int(x), int(y))))
+
+
 def unlabel(layout, top, net):
     top.flatten(-1, True)
     found = 0
@@ -254,7 +270,8 @@ def unlabel(layout, top, net):
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
               "corner": corner, "cover": cover, "strip": strip, "stub": stub,
               "unit": unit, "between": between, "trim": trim, "unlabel": unlabel,
-              "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever}
+              "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever,
+              "window": window, "label": label}
 
 
 def main(arguments):

@@ -212,6 +212,8 @@ proc lah::record_caparray {name} {
 # channel below its row, and the tracks end on one spine per net at the
 # left. Each active top plate rises by one via to a bar over its row, and
 # the bars meet at the right. A dummy's top plate drops onto its own stub.
+# Every spine and the right bar rise above the top row to a stack of vias
+# down to a metal 2 pin, which runs up to the cell's top edge.
 proc lah::place_caparray {name unit} {
     variable prims
     set prim [dict get $prims $name]
@@ -307,34 +309,45 @@ proc lah::place_caparray {name unit} {
         }
     }
 
-    # run each track left to its net's spine
+    # raise every pin stack to one height above the top row, clear of its shapes
+    set stacks [dict get $table stacks]
+    set widest $up_width
+    foreach stack [dict values $stacks] {
+        foreach pad [dict get $stack pads] {
+            set widest [expr {max($widest, [lindex $pad 1])}]
+        }
+    }
+    set stack_y [expr {$ey1 + $pin_space + $widest / 2}]
+    set edge [expr {$stack_y + $widest / 2 + $pin_reach}]
+
+    # run each track left to its net's spine, each spine on a metal 2 track
+    set m2_pitch [dict get $lah::rules m2_pitch]
+    set first [expr {($ex0 - $stub_space - $stub_width / 2) / $m2_pitch * $m2_pitch}]
+    set spine_pitch [snap_up [expr {$stub_width + $stub_space}] $m2_pitch]
     set spine_nets [lmap net $order {
         if {![dict exists $tracks $net]} continue
         set net
     }]
-    set labels {}
+    set pins {}
     set index 0
     foreach net $spine_nets {
-        set spine_x [expr {$ex0 - $stub_space - $stub_width / 2 - $index * ($stub_width + $stub_space)}]
+        set spine_x [expr {$first - $index * $spine_pitch}]
         set low {}
-        set high {}
         foreach wire [dict get $tracks $net] {
             lassign $wire right y0 y1
             lappend rects [list track [expr {$spine_x - $stub_width / 2}] $y0 \
                 [expr {$right + $stub_width / 2}] $y1]
             lappend vias [list track $spine_x [expr {($y0 + $y1) / 2}]]
             lappend low $y0
-            lappend high $y1
         }
-        set y0 [tcl::mathfunc::min {*}$low]
-        set y1 [expr {max([tcl::mathfunc::max {*}$high], $y0 + $spine_length)}]
-        lappend rects [list stub [expr {$spine_x - $stub_width / 2}] $y0 [expr {$spine_x + $stub_width / 2}] $y1]
-        lappend labels [list stub $spine_x [expr {$y1 - $stub_width / 2}] $net]
+        lappend rects [list stub [expr {$spine_x - $stub_width / 2}] [tcl::mathfunc::min {*}$low] \
+            [expr {$spine_x + $stub_width / 2}] [expr {$stack_y + $stub_width / 2}]]
+        dict set pins $net [pin_stack [dict get $stacks stub] $spine_x $stack_y $edge $pin_width]
         incr index
     }
 
-    # join the top plate bars by one bar at the right
-    set join_x [expr {($columns - 1) * $pitch_x + $ex1 + $up_width / 2}]
+    # join the top plate bars by one bar at the right, which rises to its stack
+    set join_x [snap_up [expr {($columns - 1) * $pitch_x + $ex1 + $up_width / 2}] $m2_pitch]
     set half [expr {$up_width / 2}]
     set ys {}
     dict for {row xs} $bars {
@@ -343,13 +356,40 @@ proc lah::place_caparray {name unit} {
             [expr {$join_x + $half}] [expr {$y + $half}]]
         lappend ys $y
     }
-    set top_y [tcl::mathfunc::max {*}$ys]
     lappend rects [list up [expr {$join_x - $half}] [expr {[tcl::mathfunc::min {*}$ys] - $half}] \
-        [expr {$join_x + $half}] [expr {$top_y + $half}]]
-    lappend labels [list up $join_x $top_y top]
+        [expr {$join_x + $half}] [expr {$stack_y + $half}]]
+    dict set pins top [pin_stack [dict get $stacks up] $join_x $stack_y $edge $pin_width]
+
+    # draw each stack and its pin, in the order of the ports
+    set labels {}
+    set listed {}
+    foreach net [concat top [lmap cell [concat $bits T D] {cell_net $cell}]] {
+        if {![dict exists $pins $net]} {
+            continue
+        }
+        lassign [dict get $pins $net] stack_rects stack_vias pin
+        lappend rects {*}$stack_rects
+        lappend vias {*}$stack_vias
+        lappend labels [list pin {*}$pin $net]
+        lappend listed [list $net top {*}$pin]
+    }
 
     return [dict create name $name pitch [list $pitch_x $pitch_y] units $units rects $rects \
-        vias $vias labels $labels]
+        vias $vias labels $labels pins $listed]
+}
+
+# give the pads, vias and metal 2 pin of one stack from a net's metal down to
+# a pin that runs up to the cell's edge
+proc lah::pin_stack {stack x y edge width} {
+    set rects [lmap pad [dict get $stack pads] {
+        lassign $pad metal size
+        list $metal {*}[square $x $y $size]
+    }]
+    set vias [lmap kind [dict get $stack vias] {list $kind $x $y}]
+    set half [expr {$width / 2}]
+    set pin [list [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] $edge]
+    lappend rects [list pin {*}$pin]
+    return [list $rects $vias $pin]
 }
 
 # pass the capacitor array's layers, labels and connections to lah::check

@@ -206,10 +206,10 @@ proc lah::magic::draw_cap {plan unit folder} {
         paint_rect $type [lah::square $cx $cy $size]
     }
 
-    # label every port on its metal
+    # label every port over its whole pin
     foreach item [dict get $plan labels] {
-        lassign $item metal x y text
-        box [expr {$x - 50}] [expr {$y - 50}] [expr {$x + 50}] [expr {$y + 50}]
+        lassign $item metal x0 y0 x1 y1 text
+        box $x0 $y0 $x1 $y1
         ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $metals $metal]
         ::magic::port make
     }

@@ -195,9 +195,9 @@ def draw_cap(plan, unit_spec, table, gds):
         half = size // 2
         top.shapes(layout.layer(number, datatype)).insert(pya.Box(cx - half, cy - half, cx + half, cy + half))
 
-    # label every port on its metal's pin layer
-    for metal, x, y, text in plan["labels"]:
+    # label every port over its whole pin, on its metal's pin layer
+    for metal, x0, y0, x1, y1, text in plan["labels"]:
         index = layout.layer(*table["pins"][metal])
-        top.shapes(index).insert(pya.Box(x - 50, y - 50, x + 50, y + 50))
-        top.shapes(index).insert(pya.Text(text, pya.Trans(x, y)))
+        top.shapes(index).insert(pya.Box(x0, y0, x1, y1))
+        top.shapes(index).insert(pya.Text(text, pya.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
     layout.write(gds)

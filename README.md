@@ -244,7 +244,9 @@ D D D D D D D D D D
 
 Without `-centroid` the rows are filled in order from the top left, the terminating unit first and then each bit from bit 0.
 
-SKY130 draws each unit with Magic's `sky130_fd_pr__cap_mim_m3_1` generator and SG13G2 with the `cmim` PCell. All units stand unmirrored on one grid. Each unit's bottom plate drops on a stub of its own metal into the channel below its row and meets a horizontal track of its net through one via. The tracks run left to one vertical spine for each net, which carries the port label. Every unit has the same stub and the same via, so each bit is wired alike. Each active top plate rises through one via to a bar over its row, and one bar at the right joins the row bars and carries the label `top`. A dummy's stub runs to a track of `vss`, and a short piece of top-plate metal drops its top plate onto the same stub.
+SKY130 draws each unit with Magic's `sky130_fd_pr__cap_mim_m3_1` generator and SG13G2 with the `cmim` PCell. All units stand unmirrored on one grid. Each unit's bottom plate drops on a stub of its own metal into the channel below its row and meets a horizontal track of its net through one via. The tracks run left to one vertical spine for each net. Every unit has the same stub and the same via, so each bit is wired alike. Each active top plate rises through one via to a bar over its row, and one bar at the right joins the row bars. A dummy's stub runs to a track of `vss`, and a short piece of top-plate metal drops its top plate onto the same stub.
+
+Every port is a metal 2 pin at the cell's top edge. The spines and the right bar rise above the top row, and a stack of vias at each pin takes its net down to metal 2. The stacks of the bits, `bt` and `vss` have the same shape, and the stack of `top` comes down from the top plate bars. Every pin ends on one line, the cell's top edge, which no other shape reaches, and the centre of each pin lies a whole number of metal 2 tracks from the cell's origin (0.46 um on SKY130, 0.48 um on SG13G2). Each net carries one label, on its pin. A second label elsewhere could let an extractor join a pin that is cut off from its net by name.
 
 | Part | SKY130 | SG13G2 |
 |---|---|---|
@@ -253,6 +255,9 @@ SKY130 draws each unit with Magic's `sky130_fd_pr__cap_mim_m3_1` generator and S
 | top plate | metal 4 | TopMetal1 |
 | top plate bars, and the via to them | metal 5, via4 | TopMetal2, TopVia2 |
 | a dummy's via from top plate to stub | via3 | TopVia1 |
+| pins at the top edge | metal 2 | Metal2 |
+| stack from a spine to its pin | via2 | Via4, Metal4, Via3, Metal3, Via2 |
+| stack from the right bar to the pin of `top` | via4, metal 4, via3, metal 3, via2 | TopVia2, TopMetal1, TopVia1, Metal5, Via4, Metal4, Via3, Metal3, Via2 |
 
 In the schematic the devices are `XNAME_b0` to `XNAME_b{B-1}`, each with `m` equal to its units, and `XNAME_bt`, with the top plate first. The dummies are not in the schematic, because LVS drops them as shorted devices.
 
