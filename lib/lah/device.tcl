@@ -257,7 +257,7 @@ proc lah::place_device {name unit} {
 # rename nets in a plan's labels and pins
 proc lah::rename_nets {plan names} {
     set labels [lmap label [dict get $plan labels] {
-        lset label 3 [string map $names [lindex $label 3]]
+        lset label end [string map $names [lindex $label end]]
     }]
     dict set plan labels $labels
     if {[dict exists $plan pins]} {
