@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -174,7 +174,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A ring on ``s`` carries its own ``s`` label, and ``lah::check`` compared net names only. With the vias from the source tracks to the ring removed, the layout held two nets named ``s`` and the check passed.
      - high
      - The ring's extracted net must be the same net as every finger terminal of that name, and not only carry the name.
-     - ``tests/check.test`` (check-4.5: the vias of a ring on ``s`` removed, on both kits)
+     - ``tests/check.test`` (check-4.5: the vias of a ring on ``s`` removed, on both kits). Since each net carries one label, on its pin, the ring cut off the source tracks is on no named net, and check-4.5 finds it so.
      - mended
    * - K4
      - A tap ring cut at one corner so that its sides still touch at a single point passed, because a merge joins shapes that touch at a corner.
@@ -302,6 +302,18 @@ This table holds every failing case found in the plan, its severity, the fix and
      - Each transient bench carries one d_cosim decoder. The select check fails a run whose decoder loaded no model, and sign-off's log patterns do too.
      - ``tests/decoder_spice.test`` (a missing model file fails); the crash has no test
      - open
+   * - P1
+     - On SKY130 the via1 that takes a ring's net up to its pin had a metal 1 land of 0.32 um on the ring's 0.29 um metal. In the first column over the ring from the left, the land's overhang left a notch narrower than 0.14 um against the metal of the ring's left side. ``long_nmos``, ``long_pmos`` and ``min_sg13_lv_nmos`` had 2 errors of KLayout's m1.2 and 6 to 8 of Magic's met1.2 each.
+     - high
+     - The ring's via takes no metal 1 land, because the ring's metal encloses the via on both kits.
+     - ``signoff run signoff/prims_sky130.toml --only drc,lvs,pex`` after ``make example edges KIT=sky130`` (13 of 13 cells DRC clean); ``make draw SEED=1 COUNT=40`` on both kits (40 of 40 cells DRC, LVS and pex clean each); ``tests/pins.test`` (pins-KIT-1.rings: the ring and shield pins on via1 over their ring's top side)
+     - mended
+   * - P2
+     - The array ``cdac`` has no pins yet, so the ``pin`` rule fails it on both kits and ``make check`` fails. The planted faults ``dropped_dummy`` and ``open_ring`` of both ``prims`` configurations then error, because their command fails on the clean copy too.
+     - medium
+     - The capacitor array's pins, drawn by the array's own placer in another branch.
+     - ``make check`` and ``signoff run --only faults`` on both ``prims`` configurations after the merge; the two faults applied by hand to copies of ``in`` and checked alone are caught (``FAIL dummy: in``, ``FAIL ring: in``) and the clean ``in`` passes on both kits
+     - open, waits for the array's pins
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 

@@ -176,11 +176,12 @@ foreach kit {sky130 sg13g2} {
         check $folder $kit pair
     } -match glob -result {1 *FAIL ring: pair: the guard ring (ntap on vdd) is drawn with p+ implant*}
 
+    # s carries one label, on its pin, so the ring cut off its tracks is on no named net
     test check-$kit-4.5 "a ring on s cut off the source tracks fails on $kit" -body {
         set folder [case $kit ringed untied]
         damage $folder $kit ringed strip inner [lindex [dict get $ring_layers $kit] 0] [dict get $via1 $kit]
         check $folder $kit ringed
-    } -match glob -result {1 *FAIL ring: ringed: the guard ring (ntap on s) is apart from the net s of 4 fingers, * although both are labelled s*}
+    } -match glob -result {1 *FAIL ring: ringed: the guard ring (ntap on s) is on net ?, not on s*}
 
     test check-$kit-4.6 "a short tap stub below a ring passes on $kit" -body {
         set folder [case $kit pair stub]
@@ -265,7 +266,7 @@ test check-6.8 {a check without PYTHON_EXE fails} -setup {
 # keep what each call asked for in its record
 test check-7.1 {the record holds the calls and what they ask for} -body {
     lrange [split [lah::read_file [file join $built sky130 ringed.lah]] \n] 1 end
-} -result {{kit sky130} {grid 5} {call lah::pair ringed -dev pfet_01v8 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 1} {call lah::guard ringed -ring ntap -net s -shield vss} {primitive ringed pair} {device sky130_fd_pr__pfet_01v8 pmos} {finger 1000 500} {dummies 1} {centroid 1} {row ABBA} {role A ga da s 2} {role B gb db s 2} {ring ntap s} {shield ptap vss} {ports da db ga gb s vss} {}}
+} -result {{kit sky130} {grid 5} {call lah::pair ringed -dev pfet_01v8 -w 1 -l 0.5 -nf 2 -pattern ABBA -dummies 1} {call lah::guard ringed -ring ntap -net s -shield vss} {primitive ringed pair} {device sky130_fd_pr__pfet_01v8 pmos} {finger 1000 500} {dummies 1} {centroid 1} {row ABBA} {role A ga da s 2} {role B gb db s 2} {ring ntap s} {shield ptap vss} {ports da db ga gb s vss} {pin ga m2 top 3035 3955 3405 4695} {pin da m2 bottom 3955 -5055 4325 -4315} {pin s m2 bottom 2230 -5055 2370 -4315} {pin gb m2 bottom 3035 -5055 3405 -4315} {pin db m2 top 3955 3955 4325 4695} {pin vss m2 top -1910 3955 -1770 4695} {}}
 
 # hold the bits of a 6-bit capacitor array to the centroid rule
 proc array_case {name} {

@@ -33,6 +33,13 @@
 #                               cut LAYER in a band across unit INDEX NM
 #                               below its shape of layer CAP, and label the
 #                               part above NET on layer LABEL (- for none)
+#   inward NET LABEL METAL NM   cut METAL NM deep from the cell's edge across
+#                               the pin that carries the label NET of layer
+#                               LABEL, so that the pin ends short of the edge
+#   relabel NET FROM TO         move every label NET from layer FROM to TO
+#   stick LAYER SIDE NM         draw LAYER NM past the cell's top or bottom edge
+#   twin NET LABEL DX DY        add a second label NET on layer LABEL, moved
+#                               by DX and DY nanometres from the first
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
 # Layers are given as L/D.
 import sys
@@ -251,10 +258,74 @@ def unlabel(layout, top, net):
         raise SystemExit(f"damage: no label {net} to delete")
 
 
+def outline(layout, top):
+    """Bound every shape of the cell, labels left out."""
+    box = db.Box()
+    for index in layout.layer_indexes():
+        box += db.Region(top.begin_shapes_rec(index)).bbox()
+    return box
+
+
+def labelled(layout, top, net, label):
+    """The points of every label NET of one layer, in a flat cell."""
+    top.flatten(-1, True)
+    points = [shape.text_pos for shape in top.shapes(layer_of(layout, label)).each()
+              if shape.is_text() and shape.text_string == net]
+    if not points:
+        raise SystemExit(f"damage: no label {net} on layer {label}")
+    return points
+
+
+def inward(layout, top, net, label, metal, nanometres):
+    point = labelled(layout, top, net, label)[0]
+    edge = outline(layout, top)
+    pieces = [polygon for polygon in db.Region(top.shapes(layer_of(layout, metal))).merged().each()
+              if polygon.inside(point)]
+    if not pieces:
+        raise SystemExit(f"damage: the label {net} lies on no shape of layer {metal}")
+    reach, depth = pieces[0].bbox(), int(nanometres)
+    if reach.top == edge.top:
+        band = db.Box(reach.left, edge.top - depth, reach.right, edge.top)
+    elif reach.bottom == edge.bottom:
+        band = db.Box(reach.left, edge.bottom, reach.right, edge.bottom + depth)
+    else:
+        raise SystemExit(f"damage: the pin of {net} reaches neither edge of the cell")
+    column = (db.Region(pieces[0]) & db.Region(band)).bbox()
+    cut(layout, top, column, (metal,))
+
+
+def relabel(layout, top, net, source, target):
+    labelled(layout, top, net, source)
+    shapes = top.shapes(layer_of(layout, source))
+    moved = [shape for shape in shapes.each() if shape.is_text() and shape.text_string == net]
+    for shape in moved:
+        top.shapes(layer_of(layout, target)).insert(shape.text)
+        shapes.erase(shape)
+
+
+def stick(layout, top, layer, side, nanometres):
+    edge = outline(layout, top)
+    middle, depth = edge.center().x, int(nanometres)
+    if side == "top":
+        box = db.Box(middle - 500, edge.top - 500, middle + 500, edge.top + depth)
+    elif side == "bottom":
+        box = db.Box(middle - 500, edge.bottom - depth, middle + 500, edge.bottom + 500)
+    else:
+        raise SystemExit(f"damage: pick the top or the bottom edge, not '{side}'")
+    top.shapes(layer_of(layout, layer)).insert(box)
+
+
+def twin(layout, top, net, label, dx, dy):
+    point = labelled(layout, top, net, label)[0]
+    top.shapes(layer_of(layout, label)).insert(db.Text(net, db.Trans(point.x + int(dx), point.y + int(dy))))
+
+
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
               "corner": corner, "cover": cover, "strip": strip, "stub": stub,
               "unit": unit, "between": between, "trim": trim, "unlabel": unlabel,
-              "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever}
+              "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever,
+              "inward": inward, "relabel": relabel, "stick": stick,
+              "twin": twin}
 
 
 def main(arguments):

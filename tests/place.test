@@ -326,7 +326,11 @@ proc via_problems {plan unit case} {
     set n [option $case nf]
     set wires [wiring $plan $unit]
     set problems [dict get $wires problems]
-    set vias [via_centres $plan via1]
+    set inner [ring_inner [lindex [dict get $plan rings] 0]]
+    set vias [lmap via [via_centres $plan via1] {
+        if {![within [list {*}$via {*}$via] $inner]} continue
+        set via
+    }]
     foreach key {Ag Bg Ad Bd As Bs} {
         set track [lindex [dict get $wires $key] 0]
         dict set counts $key [llength [lmap via $vias {
@@ -344,9 +348,26 @@ proc via_problems {plan unit case} {
         lappend problems "source tracks hold $sources via1, not [expr {2 * $n}]"
     }
     if {[llength $vias] != 6 * $n} {
-        lappend problems "[llength $vias] via1 in all, not [expr {6 * $n}]"
+        lappend problems "[llength $vias] via1 inside the ring, not [expr {6 * $n}]"
     }
     return $problems
+}
+
+# take as straps the metal 3 inside the ring, which leaves out the pins' jumpers
+proc straps {plan} {
+    set inner [ring_inner [lindex [dict get $plan rings] 0]]
+    return [lmap rect [shapes $plan m3] {
+        if {![within $rect $inner]} continue
+        set rect
+    }]
+}
+
+# keep the via2 that lie on given tracks
+proc vias_on {plan tracks} {
+    return [lmap via [via_centres $plan via2] {
+        if {![llength [on_tracks $tracks {*}$via]]} continue
+        set via
+    }]
 }
 
 # check the metal 3 straps
@@ -354,8 +375,8 @@ proc strap_problems {plan unit} {
     set wires [wiring $plan $unit]
     set problems {}
     set sources [list [lindex [dict get $wires As] 0] [lindex [dict get $wires Bs] 0]]
-    set straps [shapes $plan m3]
-    set vias [via_centres $plan via2]
+    set straps [straps $plan]
+    set vias [vias_on $plan $sources]
     if {[llength $straps] != 2} {
         lappend problems "[llength $straps] metal 3 straps, not 2"
     }
@@ -371,7 +392,7 @@ proc strap_problems {plan unit} {
         }
     }
     if {[llength $vias] != 4} {
-        lappend problems "[llength $vias] via2 in all, not 4"
+        lappend problems "[llength $vias] via2 on the source tracks, not 4"
     }
     return $problems
 }
@@ -395,7 +416,20 @@ proc plates {plan unit} {
     }]
 }
 
-# check containment in the ring
+# tell whether a rectangle lies in the column of a pin, which runs out to the edge
+proc in_pin_column {plan rect} {
+    set half [expr {max([rule via1_land], [rule via2_land]) / 2}]
+    lassign $rect x0 -> x1
+    foreach pin [dict get $plan pins] {
+        set middle [expr {([lindex $pin 2] + [lindex $pin 4]) / 2}]
+        if {$x0 >= $middle - $half && $x1 <= $middle + $half} {
+            return 1
+        }
+    }
+    return 0
+}
+
+# check containment in the ring, apart from the pins' columns
 proc containment_problems {plan unit} {
     set inner [ring_inner [lindex [dict get $plan rings] 0]]
     set plates [plates $plan $unit]
@@ -417,7 +451,7 @@ proc containment_problems {plan unit} {
     }
     set problems {}
     foreach {name rect} $named {
-        if {![within $rect $inner]} {
+        if {![within $rect $inner] && ![in_pin_column $plan $rect]} {
             lappend problems "$name {$rect} is not inside {$inner}"
         }
     }
@@ -477,13 +511,21 @@ proc outline_problems {plan unit} {
         lappend named "[lindex $ring 0] ring" [lrange $ring 2 end]
     }
     lappend named well [dict get $plan well] box [dict get $plan box]
-    foreach rect [concat [shapes $plan m3] [plates $plan $unit]] {
+    foreach rect [plates $plan $unit] {
         lappend named rectangle $rect
     }
     set problems {}
     foreach {name rect} $named {
         if {[llength $rect] && [reflect $rect $sum] ne $rect} {
             lappend problems "$name {$rect} mirrors to {[reflect $rect $sum]}"
+        }
+    }
+
+    # mirror the metal 3 as a whole, because the pins of A and B jump alike
+    set metal3 [shapes $plan m3]
+    foreach rect $metal3 {
+        if {[reflect $rect $sum] ni $metal3} {
+            lappend problems "metal 3 {$rect} mirrors to {[reflect $rect $sum]}, which is not drawn"
         }
     }
     return $problems
@@ -545,40 +587,57 @@ proc plate_problems {plan unit k} {
     return $problems
 }
 
-# check the port labels
+# find the label of a net on its pin, and the pin's column
+proc pin_label {plan net} {
+    set found [lsearch -all -inline -index 3 -exact [dict get $plan labels] $net]
+    set pins [lsearch -all -inline -index 0 -exact [dict get $plan pins] $net]
+    if {[llength $found] != 1 || [llength $pins] != 1} {
+        return [list "" "[llength $found] labels and [llength $pins] pins for $net"]
+    }
+    lassign [lindex $found 0] layer x y
+    lassign [lindex $pins 0] -> side x0 y0 x1 y1
+    if {$layer ne "m2" || ![point_in $x $y [list $x0 $y0 $x1 $y1]]} {
+        return [list "" "$net label on $layer at $x $y is not on its pin"]
+    }
+    return [list [expr {($x0 + $x1) / 2}] ""]
+}
+
+# check the port labels: each on its pin, over one of the net's tracks or its ring
 proc label_problems {plan unit} {
     set wires [wiring $plan $unit]
     set problems [dict get $wires problems]
-    set labels [dict get $plan labels]
     set places [dict create ga Ag gb Bg da Ad db Bd s {As Bs}]
     dict for {net keys} $places {
-        set found [lsearch -all -inline -index 3 -exact $labels $net]
-        if {[llength $found] != 1} {
-            lappend problems "[llength $found] labels for $net"
+        lassign [pin_label $plan $net] x problem
+        if {$problem ne ""} {
+            lappend problems $problem
             continue
         }
-        lassign [lindex $found 0] layer x y
-        set tracks [lmap key $keys {lindex [dict get $wires $key] 0}]
-        if {$layer ne "m2" || ![llength [on_tracks $tracks $x $y]]} {
-            lappend problems "$net label on $layer at $x $y is not on its track"
+        set over [lmap key $keys {
+            lassign [lindex [dict get $wires $key] 0] x0 -> x1
+            if {$x < $x0 || $x > $x1} continue
+            set key
+        }]
+        if {![llength $over]} {
+            lappend problems "$net pin at x $x is over none of its tracks"
         }
     }
     foreach ring [dict get $plan rings] {
-        set net [lindex $ring 1]
-        set found [lsearch -all -inline -index 3 -exact $labels $net]
-        if {[llength $found] != 1} {
-            lappend problems "[llength $found] labels for $net"
+        lassign $ring type net x0 y0 x1 y1
+        lassign [pin_label $plan $net] x problem
+        if {$problem ne ""} {
+            lappend problems $problem
             continue
         }
-        lassign [lindex $found 0] layer x y
         lassign [ring_metal [lrange $ring 2 end]] far near
-        if {$layer ne "m1" || ![point_in $x $y $far] || [within [list $x $y $x $y] $near]} {
-            lappend problems "$net label on $layer at $x $y is not on its ring's metal"
+        set y [expr {$y1 - [rule ring_width] / 2}]
+        if {![point_in $x $y $far] || [within [list $x $y $x $y] $near]} {
+            lappend problems "$net pin at x $x is not over its ring's metal"
         }
     }
     set expected [expr {5 + [llength [dict get $plan rings]]}]
-    if {[llength $labels] != $expected} {
-        lappend problems "[llength $labels] labels, not $expected"
+    if {[llength [dict get $plan labels]] != $expected} {
+        lappend problems "[llength [dict get $plan labels]] labels, not $expected"
     }
     return $problems
 }
@@ -650,7 +709,7 @@ foreach {index kit case} $runs {
 
 # keep shapes inside the ring
 foreach {index kit case} $runs {
-    test place-7.$index "[about $kit $case]: every shape lies inside the ring's inner edge" -body {
+    test place-7.$index "[about $kit $case]: every shape but the pins lies inside the ring's inner edge" -body {
         set plan [plan $kit $case]
         containment_problems $plan [unit_for $kit $case]
     } -result {}
@@ -682,7 +741,7 @@ foreach {index kit case} $runs {
 
 # label every port
 foreach {index kit case} $runs {
-    test place-11.$index "[about $kit $case]: each port label lies on its track or ring" -body {
+    test place-11.$index "[about $kit $case]: each port label lies on its pin over its track or ring" -body {
         set plan [plan $kit $case]
         label_problems $plan [unit_for $kit $case]
     } -result {}
@@ -899,8 +958,8 @@ proc mirror_strap_problems {plan unit} {
     set wires [wiring $plan $unit {Rg Rd Rs Og Od Os}]
     set problems [dict get $wires problems]
     set joined [list [lindex [dict get $wires Rg] 0] [lindex [dict get $wires Rd] 0]]
-    set straps [shapes $plan m3]
-    set vias [via_centres $plan via2]
+    set straps [straps $plan]
+    set vias [vias_on $plan $joined]
     if {[llength $straps] != 2} {
         lappend problems "[llength $straps] metal 3 straps, not 2"
     }
@@ -916,34 +975,40 @@ proc mirror_strap_problems {plan unit} {
         }
     }
     if {[llength $vias] != 4} {
-        lappend problems "[llength $vias] via2 in all, not 4"
+        lappend problems "[llength $vias] via2 on the joined tracks, not 4"
     }
     return $problems
 }
 
-# check the mirror's labels: each net once on a track that carries it
+# check the mirror's labels: each net once on its pin, over a track that carries it
 proc mirror_label_problems {plan unit} {
     set wires [wiring $plan $unit {Rg Rd Rs Og Od Os}]
     set problems [dict get $wires problems]
-    set labels [lsearch -all -inline -index 0 -exact [dict get $plan labels] m2]
+    set nets {}
     dict for {net keys} {ref {Rg Rd} out Od s Rs} {
-        set found [lsearch -all -inline -index 3 -exact $labels $net]
-        if {[llength $found] != 1} {
-            lappend problems "[llength $found] labels for $net"
+        lappend nets $net
+        lassign [pin_label $plan $net] x problem
+        if {$problem ne ""} {
+            lappend problems $problem
             continue
         }
-        lassign [lindex $found 0] layer x y
-        set tracks [lmap key $keys {lindex [dict get $wires $key] 0}]
-        if {$layer ne "m2" || ![llength [on_tracks $tracks $x $y]]} {
-            lappend problems "$net label on $layer at $x $y is not on its track"
+        set over [lmap key $keys {
+            lassign [lindex [dict get $wires $key] 0] x0 -> x1
+            if {$x < $x0 || $x > $x1} continue
+            set key
+        }]
+        if {![llength $over]} {
+            lappend problems "$net pin at x $x is over none of its tracks"
         }
     }
-    if {[llength $labels] != 3} {
-        lappend problems "[llength $labels] labels on metal 2, not 3"
+    foreach ring [dict get $plan rings] {
+        if {[lindex $ring 1] ni $nets} {
+            lappend nets [lindex $ring 1]
+        }
     }
-    set rings [lsearch -all -inline -index 0 -exact [dict get $plan labels] m1]
-    if {[lmap label $rings {lindex $label 3}] ne [lmap ring [dict get $plan rings] {lindex $ring 1}]} {
-        lappend problems "ring labels {$rings} do not name the rings in order"
+    set labelled [lmap label [dict get $plan labels] {lindex $label 3}]
+    if {[lsort $labelled] ne [lsort $nets]} {
+        lappend problems "labels {$labelled} do not name each of {$nets} once"
     }
     return $problems
 }
@@ -978,7 +1043,7 @@ foreach {index kit case} $runs {
         mirror_strap_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
     } -result {}
 
-    test place-17.$index "[mirror_about $kit $case]: ref, out and s are labelled once on their tracks" -body {
+    test place-17.$index "[mirror_about $kit $case]: ref, out and s are labelled once on their pins" -body {
         mirror_label_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
     } -result {}
 
@@ -1004,12 +1069,12 @@ foreach {index kit case} $runs {
     } -result {}
 }
 
-# keep the shapes of a mirror without a ring on s inside the ring
+# keep the shapes of a mirror without a ring on s inside the ring, apart from the pins
 foreach {index kit case} $runs {
     if {[string match "*-net s*" [dict get $mirrors $case guard]]} {
         continue
     }
-    test place-20.$index "[mirror_about $kit $case]: every shape lies inside the ring's inner edge" -body {
+    test place-20.$index "[mirror_about $kit $case]: every shape but the pins lies inside the ring's inner edge" -body {
         containment_problems [mirror_plan $kit $case] [mirror_unit $kit $case]
     } -result {}
 }

@@ -282,18 +282,21 @@ foreach kit {sky130 sg13g2} {
         check $folder $kit
     } -match glob -result {1 *FAIL dummy: str: the right end * has 1 of the 2 dummy units tied to vss*}
 
-    # the cut takes the label t2 on the link with it, so the net is unnamed
+    # t2 keeps its name where the via of its pin stays on unit 6's side of the
+    # cut, as on SG13G2, and is unnamed where the cut takes the via's metal 1
+    set after_cut [dict get {sky130 \? sg13g2 t2} $kit]
     test resarray-6.$kit.5 "a link cut between units 6 and 7 breaks the string on $kit" -body {
         set folder [case $kit cut]
         damage $folder $kit between 7 [dict get $body $kit] [dict get $metal $kit]
         check $folder $kit
-    } -match glob -result {1 *FAIL string: str: the string breaks after unit 6, where its net ? leads on to 0 units, not one*}
+    } -match glob -result "1 *FAIL string: str: the string breaks after unit 6, where its net $after_cut leads on to 0 units, not one*"
 
     test resarray-6.$kit.6 "a tap without its label fails on $kit" -body {
         set folder [case $kit unlabelled]
         damage $folder $kit unlabel t1
         check $folder $kit
-    } -result {1 lah::check: FAIL string: str: the net after unit 10 of the string is ?, not t1}
+    } -match glob -result {1 lah::check: FAIL string: str: the net after unit 10 of the string is ?, not t1
+lah::check: FAIL pin: str: the pin of t1 at (*) um carries no label t1 on its metal 2}
 
     test resarray-6.$kit.7 "a unit 5 nm short fails on $kit" -body {
         set folder [case $kit short]

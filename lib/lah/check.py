@@ -126,7 +126,7 @@ def read_kit(arguments):
         if key == "stack":
             stack = [tuple(pair.split(":")) for pair in value.split(",")]
             continue
-        if key.startswith("cap.") or key in ("capstack", "capcut"):
+        if key.startswith("cap.") or key in ("capstack", "capcut", "m2_pitch"):
             continue
         if key.startswith("device."):
             try:
@@ -142,6 +142,21 @@ def read_kit(arguments):
     if not stack or kit is None:
         raise Unreadable("the kit gives no name or no stack of connections")
     return kit, layers, labels, stack, devices
+
+
+def read_pitch(arguments):
+    """Read the kit's metal 2 pitch, on which every pin's centre must lie."""
+    for argument in arguments:
+        key, _, value = argument.partition("=")
+        if key == "m2_pitch":
+            try:
+                pitch = int(value)
+            except ValueError:
+                raise Unreadable(f"cannot read the metal 2 pitch '{argument}'") from None
+            if pitch <= 0:
+                raise Unreadable(f"the metal 2 pitch '{argument}' is not positive")
+            return pitch
+    raise Unreadable("the kit gives no metal 2 pitch")
 
 
 def flat_copy(region):
@@ -606,6 +621,77 @@ def check_transistors(cell, prim, grid, fail, say):
     check_rings(cell, prim, fingers, fail, say)
 
 
+def outline(cell):
+    """Bound every shape of the flattened cell, labels left out."""
+    box = db.Box()
+    for index in cell.layout.layer_indexes():
+        box += db.Region(cell.top.begin_shapes_rec(index)).bbox()
+    return box
+
+
+def texts(cell, pair):
+    """Every label of one layer of the flattened cell, as its text and point."""
+    index = cell.layout.find_layer(*pair)
+    if index is None:
+        return []
+    return [(shape.text_string, shape.text_pos) for shape in cell.top.shapes(index).each() if shape.is_text()]
+
+
+def check_pins(cell, prim, metal, labels, pitch, fail, say):
+    """Hold every port to one metal 2 pin at the cell's top or bottom edge, labelled on it."""
+    name = prim["name"]
+    ports, pins = prim["ports"], prim.get("pins", [])
+    edge = outline(cell)
+    metal2 = cell.plain(*metal)
+    on_metal2 = texts(cell, labels["m2"])
+    names = [text for pair in labels.values() for text, point in texts(cell, pair)]
+
+    def spot(box):
+        return f"at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) to ({box[2] / 1000:.3f}, {box[3] / 1000:.3f}) um"
+
+    for pin in pins:
+        if pin["net"] not in ports:
+            fail("pin", name, f"the pin of {pin['net']} {spot(pin['box'])} is the pin of no port")
+    for port in ports:
+        mine = [pin for pin in pins if pin["net"] == port]
+        if len(mine) != 1:
+            fail("pin", name, f"port {port} has {len(mine)} pins in the record, not one")
+            continue
+        pin = mine[0]
+        where = spot(pin["box"])
+        x0, y0, x1, y1 = pin["box"]
+        if x0 >= x1 or y0 >= y1:
+            fail("pin", name, f"the pin of {port} {where} is an empty box")
+            continue
+        if pin["layer"] != "m2":
+            fail("pin", name, f"the pin of {port} {where} is recorded on {pin['layer']}, not on m2")
+        if (x0 + x1) % (2 * pitch):
+            fail("pin", name, f"the pin of {port} {where} has its centre x at {(x0 + x1) / 2000:g} um, "
+                 f"off the {pitch / 1000:g} um metal 2 pitch")
+
+        # find the metal 2 shape that covers the pin, its label and its edge
+        box = db.Box(*(round(value / cell.nm) for value in pin["box"]))
+        shapes = [polygon for polygon in metal2.interacting(db.Region(box)).each()
+                  if (db.Region(box) - db.Region(polygon)).is_empty()]
+        if not shapes:
+            fail("pin", name, f"no metal 2 shape covers the pin of {port} {where}")
+            continue
+        shape = shapes[0]
+        if not any(text == port and shape.inside(point) for text, point in on_metal2):
+            fail("pin", name, f"the pin of {port} {where} carries no label {port} on its metal 2")
+        reach = shape.bbox()
+        end, limit = (reach.top, edge.top) if pin["side"] == "top" else (reach.bottom, edge.bottom)
+        if end != limit:
+            fail("pin", name, f"the pin of {port} {where} ends at y {cell.um(end):.3f} um, not at the "
+                 f"cell's {pin['side']} edge at y {cell.um(limit):.3f} um")
+
+        # allow the net no label but its pin's, which could join broken pieces by name
+        count = names.count(port)
+        if count > 1:
+            fail("pin", name, f"net {port} carries {count} labels; only the label on its pin {where} may name it")
+    say(f"{name}: {len(pins)} pins for the {len(ports)} ports")
+
+
 # record lines of a capacitor array beyond those of every primitive
 CAP_KEYS = ("unit", "dummyring", "top", "bit", "dummy", "plan")
 
@@ -881,6 +967,9 @@ def main(arguments):
         if len(record["primitives"]) != 1:
             raise Unreadable(f"{path}: a cell of {len(record['primitives'])} primitives cannot be checked yet")
         prim = record["primitives"][0]
+        pitch = read_pitch(arguments[2:]) if "ports" in prim else None
+        if "ports" in prim and ("m2" not in layers or "m2" not in labels):
+            raise Unreadable("the kit gives no metal 2 layer or no metal 2 label layer for the pins")
         if prim["type"] == "caparray":
             cell = CapCell(gds, prim["name"], read_cap_kit(arguments[2:]))
         else:
@@ -895,6 +984,8 @@ def main(arguments):
         check_resarray(cell, prim, fail, say)
     else:
         check_transistors(cell, prim, record["grid"], fail, say)
+    if "ports" in prim:
+        check_pins(cell, prim, layers["m2"], labels, pitch, fail, say)
     if failures:
         print(f"lah::check: {prim['name']} on {record['kit']}: {len(failures)} failures "
               f"({', '.join(sorted(set(failures)))})")

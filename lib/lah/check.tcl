@@ -38,7 +38,7 @@ proc lah::check {args} {
     dict for {name pair} [dict get $table check labels] {
         lappend layers $name.label=$pair
     }
-    lappend layers stack=[join [dict get $table check stack] ,]
+    lappend layers stack=[join [dict get $table check stack] ,] m2_pitch=[dict get $table rules m2_pitch]
     dict for {model pairs} [dict get $table check devices] {
         lappend layers device.$model=[join $pairs +]
     }

@@ -212,10 +212,27 @@ proc lah::place_row {name unit roles joins} {
         }
     }
 
+    # pick each net's pin track and its column, and widen the tracks to reach it
+    lassign $reach rx0 -> rx1
+    lassign [pin_tracks $roles $joins] pinned columns long
+    set m2_width [dict get $rules m2_width]
+    set centre [on_pitch [expr {($rx0 + $rx1) / 2.0}]]
+    set spans [dict create reach [list $rx0 $rx1] long [list [expr {$left - $half}] [expr {$right + $half}]]]
+    dict for {net choice} $pinned {
+        lassign $choice key crossings
+        set x [expr {$centre + [dict get $columns [lindex $key 1]]}]
+        set pad [expr {$crossings ? $v2 : $m2_width}]
+        set span [expr {$key in $long ? "long" : "reach"}]
+        lassign [dict get $spans $span] x0 x1
+        dict set spans $span [list [expr {min($x0, $x - $pad / 2)}] [expr {max($x1, $x + $pad / 2)}]]
+        dict set pinned $net [list $key $crossings $x]
+    }
+    lassign [dict get $spans long] lx0 lx1
+    lassign [dict get $spans reach] rx0 rx1
+    dict set spans long [list [expr {min($lx0, $rx0)}] [expr {max($lx1, $rx1)}]]
+
     # run source and joined tracks to the row ends, and the others over one
     # span, so that matched tracks see the same coupling
-    lassign $reach rx0 -> rx1
-    set joined [concat {*}$joins]
     set tracks {}
     dict for {role table} $roles {
         foreach terminal {g d s} {
@@ -225,28 +242,10 @@ proc lah::place_row {name unit roles joins} {
                 continue
             }
             lassign [dict get $levels $key] y0 y1
-            if {$terminal eq "s" || $key in $joined} {
-                set x0 [expr {$left - $half}]
-                set x1 [expr {$right + $half}]
-            } else {
-                set x0 $rx0
-                set x1 $rx1
-            }
+            lassign [dict get $spans [expr {$key in $long ? "long" : "reach"}]] x0 x1
             lappend rects [list m2 $x0 $y0 $x1 $y1]
             set content [rect_union $content [list $x0 $y0 $x1 $y1]]
             dict set tracks $key [list $net $x0 $y0 $x1 $y1]
-        }
-    }
-
-    # label each net once, on the last of its tracks
-    set labels {}
-    set nets [lmap wire [dict values $tracks] {lindex $wire 0}]
-    set index 0
-    foreach wire [dict values $tracks] {
-        lassign $wire net x0 y0 x1 y1
-        incr index
-        if {$net ni [lrange $nets $index end]} {
-            lappend labels [list m2 [snap [expr {($x0 + $x1) / 2.0}]] [expr {($y0 + $y1) / 2}] $net]
         }
     }
 
@@ -255,7 +254,6 @@ proc lah::place_row {name unit roles joins} {
     lassign [rings_round $content $ring] rings well box outer
     foreach placed $rings {
         lassign $placed type net x0 y0 x1 y1
-        lappend labels [list m1 [expr {$x0 + $width / 2}] [expr {$y1 - $width / 2}] $net]
 
         # run each track on the ring's net out to the ring's two sides
         set ends [list [expr {$x0 + $width / 2}] [expr {$x1 - $width / 2}]]
@@ -284,6 +282,223 @@ proc lah::place_row {name unit roles joins} {
         lappend rects [list m1 [expr {($count - $k) * $pitch + $mx0}] $my0 [expr {$ox1 - $middle}] $my1]
     }
 
+    # take each track's pin to the edge of its side, on metal 3 over the
+    # tracks outside it and down onto metal 2 past the rings
+    set pins {}
+    set labels {}
+    lassign $box -> by0 -> by1
+    dict for {net choice} $pinned {
+        lassign $choice key crossings x
+        lassign [dict get $tracks $key] -> -> ty0 -> ty1
+        set cy [expr {($ty0 + $ty1) / 2}]
+        set side [dict get {above top below bottom} [lindex $key 0]]
+        if {!$crossings} {
+            lassign [edge_pin $net $side $x [expr {$side eq "top" ? $ty0 : $ty1}] $m2_width $box] wire pin label
+        } else {
+            set land [expr {$side eq "top" ? $by1 + $half : $by0 - $half}]
+            lappend rects [list m2 {*}[square $x $cy $v2]]
+            lappend vias [list via2 $x $cy] [list via2 $x $land]
+            set jumper [list [expr {$x - $half}] [expr {min($cy, $land) - $half}] [expr {$x + $half}] [expr {max($cy, $land) + $half}]]
+            lappend rects [list m3 {*}$jumper]
+            check_jumper $name $net $jumper $joins $levels $tracks $left $right
+            lassign [edge_pin $net $side $x [expr {$side eq "top" ? $by1 : $by0}] $v2 $box] wire pin label
+        }
+        lappend rects $wire
+        lappend pins $pin
+        lappend labels $label
+    }
+
+    # take each ring's net up from the ring, where no track carries it
+    foreach placed $rings {
+        if {[lindex $placed 1] ni [lmap pin $pins {lindex $pin 0}]} {
+            lassign [ring_pin $placed $box] wires cuts pin label
+            lappend rects {*}$wires
+            lappend vias {*}$cuts
+            lappend pins $pin
+            lappend labels $label
+        }
+    }
+
     return [dict create name $name pitch $pitch units $units rects $rects vias $vias \
-        rings $rings labels $labels well $well box $box]
+        rings $rings labels $labels well $well box [pin_box $box] pins $pins]
+}
+
+# choose each net's pin track and each track index's column
+#
+# A net takes its pin on the track that crosses the fewest tracks outside it,
+# at the bottom on a tie, because the ring pins take the top. Tracks of one
+# index share a column on both sides, so that matched tracks are pinned alike,
+# and indices whose pins jump take the columns nearest the centre.
+proc lah::pin_tracks {roles joins} {
+    variable rules
+    set outermost {above -1 below -1}
+    set long {}
+    dict for {role table} $roles {
+        foreach terminal {g d s} {
+            lassign [dict get $table $terminal] side index
+            dict set outermost $side [expr {max([dict get $outermost $side], $index)}]
+            if {$terminal eq "s" || [list $side $index] in [concat {*}$joins]} {
+                lappend long [list $side $index]
+            }
+        }
+    }
+    set pinned {}
+    dict for {role table} $roles {
+        foreach terminal {g d s} {
+            lassign [dict get $table $terminal] side index net
+            set crossings [expr {[dict get $outermost $side] - $index}]
+            if {[dict exists $pinned $net]} {
+                lassign [dict get $pinned $net] key old
+                if {$crossings > $old || ($crossings == $old && $side ne "below")} {
+                    continue
+                }
+            }
+            dict set pinned $net [list [list $side $index] $crossings]
+        }
+    }
+
+    # give jumping indices the central columns, two metal 2 pitches apart
+    set last [expr {max([dict get $outermost above], [dict get $outermost below])}]
+    set jumping {}
+    set straight {}
+    for {set index 0} {$index <= $last} {incr index} {
+        set jumps [llength [lmap choice [dict values $pinned] {
+            lassign $choice key crossings
+            if {[lindex $key 1] != $index || !$crossings} continue
+            set key
+        }]]
+        if {$jumps} {
+            lappend jumping $index
+        } else {
+            lappend straight $index
+        }
+    }
+    set columns {}
+    set slot 0
+    foreach index [concat $jumping $straight] {
+        set steps [expr {2 * (($slot + 1) / 2)}]
+        dict set columns $index [expr {($slot % 2 ? $steps : -$steps) * [dict get $rules m2_pitch]}]
+        incr slot
+    }
+    return [list $pinned $columns [lsort -unique $long]]
+}
+
+# refuse a jumper that comes within the metal 3 space of a join of another net
+proc lah::check_jumper {name net jumper joins levels tracks left right} {
+    variable rules
+    set space [dict get $rules m3_space]
+    set half [expr {[dict get $rules via2_land] / 2}]
+    lassign $jumper jx0 jy0 jx1 jy1
+    foreach join $joins {
+        if {[lindex [dict get $tracks [lindex $join 0]] 0] eq $net} {
+            continue
+        }
+        lassign [dict get $levels [lindex $join 0]] ay0 ay1
+        lassign [dict get $levels [lindex $join 1]] by0 by1
+        set sy0 [expr {min($ay0, $by0)}]
+        set sy1 [expr {max($ay1, $by1)}]
+        foreach x [list $left $right] {
+            set gap_x [expr {max($jx0 - $x - $half, $x - $half - $jx1)}]
+            set gap_y [expr {max($jy0 - $sy1, $sy0 - $jy1)}]
+            if {max($gap_x, $gap_y) < $space} {
+                error "lah::place $name: the metal 3 jumper of the $net pin at x [um [expr {($jx0 + $jx1) / 2}]] um comes within [um $space] um of the metal 3 join at x [um $x] um"
+            }
+        }
+    }
+}
+
+# snap a length to the nearest multiple of the metal 2 pitch
+proc lah::on_pitch {value} {
+    variable rules
+    set pitch [dict get $rules m2_pitch]
+    return [expr {int(floor($value / double($pitch) + 0.5)) * $pitch}]
+}
+
+# room beyond the box on each side for a via2 landing and its pin
+#
+# Twice the track width keeps a pin that stands alone above the kit's least
+# metal 2 area.
+proc lah::pin_margin {} {
+    variable rules
+    return [expr {2 * max([dict get $rules via1_land], [dict get $rules via2_land])}]
+}
+
+# grow a box to the cell's top and bottom edge, where the pins end
+proc lah::pin_box {box} {
+    set margin [pin_margin]
+    lassign $box x0 y0 x1 y1
+    return [list $x0 [expr {$y0 - $margin}] $x1 [expr {$y1 + $margin}]]
+}
+
+# run a metal 2 pin from height y out to the edge of its side, and label it there
+#
+# Returns the wire, the pin as a plan lists it, and the label. The pin is the
+# part of the wire beyond the box.
+proc lah::edge_pin {net side x y width box} {
+    set margin [pin_margin]
+    set half [expr {$width / 2}]
+    lassign $box -> by0 -> by1
+    if {$side eq "top"} {
+        set edge [expr {$by1 + $margin}]
+        set wire [list m2 [expr {$x - $half}] $y [expr {$x + $half}] $edge]
+        set pin [list $net top [expr {$x - $half}] $by1 [expr {$x + $half}] $edge]
+        set label [list m2 $x [expr {$by1 + $margin / 2}] $net]
+    } else {
+        set edge [expr {$by0 - $margin}]
+        set wire [list m2 [expr {$x - $half}] $edge [expr {$x + $half}] $y]
+        set pin [list $net bottom [expr {$x - $half}] $edge [expr {$x + $half}] $by0]
+        set label [list m2 $x [expr {$by0 - $margin / 2}] $net]
+    }
+    return [list $wire $pin $label]
+}
+
+# take a ring's net through via1 from the ring's top side up to the top edge,
+# in the first metal 2 column over its metal from the left
+#
+# The via takes no metal 1 land of its own, because the ring's metal encloses
+# it and a land near the ring's corner would leave a notch.
+proc lah::ring_pin {placed box} {
+    variable rules
+    lassign $placed type net x0 y0 x1 y1
+    set width [dict get $rules ring_width]
+    set v1 [dict get $rules via1_land]
+    set inset [expr {($width - [dict get $rules ring_metal]) / 2}]
+    set x [snap_up [expr {$x0 + $inset + $v1 / 2}] [dict get $rules m2_pitch]]
+    set y [expr {$y1 - $width / 2}]
+    lassign [edge_pin $net top $x $y [dict get $rules m2_width] $box] wire pin label
+    set wires [list [list m2 {*}[square $x $y $v1]] $wire]
+    return [list $wires [list [list via1 $x $y]] $pin $label]
+}
+
+# take a metal 1 piece of a net up through via1 and out on metal 2 to the edge of its side
+#
+# The via sits in the metal 2 column nearest the middle of the piece that
+# holds its land. On a piece narrower than that, it sits in the middle and
+# metal 2 jogs over to the nearest column.
+proc lah::piece_pin {net side x0 x1 y box} {
+    variable rules
+    set v1 [dict get $rules via1_land]
+    set width [dict get $rules m2_width]
+    set pitch [dict get $rules m2_pitch]
+    set middle [expr {($x0 + $x1) / 2.0}]
+    set x ""
+    for {set column [snap_up [expr {$x0 + $v1 / 2}] $pitch]} {$column + $v1 / 2 <= $x1} {incr column $pitch} {
+        if {$x eq "" || abs($column - $middle) < abs($x - $middle)} {
+            set x $column
+        }
+    }
+    if {$x eq ""} {
+        set x [on_pitch $middle]
+        set via [snap $middle]
+    } else {
+        set via $x
+    }
+    set wires [list [list m1 {*}[square $via $y $v1]] [list m2 {*}[square $via $y $v1]]]
+    if {$via != $x} {
+        set half [expr {$width / 2}]
+        lappend wires [list m2 [expr {min($x, $via) - $half}] [expr {$y - $half}] [expr {max($x, $via) + $half}] [expr {$y + $half}]]
+    }
+    lassign [edge_pin $net $side $x $y $width $box] wire pin label
+    lappend wires $wire
+    return [list $wires [list [list via1 $via $y]] $pin $label]
 }

@@ -307,34 +307,29 @@ proc lah::place_resarray {name unit} {
         dict set heads $side [list $hx0 $hy0 $hx1 $hy1]
     }
     set nets [string_nets $prim]
-    set labels {}
+    set ports [ports $name]
+    set pieces {}
     for {set j 1} {$j < $total} {incr j} {
         set side [expr {$j % 2 ? "top" : "bottom"}]
         lassign [dict get $heads $side] hx0 hy0 hx1 hy1
         set left [expr {($k + $j - 1) * $pitch}]
         lappend rects [list m1 [expr {$left + $hx0}] $hy0 [expr {$left + $pitch + $hx1}] $hy1]
-        set net [lindex $nets $j]
-        if {[string match n* $net]} {
-            continue
+        if {[lindex $nets $j] in $ports} {
+            lappend pieces [list [lindex $nets $j] $side [expr {$left + $hx0}] [expr {$left + $pitch + $hx1}] [expr {($hy0 + $hy1) / 2}]]
         }
-        lappend labels [list m1 [expr {$left + $pitch / 2 + ($hx0 + $hx1) / 2}] [expr {($hy0 + $hy1) / 2}] $net]
     }
 
-    # label the string's ends on their heads
-    foreach net {vin vfb} j [list 1 $total] side [list bottom [expr {$total % 2 ? "top" : "bottom"}]] {
+    # take the string's ends from their heads
+    foreach net [list [lindex $nets 0] [lindex $nets end]] j [list 1 $total] side [list bottom [expr {$total % 2 ? "top" : "bottom"}]] {
         lassign [dict get $heads $side] hx0 hy0 hx1 hy1
-        set x [expr {($k + $j - 1) * $pitch + ($hx0 + $hx1) / 2}]
-        lappend labels [list m1 $x [expr {($hy0 + $hy1) / 2}] $net]
+        set left [expr {($k + $j - 1) * $pitch}]
+        lappend pieces [list $net $side [expr {$left + $hx0}] [expr {$left + $hx1}] [expr {($hy0 + $hy1) / 2}]]
     }
 
     # ring the string
     set ring [dict get $prim ring]
     set width [dict get $rules ring_width]
     lassign [rings_round $content $ring] rings well box outer
-    foreach placed $rings {
-        lassign $placed type net x0 y0 x1 y1
-        lappend labels [list m1 [expr {$x0 + $width / 2}] [expr {$y1 - $width / 2}] $net]
-    }
 
     # tie both heads of every dummy to the ring by plates from its two sides
     if {$k > 0} {
@@ -347,6 +342,22 @@ proc lah::place_resarray {name unit} {
         }
     }
 
-    return [dict create name $name pitch $pitch units $units rects $rects vias {} \
-        rings $rings labels $labels well $well box $box]
+    # take each tap and end out to the nearer edge, and the ring's net up from the ring
+    set vias {}
+    set pins {}
+    set labels {}
+    set outlets [lmap piece $pieces {piece_pin {*}$piece $box}]
+    foreach placed $rings {
+        lappend outlets [ring_pin $placed $box]
+    }
+    foreach outlet $outlets {
+        lassign $outlet wires cuts pin label
+        lappend rects {*}$wires
+        lappend vias {*}$cuts
+        lappend pins $pin
+        lappend labels $label
+    }
+
+    return [dict create name $name pitch $pitch units $units rects $rects vias $vias \
+        rings $rings labels $labels well $well box [pin_box $box] pins $pins]
 }

@@ -41,6 +41,7 @@ dict create \
         pitch_space {diff 210 poly 180 m1 180}
         m1_width 160 m1_space 180
         m2_width 200 m2_space 210
+        m2_pitch 480
         m3_width 200 m3_space 210
         via1_land 290 via2_land 290
         ring_width 400 ring_metal 300 ring_space 400

@@ -50,6 +50,7 @@ dict create \
         pitch_space {diff 270 poly 210 li 170 m1 140}
         m1_width 140 m1_space 140
         m2_width 140 m2_space 140
+        m2_pitch 460
         m3_width 300 m3_space 300
         via1_land 320 via2_land 370
         ring_width 410 ring_metal 290 ring_space 300

@@ -276,15 +276,29 @@ In the schematic the devices are `XNAME_a` and `XNAME_b`, each with `m` equal to
 
 Every finger is a unit device of its own with its own diffusion, drawn by the kit. On SKY130 Magic's device generator draws it with its own guard ring turned off. On SG13G2 the `SG13_dev` PCell draws it, and the library adds a gate contact above the diffusion. At short L the PCell's source and drain metal come close to that contact, so the contact is raised until its metal clears theirs by 0.18 um, the kit's metal 1 space. A probe run of KLayout records each distinct unit's box and terminals in `build/sg13g2/abstracts/` before anything is placed. On SKY130 Magic writes the unit and the same reader records it. The row pitch is the widest layer of the unit plus the kit's spacing for that layer.
 
-Fingers of A keep their gate contact on top and fingers of B are mirrored about the row's centre line. The metal 2 tracks are therefore mirror-symmetric: gate A, drain B and source above the row, and gate B, drain A and source below. Each matched track spans the same length, so A and B nets see the same coupling. Metal 1 straps join each finger to its tracks, and metal 3 joins the two source tracks at both row ends. The dummies are covered by a metal 1 plate that runs into the guard ring, so gate, source and drain of each dummy sit on the ring's net, as does its well. Where a ring is on the source net, both source tracks run out on metal 2 to the ring's two sides and drop onto its metal 1 there. Port labels sit on the tracks and on the rings.
+Fingers of A keep their gate contact on top and fingers of B are mirrored about the row's centre line. The metal 2 tracks are therefore mirror-symmetric: gate A, drain B and source above the row, and gate B, drain A and source below. Each matched track spans the same length, so A and B nets see the same coupling. Metal 1 straps join each finger to its tracks, and metal 3 joins the two source tracks at both row ends. The dummies are covered by a metal 1 plate that runs into the guard ring, so gate, source and drain of each dummy sit on the ring's net, as does its well. Where a ring is on the source net, both source tracks run out on metal 2 to the ring's two sides and drop onto its metal 1 there.
 
 Every unit of a mirror keeps its gate contact on top. One metal 2 track above the row joins every gate. Below the row the reference drains, the output drains and the common source each have a track, in that order from the row outward. Metal 3 joins the gate track to the reference drain track at both row ends, which diode-connects the reference. The gate, reference drain and source tracks run to the row ends, and the output track spans the fingers, as the pair's gate and drain tracks do. A ring on the source net is joined to the source track as for the pair.
 
-A string stands in one row. Each unit is drawn upright by the kit, Magic's generator on SKY130 and the `rppd` PCell on SG13G2, and the units stand side by side at the kit's resistor spacing (0.48 um on SKY130 and 0.3 um on SG13G2, so that the implant and resistor markers of neighbours merge). Unit j is joined to unit j + 1 by metal 1 across their heads, at the top for odd j and at the bottom for even j, so every link is the same shape. Port labels sit on metal 1 on the links and on the two end heads. The dummies at each end are covered by metal 1 plates that run into the guard ring, so both their heads and their body sit on the ring's net. On SKY130 the string is drawn flat, because Magic writes the markers of each unit cell apart and leaves them broken between units.
+A string stands in one row. Each unit is drawn upright by the kit, Magic's generator on SKY130 and the `rppd` PCell on SG13G2, and the units stand side by side at the kit's resistor spacing (0.48 um on SKY130 and 0.3 um on SG13G2, so that the implant and resistor markers of neighbours merge). Unit j is joined to unit j + 1 by metal 1 across their heads, at the top for odd j and at the bottom for even j, so every link is the same shape. The dummies at each end are covered by metal 1 plates that run into the guard ring, so both their heads and their body sit on the ring's net. On SKY130 the string is drawn flat, because Magic writes the markers of each unit cell apart and leaves them broken between units.
+
+### Pins
+
+Every port of a cell has exactly one pin, a metal 2 rectangle at the cell's top or bottom edge. All pins of a side end at one height beyond every other shape of the cell, wells and implants included, so the pins set the cell's outline. Each pin is centred on the kit's metal 2 pitch from the cell's origin, 0.46 um on SKY130 and 0.48 um on SG13G2. Each net carries one label, a metal 2 label on its pin. A second label of the same name elsewhere would let the extractor join broken pieces by name and hide a broken pin from LVS.
+
+A track's pin leaves on the track's own side of the row. A net with tracks on both sides takes one pin, on the track that crosses fewer tracks on its way out, and at the bottom on a tie, because the ring pins take the top. The pin of an inner track jumps the tracks outside it on metal 3. A via2 on the track takes it up to metal 3, which runs out past the outer tracks and the rings, and a second via2 drops it onto the metal 2 pin beyond them. Tracks at the same distance from the row share one column on both sides, so the pins of `ga` and `gb` mirror each other about the row's centre line, as do those of `da` and `db`. The columns are two metal 2 pitches apart about the centre of the active fingers, and the columns of jumped pins are the nearest to the centre, clear of the metal 3 joins at the row ends. Where a short row has no room for its columns, its tracks are lengthened to reach them, and matched tracks stay alike. The ring and shield nets take their pins at the top, through via1 from the top side of their ring, in the first column over the ring's metal from the left. A ring on a track's net takes no pin of its own.
+
+A string's taps and ends go out from their links and end heads through via1 and metal 2 to the nearer edge. The via sits in the column nearest the middle of its link or head, and where a head is narrower than the via's land, the via sits in the middle and metal 2 jogs over to the column.
+
+| Cell | Pins at the top | Pins at the bottom | Jumped on metal 3 |
+|---|---|---|---|
+| pair | `ga`, `db`, ring net, shield net | `gb`, `da`, `s` | `ga`, `gb`, `da`, `db` |
+| mirror | `ref`, ring net, shield net | `out`, `s` | `out` |
+| string | taps after an odd unit count, `vfb` where N is odd, ring net | `vin`, taps after an even unit count, `vfb` where N is even | none |
 
 ## Layout checks
 
-`make check` holds every built cell of each kit to what its calls asked for. Beside each cell's layout the build writes a call record, `build/KIT/NAME.lah`. It holds the primitive's calls and what they ask for in nanometres: the device, the finger size, the dummies at each row end, the order of the fingers, the nets of each device's gate, drain and source, and the rings. A string's record holds its unit size and value, its length and each tap's unit count. The record comes from the calls, never from the layout. `lah::check` reads the GDS back with KLayout's Python API (`$PYTHON_EXE`), traces each net from the port labels, and holds the layout to the record by five rules.
+`make check` holds every built cell of each kit to what its calls asked for. Beside each cell's layout the build writes a call record, `build/KIT/NAME.lah`. It holds the primitive's calls and what they ask for in nanometres: the device, the finger size, the dummies at each row end, the order of the fingers, the nets of each device's gate, drain and source, and the rings. A string's record holds its unit size and value, its length and each tap's unit count. The record comes from the calls, never from the layout. It also lists the cell's ports and the metal 2 pin that the placer gave each, so that the check can find each pin in the layout. `lah::check` reads the GDS back with KLayout's Python API (`$PYTHON_EXE`), traces each net from the port labels, and holds the layout to the record by six rules.
 
 | Rule | Fails when |
 |---|---|
@@ -293,6 +307,7 @@ A string stands in one row. Each unit is drawn upright by the kit, Magic's gener
 | `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net. Shapes that touch only at a corner do not close a loop. |
 | `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for. For a string, a unit's drawn body differs from the call's W and L, a layer that makes the recorded resistor does not cover its whole body (on SKY130 the poly, p+ implant and resistor marker, on SG13G2 the p+ implant, salicide block and EXTBlock), or the cell holds another number of units than the string and its dummies |
 | `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` through the units the call asked for, or a tap's net does not follow the unit count that the call gave it |
+| `pin` | a port of the record's `ports` line has no `pin` line or more than one, a `pin` line names no port, a pin is not on metal 2 or its centre is off the kit's metal 2 pitch, no metal 2 shape covers the recorded pin, that shape carries no metal 2 label of the net, the shape does not reach the cell's top or bottom edge on the pin's side, or the net carries a second label anywhere in the cell. The edge is the bounding box of every shape of the flattened cell. |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
 
