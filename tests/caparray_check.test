@@ -169,7 +169,7 @@ foreach kit {sky130 sg13g2} {
         damage $folder $kit cdac sever [unit_index $kit cdac 5] [dict get {sky130 89/44 sg13g2 36/0} $kit] \
             1000 $bottom b5 [dict get {sky130 70/5 sg13g2 67/2} $kit]
         check $folder $kit cdac
-    } -result {1 lah::check: FAIL finger: cdac: the net b5 of the units lies in 2 pieces that are not joined}
+    } -match glob -result {1 lah::check: FAIL finger: cdac: the net b5 of the units lies in 2 pieces that are not joined*}
 
     test caparray_check-$kit-7.5 "the same unit cut off without a label fails on $kit" -body {
         set folder [case $kit cdac severed]

@@ -656,7 +656,7 @@ def check_pins(cell, prim, metal, labels, pitch, fail, say):
     edge = outline(cell)
     metal2 = cell.plain(*metal)
     on_metal2 = texts(cell, labels["m2"])
-    names = [text for pair in labels.values() for text, point in texts(cell, pair)]
+    names = [text for pair in set(labels.values()) for text, point in texts(cell, pair)]
 
     def spot(box):
         return f"at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) to ({box[2] / 1000:.3f}, {box[3] / 1000:.3f}) um"
@@ -991,7 +991,11 @@ def main(arguments):
         if "ports" in prim and ("m2" not in layers or "m2" not in labels):
             raise Unreadable("the kit gives no metal 2 layer or no metal 2 label layer for the pins")
         if prim["type"] == "caparray":
-            cell = CapCell(gds, prim["name"], read_cap_kit(arguments[2:]))
+            cap_kit = read_cap_kit(arguments[2:])
+            cell = CapCell(gds, prim["name"], cap_kit)
+
+            # count the array's own label layers too, where a second label could hide
+            labels = {**{f"cap.{key}": pair for key, pair in cap_kit[1].items()}, **labels}
         else:
             cell = Cell(gds, prim["name"], layers, labels, stack, devices)
     except Unreadable as error:
