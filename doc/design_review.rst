@@ -329,9 +329,9 @@ This table holds every failing case found in the plan, its severity, the fix and
    * - Q1
      - ``make check`` passes array ``cdac`` with the via under the pin of ``b3`` deleted, so that the pin is cut off from its net, where a second label ``b3`` sits on the spine of ``b3``. The check traces each net from every label and holds only the nets of the units to one piece. ``signoff run --only drc,lvs,pex`` on the same copy fails LVS on both kits (the port ``b3`` is open). A built array carries one label per net, on its pin, so only a damaged or changed layout can show this.
      - medium
-     - The ``pin`` rule of ``lah::check`` is to hold each pin to the net of the units it names and to fail a net labelled more than once. It is not built yet.
-     - ``tests/caparray_check.test`` (caparray_check-sky130-8.6 and caparray_check-sg13g2-8.6, which fail until that rule exists); a cut pin without the second label fails today (8.4 on both kits)
-     - open
+     - The ``pin`` rule of ``lah::check`` fails a net labelled more than once. For an array it counts the array's own label layers (metal 3 and metal 5 on SKY130, Metal5 and TopMetal2 on SG13G2) beside the kit's, because the second label of this case sits on the spine's metal.
+     - ``tests/caparray_check.test`` caparray_check-sky130-8.6 and caparray_check-sg13g2-8.6 (the damaged copy fails with the second label named); a cut pin without the second label fails too (8.4 on both kits)
+     - fixed
    * - Q2
      - ``tests/caparray.test`` caparray-4.5 failed from commit ``c1c5e20`` on, because the call record gained its ``ports`` line and the test still expected the record without it.
      - low
@@ -347,9 +347,9 @@ This table holds every failing case found in the plan, its severity, the fix and
    * - P2
      - The array ``cdac`` has no pins yet, so the ``pin`` rule fails it on both kits and ``make check`` fails. The planted faults ``dropped_dummy`` and ``open_ring`` of both ``prims`` configurations then error, because their command fails on the clean copy too.
      - medium
-     - The capacitor array's pins, drawn by the array's own placer in another branch.
-     - ``make check`` and ``signoff run --only faults`` on both ``prims`` configurations after the merge; the two faults applied by hand to copies of ``in`` and checked alone are caught (``FAIL dummy: in``, ``FAIL ring: in``) and the clean ``in`` passes on both kits
-     - open, waits for the array's pins
+     - The capacitor array's pins, drawn by the array's own placer.
+     - ``make check`` after ``make example edges`` (34 cells clean on each kit) and ``signoff run`` of both ``prims`` configurations, whose planted faults are each caught; the two faults applied by hand to copies of ``in`` and checked alone are caught (``FAIL dummy: in``, ``FAIL ring: in``) and the clean ``in`` passes on both kits
+     - fixed
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 

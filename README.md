@@ -359,6 +359,11 @@ A string's taps and ends go out from their links and end heads through via1 and 
 | pair | `ga`, `db`, ring net, shield net | `gb`, `da`, `s` | `ga`, `gb`, `da`, `db` |
 | mirror | `ref`, ring net, shield net | `out`, `s` | `out` |
 | string | taps after an odd unit count, `vfb` where N is odd, ring net | `vin`, taps after an even unit count, `vfb` where N is even | none |
+| device, transistor | `g`, ring net, shield net | `d`, `s` | `d` |
+| device, resistor | as a string, `p` for `vin` and `n` for `vfb` | as a string | none |
+| device, capacitor | `top`, `bottom` | none | none |
+
+A capacitor array's pins and a capacitor's are all at the top, as the capacitor array's section describes.
 
 ## Layout checks
 
@@ -370,12 +375,14 @@ A string's taps and ends go out from their links and end heads through via1 and 
 | `centroid` | the gate-area centroid of a device (A or B of a pair, the reference or output of a mirror) lies more than one grid step (5 nm) from the centre of the active fingers in x or in y, or from the centroid of another device of the primitive. A bit of a capacitor array that has one unit, and the array's terminating unit, must instead lie in a unit cell next to the centre, within one unit pitch of it in x and in y. A mirror built without `-centroid` is not held to this rule. |
 | `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net. Shapes that touch only at a corner do not close a loop. |
 | `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for. For a string, a unit's drawn body differs from the call's W and L, a layer that makes the recorded resistor does not cover its whole body (on SKY130 the poly, p+ implant and resistor marker, on SG13G2 the p+ implant, salicide block and EXTBlock), or the cell holds another number of units than the string and its dummies |
-| `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` through the units the call asked for, or a tap's net does not follow the unit count that the call gave it |
+| `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` (a resistor from `p` to `n`) through the units the call asked for, or a tap's net does not follow the unit count that the call gave it |
 | `pin` | a port of the record's `ports` line has no `pin` line or more than one, a `pin` line names no port, a pin is not on metal 2 or its centre is off the kit's metal 2 pitch, no metal 2 shape covers the recorded pin, that shape carries no metal 2 label of the net, the shape does not reach the cell's top or bottom edge on the pin's side, or the net carries a second label anywhere in the cell. The edge is the bounding box of every shape of the flattened cell. |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
 
 A capacitor array's record holds the unit's size, the dummy rings, the net of the top plates and of each bit with its units, the dummy net and the plan of unit cells. For an array the check finds each unit capacitor and the nets of its two plates. A unit's top plate is its dielectric's own electrode, which reaches the top plate's metal only through the vias on that dielectric, so a unit whose vias are missing is on no net. The `dummy` rule fails where the active units are not surrounded by K complete rings of dummies of the unit's size with both plates on the dummy net, where a unit is neither a unit of a bit nor such a dummy, or where the dummy net lies in pieces that are not joined. The `centroid` rule takes each bit as a device, with the one-unit exception above, and also fails a unit that stands in a cell where the record's plan puts another bit. The `finger` rule holds each unit's drawn W and L to the record, counts each bit's units, fails a bottom plate that leaves part of its dielectric bare, and fails the top net or a bit's net where it lies in pieces that are not joined, even when each piece carries the net's label. The unit pitch is the smallest step between unit centres that is no shorter than the unit, so that a unit moved by a few nanometres does not shrink it.
+
+A single device's record names its kind. A transistor is held as a mirror without `-centroid` is, by the `dummy`, `finger`, `ring` and `pin` rules, with one device of N fingers. A resistor is held as a string from `p` to `n` without taps, so a strip of another length or a missing strip fails. A capacitor is held as an array of one bit, `bottom`, without dummy rings, so a missing or resized unit fails.
 
 ## Repository
 
