@@ -23,7 +23,6 @@ proc lah::caparray {name args} {
     need_kit lah::caparray
     variable prims
     variable order
-    variable rules
     variable largest_bits
     variable largest_dummyring
     set command "lah::caparray $name"
@@ -47,19 +46,7 @@ proc lah::caparray {name args} {
             set value [um [dict get $table side_default]]
             dict set o $option $value
         }
-        set side [nm $command -$option $value]
-        set least [dict get $table side_min]
-        set most [dict get $table side_max]
-        if {$side < $least} {
-            error "$command: -$option [um $side] um is below [um $least] um, the least unit side whose top plate holds the via to the common top plate on this kit"
-        }
-        if {$side > $most} {
-            error "$command: -$option [um $side] um is above [um $most] um, the largest unit side of the library on this kit"
-        }
-        if {[dict exists $rules device_step] && $side % [dict get $rules device_step]} {
-            error "$command: -$option [um $side] um is no multiple of [dict get $rules device_step] nm; the kit's generator grows each side from the centre"
-        }
-        lappend sides $side
+        lappend sides [cap_side $command $option $value $table]
     }
     lassign $sides w l
     set centroid [dict get $o centroid]
@@ -69,6 +56,24 @@ proc lah::caparray {name args} {
         w $w l $l bits $bits dummyring $ring centroid $centroid plan $plan]
     lappend order $name
     return $name
+}
+
+# hold a unit's side to what the kit and the array's wiring can draw
+proc lah::cap_side {command option value table} {
+    variable rules
+    set side [nm $command -$option $value]
+    set least [dict get $table side_min]
+    set most [dict get $table side_max]
+    if {$side < $least} {
+        error "$command: -$option [um $side] um is below [um $least] um, the least unit side whose top plate holds the via to the common top plate on this kit"
+    }
+    if {$side > $most} {
+        error "$command: -$option [um $side] um is above [um $most] um, the largest unit side of the library on this kit"
+    }
+    if {[dict exists $rules device_step] && $side % [dict get $rules device_step]} {
+        error "$command: -$option [um $side] um is no multiple of [dict get $rules device_step] nm; the kit's generator grows each side from the centre"
+    }
+    return $side
 }
 
 # give each unit cell its bit, about one centre or in order

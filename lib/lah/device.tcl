@@ -125,24 +125,13 @@ proc lah::resistor_strip {command device table width length} {
 # size a capacitor of K equal MIM units in parallel
 proc lah::device_cap {command device o} {
     variable largest_count
-    variable rules
     set table [cap_table]
     set sides {}
     foreach option {w l} {
         if {[dict get $o $option] eq ""} {
             error "$command: option -$option is required for a capacitor"
         }
-        set side [nm $command -$option [dict get $o $option]]
-        if {$side < [dict get $table side_min]} {
-            error "$command: -$option [um $side] um is below [um [dict get $table side_min]] um, the least unit side whose top plate holds the via to the common top plate on this kit"
-        }
-        if {$side > [dict get $table side_max]} {
-            error "$command: -$option [um $side] um is above [um [dict get $table side_max]] um, the largest unit side of the library on this kit"
-        }
-        if {[dict exists $rules device_step] && $side % [dict get $rules device_step]} {
-            error "$command: -$option [um $side] um is no multiple of [dict get $rules device_step] nm; the kit's generator grows each side from the centre"
-        }
-        lappend sides $side
+        lappend sides [cap_side $command $option [dict get $o $option] $table]
     }
     lassign $sides w l
     set units [dict get $o count]
@@ -188,11 +177,7 @@ proc lah::schematic_device {name} {
             lappend lines "X$name d g s [dict get $prim ring net] $model [join $size] m=[dict get $prim nf]"
         }
         res {
-            set size [expr {[dict exists $prim device pcell] ? "w=[size [dict get $prim w]] l=[size [dict get $prim l]]" : "l=[size [dict get $prim l]]"}]
-            set nets [string_nets $prim]
-            for {set j 1} {$j <= [dict get $prim units]} {incr j} {
-                lappend lines "X${name}_$j [lindex $nets $j-1] [lindex $nets $j] [dict get $prim ring net] $model $size"
-            }
+            lappend lines {*}[string_units $name $prim]
         }
         cap {
             lappend lines "X$name top bottom $model w=[size [dict get $prim w]] l=[size [dict get $prim l]] m=[dict get $prim units]"

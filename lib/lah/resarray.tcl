@@ -262,17 +262,22 @@ proc lah::string_nets {prim} {
 proc lah::schematic_resarray {name} {
     variable prims
     set prim [dict get $prims $name]
+    set lines [list "* $name: lah resarray written by lah::schematic from its call" \
+        ".subckt $name [join [ports $name]]" {*}[string_units $name $prim] ".ends $name"]
+    return "[join $lines \n]\n"
+}
+
+# write the instance lines of a string's units, from its first end
+proc lah::string_units {name prim} {
     set model [dict get $prim device model]
     set body [dict get $prim ring net]
     set size [expr {[dict exists $prim device pcell] ? "w=[size [dict get $prim w]] l=[size [dict get $prim l]]" : "l=[size [dict get $prim l]]"}]
     set nets [string_nets $prim]
-    set lines [list "* $name: lah resarray written by lah::schematic from its call" \
-        ".subckt $name [join [ports $name]]"]
+    set lines {}
     for {set j 1} {$j <= [dict get $prim units]} {incr j} {
         lappend lines "X${name}_$j [lindex $nets $j-1] [lindex $nets $j] $body $model $size"
     }
-    lappend lines ".ends $name"
-    return "[join $lines \n]\n"
+    return $lines
 }
 
 # state what a resistor string's calls ask for
