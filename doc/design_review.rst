@@ -357,4 +357,4 @@ Watch item from the probe, judged no fault: where the guard ring's metal 1 is cu
 
 Watch items from the VGA's review, on the schematic: the SG13G2 noise at ss_hot is 18.23 nV/rtHz against the 20 nV/rtHz row (18.64 with ``ibias`` at 8 uA). The sizing model's phase margin is 7 to 10 degrees below the probe's on SKY130 and its bandwidth up to 14 % above the bench's, so the model alone cannot hold the rows and the benches decide. The plan named ss_cold as the tightest THD case on SG13G2, but the hot corners are tighter (a 1 % gain loss at 0.199 V of output at ss_hot against 0.142 V at ss_cold). The SKY130 offset sigma is 2.012 mV against the 2 mV stretch row, which gates nothing and which sign-off prints as missed.
 
-Watch items from the datasheet of the single devices (``doc/device_vga.rst``, figures from ``.ci/run`` on commit ``e436394`` and an ngspice run at tt outside the tests): the extracted ``cc`` holds 51.95 fF of wiring between its plates on SKY130 beside its MIM devices, so the extracted cell simulates 1.0822 pF against the 1.0302 pF of its schematic (1.0216 against 1.0143 pF on SG13G2). Whether Magic counts there a part of what the MIM model already holds is not known. The SG13G2 extraction puts about 0.09 fF per um2 of gate area between gate and ``vss`` as wiring, 9.30 fF on the ``drive`` gate, which may overlap the transistor model's own gate capacitance. Both move the VGA's compensation once the block is extracted, and the block's benches must decide.
+Watch items from the datasheet of the single devices (``doc/device_vga.rst``, figures from ``.ci/run`` on commit ``e436394`` and an ngspice run at tt made for that page): the extracted ``cc`` holds wiring between its plates of 5.0 % of Cc on SKY130 and 0.72 % on SG13G2, so the extracted cell simulates 1.082 pF against the 1.030 pF of its schematic (1.022 against 1.014 pF on SG13G2). Whether Magic counts there a part of what the MIM model already holds is not known. On SG13G2 the extraction puts 9.298 fF between the gate of ``drive`` and ``vss`` (1.860 fF on SKY130), which may overlap the transistor model's own gate capacitance. Both move the VGA's compensation once the block is extracted, and the block's benches must decide.
