@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -326,12 +326,30 @@ This table holds every failing case found in the plan, its severity, the fix and
      - Strips on SKY130 are at least 0.51 um (kit rule ``res_lmin``). A shorter strip is refused with the reason, and a value below the strip of 0.51 um is refused as below the smallest drawable unit (101.65 Ohm for ``res_high_po`` at 5.73 um).
      - ``tests/device.test`` device-3.1 (0.5 um refused, 0.51 um accepted); ``tests/limits.test`` limits-22 (each width's shortest strip from the README's table accepted, one step shorter refused); device edge cell ``dmin_res`` (0.35 by 0.51 um) in ``signoff run`` of ``prims_sky130``
      - fixed
+   * - D3
+     - The ``pin`` rule counted a port's labels only on the label layers of the transistor trace (li and metal 1 to metal 3 on SKY130, Metal1 to Metal3 on SG13G2). A capacitor's trace also reads labels on its spine and its top plate's bar (metal 5 on SKY130, Metal5 and TopMetal2 on SG13G2). A capacitor device of 4 units with the via2 under its ``top`` pin deleted and ``top`` labelled again on the bar passed ``lah::check`` on both kits, while ``signoff run --only drc,lvs`` on the same copy found port ``top`` open. A second label of a transistor's ``s`` or a resistor's ``p`` on a text layer that no trace reads (metal 4 text 71/5 on SKY130, Metal2 text 10/25 on SG13G2, which Magic reads as a label) also passed, although the rule fails a second label anywhere in the cell.
+     - medium
+     - The ``pin`` rule counts the labels of every layer of the flattened cell.
+     - ``tests/check.test`` (check-KIT-9.4, 9.5 and 9.6 on the built ``sw``, ``rz`` and ``cc``, each passing ``lah::check`` before the fix and failing it after); ``tests/caparray_check.test`` caparray_check-sg13g2-8.6 (see Q1); ``make check`` on the example and edge cells (34 clean on each kit) and on the 640 cells of ``make draw`` seeds 1 to 8
+     - fixed
+   * - D4
+     - No rule held a PMOS finger inside the n-well that its n-tap ring ties. A device ``pw`` (4 PMOS fingers of 2 by 0.5 um, 2 dummies at each end) with one finger flattened and the n-well under it cut away, its own well included, passed ``lah::check`` on both kits. ``signoff run --only drc,lvs`` fails that copy (on both kits LVS finds ``d`` and ``s`` shorted through the substrate, and DRC fails the n-well spacing).
+     - low
+     - The ``ring`` rule fails an n-tap ring whose n-well, the well that the ring's taps stand in, leaves any finger of the primitive outside it.
+     - ``tests/check.test`` (check-KIT-4.7: the n-well cut from under one finger of pair ``pair`` passes before the fix and fails after, on both kits); ``make check`` on the example, edge and drawn cells as in D3
+     - fixed
+   * - D5
+     - ``tests/caparray_check.test`` caparray_check-sky130-7.4 failed on ``main`` from commit ``cff3d49`` on, because the test expected exactly one failure line and its damage, a second label ``b5`` on metal 3, also fails the ``pin`` rule. With D3 it failed on SG13G2 as well.
+     - low
+     - The test expects both lines, the ``finger`` line and the ``pin`` line.
+     - ``tests/caparray_check.test`` (caparray_check-KIT-7.4)
+     - mended
    * - Q1
      - ``make check`` passes array ``cdac`` with the via under the pin of ``b3`` deleted, so that the pin is cut off from its net, where a second label ``b3`` sits on the spine of ``b3``. The check traces each net from every label and holds only the nets of the units to one piece. ``signoff run --only drc,lvs,pex`` on the same copy fails LVS on both kits (the port ``b3`` is open). A built array carries one label per net, on its pin, so only a damaged or changed layout can show this.
      - medium
-     - The ``pin`` rule of ``lah::check`` is to hold each pin to the net of the units it names and to fail a net labelled more than once. It is not built yet.
-     - ``tests/caparray_check.test`` (caparray_check-sky130-8.6 and caparray_check-sg13g2-8.6, which fail until that rule exists); a cut pin without the second label fails today (8.4 on both kits)
-     - open
+     - The ``pin`` rule of ``lah::check`` fails a net labelled more than once. Since D3 it counts the labels of every layer, so the spine's label on SG13G2 (Metal5) counts too.
+     - ``tests/caparray_check.test`` (caparray_check-sky130-8.6 and caparray_check-sg13g2-8.6, both passing; on ``main`` at ``d3c271e`` the SG13G2 case still failed); a cut pin without the second label fails too (8.4 on both kits)
+     - mended
    * - Q2
      - ``tests/caparray.test`` caparray-4.5 failed from commit ``c1c5e20`` on, because the call record gained its ``ports`` line and the test still expected the record without it.
      - low
@@ -352,6 +370,8 @@ This table holds every failing case found in the plan, its severity, the fix and
      - open, waits for the array's pins
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
+
+Watch items from the probe of ``lah::device``, judged no fault: the record of a single device asks for no place of a finger or unit, because a single device has no centroid. A SKY130 transistor finger moved by 200 nm along its row, a finger lifted by 200 to 300 nm on either kit, a capacitor unit moved by 200 nm on either kit or lifted by 200 nm on SG13G2, and an SG13G2 resistor unit moved by 100 nm all pass ``lah::check``. ``signoff run --only drc,lvs`` on these copies failed the SKY130 finger moved 200 nm in DRC (difftap.3, m1.2) and in LVS (Magic reads mcon cuts 0.19 um apart as one contact, so ``d`` and ``s`` meet), the SKY130 finger lifted 200 nm in DRC (m1.2), the SKY130 capacitor unit in DRC (capm.11) and the SG13G2 resistor unit in DRC (pSD.b, EXTB.b). The lifted SG13G2 finger, the single SKY130 finger moved by 200 nm or lifted by 300 nm, the single SG13G2 finger lifted by 300 nm and the SG13G2 capacitor units passed both, so they are still the device that the record asks for. A label of a name that is no port, such as ``foo`` on the SG13G2 Metal2 text layer over ``d``, also passes ``lah::check``, and DRC and LVS pass it too.
 
 Watch item from the probe, judged no fault: where the guard ring's metal 1 is cut beside a row end, the metal 1 on the taps can still close through the part of the dummy plate that lies over the ring, so the ring passes. The metal over the taps is then still one closed loop, which is what the ``ring`` rule asks for.
 

@@ -223,4 +223,30 @@ Random legal calls
 
 Since finding 13 of the design review the generator picks one substrate net for each list, ``vss``, ``tail`` or ``sub``, puts every p-tap ring and shield of the list on it and keeps the n-tap rings off it. A seed therefore draws other calls than it did before. Seeds 1, 5 and 7, whose lists stand on ``vss``, ``tail`` and ``sub``, were run with ``make draw COUNT=40`` on both kits, 120 calls on each kit. Of the 240 calls, 103 had a p-tap ring, 72 a shield and 34 an n-tap ring on ``s``. Every cell passed DRC, LVS and extraction on both kits.
 
+The generator now also draws single devices of ``lah::device``, about three calls in five, in equal shares of transistors, resistors and capacitors. Seeds 1 to 8 were run with ``make draw COUNT=40`` on both kits, 320 calls on each kit, whose lists stand on ``vss`` (seeds 1 to 4 and 8), ``tail`` (5 and 6) and ``sub`` (7).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Kit
+     - Pairs
+     - Transistors
+     - Resistors by value
+     - Resistors by strip
+     - Capacitors
+   * - SKY130
+     - 131
+     - 67
+     - 39
+     - 26
+     - 57
+   * - SG13G2
+     - 129
+     - 66
+     - 41
+     - 29
+     - 55
+
+Fourteen of the resistors took two to four strips in series. Every one of the 640 cells passed DRC, LVS and extraction in ``signoff run --only drc,lvs,pex``, and ``lah::check`` found every cell clean. A draw of 40 calls took 22 to 53 s on SKY130 and 137 to 151 s on SG13G2 on two cores, and ``lah::check`` of its cells 4 to 7 s.
+
 Before the faults of the design review were mended, draws of 40 calls a kit from an earlier form of this generator found E4 to E8, and the edge cells found E2 and E3. The seed and count fix the calls, so a draw can be run again exactly.

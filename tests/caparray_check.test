@@ -163,13 +163,15 @@ foreach kit {sky130 sg13g2} {
     } -match glob -result {1 *FAIL finger: cdac: the bottom plate of the unit at * leaves 6 um2 of its dielectric bare*}
 
     # hold a bit to one net, whatever its labels say: a unit of bit 5 cut
-    # from its stub 1 um below its plate, and its plate labelled b5
+    # from its stub 1 um below its plate, and its plate labelled b5, which
+    # the pin rule also fails as a second label of b5
     test caparray_check-$kit-7.4 "a unit of bit 5 cut off and labelled b5 fails on $kit" -body {
         set folder [case $kit cdac split]
         damage $folder $kit cdac sever [unit_index $kit cdac 5] [dict get {sky130 89/44 sg13g2 36/0} $kit] \
             1000 $bottom b5 [dict get {sky130 70/5 sg13g2 67/2} $kit]
         check $folder $kit cdac
-    } -result {1 lah::check: FAIL finger: cdac: the net b5 of the units lies in 2 pieces that are not joined}
+    } -match glob -result {1 lah::check: FAIL finger: cdac: the net b5 of the units lies in 2 pieces that are not joined
+lah::check: FAIL pin: cdac: net b5 carries 2 labels; only the label on its pin at * may name it}
 
     test caparray_check-$kit-7.5 "the same unit cut off without a label fails on $kit" -body {
         set folder [case $kit cdac severed]

@@ -21,6 +21,7 @@ set ring_layers {
 set diffusion {sky130 65/20 sg13g2 1/0}
 set via1 {sky130 68/44 sg13g2 19/0}
 set pimplant {sky130 94/20 sg13g2 14/0}
+set nwell {sky130 64/20 sg13g2 31/0}
 
 # build the test cells once on each kit
 puts "building [file tail $calls] on sky130 in magic"
@@ -183,6 +184,13 @@ foreach kit {sky130 sg13g2} {
         check $folder $kit ringed
     } -match glob -result {1 *FAIL ring: ringed: the guard ring (ntap on s) is on net ?, not on s*}
 
+    # flatten one finger and cut the n-well under it, its own well included
+    test check-$kit-4.7 "a PMOS finger with the n-well cut from under it fails on $kit" -body {
+        set folder [case $kit pair no_well]
+        damage $folder $kit pair inner 2 [dict get $nwell $kit]
+        check $folder $kit pair
+    } -match glob -result {1 *FAIL ring: pair: the guard ring (ntap on vdd) ties an n-well that leaves 1 finger outside it, the first at *}
+
     test check-$kit-4.6 "a short tap stub below a ring passes on $kit" -body {
         set folder [case $kit pair stub]
         damage $folder $kit pair stub inner [lindex [dict get $ring_layers $kit] 0]
@@ -265,6 +273,20 @@ test check-6.8 {a check without PYTHON_EXE fails} -setup {
 
 # hold single devices to their records
 set resistor_body {sky130 66/13 sg13g2 128/0}
+set untraced_text {sky130 71/5 sg13g2 10/25}
+set cap_via2 {sky130 69/44 sg13g2 29/0}
+set bar_label {sky130 72/5 sg13g2 134/2}
+
+# read the box of one port's pin from a built cell's record
+proc pin_box {kit cell net} {
+    foreach line [split [lah::read_file [file join $::built $kit $cell.lah]] \n] {
+        if {[lrange $line 0 1] eq [list pin $net]} {
+            return [lrange $line 4 7]
+        }
+    }
+    error "the record of $cell has no pin of $net"
+}
+
 foreach kit {sky130 sg13g2} {
     foreach cell {sw rz cc} {
         test check-$kit-9.$cell "a clean device $cell passes on $kit" -body {
@@ -289,6 +311,30 @@ foreach kit {sky130 sg13g2} {
         damage $folder $kit rz trim 1 [dict get $resistor_body $kit] 5
         check $folder $kit rz
     } -match glob -result "1 *FAIL finger: rz: the unit at * is drawn W *, L *; the call asked for W *"
+
+    # label a port again on a text layer that the check does not trace
+    test check-$kit-9.4 "a transistor with s labelled again on [dict get $untraced_text $kit] fails on $kit" -body {
+        set folder [case $kit sw second_label]
+        damage $folder $kit sw label s [dict get $untraced_text $kit] 0 0
+        check $folder $kit sw
+    } -match glob -result "1 *FAIL pin: sw: net s carries 2 labels*"
+
+    test check-$kit-9.5 "a resistor with p labelled again on [dict get $untraced_text $kit] fails on $kit" -body {
+        set folder [case $kit rz second_label]
+        damage $folder $kit rz label p [dict get $untraced_text $kit] 0 0
+        check $folder $kit rz
+    } -match glob -result "1 *FAIL pin: rz: net p carries 2 labels*"
+
+    # cut the pin of top off its stack and label top again 2 um below the
+    # pin, where the top plate's bar runs
+    test check-$kit-9.6 "a capacitor with its top pin cut off and top labelled on its bar fails on $kit" -body {
+        set folder [case $kit cc pin_stray]
+        set pin [pin_box $kit cc top]
+        lassign $pin x0 y0 x1 y1
+        damage $folder $kit cc window {*}$pin [dict get $cap_via2 $kit]
+        damage $folder $kit cc label top [dict get $bar_label $kit] [expr {($x0 + $x1) / 2}] [expr {$y0 - 2000}]
+        check $folder $kit cc
+    } -match glob -result "1 *FAIL pin: cc: net top carries 2 labels*"
 }
 
 # keep what each call asked for in its record

@@ -280,6 +280,45 @@ foreach kit {sky130 sg13g2} {
         lah::reset
         list $count [expr {$calls eq $again}]
     } -result {200 1}
+
+    # count each kind of drawn call, and the cells' names in order
+    test limits-26.$kit "$kit: 200 drawn calls hold pairs and every kind of device, named c0 to c199" -body {
+        set calls [exec [info nameofexecutable] $drawer $kit 7 200]
+        lah::kit $kit
+        namespace eval :: $calls
+        set kinds {}
+        foreach name $lah::order {
+            set prim [dict get $lah::prims $name]
+            set kind [dict get $prim type]
+            if {$kind eq "device"} {
+                append kind " [dict get $prim kind]"
+                if {[dict get $prim kind] eq "res"} {
+                    append kind [expr {[dict get $prim call unit] eq "" ? " strip" : " value"}]
+                }
+            }
+            dict incr kinds $kind
+        }
+        set names {}
+        for {set i 0} {$i < 200} {incr i} {
+            lappend names c$i
+        }
+        set named [expr {$lah::order eq $names}]
+        lah::reset
+        list [lsort [dict keys $kinds]] [expr {[dict get $kinds pair] > 60}] $named
+    } -result {{{device cap} {device mos} {device res strip} {device res value} pair} 1 1}
 }
+
+# refuse a draw that lacks its count, names no kit or no seed
+test limits-27.1 {a draw without its count fails with the usage} -body {
+    list [catch {exec [info nameofexecutable] $drawer sky130 7} message] $message
+} -result {1 {usage: draw_calls.tcl KIT SEED COUNT}}
+
+test limits-27.2 {a draw on nokit fails with the known kits} -body {
+    list [catch {exec [info nameofexecutable] $drawer nokit 7 10} message] [lindex [split $message \n] 0]
+} -result {1 {lah::kit: unknown kit 'nokit'; known kits: sky130, sg13g2}}
+
+test limits-27.3 {a draw with a garbled seed fails} -body {
+    catch {exec [info nameofexecutable] $drawer sg13g2 seven 10}
+} -result 1
 
 cleanupTests

@@ -587,6 +587,16 @@ def check_rings(cell, prim, fingers, fail, say):
         if problem:
             fail("ring", name, f"{label} {problem}")
 
+        # hold every finger inside the n-well that an n-tap ring ties
+        if kind == "ntap":
+            well = nwell.merged().interacting(loop)
+            outside = [finger for finger in fingers if not (db.Region(finger["box"]) - well).is_empty()]
+            if outside:
+                finger = outside[0]
+                count = f"{len(outside)} finger{'s' if len(outside) > 1 else ''}"
+                fail("ring", name, f"{label} ties an n-well that leaves {count} outside it, "
+                     f"the first {place(cell, finger['x'], finger['y'])}")
+
         # hold the metal 1 on the taps to a loop of its own
         on_taps = metal & loop
         if not loops(on_taps):
@@ -656,7 +666,11 @@ def check_pins(cell, prim, metal, labels, pitch, fail, say):
     edge = outline(cell)
     metal2 = cell.plain(*metal)
     on_metal2 = texts(cell, labels["m2"])
-    names = [text for pair in labels.values() for text, point in texts(cell, pair)]
+
+    # count the labels of every layer, because an extractor reads text layers
+    # that the check does not trace, such as the kits' upper metals
+    names = [shape.text_string for index in cell.layout.layer_indexes()
+             for shape in cell.top.shapes(index).each() if shape.is_text()]
 
     def spot(box):
         return f"at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) to ({box[2] / 1000:.3f}, {box[3] / 1000:.3f}) um"

@@ -143,7 +143,7 @@ Each kit draws a device only at some sizes, and a call that asks for another siz
 | SKY130 | `pfet_01v8_lvt` | 0.42 | 0.35 | 10 | 10 |
 | SG13G2 | `sg13_lv_nmos`, `nfet_01v8`, `nfet_01v8_lvt`, `sg13_lv_pmos`, `pfet_01v8`, `pfet_01v8_lvt` | 0.15 | 0.13 | 5 | 10 |
 
-The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies, with n-tap rings on the source net and on `tail`, and the pair `short` (5 um by 0.15 um), which once broke the metal 1 spacing on SG13G2. Every p-tap ring and shield of these lists stands on `vss`, their one substrate net (see `lah::guard`). `make edges` builds them and the capacitor array's edge list, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, n-tap rings on `vdd`, `s` and `tail`, and shields. Each list draws one substrate net, `vss`, `tail` or `sub`, for all its p-tap rings and shields, and keeps its n-tap rings off that net. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
+The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies, with n-tap rings on the source net and on `tail`, and the pair `short` (5 um by 0.15 um), which once broke the metal 1 spacing on SG13G2. Every p-tap ring and shield of these lists stands on `vss`, their one substrate net (see `lah::guard`). `make edges` builds them and the capacitor array's edge list, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), cells `c0` to `c39` for a count of 40. About two in five are pairs, with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, n-tap rings on `vdd`, `s` and `tail`, and shields. The others are single devices of `lah::device` in equal shares. A transistor takes the pair's sizes, 1 to 16 fingers and 0 to 3 dummies. A resistor takes any width of the kit's table and either a value (from the shortest strip at that width up to four of the longest, so one to four strips) or a strip length within the table, with 0 to 3 dummies. A capacitor has 1 to 12 units with sides from 2.4 to 12 um. Each list draws one substrate net, `vss`, `tail` or `sub`, for all its p-tap rings and shields, and keeps its n-tap rings off that net. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
 
 ### lah::mirror NAME -dev D -ratio K:M -l L [-w W] [-dummies N] [-centroid]
 
@@ -368,10 +368,10 @@ A string's taps and ends go out from their links and end heads through via1 and 
 |---|---|
 | `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net. For a string, an end has fewer dummy units with both heads on the ring's net, or a unit has one head on it. For a capacitor array, fewer than K complete rings of unit-size dummies surround the active units, or a unit is neither a unit of a bit nor a dummy with both plates on the dummy net. |
 | `centroid` | the gate-area centroid of a device (A or B of a pair, the reference or output of a mirror) lies more than one grid step (5 nm) from the centre of the active fingers in x or in y, or from the centroid of another device of the primitive. A bit of a capacitor array that has one unit, and the array's terminating unit, must instead lie in a unit cell next to the centre, within one unit pitch of it in x and in y. A mirror built without `-centroid` is not held to this rule. |
-| `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net. Shapes that touch only at a corner do not close a loop. |
+| `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net, or an n-tap ring's n-well leaves a finger outside it. Shapes that touch only at a corner do not close a loop. |
 | `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for. For a string, a unit's drawn body differs from the call's W and L, a layer that makes the recorded resistor does not cover its whole body (on SKY130 the poly, p+ implant and resistor marker, on SG13G2 the p+ implant, salicide block and EXTBlock), or the cell holds another number of units than the string and its dummies |
 | `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` through the units the call asked for, or a tap's net does not follow the unit count that the call gave it |
-| `pin` | a port of the record's `ports` line has no `pin` line or more than one, a `pin` line names no port, a pin is not on metal 2 or its centre is off the kit's metal 2 pitch, no metal 2 shape covers the recorded pin, that shape carries no metal 2 label of the net, the shape does not reach the cell's top or bottom edge on the pin's side, or the net carries a second label anywhere in the cell. The edge is the bounding box of every shape of the flattened cell. |
+| `pin` | a port of the record's `ports` line has no `pin` line or more than one, a `pin` line names no port, a pin is not on metal 2 or its centre is off the kit's metal 2 pitch, no metal 2 shape covers the recorded pin, that shape carries no metal 2 label of the net, the shape does not reach the cell's top or bottom edge on the pin's side, or the net carries a second label anywhere in the cell, on any layer. The edge is the bounding box of every shape of the flattened cell. |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
 
