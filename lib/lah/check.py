@@ -587,6 +587,16 @@ def check_rings(cell, prim, fingers, fail, say):
         if problem:
             fail("ring", name, f"{label} {problem}")
 
+        # hold every finger inside the n-well that an n-tap ring ties
+        if kind == "ntap":
+            well = nwell.merged().interacting(loop)
+            outside = [finger for finger in fingers if not (db.Region(finger["box"]) - well).is_empty()]
+            if outside:
+                finger = outside[0]
+                count = f"{len(outside)} finger{'s' if len(outside) > 1 else ''}"
+                fail("ring", name, f"{label} ties an n-well that leaves {count} outside it, "
+                     f"the first {place(cell, finger['x'], finger['y'])}")
+
         # hold the metal 1 on the taps to a loop of its own
         on_taps = metal & loop
         if not loops(on_taps):
@@ -656,7 +666,11 @@ def check_pins(cell, prim, metal, labels, pitch, fail, say):
     edge = outline(cell)
     metal2 = cell.plain(*metal)
     on_metal2 = texts(cell, labels["m2"])
-    names = [text for pair in set(labels.values()) for text, point in texts(cell, pair)]
+
+    # count the labels of every layer, because an extractor reads text layers
+    # that the check does not trace, such as the kits' upper metals
+    names = [shape.text_string for index in cell.layout.layer_indexes()
+             for shape in cell.top.shapes(index).each() if shape.is_text()]
 
     def spot(box):
         return f"at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) to ({box[2] / 1000:.3f}, {box[3] / 1000:.3f}) um"
@@ -991,11 +1005,7 @@ def main(arguments):
         if "ports" in prim and ("m2" not in layers or "m2" not in labels):
             raise Unreadable("the kit gives no metal 2 layer or no metal 2 label layer for the pins")
         if prim["type"] == "caparray":
-            cap_kit = read_cap_kit(arguments[2:])
-            cell = CapCell(gds, prim["name"], cap_kit)
-
-            # count the array's own label layers too, where a second label could hide
-            labels = {**{f"cap.{key}": pair for key, pair in cap_kit[1].items()}, **labels}
+            cell = CapCell(gds, prim["name"], read_cap_kit(arguments[2:]))
         else:
             cell = Cell(gds, prim["name"], layers, labels, stack, devices)
     except Unreadable as error:
