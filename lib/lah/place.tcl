@@ -315,11 +315,7 @@ proc lah::place_row {name unit roles joins} {
     # take each ring's net up from the ring, where no track carries it
     foreach placed $rings {
         if {[lindex $placed 1] ni [lmap pin $pins {lindex $pin 0}]} {
-            lassign [ring_pin $placed $box] wires cuts pin label
-            lappend rects {*}$wires
-            lappend vias {*}$cuts
-            lappend pins $pin
-            lappend labels $label
+            take_outlet [ring_pin $placed $box]
         }
     }
 
@@ -454,6 +450,16 @@ proc lah::edge_pin {net side x y width box} {
         set label [list m2 $x [expr {$by0 - $margin / 2}] $net]
     }
     return [list $wire $pin $label]
+}
+
+# add an outlet's wires, vias, pin and label to the plan that the caller builds
+proc lah::take_outlet {outlet} {
+    upvar 1 rects rects vias vias pins pins labels labels
+    lassign $outlet wires cuts pin label
+    lappend rects {*}$wires
+    lappend vias {*}$cuts
+    lappend pins $pin
+    lappend labels $label
 }
 
 # take a ring's net through via1 from the ring's top side up to the top edge,

@@ -369,11 +369,7 @@ proc lah::place_resarray {name unit} {
         lappend outlets [ring_pin $placed $box]
     }
     foreach outlet $outlets {
-        lassign $outlet wires cuts pin label
-        lappend rects {*}$wires
-        lappend vias {*}$cuts
-        lappend pins $pin
-        lappend labels $label
+        take_outlet $outlet
     }
 
     return [dict create name $name pitch $pitch units $units rects $rects vias $vias \
