@@ -400,12 +400,17 @@ proc lah::centroids {row {devices {A B}}} {
     return $result
 }
 
+# say whether a primitive has a common source port s: a pair, a mirror or a transistor
+proc lah::has_source {prim} {
+    return [expr {[dict get $prim device class] in {nmos pmos}}]
+}
+
 # ports of a primitive in netlist order
 proc lah::ports {name} {
     variable prims
     set prim [dict get $prims $name]
     set result [terminal_nets $prim]
-    if {[dict get $prim type] in {pair mirror} || [dict get $prim device class] in {nmos pmos}} {
+    if {[has_source $prim]} {
         lappend result s
     }
     if {[dict exists $prim ring]} {
@@ -464,7 +469,7 @@ proc lah::check_substrate {} {
             lappend found shield [dict get $ring shield]
         }
         foreach {what net} $found {
-            if {$net eq "s" && ($type in {pair mirror} || [dict get $prim device class] in {nmos pmos})} {
+            if {$net eq "s" && [has_source $prim]} {
                 set key "s of $name"
                 lappend ties "$type $name's $what on its own source s"
             } else {

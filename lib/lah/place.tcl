@@ -296,20 +296,19 @@ proc lah::place_row {name unit roles joins} {
         lassign [dict get $tracks $key] -> -> ty0 -> ty1
         set cy [expr {($ty0 + $ty1) / 2}]
         set side [dict get {above top below bottom} [lindex $key 0]]
+        set wires {}
+        set cuts {}
         if {!$crossings} {
             lassign [edge_pin $net $side $x [expr {$side eq "top" ? $ty0 : $ty1}] $m2_width $box] wire pin label
         } else {
             set land [expr {$side eq "top" ? $by1 + $half : $by0 - $half}]
-            lappend rects [list m2 {*}[square $x $cy $v2]]
-            lappend vias [list via2 $x $cy] [list via2 $x $land]
             set jumper [list [expr {$x - $half}] [expr {min($cy, $land) - $half}] [expr {$x + $half}] [expr {max($cy, $land) + $half}]]
-            lappend rects [list m3 {*}$jumper]
             check_jumper $name $net $jumper $joins $levels $tracks $left $right
+            lappend wires [list m2 {*}[square $x $cy $v2]] [list m3 {*}$jumper]
+            lappend cuts [list via2 $x $cy] [list via2 $x $land]
             lassign [edge_pin $net $side $x [expr {$side eq "top" ? $by1 : $by0}] $v2 $box] wire pin label
         }
-        lappend rects $wire
-        lappend pins $pin
-        lappend labels $label
+        take_outlet [list [lappend wires $wire] $cuts $pin $label]
     }
 
     # take each ring's net up from the ring, where no track carries it
