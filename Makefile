@@ -10,6 +10,9 @@ CONFIGS = $(foreach kit,$(KIT),signoff/prims_$(kit).toml signoff/vga_$(kit).toml
 APT_PACKAGES = tcl tcllib make patch g++
 TOOLS = magic klayout netgen ngspice signoff iverilog verilator
 
+# the kits on which the VGA's layout is built and signed off
+VGA_LAYOUT ?= sky130
+
 SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
@@ -60,6 +63,7 @@ vga-%: $(BUILD)/%/vga.params.tcl
 	@echo "== netlisting the VGA on $*"
 	tclsh lib/lah/write_netlist.tcl $* design/vga/vga.sp $(BUILD)/$*/vga.params.tcl $(BUILD)/$*/vga.spice
 	tclsh benches/vga/write.tcl $* -params $(BUILD)/$*/vga.params.tcl -netlist $(BUILD)/$*/vga.spice -out $(BUILD)/$*/benches
+	$(if $(filter $*,$(VGA_LAYOUT)),@$(MAKE) --no-print-directory example-$* CALLS=design/vga/vga.tcl)
 
 # size the VGA from the kit's tables, and keep the parameters, which make
 # would otherwise delete as an intermediate file

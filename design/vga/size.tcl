@@ -493,7 +493,7 @@ set sizes [dict create vcm $vcm ibias $ibias units $units taps $taps \
     bias_w $bias_w bias_l $bias_l bias_ref $bias_ref bias_out $bias_out \
     drive_w $drive_w drive_l $drive_l drive_nf $drive_nf \
     rz_w $rz_w rz_l $rz_l cc_w $cc_side cc_l $cc_side cc_units $cc_units \
-    fb_w $fb_w fb_l $fb_l fb_units $units fb_taps $taps \
+    fb_w $fb_w fb_l $fb_l fb_units $units fb_taps $taps fb_unit $unit fb_gains $gains \
     sw_w [format %g $sw_w] sw_l $sw_l sw_nf $sw_nf]
 proc model {call} {
     return [dict get [lah::device_of size.tcl $call] model]

@@ -18,6 +18,8 @@ namespace eval lah {
 }
 
 source [file join $lah::home place.tcl]
+source [file join $lah::home route.tcl]
+source [file join $lah::home block.tcl]
 source [file join $lah::home netlist.tcl]
 source [file join $lah::home caparray.tcl]
 
@@ -42,6 +44,7 @@ proc lah::reset {} {
     variable prims {}
     variable order {}
     variable calls {}
+    variable block {}
 }
 
 proc lah::need_kit {command} {
@@ -441,6 +444,10 @@ proc lah::ready {} {
         }
     }
     check_substrate
+    variable block
+    if {[llength $block]} {
+        check_block
+    }
 }
 
 # hold every p-tap ring and shield of the list to one net
@@ -512,6 +519,17 @@ proc lah::params {block} {
     return [read_params $path]
 }
 
+# name a file of the build folder of the selected kit, such as a block's netlist
+proc lah::built {name} {
+    variable kit
+    variable folder_of_build
+    need_kit lah::built
+    if {![info exists folder_of_build]} {
+        error "lah::built: a call list names built files only while lah::build runs it"
+    }
+    return [file join $folder_of_build $kit $name]
+}
+
 # run a call list on the selected kit and write every cell
 proc lah::build {calls folder} {
     variable kit
@@ -543,37 +561,49 @@ proc lah::build {calls folder} {
         set backend lah::klayout
     }
 
+    # keep a block's primitives apart from the library's own cells
     set out [file normalize [file join $folder $kit]]
-    set abstracts [file join $out abstracts]
-    set gds [file join $out gds]
+    variable block
+    set cells_out $out
+    if {[llength $block]} {
+        set cells_out [file join $out [dict get $block name]]
+    }
+    set abstracts [file join $cells_out abstracts]
+    set gds [file join $cells_out gds]
     file delete -force $abstracts
-    file mkdir $abstracts $gds
+    file mkdir $abstracts $gds [file join $out gds]
 
     # keep magic's cell files apart and fresh
     set start [pwd]
     if {$kit eq "sky130"} {
-        set cells [file join $out mag]
+        set cells [file join $cells_out mag]
         file delete -force $cells
         file mkdir $cells
         cd $cells
     }
-    foreach name $order {
-        puts "lah: building $name on $kit"
+    try {
+        foreach name $order {
+            puts "lah: building $name on $kit"
 
-        # draw resistor and capacitor units by their own back-end procedures
-        set class [dict get $prims $name device class]
-        set kind [expr {$class in {res cap} ? "_$class" : ""}]
-        lassign [${backend}::unit$kind [dict get $prims $name] $abstracts] unit abstract
-        set plan [place $name $abstract]
-        dict set prims $name pins [expr {[dict exists $plan pins] ? [dict get $plan pins] : {}}]
-        ${backend}::draw$kind $plan $unit $gds
-        set handle [open [file join $out $name.spice] w]
-        puts -nonewline $handle [schematic $name]
-        close $handle
-        record $name [file join $out $name.lah]
-        puts "lah: wrote [file join $gds $name.gds], [file join $out $name.spice] and [file join $out $name.lah]"
+            # draw resistor and capacitor units by their own back-end procedures
+            set class [dict get $prims $name device class]
+            set kind [expr {$class in {res cap} ? "_$class" : ""}]
+            lassign [${backend}::unit$kind [dict get $prims $name] $abstracts] unit abstract
+            set plan [place $name $abstract]
+            dict set prims $name pins [expr {[dict exists $plan pins] ? [dict get $plan pins] : {}}]
+            ${backend}::draw$kind $plan $unit $gds
+            set handle [open [file join $cells_out $name.spice] w]
+            puts -nonewline $handle [schematic $name]
+            close $handle
+            record $name [file join $cells_out $name.lah]
+            puts "lah: wrote [file join $gds $name.gds], [file join $cells_out $name.spice] and [file join $cells_out $name.lah]"
+        }
+        if {[llength $block]} {
+            build_block $backend $cells_out $out
+        }
+    } finally {
+        cd $start
     }
-    cd $start
 }
 
 source [file join $lah::home resarray.tcl]

@@ -216,3 +216,41 @@ proc lah::magic::draw_cap {plan unit folder} {
     ::magic::save $name
     ::magic::gds write [file join $folder $name.gds]
 }
+
+# draw a routed block: its primitive cells, wires, vias and port labels
+proc lah::magic::draw_block {plan folder} {
+    set name [dict get $plan name]
+    set types {m2 metal2 m3 metal3 m4 metal4}
+    ::magic::load $name
+    foreach cell [dict get $plan cells] {
+        lassign $cell prim gds x y
+        box $x $y $x $y
+        ::magic::getcell $prim 0 child 0 0 parent [um $x] [um $y]
+        ::magic::identify ${prim}_0
+
+        # Magic writes a resistor cell's precision marker (RPM, 86/20) only
+        # where that cell is the top, so the block takes resistor cells in flat
+        if {[dict get $lah::prims $prim device class] eq "res"} {
+            ::magic::select cell ${prim}_0
+            ::magic::flatten -doinplace
+            ::magic::select clear
+        }
+    }
+    foreach item [dict get $plan rects] {
+        lassign $item layer x0 y0 x1 y1
+        paint_rect [dict get $types $layer] [list $x0 $y0 $x1 $y1]
+    }
+    set sizes [list via2 [lah::route_rule via2] via3 [lah::route_rule via3]]
+    foreach item [dict get $plan vias] {
+        lassign $item via cx cy
+        paint_rect $via [lah::square $cx $cy [dict get $sizes $via]]
+    }
+    foreach item [dict get $plan labels] {
+        lassign $item layer x0 y0 x1 y1 text
+        box $x0 $y0 $x1 $y1
+        ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $types $layer]
+        ::magic::port make
+    }
+    ::magic::save $name
+    ::magic::gds write [file join $folder $name.gds]
+}

@@ -15,7 +15,7 @@ proc lah::remember {words code result operation} {
     }
 }
 
-foreach command {pair mirror resarray caparray device guard} {
+foreach command {pair mirror resarray caparray device guard block} {
     if {[info commands ::lah::$command] ne ""} {
         trace add execution ::lah::$command leave lah::remember
     }

@@ -12,7 +12,10 @@ proc lah::resarray {name args} {
     variable largest_dummies
     set command "lah::resarray $name"
     check_name $command $name
-    set o [options $command {dev "" unit "" taps "" w "" dummies 1 bound 0.12} {dev unit taps} $args]
+    set o [options $command {dev "" unit "" taps "" w "" dummies 1 bound 0.12 pins near} {dev unit taps} $args]
+    if {[dict get $o pins] ni {near top}} {
+        error "$command: -pins must be near (each tap at the edge of its head) or top (every tap and end at the top edge), got '[dict get $o pins]'"
+    }
 
     set device [device_of $command [dict get $o dev]]
     if {[dict get $device class] ne "res"} {
@@ -39,7 +42,7 @@ proc lah::resarray {name args} {
     }
     dict set prims $name [dict create type resarray call $o device [dict merge $device [list model $model]] \
         w $w l $l ohms $realised dummies $dummies units [dict get $string units] taps $taps \
-        error_db [dict get $string error]]
+        error_db [dict get $string error] pin_side [dict get $o pins]]
     lappend order $name
     return $name
 }
@@ -360,10 +363,14 @@ proc lah::place_resarray {name unit} {
         }
     }
 
-    # take each tap and end out to the nearer edge, and the ring's net up from the ring
+    # take each tap and end out to the edge of its head, or over the string to the top edge,
+    # and the ring's net up from the ring
     set vias {}
     set pins {}
     set labels {}
+    if {[dict exists $prim pin_side] && [dict get $prim pin_side] eq "top"} {
+        set pieces [lmap piece $pieces {lreplace $piece 1 1 top}]
+    }
     set outlets [lmap piece $pieces {piece_pin {*}$piece $box}]
     foreach placed $rings {
         lappend outlets [ring_pin $placed $box]

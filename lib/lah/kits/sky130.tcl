@@ -59,4 +59,10 @@ dict create \
         well_enclose_tap 180 well_space_ptap 300
         res_width 1410 res_space 480 res_model_per_width 1 res_lmin 510
         mos_mult 1
+        route {
+            branch 140 trunk 370 track 690 margin 600 gap 2300 tracks 48 trunk_length 700
+            via2 280 via2_m2 {280 370} via2_m3 {370 370}
+            via3 320 via3_m3 {380 370} via3_m4 {330 330}
+            strap 600 m4_space 300
+        }
     }

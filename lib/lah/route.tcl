@@ -1,0 +1,585 @@
+# Block placer and channel router
+
+# Every length here is in nanometres. A channel's tracks are counted from the
+# side it is filled from, so track 0 lies next to that side's row.
+
+# assign trunks to tracks by the constrained left-edge algorithm
+#
+# trunks is a dict of net -> {x0 x1}; before lists pairs {a b} where a must
+# lie on an earlier track than b; fixed is a dict of net -> track placed
+# beforehand. Two trunks share a track only when the gap between them is
+# larger than clearance, so trunks that touch never do.
+proc lah::left_edge {channel trunks before limit clearance {fixed {}}} {
+    set tracks $fixed
+    set occupied {}
+    set last_fixed -1
+    dict for {net track} $fixed {
+        dict lappend occupied $track [dict get $trunks $net]
+        set last_fixed [expr {max($last_fixed, $track)}]
+    }
+
+    # sort by left end, then right end, then name, so the input order does not matter
+    set waiting {}
+    dict for {net span} $trunks {
+        if {![dict exists $fixed $net]} {
+            lappend waiting [list {*}$span $net]
+        }
+    }
+    set waiting [lsort -index 2 $waiting]
+    set waiting [lsort -integer -index 1 $waiting]
+    set waiting [lsort -integer -index 0 $waiting]
+
+    set track 0
+    while {[llength $waiting]} {
+        if {$track >= $limit} {
+            set names [lsort [lmap item $waiting {lindex $item 2}]]
+            error "lah::block: channel $channel needs more than its $limit tracks; nets left without a track: [join $names {, }]"
+        }
+        set left {}
+        set placed 0
+        foreach item $waiting {
+            lassign $item x0 x1 net
+            if {![ready_for $net $track $tracks $before] || ![fits $x0 $x1 $track $occupied $clearance]} {
+                lappend left $item
+                continue
+            }
+            dict set tracks $net $track
+            dict lappend occupied $track [list $x0 $x1]
+            set placed 1
+        }
+        if {!$placed && [llength $left] && $track > $last_fixed} {
+            set names [lsort [lmap item $left {lindex $item 2}]]
+            error "lah::block: channel $channel: the nets [join $names {, }] must each lie above another in a column they share, in a cycle that no track order meets"
+        }
+        set waiting $left
+        incr track
+    }
+    return $tracks
+}
+
+# say whether every trunk that must come before a net lies on an earlier track
+proc lah::ready_for {net track tracks before} {
+    foreach pair $before {
+        lassign $pair first second
+        if {$second ne $net} {
+            continue
+        }
+        if {![dict exists $tracks $first] || [dict get $tracks $first] >= $track} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# say whether a trunk keeps its clearance from every trunk on a track
+proc lah::fits {x0 x1 track occupied clearance} {
+    if {![dict exists $occupied $track]} {
+        return 1
+    }
+    foreach span [dict get $occupied $track] {
+        lassign $span a0 a1
+        if {$x0 - $a1 <= $clearance && $a0 - $x1 <= $clearance} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# read a number of the kit's routing table
+proc lah::route_rule {key} {
+    variable rules
+    if {![dict exists $rules route $key]} {
+        error "lah::block: the kit table gives no routing rule $key"
+    }
+    return [dict get $rules route $key]
+}
+
+# round a value up to a multiple of step, for negative values too
+proc lah::ceil_to {value step} {
+    return [expr {int(ceil($value / double($step))) * $step}]
+}
+
+# name the matched nets of a primitive, each group by its own port names
+proc lah::matched_groups {prim} {
+    switch [dict get $prim type] {
+        pair {
+            return {{da db} {ga gb}}
+        }
+        resarray {
+            return [list [dict keys [dict get $prim taps]]]
+        }
+    }
+    return {}
+}
+
+# place the block's cells in rows, route every net and return the plan
+#
+# boxes holds each primitive cell's bounding box in its own coordinates.
+proc lah::plan_block {boxes} {
+    variable block
+    variable prims
+    variable rules
+    set name [dict get $block name]
+    set pitch [dict get $rules m2_pitch]
+    set gap [route_rule gap]
+    set strap [route_rule strap]
+    set m4_space [route_rule m4_space]
+    set trunk [route_rule trunk]
+    set supplies [dict get $block supplies]
+
+    # leave room at each side for the port labels and the supply straps
+    set label_zone [expr {2 * $trunk}]
+    set strap_zone [expr {$label_zone + [llength $supplies] * ($strap + $m4_space)}]
+    set left [ceil_to [expr {$strap_zone + $gap}] $pitch]
+
+    # place the rows' cells left to right, aligned cells after the others
+    set offsets {}
+    set rows [dict get $block rows]
+    foreach pass {free aligned} {
+        foreach row $rows {
+            set has_alignment [expr {[lsearch -exact -index 0 [lmap item $row {llength $item}] 4] >= 0}]
+            if {($pass eq "free") == $has_alignment} {
+                continue
+            }
+            set cursor $left
+            foreach item $row {
+                set prim [lindex $item 0]
+                lassign [dict get $boxes $prim] bx0 by0 bx1 by1
+                set x [ceil_to [expr {$cursor - $bx0}] $pitch]
+                if {[llength $item] == 4} {
+                    lassign $item - pin other other_pin
+                    set wanted [expr {[pin_column $other $other_pin] + [dict get $offsets $other] - [pin_column $prim $pin]}]
+                    if {$wanted < $x} {
+                        error "lah::block $name: $prim cannot stand with its $pin under $other's $other_pin, because the cell before it in its row reaches past that column"
+                    }
+                    set x $wanted
+                }
+                dict set offsets $prim $x
+                set cursor [expr {$x + $bx1 + $gap}]
+            }
+        }
+    }
+    set rows_right 0
+    dict for {prim x} $offsets {
+        set rows_right [expr {max($rows_right, $x + [lindex [dict get $boxes $prim] 2])}]
+    }
+
+    # gather each net's pins by channel, side and column
+    set row_count [llength $rows]
+    set pins {}
+    set nets_of {}
+    foreach row $rows index [lsearch -all $rows *] {
+        foreach item $row {
+            set prim [lindex $item 0]
+            foreach pin [dict get $prims $prim pins] {
+                lassign $pin own side px0 py0 px1 py1
+                set net [dict get $block nets $prim $own]
+                set column [expr {($px0 + $px1) / 2 + [dict get $offsets $prim]}]
+                set channel [expr {$side eq "top" ? $index : $index + 1}]
+                lappend pins [dict create net $net prim $prim own $own side $side column $column channel $channel \
+                    box [list $px0 $py0 $px1 $py1] row $index]
+                dict lappend nets_of $net $channel
+            }
+        }
+    }
+    foreach port [dict get $block ports] {
+        if {![dict exists $nets_of $port]} {
+            error "lah::block $name: port $port meets no pin of a primitive"
+        }
+    }
+
+    # give each net of several channels a spine right of the rows
+    set spine_x [ceil_to [expr {$rows_right + $gap}] $pitch]
+    set spines {}
+    foreach net [lsort [dict keys $nets_of]] {
+        if {$net in $supplies || [llength [lsort -unique [dict get $nets_of $net]]] < 2} {
+            continue
+        }
+        dict set spines $net $spine_x
+        incr spine_x $pitch
+    }
+    set right_straps [ceil_to [expr {$spine_x + $gap}] $pitch]
+    set width [expr {$right_straps + [llength $supplies] * ($strap + $m4_space) + $label_zone}]
+
+    # gather each channel's trunks, and the columns that each side brings in
+    set channels {}
+    for {set c 0} {$c <= $row_count} {incr c} {
+        dict set channels $c [dict create trunks {} top {} bottom {} matched {}]
+    }
+    foreach pin $pins {
+        set net [dict get $pin net]
+        if {[llength [dict get $nets_of $net]] < 2 && $net ni [dict get $block ports] && $net ni $supplies} {
+            continue
+        }
+        set c [dict get $pin channel]
+        set from [expr {[dict get $pin side] eq "top" ? "bottom" : "top"}]
+        set column [dict get $pin column]
+        span_add channels $c $net $column
+        dict set channels $c $from $column $net
+    }
+    dict for {net x} $spines {
+        set used [lsort -integer -unique [dict get $nets_of $net]]
+        set first [lindex $used 0]
+        set last [lindex $used end]
+        for {set c $first} {$c <= $last} {incr c} {
+            if {$c in $used} {
+                span_add channels $c $net $x
+            }
+            if {$c > $first} {
+                dict set channels $c top $x $net
+            }
+            if {$c < $last} {
+                dict set channels $c bottom $x $net
+            }
+        }
+    }
+
+    # take every port out to the nearer side in its first channel
+    set port_sides {}
+    foreach port [dict get $block ports] {
+        if {$port in $supplies} {
+            continue
+        }
+        set c [lindex [lsort -integer [dict get $nets_of $port]] 0]
+        lassign [dict get $channels $c trunks $port] x0 x1
+        set side [expr {$x0 <= $width - $x1 ? "left" : "right"}]
+        span_add channels $c $port [expr {$side eq "left" ? 0 : $width}]
+        dict set port_sides $port [list $c $side]
+    }
+    foreach net $supplies {
+        for {set c 0} {$c <= $row_count} {incr c} {
+            span_add channels $c $net 0
+            span_add channels $c $net $width
+        }
+    }
+
+    # say from which side each matched net enters its channel
+    foreach row $rows index [lsearch -all $rows *] {
+        foreach item $row {
+            set prim [lindex $item 0]
+            foreach group [matched_groups [dict get $prims $prim]] {
+                set members {}
+                foreach own $group {
+                    set net [dict get $block nets $prim $own]
+                    if {$net in $supplies} {
+                        continue
+                    }
+                    set pin [lsearch -inline -index 0 [dict get $prims $prim pins] $own]
+                    set side [lindex $pin 1]
+                    set c [expr {$side eq "top" ? $index : $index + 1}]
+                    if {![dict exists $channels $c trunks $net]} {
+                        continue
+                    }
+                    lappend members [list $net $c [expr {$side eq "top" ? "bottom" : "top"}]]
+                }
+                if {[llength $members] > 1} {
+                    lappend groups [list $prim $group $members]
+                }
+            }
+        }
+    }
+    if {![info exists groups]} {
+        set groups {}
+    }
+
+    # fill each channel from the side its matched nets enter, top down otherwise
+    set directions {}
+    for {set c 0} {$c <= $row_count} {incr c} {
+        set sides {}
+        foreach group $groups {
+            foreach member [lindex $group 2] {
+                lassign $member net channel from
+                if {$channel == $c} {
+                    lappend sides $from
+                }
+            }
+        }
+        set sides [lsort -unique $sides]
+        if {[llength $sides] > 1} {
+            error "lah::block $name: channel $c holds matched nets of the rows above and below it, and can be filled towards only one of them; move one of those primitives to another row"
+        }
+        dict set directions $c [expr {[llength $sides] ? [lindex $sides 0] : "top"}]
+    }
+
+    # put the matched groups first, each on one depth next to its primitive
+    set clearance [expr {[lindex [route_rule via2_m3] 0] + [dict get $rules m3_space]}]
+    set fixed {}
+    foreach group $groups {
+        lassign $group prim group_ports members
+        for {set depth 0} {$depth < [route_rule tracks]} {incr depth} {
+            set fits 1
+            set trial $fixed
+            foreach member $members {
+                lassign $member net c
+                if {[dict exists $trial $c $net] && [dict get $trial $c $net] != $depth} {
+                    set fits 0
+                    break
+                }
+                lassign [dict get $channels $c trunks $net] x0 x1
+                set occupied {}
+                if {[dict exists $trial $c]} {
+                    dict for {other track} [dict get $trial $c] {
+                        if {$other ne $net} {
+                            dict lappend occupied $track [dict get $channels $c trunks $other]
+                        }
+                    }
+                }
+                if {![fits $x0 $x1 $depth $occupied $clearance]} {
+                    set fits 0
+                    break
+                }
+                dict set trial $c $net $depth
+            }
+            if {$fits} {
+                break
+            }
+        }
+        if {!$fits} {
+            error "lah::block $name: the matched nets [join $group_ports {, }] of $prim find no common track depth"
+        }
+        foreach member $members {
+            lassign $member net c
+            dict set fixed $c $net $depth
+        }
+    }
+
+    # assign the other trunks of each channel
+    set tracks {}
+    for {set c 0} {$c <= $row_count} {incr c} {
+        set before {}
+        set down [expr {[dict get $directions $c] eq "top"}]
+        dict for {column upper} [dict get $channels $c top] {
+            if {[dict exists $channels $c bottom $column]} {
+                set lower [dict get $channels $c bottom $column]
+                if {$lower ne $upper} {
+                    lappend before [expr {$down ? [list $upper $lower] : [list $lower $upper]}]
+                }
+            }
+        }
+        set own_fixed [expr {[dict exists $fixed $c] ? [dict get $fixed $c] : {}}]
+        set assigned [left_edge c$c [dict get $channels $c trunks] $before [route_rule tracks] $clearance $own_fixed]
+        foreach pair $before {
+            lassign $pair first second
+            if {[dict get $assigned $first] >= [dict get $assigned $second]} {
+                error "lah::block $name: channel c$c cannot put $first before $second where their branches share a column, because a matched net holds its track"
+            }
+        }
+        dict set tracks $c $assigned
+    }
+
+    return [draw_block_plan $boxes $offsets $pins $spines $channels $directions $tracks $port_sides $groups $width]
+}
+
+# add a column to a net's trunk in a channel
+proc lah::span_add {channels_name c net x} {
+    upvar 1 $channels_name channels
+    if {[dict exists $channels $c trunks $net]} {
+        lassign [dict get $channels $c trunks $net] x0 x1
+        dict set channels $c trunks $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
+    } else {
+        dict set channels $c trunks $net [list $x $x]
+    }
+}
+
+# give a pin's column in its cell's own coordinates
+proc lah::pin_column {prim port} {
+    variable prims
+    set pin [lsearch -inline -index 0 [dict get $prims $prim pins] $port]
+    if {![llength $pin]} {
+        error "lah::block: $prim has no pin for port $port"
+    }
+    lassign $pin - - x0 - x1
+    return [expr {($x0 + $x1) / 2}]
+}
+
+# turn placed rows and assigned tracks into shapes
+proc lah::draw_block_plan {boxes offsets pins spines channels directions tracks port_sides groups width} {
+    variable block
+    variable rules
+    set supplies [dict get $block supplies]
+    set rows [dict get $block rows]
+    set row_count [llength $rows]
+    set margin [route_rule margin]
+    set trunk [route_rule trunk]
+    set pitch_3 [route_rule track]
+    set branch [route_rule branch]
+    set strap [route_rule strap]
+    set m4_space [route_rule m4_space]
+    lassign [route_rule via2_m2] m2_land_x m2_land_y
+    lassign [route_rule via2_m3] m3_land_x
+    set half [expr {$trunk / 2}]
+    set shortest [route_rule trunk_length]
+
+    # stack the channels and rows from the bottom
+    set y 0
+    set channel_spans {}
+    set row_spans {}
+    for {set c $row_count} {$c >= 0} {incr c -1} {
+        set count [expr {[dict size [dict get $tracks $c]] ? [tcl::mathfunc::max {*}[dict values [dict get $tracks $c]]] + 1 : 1}]
+        set height [expr {2 * $margin + $trunk + ($count - 1) * $pitch_3}]
+        dict set channel_spans $c [list $y [expr {$y + $height}]]
+        set y [expr {$y + $height}]
+        if {$c > 0} {
+            set r [expr {$c - 1}]
+            set tallest 0
+            foreach item [lindex $rows $r] {
+                lassign [dict get $boxes [lindex $item 0]] - by0 - by1
+                set tallest [expr {max($tallest, $by1 - $by0)}]
+            }
+            dict set row_spans $r [list $y [expr {$y + $tallest}]]
+            set y [expr {$y + $tallest}]
+        }
+    }
+    set height $y
+
+    # centre each cell on its row
+    set cells {}
+    set places {}
+    foreach row $rows r [lsearch -all $rows *] {
+        lassign [dict get $row_spans $r] ry0 ry1
+        foreach item $row {
+            set prim [lindex $item 0]
+            lassign [dict get $boxes $prim] bx0 by0 bx1 by1
+            set x [dict get $offsets $prim]
+            set y [snap [expr {($ry0 + $ry1 - $by0 - $by1) / 2.0}]]
+            dict set offsets_y $prim $y
+            lappend places [list $prim $x $y [expr {$bx0 + $x}] [expr {$by0 + $y}] [expr {$bx1 + $x}] [expr {$by1 + $y}]]
+        }
+    }
+
+    # find each trunk's height
+    set track_y {}
+    dict for {c assigned} $tracks {
+        lassign [dict get $channel_spans $c] cy0 cy1
+        dict for {net track} $assigned {
+            if {[dict get $directions $c] eq "top"} {
+                set ty [expr {$cy1 - $margin - $half - $track * $pitch_3}]
+            } else {
+                set ty [expr {$cy0 + $margin + $half + $track * $pitch_3}]
+            }
+            dict set track_y $c $net $ty
+        }
+    }
+
+    set rects {}
+    set vias {}
+    set labels {}
+
+    # run each trunk and rail on metal 3
+    dict for {c assigned} $tracks {
+        dict for {net track} $assigned {
+            lassign [dict get $channels $c trunks $net] x0 x1
+            set ty [dict get $track_y $c $net]
+            set left [expr {$x0 == 0 ? 0 : $x0 - $m3_land_x / 2}]
+            set right [expr {$x1 == $width ? $width : $x1 + $m3_land_x / 2}]
+            if {$right - $left < $shortest} {
+                set grow [snap_up [expr {($shortest - ($right - $left) + 1) / 2}] [dict get $rules grid]]
+                set left [expr {$left - $grow}]
+                set right [expr {$right + $grow}]
+            }
+            lappend rects [list m3 $left [expr {$ty - $half}] $right [expr {$ty + $half}]]
+        }
+    }
+
+    # run each pin's branch on metal 2 to its trunk
+    set branch_lengths {}
+    foreach pin $pins {
+        set net [dict get $pin net]
+        set c [dict get $pin channel]
+        if {![dict exists $track_y $c $net]} {
+            continue
+        }
+        set prim [dict get $pin prim]
+        set x [dict get $pin column]
+        set ty [dict get $track_y $c $net]
+        lassign [dict get $pin box] - py0 - py1
+        set cell_y [dict get $offsets_y $prim]
+        if {[dict get $pin side] eq "top"} {
+            set edge [expr {$py1 + $cell_y}]
+            lappend rects [list m2 [expr {$x - $branch / 2}] $edge [expr {$x + $branch / 2}] [expr {$ty + $m2_land_y / 2}]]
+        } else {
+            set edge [expr {$py0 + $cell_y}]
+            lappend rects [list m2 [expr {$x - $branch / 2}] [expr {$ty - $m2_land_y / 2}] [expr {$x + $branch / 2}] $edge]
+        }
+        dict set branch_lengths $prim [dict get $pin own] [expr {abs($ty - $edge)}]
+        via2_at $x $ty
+    }
+
+    # run each spine on metal 2 through the channels of its net
+    dict for {net x} $spines {
+        set heights {}
+        dict for {c assigned} $tracks {
+            if {[dict exists $assigned $net]} {
+                set ty [dict get $track_y $c $net]
+                lappend heights $ty
+                via2_at $x $ty
+            }
+        }
+        set low [tcl::mathfunc::min {*}$heights]
+        set high [tcl::mathfunc::max {*}$heights]
+        lappend rects [list m2 [expr {$x - $branch / 2}] [expr {$low - $m2_land_y / 2}] [expr {$x + $branch / 2}] [expr {$high + $m2_land_y / 2}]]
+    }
+
+    # strap each supply's rails on metal 4 at both sides
+    set label_zone [expr {2 * $trunk}]
+    set right_straps [expr {$width - $label_zone - [llength $supplies] * ($strap + $m4_space)}]
+    foreach net $supplies k [lsearch -all $supplies *] {
+        set heights [lmap c [dict keys $tracks] {dict get $track_y $c $net}]
+        set low [expr {[tcl::mathfunc::min {*}$heights] - $half}]
+        set high [expr {[tcl::mathfunc::max {*}$heights] + $half}]
+        foreach start [list $label_zone $right_straps] {
+            set x0 [expr {$start + $k * ($strap + $m4_space)}]
+            set x [expr {$x0 + $strap / 2}]
+            lappend rects [list m4 $x0 $low [expr {$x0 + $strap}] $high]
+            foreach ty $heights {
+                via3_at $x $ty
+            }
+        }
+    }
+
+    # label every port at its side of the block
+    dict for {port where} $port_sides {
+        lassign $where c side
+        set ty [dict get $track_y $c $port]
+        set x0 [expr {$side eq "left" ? 0 : $width - $trunk}]
+        lappend labels [list m3 $x0 [expr {$ty - $half}] [expr {$x0 + $trunk}] [expr {$ty + $half}] $port]
+    }
+    foreach net $supplies {
+        if {$net in [dict get $block ports]} {
+            set ty [dict get $track_y 0 $net]
+            lappend labels [list m3 0 [expr {$ty - $half}] $trunk [expr {$ty + $half}] $net]
+        }
+    }
+
+    # measure each matched net's branch
+    set matched {}
+    foreach group $groups {
+        lassign $group prim group_ports
+        set lengths [lmap own $group_ports {
+            expr {[dict exists $branch_lengths $prim $own] ? [dict get $branch_lengths $prim $own] : "-"}
+        }]
+        lappend matched [list $prim $group_ports $lengths]
+    }
+
+    set cells [lmap place $places {lrange $place 0 2}]
+    return [dict create name [dict get $block name] cells $cells places $places rects $rects vias $vias \
+        labels $labels matched $matched box [list 0 0 $width $height]]
+}
+
+# put a via2 with its metal 2 and metal 3 lands at a point of the plan that the caller builds
+proc lah::via2_at {x y} {
+    upvar 1 rects rects vias vias
+    lappend vias [list via2 $x $y]
+    lappend rects [list m2 {*}[land $x $y [route_rule via2_m2]]] [list m3 {*}[land $x $y [route_rule via2_m3]]]
+}
+
+proc lah::via3_at {x y} {
+    upvar 1 rects rects vias vias
+    lappend vias [list via3 $x $y]
+    lappend rects [list m3 {*}[land $x $y [route_rule via3_m3]]] [list m4 {*}[land $x $y [route_rule via3_m4]]]
+}
+
+proc lah::land {x y size} {
+    lassign $size width height
+    return [list [expr {$x - $width / 2}] [expr {$y - $height / 2}] [expr {$x + $width / 2}] [expr {$y + $height / 2}]]
+}

@@ -1,0 +1,171 @@
+# Block placer, router and netlist claim tests
+
+package require tcltest
+namespace import tcltest::*
+configure -verbose {body pass error} {*}$argv
+
+set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
+lappend auto_path [file join $root lib]
+package require lah
+set cases [file join $here cases]
+set scratch [file normalize [makeDirectory block_scratch_[pid]]]
+
+# sort a track assignment so that dicts in any order compare
+proc sorted {tracks} {
+    return [lsort -stride 2 -index 0 $tracks]
+}
+
+# define the small block's primitives on a kit
+proc small_prims {kit} {
+    lah::kit $kit
+    lah::pair in -dev nfet_01v8 -w 2 -l 0.5 -nf 2 -pattern ABBA -dummies 1
+    lah::guard in -ring ptap
+    lah::mirror tail -dev nfet_01v8 -ratio 1:2 -w 2 -l 1 -centroid
+    lah::guard tail -ring ptap
+    lah::device ld -dev pfet_01v8 -w 2 -l 0.5 -nf 2
+    lah::guard ld -ring ntap
+}
+
+# write the small block's netlist with some lines changed, and return its path
+proc netlist {kit name changes} {
+    set text [string map $changes [lah::read_file [file join $::cases block_small_$kit.spice]]]
+    set path [file join $::scratch $name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle $text
+    close $handle
+    return $path
+}
+
+# run the claim of the small block against a netlist, and return the error or ok
+proc claim {kit path {floorplan {{ld tail} {in}}}} {
+    small_prims $kit
+    try {
+        lah::block small -netlist $path -floorplan $floorplan
+        lah::ready
+        return ok
+    } on error message {
+        return $message
+    } finally {
+        lah::reset
+    }
+}
+
+# left-edge assignment on hand cases
+
+test left-edge-order-1 {unequal intervals give the same tracks in either order} -body {
+    set one [lah::left_edge c1 {a {0 10} b {5 30} c {20 40} d {45 50}} {} 8 0]
+    set two [lah::left_edge c1 {d {45 50} c {20 40} b {5 30} a {0 10}} {} 8 0]
+    list [sorted $one] [expr {[sorted $one] eq [sorted $two]}]
+} -result {{a 0 b 1 c 0 d 0} 1}
+
+test left-edge-touch-1 {two intervals that touch at one end share no track} -body {
+    sorted [lah::left_edge c1 {a {0 10} b {10 20}} {} 8 0]
+} -result {a 0 b 1}
+
+test left-edge-touch-2 {a gap of one step past the clearance shares a track} -body {
+    list [sorted [lah::left_edge c1 {a {0 10} b {16 20}} {} 8 5]] \
+        [sorted [lah::left_edge c1 {a {0 10} b {15 20}} {} 8 5]]
+} -result {{a 0 b 0} {a 0 b 1}}
+
+test left-edge-limit-1 {a channel one track short fails with its name} -body {
+    lah::left_edge c3 {a {0 10} b {5 15} c {8 20}} {} 2 0
+} -returnCodes error -result {lah::block: channel c3 needs more than its 2 tracks; nets left without a track: c}
+
+test left-edge-limit-2 {the same channel with enough tracks passes} -body {
+    sorted [lah::left_edge c3 {a {0 10} b {5 15} c {8 20}} {} 3 0]
+} -result {a 0 b 1 c 2}
+
+test left-edge-constraint-1 {a net that must lie above waits for it, given in both orders} -body {
+    list [sorted [lah::left_edge c1 {a {10 20} b {0 5}} {{a b}} 8 0]] \
+        [sorted [lah::left_edge c1 {a {10 20} b {0 5}} {{b a}} 8 0]]
+} -result {{a 0 b 1} {a 1 b 0}}
+
+test left-edge-cycle-1 {a cycle of vertical constraints fails with the channel's name} -body {
+    lah::left_edge c2 {a {0 10} b {20 30}} {{a b} {b a}} 8 0
+} -returnCodes error -result {lah::block: channel c2: the nets a, b must each lie above another in a column they share, in a cycle that no track order meets}
+
+test left-edge-fixed-1 {a net placed beforehand keeps its track and blocks others there} -body {
+    sorted [lah::left_edge c1 {a {0 10} b {5 15}} {} 8 0 {b 0}]
+} -result {a 1 b 0}
+
+test left-edge-fixed-2 {a net that must lie above a net placed beforehand may come later} -body {
+    sorted [lah::left_edge c1 {a {0 10} b {20 30}} {{b a}} 8 0 {b 2}]
+} -result {a 3 b 2}
+
+# claims of the netlist's instances
+
+foreach kit {sky130 sg13g2} {
+    test claim-$kit-1 "the small block's netlist matches its list on $kit" -body {
+        claim $kit [file join $cases block_small_$kit.spice]
+    } -result ok
+}
+
+test claim-size-1 {a size changed in the netlist is refused with the instance's name} -body {
+    claim sky130 [netlist sky130 wider {"Xtail_out tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2" "Xtail_out tail ibias vss vss sky130_fd_pr__nfet_01v8 w=2.5"}]
+} -result {lah::block small: instance Xtail_out has w=2.5 in the netlist but w=2 in tail}
+
+test claim-size-2 {a unit count changed in the netlist is refused} -body {
+    claim sky130 [netlist sky130 count {"l=0.5 m=2 mult=2\nXtail_ref" "l=0.5 m=3 mult=3\nXtail_ref"}]
+} -result {lah::block small: instance Xin_b has m=3 in the netlist but m=2 in in}
+
+test claim-model-1 {a model changed in the netlist is refused} -body {
+    claim sky130 [netlist sky130 model {"Xld outp vb vdd vdd sky130_fd_pr__pfet_01v8 " "Xld outp vb vdd vdd sky130_fd_pr__pfet_01v8_lvt "}]
+} -result {lah::block small: instance Xld is sky130_fd_pr__pfet_01v8_lvt in the netlist but sky130_fd_pr__pfet_01v8 in ld}
+
+test claim-unclaimed-1 {an instance left out of the call list is refused with its name} -body {
+    claim sky130 [netlist sky130 extra {".ends small" "Xspare outp vb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2\n.ends small"}]
+} -result {lah::block small: no primitive of the call list claims Xspare}
+
+test claim-missing-1 {a primitive whose instance the netlist lacks is refused} -body {
+    claim sky130 [netlist sky130 missing {"Xld outp vb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 m=2 mult=2\n" ""}]
+} -result "lah::block small: primitive ld needs instance Xld, which netlist [file join $scratch missing.spice] lacks"
+
+test claim-net-1 {a primitive port that meets two nets of the netlist is refused} -body {
+    claim sky130 [netlist sky130 split {"Xin_b outp inn tail vss" "Xin_b outp inn tail2 vss"}]
+} -result {lah::block small: net s of in meets tail and tail2 in the netlist}
+
+test claim-ring-1 {a ring net that is another net of the netlist is refused} -body {
+    claim sky130 [netlist sky130 ring {"Xld outp vb vdd vdd" "Xld outp vb vdd vdd2"}]
+} -result {lah::block small: ring net vdd of ld is vdd2 in the netlist}
+
+test claim-file-1 {a missing netlist is refused} -body {
+    claim sky130 [file join $scratch none.spice]
+} -result "lah::block small: cannot read netlist [file join $scratch none.spice]"
+
+test claim-subckt-1 {a netlist without the block's subcircuit is refused} -body {
+    claim sky130 [netlist sky130 renamed {".subckt small " ".subckt other "}]
+} -result "lah::block small: netlist [file join $scratch renamed.spice] holds no .subckt small"
+
+# floorplans
+
+test floorplan-missing-1 {a primitive left out of the floorplan is refused} -body {
+    claim sky130 [file join $cases block_small_sky130.spice] {{ld} {in}}
+} -result {lah::block small: the floorplan leaves out tail}
+
+test floorplan-twice-1 {a primitive placed twice is refused} -body {
+    claim sky130 [file join $cases block_small_sky130.spice] {{ld tail} {in tail}}
+} -result {lah::block small: the floorplan places tail twice}
+
+test floorplan-unknown-1 {a floorplan naming an unknown primitive is refused} -body {
+    claim sky130 [file join $cases block_small_sky130.spice] {{ld tail} {in nokit}}
+} -result {lah::block small: the floorplan names nokit, which the list does not define}
+
+test floorplan-align-1 {a cell aligned to a cell of its own row is refused} -body {
+    claim sky130 [file join $cases block_small_sky130.spice] {{ld {tail ref ld g}} {in}}
+} -result {lah::block small: tail is aligned to ld in its own row}
+
+test floorplan-align-2 {a cell aligned to a port it lacks is refused} -body {
+    claim sky130 [file join $cases block_small_sky130.spice] {{ld tail} {{in gate ld g}}}
+} -result {lah::block small: in has no port gate to align; ports: da, db, ga, gb, s, vss}
+
+test floorplan-syntax-1 {a floorplan cell of three words is refused} -body {
+    small_prims sky130
+    try {
+        lah::block small -netlist x -floorplan {{ld tail} {{in ga ld}}}
+    } finally {
+        lah::reset
+    }
+} -returnCodes error -result {lah::block small: a floorplan cell is a primitive's name or {NAME PIN OTHER PIN}, got 'in ga ld'}
+
+cleanupTests
