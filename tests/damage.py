@@ -44,6 +44,11 @@
 #   stick LAYER SIDE NM         draw LAYER NM past the cell's top or bottom edge
 #   twin NET LABEL DX DY        add a second label NET on layer LABEL, moved
 #                               by DX and DY nanometres from the first
+#   budge CELL DX DY            move the one instance of CELL by DX and DY
+#                               nanometres
+#   flat X0 Y0 X1 Y1 OPERATION ...
+#                               flatten the cell and apply OPERATION to the
+#                               shapes and labels inside the box alone
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
 # Layers are given as L/D.
 import sys
@@ -336,13 +341,43 @@ def twin(layout, top, net, label, dx, dy):
     top.shapes(layer_of(layout, label)).insert(db.Text(net, db.Trans(point.x + int(dx), point.y + int(dy))))
 
 
+def budge(layout, top, cell, dx, dy):
+    found = [inst for inst in top.each_inst() if inst.cell.name == cell]
+    if len(found) != 1:
+        raise SystemExit(f"damage: {len(found)} instances of {cell}, not one")
+    trans = found[0].trans
+    found[0].trans = db.Trans(trans.rot, trans.is_mirror(), trans.disp.x + int(dx), trans.disp.y + int(dy))
+
+
+def flat(layout, top, x0, y0, x1, y1, operation, *arguments):
+    if operation not in OPERATIONS or operation == "flat":
+        raise SystemExit(f"damage: flat cannot apply '{operation}'")
+    top.flatten(-1, True)
+    box = db.Box(int(x0), int(y0), int(x1), int(y1))
+
+    # lift the box's shapes into a cell of their own, damage it and flatten it back
+    part = layout.create_cell(top.name + "_part")
+    for index in layout.layer_indexes():
+        shapes = top.shapes(index)
+        inside = [shape for shape in shapes.each() if shape.bbox().inside(box)]
+        for shape in inside:
+            part.shapes(index).insert(shape)
+        for shape in inside:
+            shapes.erase(shape)
+    if part.is_empty():
+        raise SystemExit("damage: the box holds no shape")
+    OPERATIONS[operation](layout, part, *arguments)
+    top.insert(db.CellInstArray(part.cell_index(), db.Trans()))
+    top.flatten(-1, True)
+
+
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
               "corner": corner, "cover": cover, "strip": strip, "stub": stub,
               "unit": unit, "between": between, "trim": trim, "unlabel": unlabel,
               "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever,
               "window": window, "label": label,
               "inward": inward, "relabel": relabel, "stick": stick,
-              "twin": twin}
+              "twin": twin, "budge": budge, "flat": flat}
 
 
 def main(arguments):

@@ -3,6 +3,7 @@
 # Run by lah::check as "python check.py GDS RECORD kit=KIT LAYER=L/D ... stack=A:B,...".
 # It prints one line per finding and exits 0 when clean, 1 when a rule
 # fails and 2 when an input cannot be read.
+import os
 import sys
 
 import klayout.db as db
@@ -33,7 +34,7 @@ def read_record(path):
             lines = handle.read().splitlines()
     except (OSError, UnicodeDecodeError) as error:
         raise Unreadable(f"cannot read record {path}: {error}") from None
-    record = {"kit": None, "grid": None, "calls": [], "primitives": []}
+    record = {"kit": None, "grid": None, "calls": [], "primitives": [], "places": []}
     prim = None
     for index, line in enumerate(lines, 1):
         words = line.split()
@@ -47,7 +48,11 @@ def read_record(path):
             record["grid"] = number(rest[0], "grid", where)
         elif key == "call" and rest:
             record["calls"].append(" ".join(rest))
-        elif key == "primitive" and len(rest) == 2:
+        elif key == "block" and len(rest) == 1 and "block" not in record and not record["primitives"]:
+            record["block"] = rest[0]
+        elif key == "place" and "block" in record:
+            record["places"].append(read_place(rest, where, line, record["places"]))
+        elif key == "primitive" and len(rest) == 2 and "block" not in record:
             prim = {"name": rest[0], "type": rest[1], "roles": {}, "rings": []}
             record["primitives"].append(prim)
         elif prim is None:
@@ -90,6 +95,10 @@ def read_record(path):
     # refuse a record that misses a part
     if record["kit"] is None or record["grid"] is None:
         raise Unreadable(f"{path}: the record names no kit or grid")
+    if "block" in record:
+        if not record["places"]:
+            raise Unreadable(f"{path}: the record of block {record['block']} has no place line")
+        return record
     if not record["primitives"]:
         raise Unreadable(f"{path}: the record holds no primitive")
     for prim in record["primitives"]:
@@ -112,6 +121,19 @@ def read_record(path):
         if prim["rings"][0]["kind"] not in ("ntap", "ptap"):
             raise Unreadable(f"{path}: ring kind '{prim['rings'][0]['kind']}' is unknown")
     return record
+
+
+def read_place(rest, where, line, places):
+    """Read one place line of a block record: PRIM RECORD X Y X0 Y0 X1 Y1 in nanometres."""
+    if len(rest) != 8:
+        raise Unreadable(f"{where}: cannot read '{line}', which needs PRIM RECORD X Y X0 Y0 X1 Y1")
+    name, record = rest[:2]
+    x, y, *box = (number(value, "place coordinate", where) for value in rest[2:])
+    if box[0] >= box[2] or box[1] >= box[3]:
+        raise Unreadable(f"{where}: the box of {name} {spot(box)} is empty")
+    if any(place["name"] == name for place in places):
+        raise Unreadable(f"{where}: {name} is placed a second time")
+    return {"name": name, "record": record, "x": x, "y": y, "box": box}
 
 
 def read_layer(argument, name, value, layers, labels):
@@ -178,20 +200,64 @@ def flat_copy(region):
     return flat
 
 
+def open_cell(gds, name):
+    """Read a GDS and flatten its cell NAME in place."""
+    layout = db.Layout()
+    try:
+        layout.read(gds)
+    except RuntimeError as error:
+        raise Unreadable(f"cannot read GDS {gds}: {error}") from None
+    top = layout.cell(name)
+    if top is None:
+        raise Unreadable(f"GDS {gds} has no cell {name}")
+    layout.flatten(top.cell_index(), -1, True)
+    return layout, top
+
+
+def cut_out(layout, top, place):
+    """Copy the shapes and labels of every layer inside a placed primitive's
+    box into a layout of their own, moved back to the primitive's origin.
+
+    A shape that crosses the box is clipped to it. A label on the box's edge
+    counts as inside.
+    """
+    scale = layout.dbu * 1000
+    box = db.Box(*(round(value / scale) for value in place["box"]))
+    back = db.Trans(-round(place["x"] / scale), -round(place["y"] / scale))
+    part = db.Layout()
+    part.dbu = layout.dbu
+    cell = part.create_cell(place["name"])
+
+    # copy every layer, clipping what crosses the box
+    count = 0
+    for index in layout.layer_indexes():
+        target = cell.shapes(part.layer(layout.get_info(index)))
+        for shape in top.shapes(index).each_touching(box):
+            if shape.is_text():
+                if box.contains(shape.text_pos):
+                    target.insert(shape.text.transformed(back))
+            elif shape.bbox().inside(box):
+                target.insert(shape, back)
+                count += 1
+            elif shape.bbox().overlaps(box):
+                for piece in (db.Region(shape.polygon) & db.Region(box)).each():
+                    target.insert(piece.transformed(back))
+                    count += 1
+    if not count:
+        raise Unreadable(f"the box of {place['name']} {spot(place['box'])} holds no shape")
+    return part, cell
+
+
+def spot(box):
+    """Give a box in nanometres as its corners in um."""
+    return f"at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) to ({box[2] / 1000:.3f}, {box[3] / 1000:.3f}) um"
+
+
 class TracedCell:
     """A built cell, flattened, whose nets are traced from its labels."""
 
-    def read_layers(self, gds, name, layers):
-        """Read and flatten the cell and give each layer its region in the netlist store."""
-        layout = db.Layout()
-        try:
-            layout.read(gds)
-        except RuntimeError as error:
-            raise Unreadable(f"cannot read GDS {gds}: {error}") from None
-        top = layout.cell(name)
-        if top is None:
-            raise Unreadable(f"GDS {gds} has no cell {name}")
-        layout.flatten(top.cell_index(), -1, True)
+    def read_layers(self, layout, top, layers):
+        """Give each layer of a flat cell its region in the netlist store."""
         self.layout = layout
         self.top = top
         self.nm = layout.dbu * 1000
@@ -245,8 +311,8 @@ class TracedCell:
 class Cell(TracedCell):
     """One built cell, flattened, with its nets traced from the labels."""
 
-    def __init__(self, gds, name, layers, labels, stack, devices=None):
-        regions = self.read_layers(gds, name, layers)
+    def __init__(self, layout, top, layers, labels, stack, devices=None):
+        regions = self.read_layers(layout, top, layers)
         self.devices = devices or {}
 
         # take resistor bodies out of the poly, because the poly of a unit
@@ -672,9 +738,6 @@ def check_pins(cell, prim, metal, labels, pitch, fail, say):
     names = [shape.text_string for index in cell.layout.layer_indexes()
              for shape in cell.top.shapes(index).each() if shape.is_text()]
 
-    def spot(box):
-        return f"at ({box[0] / 1000:.3f}, {box[1] / 1000:.3f}) to ({box[2] / 1000:.3f}, {box[3] / 1000:.3f}) um"
-
     for pin in pins:
         if pin["net"] not in ports:
             fail("pin", name, f"the pin of {pin['net']} {spot(pin['box'])} is the pin of no port")
@@ -793,9 +856,9 @@ def read_cap_kit(arguments):
 class CapCell(TracedCell):
     """One built capacitor array, flattened, with its nets traced from the labels."""
 
-    def __init__(self, gds, name, kit):
+    def __init__(self, layout, top, kit):
         layers, labels, stack, cut = kit
-        regions = self.read_layers(gds, name, layers)
+        regions = self.read_layers(layout, top, layers)
 
         # split the cuts on and off the dielectric, because on some kits the
         # top plate's contacts share their layer with the vias between metals
@@ -979,53 +1042,130 @@ def check_caparray(cell, prim, grid, fail, say):
                           "centroid": prim["centroid"]}, active, grid, fail, say, cap_pitch(cell, prim, units))
 
 
+class Findings:
+    """The failed rules of one run, each printed as it is found."""
+
+    def __init__(self):
+        self.rules = []
+
+    def fail(self, rule, prim, text):
+        self.rules.append(rule)
+        print(f"lah::check: FAIL {rule}: {prim}: {text}")
+
+    def say(self, text):
+        print(f"lah::check: {text}")
+
+    def sum_up(self, name, kit, since=0):
+        """Print the failed rules of one primitive since a count, and tell whether it failed."""
+        rules = self.rules[since:]
+        if rules:
+            print(f"lah::check: {name} on {kit}: {len(rules)} failures ({', '.join(sorted(set(rules)))})")
+        else:
+            self.say(f"{name} on {kit}: clean")
+        return bool(rules)
+
+
+def check_cell(layout, top, prim, grid, arguments, findings):
+    """Hold one primitive's flat cell to its record by every rule that the record asks for."""
+    _, layers, labels, stack, devices = read_kit(arguments)
+    pitch = read_pitch(arguments) if "ports" in prim else None
+    if "ports" in prim and ("m2" not in layers or "m2" not in labels):
+        raise Unreadable("the kit gives no metal 2 layer or no metal 2 label layer for the pins")
+
+    # trace the cell
+    if prim["type"] == "caparray":
+        cell = CapCell(layout, top, read_cap_kit(arguments))
+    else:
+        cell = Cell(layout, top, layers, labels, stack, devices)
+
+    # run the rules of the primitive's type
+    fail, say = findings.fail, findings.say
+    if prim["type"] == "caparray":
+        check_caparray(cell, prim, grid, fail, say)
+    elif prim["type"] == "resarray":
+        check_resarray(cell, prim, fail, say)
+    else:
+        check_transistors(cell, prim, grid, fail, say)
+    if "ports" in prim:
+        check_pins(cell, prim, layers["m2"], labels, pitch, fail, say)
+
+
+def single(record, path):
+    """The one primitive of a primitive's record."""
+    if len(record["primitives"]) != 1:
+        raise Unreadable(f"{path}: a cell of {len(record['primitives'])} primitives cannot be checked yet")
+    return record["primitives"][0]
+
+
+def read_placed(folder, place, kit):
+    """Read the record of a placed primitive, relative to the block record's folder."""
+    path = os.path.join(folder, place["record"])
+    record = read_record(path)
+    if "block" in record:
+        raise Unreadable(f"{path} is the record of block {record['block']}, not of a primitive")
+    if record["kit"] != kit:
+        raise Unreadable(f"{path} records a build on {record['kit']}, not on {kit}")
+    prim = single(record, path)
+    if prim["name"] != place["name"]:
+        raise Unreadable(f"{path} is the record of {prim['name']}, not of {place['name']}")
+    return prim, record["grid"]
+
+
+def check_block(gds, path, record, arguments, findings):
+    """Cut every placed primitive out of the flat block and hold it to its own record."""
+    block, kit = record["block"], record["kit"]
+    layout, top = open_cell(gds, block)
+    folder = os.path.dirname(path)
+
+    # check each primitive as if alone, and go on past one that cannot be read
+    unread, failed = [], []
+    for place in record["places"]:
+        name = place["name"]
+        findings.say(f"{name} in block {block}, origin at ({place['x'] / 1000:.3f}, "
+                     f"{place['y'] / 1000:.3f}) um, box {spot(place['box'])}")
+        since = len(findings.rules)
+        try:
+            prim, grid = read_placed(folder, place, kit)
+            part, cell = cut_out(layout, top, place)
+            check_cell(part, cell, prim, grid, arguments, findings)
+        except Unreadable as error:
+            print(f"lah::check: FAIL: {name}: {error}")
+            unread.append(name)
+            continue
+        if findings.sum_up(name, kit, since):
+            failed.append(name)
+
+    # sum up the block
+    count = len(record["places"])
+    if unread or failed:
+        listed = ", ".join(unread + failed)
+        print(f"lah::check: block {block} on {kit}: {len(unread) + len(failed)} of {count} primitives "
+              f"failed ({listed})")
+        return 2 if unread else 1
+    findings.say(f"block {block} on {kit}: clean, {count} primitives")
+    return 0
+
+
 def main(arguments):
     if len(arguments) < 3:
         sys.stderr.write("usage: check.py GDS RECORD kit=KIT LAYER=L/D ... stack=A:B,...\n")
         return 2
     gds, path = arguments[0], arguments[1]
-    failures = []
-
-    def fail(rule, prim, text):
-        failures.append(rule)
-        print(f"lah::check: FAIL {rule}: {prim}: {text}")
-
-    def say(text):
-        print(f"lah::check: {text}")
-
+    findings = Findings()
     try:
         record = read_record(path)
-        kit, layers, labels, stack, devices = read_kit(arguments[2:])
+        kit = read_kit(arguments[2:])[0]
         if record["kit"] != kit:
             raise Unreadable(f"{path} records a build on {record['kit']}, not on {kit}")
-        if len(record["primitives"]) != 1:
-            raise Unreadable(f"{path}: a cell of {len(record['primitives'])} primitives cannot be checked yet")
-        prim = record["primitives"][0]
-        pitch = read_pitch(arguments[2:]) if "ports" in prim else None
-        if "ports" in prim and ("m2" not in layers or "m2" not in labels):
-            raise Unreadable("the kit gives no metal 2 layer or no metal 2 label layer for the pins")
-        if prim["type"] == "caparray":
-            cell = CapCell(gds, prim["name"], read_cap_kit(arguments[2:]))
-        else:
-            cell = Cell(gds, prim["name"], layers, labels, stack, devices)
+        if "block" in record:
+            return check_block(gds, path, record, arguments[2:], findings)
+        prim = single(record, path)
+        layout, top = open_cell(gds, prim["name"])
+        check_cell(layout, top, prim, record["grid"], arguments[2:], findings)
     except Unreadable as error:
         print(f"lah::check: FAIL: {error}")
         return 2
-
-    if prim["type"] == "caparray":
-        check_caparray(cell, prim, record["grid"], fail, say)
-    elif prim["type"] == "resarray":
-        check_resarray(cell, prim, fail, say)
-    else:
-        check_transistors(cell, prim, record["grid"], fail, say)
-    if "ports" in prim:
-        check_pins(cell, prim, layers["m2"], labels, pitch, fail, say)
-    if failures:
-        print(f"lah::check: {prim['name']} on {record['kit']}: {len(failures)} failures "
-              f"({', '.join(sorted(set(failures)))})")
-        return 1
-    say(f"{prim['name']} on {record['kit']}: clean")
-    return 0
+    return 1 if findings.sum_up(prim["name"], kit) else 0
 
 
 if __name__ == "__main__":

@@ -384,6 +384,8 @@ A capacitor array's record holds the unit's size, the dummy rings, the net of th
 
 A single device's record names its kind. A transistor is held as a mirror without `-centroid` is, by the `dummy`, `finger`, `ring` and `pin` rules, with one device of N fingers. A resistor is held as a string from `p` to `n` without taps, so a strip of another length or a missing strip fails. A capacitor is held as an array of one bit, `bottom`, without dummy rings, so a missing or resized unit fails.
 
+A block's record, `build/KIT/BLOCK.lah`, holds a `block` line and one line `place PRIM RECORD X Y X0 Y0 X1 Y1` for each primitive that `lah::block` placed. It gives the path of the primitive's own record from the block record's folder, the offset of the primitive cell's origin in the block and the cell's box in the block, all in nanometres. The check flattens the block's GDS, cuts out the shapes and labels of every layer inside each box, moves them back to the primitive's origin and holds them to the primitive's record by the same rules as a primitive checked alone. Each failure names the primitive, and the block fails when any of its primitives fails. A primitive that the block moved off its recorded origin is held to pins where its record puts them, so it fails as a primitive drawn off its own origin would. A routing shape or label inside a box is checked as part of that primitive. A record without a `place` line, a `place` line that cannot be read, a missing primitive record, a box that holds no shape and a block GDS without the block's cell fail as well.
+
 ## Repository
 
 | Path | Contents |
