@@ -137,6 +137,32 @@ test claim-subckt-1 {a netlist without the block's subcircuit is refused} -body 
     claim sky130 [netlist sky130 renamed {".subckt small " ".subckt other "}]
 } -result "lah::block small: netlist [file join $scratch renamed.spice] holds no .subckt small"
 
+# define a string of six units with two taps, and a switch on its first tap
+proc string_claim {block} {
+    lah::kit sky130
+    try {
+        lah::resarray fb -dev res_high_po -unit 104 -w 5.73 -taps {1 2} -dummies 0
+        lah::guard fb -ring ptap
+        lah::device sw -dev nfet_01v8 -w 1 -l 0.15
+        lah::guard sw -ring ptap
+        lah::block $block -netlist [file join $::cases block_tap_${block}_sky130.spice] -floorplan {{sw} {fb}}
+        lah::ready
+        return ok
+    } on error message {
+        return $message
+    } finally {
+        lah::reset
+    }
+}
+
+test claim-inner-1 {a string whose taps sit where the list asks passes} -body {
+    string_claim exact
+} -result ok
+
+test claim-inner-2 {a tap moved by one unit along the string is refused before drawing} -body {
+    string_claim moved
+} -result {lah::block moved: inner net n4 of fb is t0 in the netlist, which is met by sw}
+
 # floorplans
 
 test floorplan-missing-1 {a primitive left out of the floorplan is refused} -body {

@@ -123,6 +123,8 @@ proc lah::claim_instances {} {
 
     set claimed {}
     set nets {}
+    set inner {}
+    set touched {}
     foreach prim $order {
         lassign [read_subckt $command-$prim [schematic_file $prim] $prim] own_ports own
         set terminals [terminal_nets [dict get $prims $prim]]
@@ -154,6 +156,7 @@ proc lah::claim_instances {} {
                     error "$command: net $own_net of $prim meets [dict get $map $own_net] and $net in the netlist"
                 }
                 dict set map $own_net $net
+                dict set touched $net $prim 1
             }
         }
 
@@ -168,6 +171,18 @@ proc lah::claim_instances {} {
             dict set map $port $port
         }
         dict set nets $prim [dict filter $map script {key value} {expr {$key in $own_ports}}]
+        dict set inner $prim [dict filter $map script {key value} {expr {$key ni $own_ports}}]
+    }
+
+    # keep each primitive's inner nets inside it, so that a tap moved along a string is refused here
+    dict for {prim map} $inner {
+        dict for {own_net net} $map {
+            set others [lsearch -all -inline -not -exact [dict keys [dict get $touched $net]] $prim]
+            if {$net in $ports || [llength $others]} {
+                set where [expr {$net in $ports ? "a port of the block" : "met by [join $others {, }]"}]
+                error "$command: inner net $own_net of $prim is $net in the netlist, which is $where"
+            }
+        }
     }
     set unclaimed [lmap instance $instances {
         set instance_name [lindex $instance 0]

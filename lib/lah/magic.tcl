@@ -228,13 +228,6 @@ proc lah::magic::draw_block {plan folder} {
         ::magic::getcell $prim 0 child 0 0 parent [um $x] [um $y]
         ::magic::identify ${prim}_0
 
-        # Magic writes a resistor cell's precision marker (RPM, 86/20) only
-        # where that cell is the top, so the block takes resistor cells in flat
-        if {[dict get $lah::prims $prim device class] eq "res"} {
-            ::magic::select cell ${prim}_0
-            ::magic::flatten -doinplace
-            ::magic::select clear
-        }
     }
     foreach item [dict get $plan rects] {
         lassign $item layer x0 y0 x1 y1
@@ -252,5 +245,19 @@ proc lah::magic::draw_block {plan folder} {
         ::magic::port make
     }
     ::magic::save $name
-    ::magic::gds write [file join $folder $name.gds]
+    set gds [file join $folder $name.gds]
+    ::magic::gds write $gds
+
+    # Magic writes a resistor cell's precision marker (RPM, 86/20) only where
+    # that cell is the top, so copy it from each resistor cell's own GDS
+    set resistors {}
+    foreach cell [dict get $plan cells] {
+        lassign $cell prim own
+        if {[dict get $lah::prims $prim device class] eq "res"} {
+            lappend resistors $prim=$own
+        }
+    }
+    if {[llength $resistors]} {
+        exec $::env(PYTHON_EXE) [file join $lah::home markers.py] $gds 86/20 {*}$resistors
+    }
 }

@@ -188,17 +188,41 @@ proc lah::plan_block {boxes} {
         }
     }
 
-    # give each net of several channels a spine right of the rows
-    set spine_x [ceil_to [expr {$rows_right + $gap}] $pitch]
+    # give each net of several channels a spine just right of the rows it crosses
+    set row_rights {}
+    foreach row $rows {
+        set right 0
+        foreach item $row {
+            set prim [lindex $item 0]
+            set right [expr {max($right, [dict get $offsets $prim] + [lindex [dict get $boxes $prim] 2])}]
+        }
+        lappend row_rights $right
+    }
     set spines {}
+    set spine_spans {}
+    set rightmost [ceil_to [expr {$rows_right + $gap}] $pitch]
     foreach net [lsort [dict keys $nets_of]] {
-        if {$net in $supplies || [llength [lsort -unique [dict get $nets_of $net]]] < 2} {
+        set used [lsort -integer -unique [dict get $nets_of $net]]
+        if {$net in $supplies || [llength $used] < 2} {
             continue
         }
-        dict set spines $net $spine_x
-        incr spine_x $pitch
+        set first [lindex $used 0]
+        set last [lindex $used end]
+        set crossed [lrange $row_rights $first [expr {$last - 1}]]
+        set x [ceil_to [expr {[tcl::mathfunc::max {*}$crossed] + $gap}] $pitch]
+
+        # keep apart from spines that share a channel
+        while {[lsearch -exact [lmap span $spine_spans {
+            lassign $span other_x other_first other_last
+            expr {$other_x == $x && $other_first <= $last && $first <= $other_last}
+        }] 1] >= 0} {
+            incr x $pitch
+        }
+        dict set spines $net $x
+        lappend spine_spans [list $x $first $last]
+        set rightmost [expr {max($rightmost, $x + $pitch)}]
     }
-    set right_straps [ceil_to [expr {$spine_x + $gap}] $pitch]
+    set right_straps [ceil_to [expr {$rightmost + $gap}] $pitch]
     set width [expr {$right_straps + [llength $supplies] * ($strap + $m4_space) + $label_zone}]
 
     # gather each channel's trunks, and the columns that each side brings in
@@ -250,6 +274,20 @@ proc lah::plan_block {boxes} {
         for {set c 0} {$c <= $row_count} {incr c} {
             span_add channels $c $net 0
             span_add channels $c $net $width
+        }
+    }
+
+    # widen every trunk shorter than the kit's least length, so that the
+    # clearance between trunks holds for the drawn metal
+    set least [expr {[route_rule trunk_length] - [lindex [route_rule via2_m3] 0]}]
+    set grid [dict get $rules grid]
+    dict for {c channel} $channels {
+        dict for {net span} [dict get $channel trunks] {
+            lassign $span x0 x1
+            if {$x1 - $x0 < $least} {
+                set grow [snap_up [expr {($least - ($x1 - $x0) + 1) / 2}] $grid]
+                dict set channels $c trunks $net [list [expr {$x0 - $grow}] [expr {$x1 + $grow}]]
+            }
         }
     }
 
@@ -408,7 +446,6 @@ proc lah::draw_block_plan {boxes offsets pins spines channels directions tracks 
     lassign [route_rule via2_m2] m2_land_x m2_land_y
     lassign [route_rule via2_m3] m3_land_x
     set half [expr {$trunk / 2}]
-    set shortest [route_rule trunk_length]
 
     # stack the channels and rows from the bottom
     set y 0
@@ -472,11 +509,6 @@ proc lah::draw_block_plan {boxes offsets pins spines channels directions tracks 
             set ty [dict get $track_y $c $net]
             set left [expr {$x0 == 0 ? 0 : $x0 - $m3_land_x / 2}]
             set right [expr {$x1 == $width ? $width : $x1 + $m3_land_x / 2}]
-            if {$right - $left < $shortest} {
-                set grow [snap_up [expr {($shortest - ($right - $left) + 1) / 2}] [dict get $rules grid]]
-                set left [expr {$left - $grow}]
-                set right [expr {$right + $grow}]
-            }
             lappend rects [list m3 $left [expr {$ty - $half}] $right [expr {$ty + $half}]]
         }
     }
