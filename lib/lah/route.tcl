@@ -403,6 +403,8 @@ proc lah::plan_block {boxes} {
             }
         }
         dict set tracks $c $assigned
+        set listed [lmap {net track} [lsort -stride 2 -integer -index 1 $assigned] {format "%s %d" $net $track}]
+        puts "lah::block $name: channel c$c, filled from the [dict get $directions $c]: [join $listed {, }]"
     }
 
     return [draw_block_plan $boxes $offsets $pins $spines $channels $directions $tracks $port_sides $groups $width]

@@ -172,7 +172,7 @@ A ratio whose two numbers are both odd, such as 1:1, 1:3 or 3:5, is refused with
 
 In the schematic the devices are `XNAME_ref` with `m` equal to K and `XNAME_out` with `m` equal to M. A guard ring or shield on `ref` or `out` is refused.
 
-### lah::resarray NAME -dev D -unit R -taps {G ...} [-w W] [-dummies K] [-bound DB]
+### lah::resarray NAME -dev D -unit R -taps {G ...} [-w W] [-dummies K] [-bound DB] [-pins near|top]
 
 Builds a string of N equal unit resistors from port `vin` to port `vfb`, with a tap after every unit count that the gains ask for. The string serves an inverting amplifier whose input resistor runs from `vin` to a tap and whose feedback resistor runs from that tap to `vfb`. A tap n units from `vin` therefore gives the gain (N - n)/n, and tap `tK` serves gain K of the list.
 
@@ -184,6 +184,7 @@ Builds a string of N equal unit resistors from port `vin` to port `vfb`, with a 
 | `-w` | width of the unit, um, 1.41 on SKY130 and 1 on SG13G2 by default | a width that the kit's resistor table does not hold |
 | `-dummies` | dummy units at each end, 1 by default | not a whole number from 0 to 16 |
 | `-bound` | largest step error allowed, dB, 0.12 by default | not a positive number, or no string of up to 256 units meets it |
+| `-pins` | `near` takes each tap and end out at the edge of its head, `top` takes every tap and end out at the top edge, over the string, so that a row of cells above the string reaches every tap alike | another word |
 
 | Call names | SKY130 builds | SG13G2 builds |
 |---|---|---|
@@ -324,6 +325,27 @@ The build holds the list to this rule in `lah::ready`, after the whole call list
 lah::build: p-tap rings and shields tie the p-substrate, which every cell of a block shares, so they must all stand on one net, but this list puts them on 2 nets: pair one's ring on its own source s, pair two's ring on vss; put every p-tap ring and shield on one net, such as vss
 ```
 
+### lah::block NAME -netlist FILE -floorplan {ROW ...} [-supplies {NET ...}]
+
+Places the list's primitives in rows, routes every net of the block's schematic between their pins and writes one top cell NAME that holds the primitive cells. It is the list's last call, and a list builds one block.
+
+```tcl
+lah::block vga -netlist [lah::built vga.spice] -floorplan [list \
+    {bias} {tail in source drive} {load rz cc} {{sw6 d fb t6} ... {sw0 d fb t0}} {fb}]
+```
+
+| Option | Meaning | Refused when |
+|---|---|---|
+| `-netlist` | the block's kit SPICE, with one `.subckt NAME` whose ports become the block's ports | the file cannot be read, holds no `.subckt NAME`, or holds a line other than an X instance inside it |
+| `-floorplan` | the rows from top to bottom, each a list of cells from left to right. A cell is a primitive's name, or `{NAME PIN OTHER OTHER_PIN}` to stand NAME so that its pin PIN lies in the column of OTHER's pin OTHER_PIN, in another row | a row is empty, a primitive is left out or placed twice, a name is unknown, a cell is aligned to a cell of its own row, to an aligned cell or to a port the cell lacks, or the cell before it in its row reaches past the aligned column |
+| `-supplies` | the nets that run as rails, `vdd vss` by default | empty |
+
+`lah::built NAME` gives the path of a built file of the selected kit, such as the netlist that `make vga` writes, while `lah::build` runs the list.
+
+Before anything is drawn, the block holds every primitive to the netlist. Each primitive's own schematic names its instances: `XNAME_a` and `XNAME_b` of a pair, `XNAME_ref` and `XNAME_out` of a mirror, `XNAME_1` to `XNAME_N` of a string, `XNAME` of a single device (a resistor of several strips, `XNAME_1` and up). Each must be in the netlist with the same model and the same `w`, `l` and `m` (`mult` is not compared). The nets that a primitive's instances meet map its ports onto the block's nets. A ring or shield net is the block's net of the same name. Refused, with the names: an instance that no primitive claims, a primitive instance that the netlist lacks, a model or size that differs, a port that meets two nets, a ring net that meets another net, and an inner net of a primitive (such as a string's node between two units) that another primitive meets or that is a port. A tap drawn one unit away from where the netlist puts it is therefore refused here and not only in LVS.
+
+The placer and router are described under Blocks in the Layout section. The build writes the primitives to `build/KIT/NAME/` (their GDS, schematics and records), so that they do not overwrite the library's own cells, and the block to `build/KIT/gds/NAME.gds` and its record `build/KIT/NAME.lah`. It prints the branch length of every matched net.
+
 ### Ports of a pair cell
 
 | Port | Description |
@@ -364,6 +386,31 @@ A string's taps and ends go out from their links and end heads through via1 and 
 | device, capacitor | `top`, `bottom` | none | none |
 
 A capacitor array's pins and a capacitor's are all at the top, as the capacitor array's section describes.
+
+### Blocks
+
+A block stands in rows, the floorplan's first row at the top. The cells of a row stand left to right with a gap between them, and every cell's offset is a multiple of the metal 2 pitch, so every pin of the block lies on one metal 2 grid. Each cell is centred on its row, and the row is as tall as its tallest cell. A channel runs above each row and below the last one.
+
+Each pin leaves its cell on a metal 2 branch, straight up from a top pin or down from a bottom pin, into the channel on its side. There it meets its net's trunk, a horizontal metal 3 wire, through a via2. A net has one trunk in each channel where it has pins, from its leftmost to its rightmost connection. A net with pins in more than one channel also gets a spine, a metal 2 column just right of the rows it crosses, which joins its trunks. Branches and spines cross other nets' trunks on another metal and never touch them.
+
+The trunks of a channel take tracks by the constrained left-edge algorithm. Trunks are taken in order of their left end, then their right end, then their name, so the order of the netlist does not matter. Each track is filled in turn with every trunk that keeps its clearance from the trunks already there, so two trunks that touch or come within one via land and one metal 3 space never share a track. Where a pin from the row above and a pin of another net from the row below share a column, both branches run in that column, so the upper net's trunk must lie above the lower one's. A trunk waits for the trunks that must lie before it. A cycle of such constraints, or a channel that needs more than 48 tracks, is refused with the channel (`c0` at the top) and the nets.
+
+The supplies run as metal 3 rails through every channel from the block's left edge to its right edge, and one metal 4 strap per supply at each side joins a supply's rails through via3. Every port of the netlist is a labelled metal 3 pin at the block's edge: the port's trunk in its first channel runs out to the nearer side, and the supplies are labelled on their rails in the top channel.
+
+A pair's drains and gates, and a string's taps, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes the first track at which all its members fit, before the other trunks. So each member of a group lies the same number of tracks from its primitive, and with the cells centred in their rows, each has a branch of the same length and the same vias. A channel that holds matched nets of the rows above and below it is refused, and so is a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
+
+| Number | SKY130 | SG13G2 |
+|---|---|---|
+| metal 2 branch | 0.14 um | |
+| metal 3 trunk and rail | 0.37 um | |
+| track pitch | 0.69 um | |
+| cell edge to first trunk | 0.6 um | |
+| gap between cells | 2.3 um | |
+| via2 land, metal 2 and metal 3 | 0.28 by 0.37 um, 0.37 um | |
+| least trunk length | 0.7 um | |
+| metal 4 strap | 0.6 um | |
+
+On SKY130 Magic writes a resistor cell's precision-resistor marker (RPM, 86/20) only where that cell is the top cell, so the block copies it from each resistor cell's own GDS into the block's GDS. Without it, LVS reads the string and Rz as generic poly resistors.
 
 ## Layout checks
 
