@@ -2,6 +2,8 @@
 
 # Imported by the probe run and by each cell script that the placer writes.
 # Lengths are in nanometres.
+import hashlib
+import os
 import sys
 
 import pya
@@ -200,4 +202,106 @@ def draw_cap(plan, unit_spec, table, gds):
         index = layout.layer(*table["pins"][metal])
         top.shapes(index).insert(pya.Box(x0, y0, x1, y1))
         top.shapes(index).insert(pya.Text(text, pya.Trans((x0 + x1) // 2, (y0 + y1) // 2)))
+    layout.write(gds)
+
+
+def signatures(layout, top):
+    """Describe each cell under a top cell by its shapes and its children's descriptions."""
+    described = {}
+    tree = set(top.called_cells()) | {top.cell_index()}
+    for index in layout.each_cell_bottom_up():
+        if index not in tree:
+            continue
+        cell = layout.cell(index)
+        shapes = []
+        for layer_index in layout.layer_indexes():
+            info = layout.get_info(layer_index)
+            found = sorted(shape.to_s() for shape in cell.shapes(layer_index).each())
+            if found:
+                shapes.append((info.layer, info.datatype, tuple(found)))
+        children = sorted((described[instance.cell_index], str(instance.cplx_trans), str(instance.a),
+                           str(instance.b), instance.na, instance.nb) for instance in cell.each_inst())
+        text = repr((cell.name, tuple(shapes), tuple(children)))
+        described[index] = hashlib.sha1(text.encode()).hexdigest()
+    return described
+
+
+def copy_primitive(block, path, name, copies):
+    """Copy a primitive's cell tree from its own GDS, and reuse every cell copied before.
+
+    A cell of an earlier file is reused only where its name and contents agree.
+    A PCell variant takes the PCell's name in every file, whatever its
+    parameters, so a cell of the same name but other contents is copied under a
+    new name."""
+    if not os.path.isfile(path):
+        raise SystemExit(f"sg13g2: the GDS {path} of primitive {name} does not exist")
+    source = pya.Layout()
+    source.read(path)
+    top = source.cell(name)
+    if top is None:
+        raise SystemExit(f"sg13g2: {path} holds no cell {name}")
+    described = signatures(source, top)
+
+    # copy from the leaves up, so that each parent finds its children copied
+    mapped = {}
+    for index in source.each_cell_bottom_up():
+        if index not in described:
+            continue
+        cell = source.cell(index)
+        key = (cell.name, described[index])
+        if key not in copies:
+            if index == top.cell_index() and block.has_cell(name):
+                raise SystemExit(f"sg13g2: a cell named {name} is in the block already, with other contents")
+            target = block.create_cell(block.unique_cell_name(cell.name))
+            for layer_index in source.layer_indexes():
+                target.shapes(block.layer(source.get_info(layer_index))).insert(cell.shapes(layer_index))
+            for instance in cell.each_inst():
+                array = instance.cell_inst.dup()
+                array.cell_index = mapped[instance.cell_index]
+                target.insert(array)
+            copies[key] = target.cell_index()
+        mapped[index] = copies[key]
+    return mapped[top.cell_index()]
+
+
+def box_of(layer_name, what, x0, y0, x1, y1):
+    if x0 >= x1 or y0 >= y1 or any(value % GRID for value in (x0, y0, x1, y1)):
+        raise SystemExit(f"sg13g2: {what} on {layer_name} ({x0} {y0} {x1} {y1}) is empty or off the {GRID} nm grid")
+    return pya.Box(x0, y0, x1, y1)
+
+
+def draw_block(plan, table, gds):
+    """Place a block's primitive cells, draw its routing and pins, and write its GDS."""
+    layout = new_layout()
+    top = layout.create_cell(plan["name"])
+
+    # place each primitive at its offset
+    copies = {}
+    for name, path, x, y in plan["cells"]:
+        index = copy_primitive(layout, path, name, copies)
+        top.insert(pya.CellInstArray(index, pya.Trans(x, y)))
+
+    # draw the wires and the via cuts
+    metals = table["metals"]
+    for metal, x0, y0, x1, y1 in plan["rects"]:
+        if metal not in metals:
+            raise SystemExit(f"sg13g2: a block wire is on {metal}, not on one of {', '.join(metals)}")
+        top.shapes(layout.layer(*metals[metal])).insert(box_of(metal, "a wire", x0, y0, x1, y1))
+    for kind, cx, cy in plan["vias"]:
+        if kind not in table["vias"]:
+            raise SystemExit(f"sg13g2: a block via is a {kind}, not one of {', '.join(table['vias'])}")
+        pair, size = table["vias"][kind]
+        half = size // 2
+        top.shapes(layout.layer(*pair)).insert(box_of(kind, "a cut", cx - half, cy - half, cx + half, cy + half))
+
+    # draw each port as a pin with its text on the pin layer, which Magic reads
+    # as a port, and again on the text layer, which the kit's LVS deck reads
+    for metal, x0, y0, x1, y1, text in plan["labels"]:
+        if metal not in table["pins"]:
+            raise SystemExit(f"sg13g2: the pin {text} is on {metal}, not on one of {', '.join(table['pins'])}")
+        pin = layout.layer(*table["pins"][metal])
+        top.shapes(pin).insert(box_of(metal, f"the pin {text}", x0, y0, x1, y1))
+        centre = pya.Trans((x0 + x1) // 2, (y0 + y1) // 2)
+        top.shapes(pin).insert(pya.Text(text, centre))
+        top.shapes(layout.layer(*table["texts"][metal])).insert(pya.Text(text, centre))
     layout.write(gds)

@@ -1,6 +1,9 @@
 # SG13G2 kit table
 
-# Lengths are in nanometres on the kit's 5 nm grid.
+# Lengths are in nanometres on the kit's 5 nm grid. A route land is X by Y
+# around its cut, with X along a metal 3 trunk and across a metal 2 branch.
+# The metal 3 and metal 4 lands hold the kit's least metal area alone, while
+# the metal 2 land always ends a branch.
 set pmos {class pmos well nwell wmin 150 lmin 130 model sg13_lv_pmos pcell pmos params {ng=1}}
 set nmos {class nmos well pwell wmin 150 lmin 130 model sg13_lv_nmos pcell nmos params {ng=1}}
 set rppd {class res model rppd pcell rppd}
@@ -24,8 +27,11 @@ dict create \
         cap_mim_m3_1   $cmim \
     ] \
     layers {
-        diff {1 0} poly {5 0} m1 {8 0} m2 {10 0} m3 {30 0} nwell {31 0} resbody {128 0}
+        diff {1 0} poly {5 0} m1 {8 0} m2 {10 0} via2 {29 0} m3 {30 0} via3 {49 0} m4 {50 0}
+        nwell {31 0} resbody {128 0}
     } \
+    pins {m2 {10 2} m3 {30 2} m4 {50 2}} \
+    texts {m2 {10 25} m3 {30 25} m4 {50 25}} \
     check {
         layers {
             diff 1/0 poly 5/0 cont 6/0 m1 8/0 via1 19/0 m2 10/0 via2 29/0 m3 30/0
@@ -47,4 +53,10 @@ dict create \
         ring_width 400 ring_metal 300 ring_space 400
         well_enclose_tap 240 well_space_ptap 310
         res_width 1000 res_space 300
+        route {
+            branch 200 trunk 290 track 500 margin 240 gap 1920
+            via2 190 via2_m2 {200 290} via2_m3 {500 290}
+            via3 190 via3_m3 {500 290} via3_m4 {380 380}
+            strap 600 m4_space 240
+        }
     }
