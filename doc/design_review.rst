@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -368,6 +368,126 @@ This table holds every failing case found in the plan, its severity, the fix and
      - The capacitor array's pins, drawn by the array's own placer.
      - ``make check`` after ``make example edges`` (34 cells clean on each kit) and ``signoff run`` of both ``prims`` configurations, whose planted faults are each caught; the two faults applied by hand to copies of ``in`` and checked alone are caught (``FAIL dummy: in``, ``FAIL ring: in``) and the clean ``in`` passes on both kits
      - fixed
+   * - B1
+     - A spine standing right of every row (right of the 622 um string) gives ``x1`` and ``vinn`` over 1.1 mm of metal 3 each. On the extracted VGA (wire resistance included) the phase margin at tt fell to 51.9 degrees against 55.
+     - high
+     - Each net's spine stands just right of the rows it crosses, clear of other spines that share a channel with it.
+     - ``loop`` on the extracted VGA at tt (``signoff sim signoff/vga_sky130.toml loop``): 57.3 degrees with spines beside the rows they cross; ``signoff run signoff/vga_sky130.toml`` in CI (row B18)
+     - mended, phase margin open (B18)
+   * - B2
+     - The string's taps form a matched group, but with the switches packed from the left their trunks overlap and land on five depths, and ``t3`` and ``t4`` leave the string at the bottom. The equal-depth rule refuses the VGA.
+     - high
+     - ``lah::resarray -pins top`` takes every tap and end out at the top edge, over the string. The floorplan stands each switch with its drain in the column of its tap (``{sw0 d fb t0}``), so every tap is one column.
+     - the VGA's build prints equal branches of 0.785 um for all seven taps on SKY130 (0.385 um on SG13G2); ``tests/block.test`` floorplan-align-1 and -2
+     - mended
+   * - B3
+     - Which of the pair's two matched groups takes the track next to the pair follows the left ends of the trunks, so moving ``drive`` within its row refuses a legal block.
+     - medium
+     - The groups of a primitive are assigned in a fixed order (drains, then gates), each at the first depth where every member fits, before the other trunks.
+     - the VGA and the small block route with equal branches on both kits; the row ``drive tail in source`` was not built
+     - mended, not tested at the reviewer's row
+   * - B4
+     - A channel filled from the bottom, with the vertical constraint written only for top-down filling, would put two branches of different nets in one column over each other.
+     - medium
+     - The constraint is turned round in a channel filled from the bottom.
+     - ``tests/block.test`` left-edge-constraint-1 (both orders); DRC and LVS of the small block and the VGA on both kits, whose channels above the pair and above the string fill from the bottom
+     - mended
+   * - B5
+     - Supply pins reach a channel from both sides, so a chance shared column can close a cycle of vertical constraints.
+     - medium
+     - A cycle is refused with the channel and its nets. The library does not shift a row and retry, so the floorplan must be changed by hand.
+     - ``tests/block.test`` left-edge-cycle-1
+     - open, refused
+   * - B6
+     - The size check refuses the copies that the VGA's two planted faults build: Cc doubled in the call list gives ``m=10`` against ``m=5``, and a longer unit ``l=0.825`` against ``l=0.55``.
+     - medium
+     - The Cc fault must patch the sizing parameters, so that the netlist and the call list change together. The longer-unit fault must patch the drawing of the one unit below the claim.
+     - not built; the faults stand in ``signoff/pending``
+     - open
+   * - B7
+     - The netlist names the one-strip resistor ``Xrz``, while its own schematic names it ``Xrz_1``.
+     - medium
+     - A resistor device of one strip is claimed as ``XNAME``.
+     - ``make vga KIT=sky130`` and ``tests/block.test`` claim-sky130-1
+     - mended
+   * - B8
+     - The claim checked only a primitive's ports, so a tap drawn one unit away from the netlist's passed and reached LVS.
+     - medium
+     - An inner net of a primitive must meet no other primitive and no port.
+     - ``tests/block.test`` claim-inner-1 and claim-inner-2
+     - mended
+   * - B9
+     - A minimum-width metal 2 branch cannot hold a via2.
+     - medium
+     - Every via2 takes a metal 2 land of 0.28 by 0.37 um on SKY130 and 0.2 by 0.29 um on SG13G2, and a metal 3 land, from the kit table's ``route`` entry.
+     - DRC of the small block and of the VGA on both kits (``tests/block_build.test``, ``signoff run``)
+     - mended
+   * - B10
+     - A metal 4 strap at the block's edge could land on a row's first cell, whose metal 4 (the MIM capacitor's) it would short or crowd.
+     - medium
+     - The straps stand in a lane between the port labels and the first cells, and right of the spines, one gap from every cell.
+     - DRC and LVS of the VGA on both kits; no block with ``cc`` first in its row was built
+     - mended, not tested with ``cc`` first
+   * - B11
+     - Equal depth makes the matched nets' branches alike, but beyond them ``x1`` (drain B) reaches the second stage, Rz and the load, and ``da`` only the load.
+     - low
+     - The README says that only the branches are alike. The block's extraction gives each side's capacitance.
+     - README, Blocks
+     - open, stated
+   * - B12
+     - Two trunks of one column each, 920 nm apart, can share a track and leave 220 nm of metal 3 between them against 300 nm.
+     - low
+     - Every trunk shorter than the kit's least length is widened before tracks are assigned, so the clearance holds for the drawn metal.
+     - DRC of the VGA, whose seven tap trunks and ``vin`` share one track
+     - mended
+   * - B13
+     - Trunks with equal left ends would take tracks in the order given.
+     - low
+     - Trunks are sorted by left end, right end and name.
+     - ``tests/block.test`` left-edge-order-1
+     - mended
+   * - B14
+     - Nothing keeps ``vout`` from running beside ``vfb``, ``vinn`` or a tap.
+     - low
+     - ``vfb`` leaves at the right edge and ``vout`` at the left, in other channels. No rule holds this for other floorplans.
+     - the VGA's channel listing in its build log
+     - open, held by the floorplan only
+   * - B15
+     - A hand estimate of wiring capacitance from length alone cannot catch a factor of 2, because a trunk between two neighbours has 2.5 times the capacitance of one alone.
+     - low
+     - The estimate counts neighbours.
+     - the wiring capacitance comparison (WIRING)
+     - WIRINGSTATE
+   * - B16
+     - The plan gave no trunk, pitch, land or margin numbers for SG13G2.
+     - low
+     - The kit table's ``route`` entry, each number held to a rule of the kit's KLayout deck.
+     - ``tests/block_draw.test`` (DRC fails with one step less on each land and gap); ``tests/block_build.test`` on SG13G2
+     - mended
+   * - B17
+     - Magic writes a resistor cell's precision-resistor marker (RPM, 86/20) only where that cell is the top cell. In the block, LVS read the string and Rz as generic poly resistors.
+     - high
+     - The block copies the marker from each resistor cell's own GDS into the block's GDS (``lib/lah/markers.py``).
+     - LVS of the VGA on SKY130 in ``signoff run``
+     - mended
+   * - B18
+     - PMROW
+     - high
+     - None in this issue. The sizing must take the routed wiring and the drain junctions, and the rows after extraction are the next issue's work.
+     - ``loop`` in ``signoff run signoff/vga_sky130.toml``; ``signoff/pending``
+     - open
+   * - B19
+     - Every SG13G2 primitive names its transistor PCell variant ``pmos`` or ``nmos`` whatever its size, so reading the primitives into one block by cell name would give every pair the first one's gate length.
+     - medium
+     - The block copies each primitive's cell tree and reuses a cell only where its name and contents both match.
+     - ``tests/block_draw.test`` 1.3 and 1.4
+     - mended
+   * - B20
+     - A block named like one of its primitives would overwrite that primitive's GDS.
+     - low
+     - Refused by ``lah::block`` and by the SG13G2 back end.
+     - ``tests/block_draw.test`` 2.9
+     - mended
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 

@@ -54,7 +54,7 @@ dict create \
         well_enclose_tap 240 well_space_ptap 310
         res_width 1000 res_space 300
         route {
-            branch 200 trunk 290 track 500 margin 240 gap 1920
+            branch 200 trunk 290 track 500 margin 240 gap 1920 tracks 48 trunk_length 500
             via2 190 via2_m2 {200 290} via2_m3 {500 290}
             via3 190 via3_m3 {500 290} via3_m4 {380 380}
             strap 600 m4_space 240
