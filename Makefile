@@ -17,7 +17,7 @@ SEED ?= 1
 COUNT ?= 40
 DRAW = $(BUILD)/draw/seed$(SEED)
 
-.PHONY: all deps example edges check draw test signoff crosscheck resistors characterise rtl vga clean
+.PHONY: all deps example edges check draw test signoff crosscheck wiring resistors characterise rtl vga clean
 
 all: example
 
@@ -55,6 +55,11 @@ check:
 # work the array benches' figures out again by hand, after signoff
 crosscheck:
 	@status=0; for kit in $(KIT); do tclsh tests/crosscheck_signoff.tcl $$kit || status=1; done; exit $$status
+
+# hold the VGA's extracted wiring capacitance to a hand estimate, after
+# signoff run signoff/vga_sky130.toml
+wiring:
+	tclsh benches/wiring_cap.tcl build/signoff/vga_sky130/netlists/vga.spice $(BUILD)/sky130/vga.lah vfb vout vinn
 
 # size the VGA, write its kit netlist and its benches
 vga: deps rtl $(addprefix vga-,$(KIT))

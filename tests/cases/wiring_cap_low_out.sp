@@ -1,0 +1,7 @@
+* wiring_cap test: vout at 0.669 times its estimate of 8.6860226 fF
+.subckt tiny vout vfb vss
+C0 vout vss 5.8109491f
+C10 vfb vss 21.043578f
+C11 vinn vss 3.9379217f
+.ends
+.end

@@ -105,6 +105,10 @@ The sizing script stops with the reason when a target cannot be met: a phase mar
 | `offset_sigma` (stretch) | `offset`, 40 mismatch samples | output offset over the noise gain | at most 2 mV |
 | `psrr` (stretch) | `psrr`, AC from `vdd` at code 6 | gain from `vin` over gain from `vdd` at 1 MHz | at least 40 dB |
 
+On SKY130 the VGA's layout is built as well, and `signoff/vga_sky130.toml` plants two faults in its routing with `tests/faults/damage_block.tcl`. One cuts the longest signal trunk that has two vias or more, in the widest gap between its vias. The other joins the lowest pair of signal trunks on neighbouring tracks that run over the same x. LVS must fail on both.
+
+`make wiring`, after `signoff run signoff/vga_sky130.toml`, sums every extracted capacitor on `vfb`, `vout` and `vinn` (the op-amp's inverting input) and compares each sum with a hand estimate from the net's drawn shapes (`benches/wiring_cap.tcl`). The estimate takes each wire's area and perimeter over the substrate, its overlap with other nets' wires above and below, and the sidewall coupling of each edge that faces another net, at the nominal values of the extract section of Magic's `sky130A.tech`. The check fails where the extracted sum is below 0.67 or above 1.5 times the estimate.
+
 `make characterise` writes the gm/Id, noise and switch tables of both kits (`characterisation/KIT/gmid.tcl`, read through `characterisation/lookup.tcl`) and the resistor tables, from ngspice runs of the kit models at the four corners. The tables are committed, so `make vga` needs no characterisation run.
 
 ## Calls
