@@ -11,7 +11,7 @@ APT_PACKAGES = tcl tcllib make patch g++
 TOOLS = magic klayout netgen ngspice signoff iverilog verilator
 
 # the kits on which the VGA's layout is built and signed off
-VGA_LAYOUT ?= sky130
+VGA_LAYOUT ?= sky130 sg13g2
 
 SEED ?= 1
 COUNT ?= 40

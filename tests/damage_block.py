@@ -1,6 +1,6 @@
 # Damage a routed block
 
-# Run as "python damage_block.py GDS CELL cut|short". It works on the top
+# Run as "python damage_block.py GDS CELL KIT cut|short". It works on the top
 # cell's own metal 3, where the router draws every trunk and rail, and writes
 # the GDS back in place. Rails run the whole width of the routed area, and the
 # via lands are merged into the trunks, so every other piece is a trunk.
@@ -12,8 +12,9 @@ import sys
 
 import klayout.db as db
 
-METAL3 = (70, 20)
-VIA2 = (69, 44)
+LAYERS = {"sky130": {"m3": (70, 20), "via2": (69, 44)}, "sg13g2": {"m3": (30, 0), "via2": (29, 0)}}
+METAL3 = None
+VIA2 = None
 CUT = 400
 
 
@@ -99,9 +100,12 @@ OPERATIONS = {"cut": cut, "short": short}
 
 
 def main(arguments):
-    if len(arguments) != 3 or arguments[2] not in OPERATIONS:
-        raise SystemExit(f"usage: damage_block.py GDS CELL {'|'.join(OPERATIONS)}")
-    path, name, operation = arguments
+    global METAL3, VIA2
+    if len(arguments) != 4 or arguments[2] not in LAYERS or arguments[3] not in OPERATIONS:
+        raise SystemExit(f"usage: damage_block.py GDS CELL {'|'.join(LAYERS)} {'|'.join(OPERATIONS)}")
+    path, name, kit, operation = arguments
+    METAL3 = LAYERS[kit]["m3"]
+    VIA2 = LAYERS[kit]["via2"]
     layout = db.Layout()
     layout.read(path)
     top = layout.cell(name)

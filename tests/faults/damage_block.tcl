@@ -16,4 +16,4 @@ if {![file exists $gds]} {
     puts stderr "damage_block: no built $gds"
     exit 1
 }
-exec $env(PYTHON_EXE) tests/damage_block.py $gds vga $mode >@stdout 2>@stderr
+exec $env(PYTHON_EXE) tests/damage_block.py $gds vga $kit $mode >@stdout 2>@stderr

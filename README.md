@@ -50,7 +50,7 @@ String `fb` is extracted with wire resistance, so that the string sees its links
 
 Each configuration also plants three faults, each in a copy of the project with its build (`tests/faults/`). The first deletes one dummy of pair `in` from its built GDS, and `make check` must fail and print `dummy`. The second cuts the guard ring of pair `in` across its top side, and `make check` must fail and print `ring`. The third sets the Makefile's kits to `nokit`, and `make example` must fail with the list of known kits. Each leaves the call list as it is, so the call record still asks for what was meant.
 
-`.ci/run` runs the test command, builds every layout and netlist from source (`make example edges vga`), runs `make check`, runs `signoff run` on all four configurations and then `make crosscheck`.
+`.ci/run` runs the test command, builds every layout and netlist from source (`make example edges vga`), runs `make check`, runs `signoff run` on all four configurations and then `make crosscheck wiring`.
 
 ## The VGA
 
@@ -404,16 +404,21 @@ The supplies run as metal 3 rails through every channel from the block's left ed
 
 A pair's drains and gates, and a string's taps, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes the first track at which all its members fit, before the other trunks. So each member of a group lies the same number of tracks from its primitive, and with the cells centred in their rows, each has a branch of the same length and the same vias. A channel that holds matched nets of the rows above and below it is refused, and so is a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
 
+The kit table's `route` entry gives the numbers, each held to a rule of the kit's DRC deck. A land is given along the trunk by across it.
+
 | Number | SKY130 | SG13G2 |
 |---|---|---|
-| metal 2 branch | 0.14 um | |
-| metal 3 trunk and rail | 0.37 um | |
-| track pitch | 0.69 um | |
-| cell edge to first trunk | 0.6 um | |
-| gap between cells | 2.3 um | |
-| via2 land, metal 2 and metal 3 | 0.28 by 0.37 um, 0.37 um | |
-| least trunk length | 0.7 um | |
-| metal 4 strap | 0.6 um | |
+| metal 2 branch | 0.14 um | 0.2 um |
+| metal 3 trunk and rail | 0.37 um | 0.29 um |
+| track pitch | 0.69 um | 0.5 um |
+| cell edge to first trunk | 0.6 um | 0.24 um |
+| gap between cells | 2.3 um | 1.92 um |
+| via2 land on metal 2 | 0.28 by 0.37 um | 0.2 by 0.29 um |
+| via2 land on metal 3 | 0.37 by 0.37 um | 0.5 by 0.29 um |
+| least trunk length | 0.7 um | 0.5 um |
+| metal 4 strap, and its space | 0.6 um, 0.3 um | 0.6 um, 0.24 um |
+
+On SKY130 Magic places each primitive's cell in the block's top cell and paints the routing. On SG13G2 a KLayout script copies each primitive's cell tree from its own GDS into the block and draws the routing. Every SG13G2 primitive names its transistor PCell variant `pmos` or `nmos` whatever its size, so a cell is shared only where its name and its contents both match, and otherwise the copy takes a new name. Port labels go on the pin layer of their metal and again on its text layer, which the kit's KLayout LVS deck reads.
 
 On SKY130 Magic writes a resistor cell's precision-resistor marker (RPM, 86/20) only where that cell is the top cell, so the block copies it from each resistor cell's own GDS into the block's GDS. Without it, LVS reads the string and Rz as generic poly resistors.
 
