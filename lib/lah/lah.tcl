@@ -507,12 +507,7 @@ proc lah::check_substrate {} {
 # read a block's sizing parameters from the build folder of the selected kit
 proc lah::params {block} {
     variable kit
-    variable folder_of_build
-    need_kit lah::params
-    if {![info exists folder_of_build]} {
-        error "lah::params: a call list reads parameters only while lah::build runs it"
-    }
-    set path [file join $folder_of_build $kit $block.params.tcl]
+    set path [built_file lah::params "reads parameters" $block.params.tcl]
     if {![file readable $path]} {
         error "lah::params: no parameters file $path; run the sizing script first (make $block-$kit)"
     }
@@ -521,11 +516,15 @@ proc lah::params {block} {
 
 # name a file of the build folder of the selected kit, such as a block's netlist
 proc lah::built {name} {
+    return [built_file lah::built "names built files" $name]
+}
+
+proc lah::built_file {command doing name} {
     variable kit
     variable folder_of_build
-    need_kit lah::built
+    need_kit $command
     if {![info exists folder_of_build]} {
-        error "lah::built: a call list names built files only while lah::build runs it"
+        error "$command: a call list $doing only while lah::build runs it"
     }
     return [file join $folder_of_build $kit $name]
 }
