@@ -456,8 +456,8 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A hand estimate of wiring capacitance from length alone cannot catch a factor of 2, because a trunk between two neighbours has 2.5 times the capacitance of one alone.
      - low
      - The estimate counts neighbours.
-     - the wiring capacitance comparison (WIRING)
-     - WIRINGSTATE
+     - ``make wiring`` in ``.ci/run`` (``benches/wiring_cap.tcl``), extracted against estimated on SKY130: 5.377 against 4.620 fF on ``vfb``, 158.8 against 141.3 fF on ``vout``, 141.0 against 124.8 fF on ``vinn`` (ratios 1.12 to 1.16, bound 0.67 to 1.5); ``tests/wiring_cap.test``
+     - mended, SKY130 only
    * - B16
      - The plan gave no trunk, pitch, land or margin numbers for SG13G2.
      - low
@@ -471,7 +471,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - LVS of the VGA on SKY130 in ``signoff run``
      - mended
    * - B18
-     - PMROW
+     - On the extracted SKY130 VGA, with wire resistance, the phase margin at code 0 is 52.6 degrees at ff_cold (56.2 at ss_cold, 57.3 at tt, 60.6 at ss_hot) against 73.0 to 79.0 on the schematic. With every wiring capacitor taken out of the extracted netlist it is 65.8 at ff_cold, and with the transistors' drain and source areas taken out 55.7. Taking out the capacitors of one net at a time gains 5.4 degrees on ``vinn``, 2.3 on ``da``, 2.3 on ``tail`` and 2.1 on ``x1``, and most of them lie inside the cells or beside the rails. Standing the load with its reference under the pair's ``da`` gained 0.1 degree, and packing the switches together is refused by the taps' equal-depth rule. The extracted SG13G2 VGA keeps 57.4 degrees at ff_cold.
      - high
      - None in this issue. The sizing must take the routed wiring and the drain junctions, and the rows after extraction are the next issue's work.
      - ``loop`` in ``signoff run signoff/vga_sky130.toml``; ``signoff/pending``

@@ -1,7 +1,7 @@
 VGA datasheet
 =============
 
-The VGA is one single-ended half of the pseudo-differential baseband path of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. A string of 97 equal resistor units runs from ``vin`` to ``vfb``, and code K joins the tap n_K units from ``vin`` to the op-amp's inverting input through an NMOS switch, so the gain is (97 - n_K)/n_K with n = 49, 41, 33, 26, 20, 15 and 11 for codes 0 to 6. The ports are listed in the README. The figures below are on the schematic, because the VGA's layout is not built yet.
+The VGA is one single-ended half of the pseudo-differential baseband path of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. A string of 97 equal resistor units runs from ``vin`` to ``vfb``, and code K joins the tap n_K units from ``vin`` to the op-amp's inverting input through an NMOS switch, so the gain is (97 - n_K)/n_K with n = 49, 41, 33, 26, 20, 15 and 11 for codes 0 to 6. The ports are listed in the README. The figures below are on the schematic. The layout, its floorplan and the rows on the extracted cell of both kits are in the VGA layout page (``doc/vga_layout.rst``).
 
 Circuit
 -------
@@ -159,7 +159,7 @@ The figures come from ``signoff run`` of ``signoff/vga_sky130.toml`` and ``signo
      - 54.92
      - 67.26
 
-The input offset (stretch row, at most 2 mV) is 2.012 mV on SKY130 and 1.649 mV on SG13G2, the sigma of 40 mismatch samples at tt. The SKY130 figure misses the stretch row by 0.6 %, which is well inside the spread of a sigma taken from 40 samples, and it gates nothing. On SKY130 the netlist carries ``mult=`` beside each transistor's ``m=``, because the kit's models divide a device's mismatch by the root of ``mult``. With ``m=`` alone the same bench gave 10.2 mV. The area row waits for the layout.
+The input offset (stretch row, at most 2 mV) is 2.012 mV on SKY130 and 1.649 mV on SG13G2, the sigma of 40 mismatch samples at tt. The SKY130 figure misses the stretch row by 0.6 %, which is well inside the spread of a sigma taken from 40 samples, and it gates nothing. On SKY130 the netlist carries ``mult=`` beside each transistor's ``m=``, because the kit's models divide a device's mismatch by the root of ``mult``. With ``m=`` alone the same bench gave 10.2 mV. The area is given on the VGA layout page.
 
 The supply current on SG13G2 runs 5 to 31 % above the 370 uA of the mirror ratios, because the tail and source devices at L 0.5 um copy the diode's current with the Vds of their own branch.
 
@@ -198,7 +198,7 @@ Against the benches at the four corners, the sizing model's phase margin is 7 to
 Limits of this datasheet
 ------------------------
 
-- No figure is after extraction. The layout, its DRC, LVS and extraction and the rows on the extracted cell stand in ``signoff/pending``.
+- No figure on this page is after extraction. The rows on the extracted cell are on the VGA layout page, and the SKY130 phase margin, which the extracted cell misses at ff_cold, stands in ``signoff/pending``.
 - The corners outside CI were run on the schematic only, by the review in ``doc/review_vga_sizing.md``. They must run again on the extracted cell.
 - On SKY130 a string unit of about 104 Ohm holds most of its resistance in its two contact heads, so one unit drawn 50 % longer moves step 6 only to 3.211 dB in the sizing model, short of the 3.3 dB limit. The planted fault of one long feedback unit therefore cannot fail ``gain_step_6`` on SKY130 as planned. It stands in ``signoff/pending`` and in ``doc/design_review.rst``.
 - On SG13G2 the output's low swing has 62 mV over the second stage's saturation voltage at ss_hot in the sizing model, and ``vcm`` cannot rise, because the tail keeps only 44 mV over its own at ss_cold. The second review round found THD of -51.0 dBc at worst with ``vcm`` 50 mV low or high.

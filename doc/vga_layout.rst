@@ -1,14 +1,18 @@
 VGA layout
 ==========
 
-The VGA's layout is built from its call list ``design/vga/vga.tcl`` by ``make vga KIT=sky130``. The list takes every size from the sizing script's parameters (``build/KIT/vga.params.tcl``) and ends with ``lah::block vga``, which holds each primitive to the kit netlist ``build/KIT/vga.spice``, places the sixteen primitives in five rows and routes them. The build writes ``build/sky130/gds/vga.gds``, the block's record ``build/sky130/vga.lah`` and the primitives' own cells in ``build/sky130/vga/``. The layout is built and signed off on SKY130. On SG13G2 the VGA is still held to its rows on the schematic only.
+The VGA's layout is built from its call list ``design/vga/vga.tcl`` by ``make vga``, on both kits from the same list. The list takes every size from the sizing script's parameters (``build/KIT/vga.params.tcl``) and ends with ``lah::block vga``, which holds each primitive to the kit netlist ``build/KIT/vga.spice``, places the sixteen primitives in five rows and routes them. The build writes ``build/KIT/gds/vga.gds``, the block's record ``build/KIT/vga.lah`` and the primitives' own cells in ``build/KIT/vga/``.
 
 .. image:: vga_sky130.png
-   :alt: the VGA's layout on SKY130, 622 by 99 um
+   :alt: the VGA's layout on SKY130, 629 by 98 um
 
-The picture is written by ``doc/layout_png.py`` from the built GDS, with KLayout's layout view::
+.. image:: vga_sg13g2.png
+   :alt: the VGA's layout on SG13G2, 439 by 88 um
+
+The pictures, SKY130 above and SG13G2 below, are written by ``doc/layout_png.py`` from the built GDS with KLayout's layout view, and committed with it::
 
    $PYTHON_EXE doc/layout_png.py build/sky130/gds/vga.gds vga doc/vga_sky130.png 2400
+   $PYTHON_EXE doc/layout_png.py build/sg13g2/gds/vga.gds vga doc/vga_sg13g2.png 2400
 
 Floorplan
 ---------
@@ -34,7 +38,7 @@ Floorplan
      - Each switch stands with its drain over its tap of the string, so each tap is a straight metal 2 column with one via.
    * - 5
      - ``fb``
-     - The string is the widest cell (97 units of 5.73 um, 616 um with its dummies and ring). At the bottom no net of the op-amp has to cross it. Its call takes ``-pins top``, so every tap leaves at the top edge.
+     - The string is the widest cell (97 units of 5.73 um, 616 um with its dummies and ring on SKY130, 97 units of 4 um on SG13G2). At the bottom no net of the op-amp has to cross it. Its call takes ``-pins top``, so every tap leaves at the top edge.
 
 Channels and nets
 -----------------
@@ -60,7 +64,7 @@ Channels and nets
 
 ``x1`` and ``vinn`` reach two channels each, and each has a spine just right of the rows it crosses (``x1`` right of rows 2 and 3, ``vinn`` right of rows 2 to 4). ``vfb`` leaves at the right edge and ``vout`` at the left, so the two ports that the level above joins never share a channel.
 
-The pair's matched nets have branches of equal length: ``da`` and ``db`` (``x1``) 3.315 um each, ``ga`` (``vinn``) and ``gb`` (``vcm``) 4.005 um each, and the seven taps 0.785 um each, as the build prints. The pair's two gates and two drains carry different wiring beyond their branches, because the circuit joins them to different nets.
+The build prints the tracks of every channel and the branch of every matched net. On SKY130 ``da`` and ``db`` (``x1``) have branches of 3.315 um each, ``ga`` (``vinn``) and ``gb`` (``vcm``) 4.005 um each, and the seven taps 0.785 um each. On SG13G2 they are 1.425, 1.925 and 0.385 um. The pair's two gates and two drains carry different wiring beyond their branches, because the circuit joins them to different nets.
 
 Sign-off
 --------

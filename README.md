@@ -54,7 +54,7 @@ Each configuration also plants three faults, each in a copy of the project with 
 
 ## The VGA
 
-The library's first block is the programmable-gain baseband amplifier (VGA) of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. One string of 97 equal resistor units runs from `vin` to `vfb`, and seven NMOS switches join the string's taps to the op-amp's inverting input, so that the gain steps by 3 dB from 0 dB (code 0) to 18 dB (code 6). The VGA is sized, netlisted and held to its rows on the schematic of both kits. Its layout is built from the call list `design/vga/vga.tcl` by `lah::block` and signed off on SKY130, where its rows are held to the extracted cell (`doc/vga_layout.rst`). On SG13G2 the rows are still held to the schematic.
+The library's first block is the programmable-gain baseband amplifier (VGA) of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. One string of 97 equal resistor units runs from `vin` to `vfb`, and seven NMOS switches join the string's taps to the op-amp's inverting input, so that the gain steps by 3 dB from 0 dB (code 0) to 18 dB (code 6). The VGA is sized, netlisted and held to its rows on the schematic of both kits. Its layout is built from the call list `design/vga/vga.tcl` by `lah::block` on both kits and held to DRC, LVS and extraction, and its rows are held to the extracted cell (`doc/vga_layout.rst`). On SKY130 the extracted cell misses the phase margin at ff_cold, which stands in `signoff/pending`.
 
 ```sh
 make vga
@@ -67,7 +67,7 @@ For each kit `make vga` runs these steps and first builds the gain decoder's Ver
 | `design/vga/size.tcl KIT` sizes every device from the kit's gm/Id tables and a small-signal model of the whole loop | `build/KIT/vga.params.tcl` and the sizing report `build/KIT/vga.sizing.txt` |
 | `lib/lah/write_netlist.tcl` runs `lah::netlist` on the kit-neutral schematic `design/vga/vga.sp` | `build/KIT/vga.spice`, the cell `vga` |
 | `benches/vga/write.tcl KIT` fills in the kit's common-mode voltage, the string's taps and the paths of the netlist and decoder | `build/KIT/benches/NAME.sp` |
-| `design/vga/vga.tcl` through `lah::build`, on the kits of `VGA_LAYOUT` (SKY130 by default) | `build/KIT/gds/vga.gds`, the block record `build/KIT/vga.lah` and the primitives in `build/KIT/vga/` |
+| `design/vga/vga.tcl` through `lah::build`, on the kits of `VGA_LAYOUT` (both by default) | `build/KIT/gds/vga.gds`, the block record `build/KIT/vga.lah` and the primitives in `build/KIT/vga/` |
 
 The sizing script stops with the reason when a target cannot be met: a phase margin below 60 degrees in the model at tt, ss_cold or ff_cold, a headroom below a device's saturation voltage at any corner, a gm/Id outside the tables, or a resistor unit below the kit's smallest drawable unit. `-set KEY=VALUE` changes a target for a study. Its report gives the loop at each corner, the poles and zeros, the noise budget at 1 MHz, the supply current, the headroom, the string with the step shift of one unit drawn 50 % longer at each position, and every size. The committed reports `doc/vga_sizing_sky130.txt` and `doc/vga_sizing_sg13g2.txt` must equal the ones that `make vga` writes, which `signoff run` checks. `doc/vga.rst` is the VGA's datasheet.
 
@@ -93,7 +93,7 @@ The sizing script stops with the reason when a target cannot be met: a phase mar
 
 ### Rows and benches
 
-`signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml` run eight benches at the four corners of the specification. On SKY130 they run on the netlist that signoff extracts from the layout, with wire resistance. On SG13G2, until its layout is signed off, each row is held to the schematic.
+`signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml` run eight benches at the four corners of the specification. They run on the netlist that signoff extracts from the layout, with wire resistance.
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
@@ -106,7 +106,7 @@ The sizing script stops with the reason when a target cannot be met: a phase mar
 | `offset_sigma` (stretch) | `offset`, 40 mismatch samples | output offset over the noise gain | at most 2 mV |
 | `psrr` (stretch) | `psrr`, AC from `vdd` at code 6 | gain from `vin` over gain from `vdd` at 1 MHz | at least 40 dB |
 
-On SKY130 the VGA's layout is built as well, and `signoff/vga_sky130.toml` plants two faults in its routing with `tests/faults/damage_block.tcl`. One cuts the longest signal trunk that has two vias or more, in the widest gap between its vias. The other joins the lowest pair of signal trunks on neighbouring tracks that run over the same x. LVS must fail on both.
+The VGA's layout is built as well, and `signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml` each plant two faults in its routing with `tests/faults/damage_block.tcl`. One cuts the longest signal trunk that has two vias or more, in the widest gap between its vias. The other joins the lowest pair of signal trunks on neighbouring tracks that run over the same x. LVS must fail on both.
 
 `make wiring`, after `signoff run signoff/vga_sky130.toml`, sums every extracted capacitor on `vfb`, `vout` and `vinn` (the op-amp's inverting input) and compares each sum with a hand estimate from the net's drawn shapes (`benches/wiring_cap.tcl`). The estimate takes each wire's area and perimeter over the substrate, its overlap with other nets' wires above and below, and the sidewall coupling of each edge that faces another net, at the nominal values of the extract section of Magic's `sky130A.tech`. The check fails where the extracted sum is below 0.67 or above 1.5 times the estimate.
 
