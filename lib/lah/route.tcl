@@ -137,7 +137,7 @@ proc lah::plan_block {boxes} {
     set rows [dict get $block rows]
     foreach pass {free aligned} {
         foreach row $rows {
-            set has_alignment [expr {[lsearch -exact -index 0 [lmap item $row {llength $item}] 4] >= 0}]
+            set has_alignment [expr {4 in [lmap item $row {llength $item}]}]
             if {($pass eq "free") == $has_alignment} {
                 continue
             }
@@ -150,7 +150,7 @@ proc lah::plan_block {boxes} {
                     lassign $item - pin other other_pin
                     set wanted [expr {[pin_column $other $other_pin] + [dict get $offsets $other] - [pin_column $prim $pin]}]
                     if {$wanted < $x} {
-                        error "lah::block $name: $prim cannot stand with its $pin under $other's $other_pin, because the cell before it in its row reaches past that column"
+                        error "lah::block $name: $prim cannot stand with its $pin in the column of $other's $other_pin, because the cell before it in its row reaches past that column"
                     }
                     set x $wanted
                 }
@@ -159,11 +159,6 @@ proc lah::plan_block {boxes} {
             }
         }
     }
-    set rows_right 0
-    dict for {prim x} $offsets {
-        set rows_right [expr {max($rows_right, $x + [lindex [dict get $boxes $prim] 2])}]
-    }
-
     # gather each net's pins by channel, side and column
     set row_count [llength $rows]
     set pins {}
@@ -198,6 +193,7 @@ proc lah::plan_block {boxes} {
         }
         lappend row_rights $right
     }
+    set rows_right [tcl::mathfunc::max {*}$row_rights]
     set spines {}
     set spine_spans {}
     set rightmost [ceil_to [expr {$rows_right + $gap}] $pitch]
@@ -212,10 +208,7 @@ proc lah::plan_block {boxes} {
         set x [ceil_to [expr {[tcl::mathfunc::max {*}$crossed] + $gap}] $pitch]
 
         # keep apart from spines that share a channel
-        while {[lsearch -exact [lmap span $spine_spans {
-            lassign $span other_x other_first other_last
-            expr {$other_x == $x && $other_first <= $last && $first <= $other_last}
-        }] 1] >= 0} {
+        while {[spine_taken $spine_spans $x $first $last]} {
             incr x $pitch
         }
         dict set spines $net $x
@@ -228,7 +221,7 @@ proc lah::plan_block {boxes} {
     # gather each channel's trunks, and the columns that each side brings in
     set channels {}
     for {set c 0} {$c <= $row_count} {incr c} {
-        dict set channels $c [dict create trunks {} top {} bottom {} matched {}]
+        dict set channels $c [dict create trunks {} top {} bottom {}]
     }
     foreach pin $pins {
         set net [dict get $pin net]
@@ -292,6 +285,7 @@ proc lah::plan_block {boxes} {
     }
 
     # say from which side each matched net enters its channel
+    set groups {}
     foreach row $rows index [lsearch -all $rows *] {
         foreach item $row {
             set prim [lindex $item 0]
@@ -316,10 +310,6 @@ proc lah::plan_block {boxes} {
             }
         }
     }
-    if {![info exists groups]} {
-        set groups {}
-    }
-
     # fill each channel from the side its matched nets enter, top down otherwise
     set directions {}
     for {set c 0} {$c <= $row_count} {incr c} {
@@ -408,6 +398,17 @@ proc lah::plan_block {boxes} {
     }
 
     return [draw_block_plan $boxes $offsets $pins $spines $channels $directions $tracks $port_sides $groups $width]
+}
+
+# say whether a spine stands in a column over a range of channels already
+proc lah::spine_taken {spans x first last} {
+    foreach span $spans {
+        lassign $span other_x other_first other_last
+        if {$other_x == $x && $other_first <= $last && $first <= $other_last} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # add a column to a net's trunk in a channel
