@@ -59,7 +59,12 @@ proc lah::read_subckt {command path name} {
     if {![file readable $path]} {
         error "$command: cannot read netlist $path"
     }
-    set text [string map {"\n+" " "} [read_file $path]]
+    return [parse_subckt $command $path [read_file $path] $name]
+}
+
+# split one subcircuit of SPICE text into its ports and its instances
+proc lah::parse_subckt {command path text name} {
+    set text [string map {"\n+" " "} $text]
     set ports ""
     set instances {}
     set inside 0
@@ -126,7 +131,7 @@ proc lah::claim_instances {} {
     set inner {}
     set touched {}
     foreach prim $order {
-        lassign [read_subckt $command-$prim [schematic_file $prim] $prim] own_ports own
+        lassign [parse_subckt $command "the schematic of $prim" [schematic $prim] $prim] own_ports own
         set terminals [terminal_nets [dict get $prims $prim]]
         if {[has_source [dict get $prims $prim]]} {
             lappend terminals s
@@ -224,27 +229,11 @@ proc lah::spice_number {text} {
     return [expr {$number * $scale}]
 }
 
-# write a primitive's schematic to a scratch file for the claim
-proc lah::schematic_file {prim} {
-    variable scratch_schematics
-    if {![info exists scratch_schematics]} {
-        set scratch_schematics {}
-    }
-    set temporary [expr {[info exists ::env(TMPDIR)] ? $::env(TMPDIR) : "/tmp"}]
-    set path [file join $temporary lah_[pid]_$prim.spice]
-    set handle [open $path w]
-    puts -nonewline $handle [schematic $prim]
-    close $handle
-    lappend scratch_schematics $path
-    return $path
-}
-
 # refuse a block whose floorplan or netlist disagrees with the list
 proc lah::check_block {} {
     variable block
     variable prims
     variable order
-    variable scratch_schematics
     set command "lah::block [dict get $block name]"
 
     # every primitive stands in exactly one place of the floorplan
@@ -271,14 +260,7 @@ proc lah::check_block {} {
         error "$command: the floorplan leaves out [join $missing {, }]"
     }
 
-    try {
-        claim_instances
-    } finally {
-        if {[info exists scratch_schematics]} {
-            file delete {*}$scratch_schematics
-            set scratch_schematics {}
-        }
-    }
+    claim_instances
     check_alignments $command
 }
 
