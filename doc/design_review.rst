@@ -471,7 +471,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - LVS of the VGA on SKY130 in ``signoff run``
      - mended
    * - B18
-     - On the extracted SKY130 VGA, with wire resistance, the phase margin at code 0 is 52.6 degrees at ff_cold (56.2 at ss_cold, 57.3 at tt, 60.6 at ss_hot) against 73.0 to 79.0 on the schematic. With every wiring capacitor taken out of the extracted netlist it is 65.8 at ff_cold, and with the transistors' drain and source areas taken out 55.7. Taking out the capacitors of one net at a time gains 5.4 degrees on ``vinn``, 2.3 on ``da``, 2.3 on ``tail`` and 2.1 on ``x1``, and most of them lie inside the cells or beside the rails. Standing the load with its reference under the pair's ``da`` gained 0.1 degree, and packing the switches together is refused by the taps' equal-depth rule. The extracted SG13G2 VGA keeps 57.4 degrees at ff_cold.
+     - On the extracted SKY130 VGA, with wire resistance, the phase margin at code 0 is 52.6 degrees at ff_cold (56.2 at ss_cold, 57.3 at tt, 60.6 at ss_hot) against 73.0 to 79.0 on the schematic. With every wiring capacitor taken out of the extracted netlist it is 65.8 at ff_cold, and with the transistors' drain and source areas taken out 55.7. Taking out the capacitors of one net at a time gains 5.4 degrees on ``vinn``, 2.3 on ``da``, 2.3 on ``tail`` and 2.1 on ``x1``, and most of them lie inside the cells or beside the rails. Standing the load with its reference under the pair's ``da`` gained 0.1 degree, and packing the switches together is refused by the taps' equal-depth rule. The extracted SG13G2 VGA keeps 57.5 degrees at ff_cold (``.ci/run`` on ``1b938be``).
      - high
      - None in this issue. The sizing must take the routed wiring and the drain junctions, and the rows after extraction are the next issue's work.
      - ``loop`` in ``signoff run signoff/vga_sky130.toml``; ``signoff/pending``
@@ -498,3 +498,5 @@ Watch item from the probe, judged no fault: where the guard ring's metal 1 is cu
 Watch items from the VGA's review, on the schematic: the SG13G2 noise at ss_hot is 18.23 nV/rtHz against the 20 nV/rtHz row (18.64 with ``ibias`` at 8 uA). The sizing model's phase margin is 7 to 10 degrees below the probe's on SKY130 and its bandwidth up to 14 % above the bench's, so the model alone cannot hold the rows and the benches decide. The plan named ss_cold as the tightest THD case on SG13G2, but the hot corners are tighter (a 1 % gain loss at 0.199 V of output at ss_hot against 0.142 V at ss_cold). The SKY130 offset sigma is 2.012 mV against the 2 mV stretch row, which gates nothing and which sign-off prints as missed.
 
 Watch items from the datasheet of the single devices (``doc/device_vga.rst``, figures from ``.ci/run`` on commit ``e436394`` and an ngspice run at tt made for that page): the extracted ``cc`` holds wiring between its plates of 5.0 % of Cc on SKY130 and 0.72 % on SG13G2, so the extracted cell simulates 1.082 pF against the 1.030 pF of its schematic (1.022 against 1.014 pF on SG13G2). Whether Magic counts there a part of what the MIM model already holds is not known. On SG13G2 the extraction puts 9.298 fF between the gate of ``drive`` and ``vss`` (1.860 fF on SKY130), which may overlap the transistor model's own gate capacitance. Both move the VGA's compensation once the block is extracted, and the block's benches must decide.
+
+Watch items from the block, judged no fault yet: ``lah::check`` holds a primitive inside a block by cutting its recorded box out of the flattened block, so a primitive that the block moved is caught only because its pins, rings and tracks no longer sit where its record puts them (a move of 5 nm failed each kind in ``tests/block_check.test``). A routing shape inside a box is checked as part of that primitive, and two boxes that overlap are not refused. The wiring comparison estimates 12 to 16 % below the extracted sums on every net, because it leaves out the fringe from an edge onto the layer below and takes an edge that faces a neighbour as fully shielded. The planted cut falls on ``vinn`` and the planted short joins ``sel1`` to ``sel2`` in today's routing, and another floorplan may move them, so each fault prints the shapes it damaged.
