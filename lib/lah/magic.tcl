@@ -207,14 +207,19 @@ proc lah::magic::draw_cap {plan unit folder} {
     }
 
     # label every port over its whole pin
-    foreach item [dict get $plan labels] {
-        lassign $item metal x0 y0 x1 y1 text
-        box $x0 $y0 $x1 $y1
-        ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $metals $metal]
-        ::magic::port make
-    }
+    label_pins [dict get $plan labels] $metals
     ::magic::save $name
     ::magic::gds write [file join $folder $name.gds]
+}
+
+# label each port over its whole pin box, on the paint type of its layer
+proc lah::magic::label_pins {labels types} {
+    foreach item $labels {
+        lassign $item layer x0 y0 x1 y1 text
+        box $x0 $y0 $x1 $y1
+        ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $types $layer]
+        ::magic::port make
+    }
 }
 
 # draw a routed block: its primitive cells, wires, vias and port labels
@@ -227,7 +232,6 @@ proc lah::magic::draw_block {plan folder} {
         box $x $y $x $y
         ::magic::getcell $prim 0 child 0 0 parent [um $x] [um $y]
         ::magic::identify ${prim}_0
-
     }
     foreach item [dict get $plan rects] {
         lassign $item layer x0 y0 x1 y1
@@ -238,12 +242,7 @@ proc lah::magic::draw_block {plan folder} {
         lassign $item via cx cy
         paint_rect $via [lah::square $cx $cy [dict get $sizes $via]]
     }
-    foreach item [dict get $plan labels] {
-        lassign $item layer x0 y0 x1 y1 text
-        box $x0 $y0 $x1 $y1
-        ::magic::label $text FreeSans 0.2um 0 0 0 c [dict get $types $layer]
-        ::magic::port make
-    }
+    label_pins [dict get $plan labels] $types
     ::magic::save $name
     set gds [file join $folder $name.gds]
     ::magic::gds write $gds

@@ -449,10 +449,10 @@ A block's record, `build/KIT/BLOCK.lah`, holds a `block` line and one line `plac
 |---|---|
 | `lib/lah/` | the Tcl package, kit tables in `kits/`, the Magic and KLayout back ends |
 | `design/examples/` | the example call list |
-| `design/vga/` | the VGA's kit-neutral schematic, sizing script and small-signal model |
+| `design/vga/` | the VGA's kit-neutral schematic, sizing script, small-signal model and call list |
 | `rtl/` | the gain decoder |
 | `characterisation/` | the resistor and gm/Id table generators, their tables for each kit and the gm/Id lookup |
 | `benches/` | the measurement scripts that `signoff` runs, and in `vga/` the VGA's decks, decoders and deck writer |
 | `signoff/` | sign-off configurations, locked limits, `pending` |
 | `tests/` | tcltest suites, `cases/` for inputs written here, `faults/` for the planted faults |
-| `doc/` | design review table, datasheets and the VGA's sizing reports |
+| `doc/` | design review table, datasheets, the VGA's sizing reports and layout page, and the layout picture script |
