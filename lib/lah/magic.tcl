@@ -138,22 +138,26 @@ proc lah::magic::place_units {plan unit} {
     }
 }
 
+# paint wires on the paint type of their layer, and each via as a square contact of its type and size
+proc lah::magic::paint_wires {rects types vias sizes} {
+    foreach item $rects {
+        lassign $item layer x0 y0 x1 y1
+        paint_rect [dict get $types $layer] [list $x0 $y0 $x1 $y1]
+    }
+    foreach item $vias {
+        lassign $item via cx cy
+        lassign [dict get $sizes $via] type size
+        paint_rect $type [lah::square $cx $cy $size]
+    }
+}
+
 # paint wells, wires, vias, rings and port labels
 proc lah::magic::paint_plan {plan} {
     if {[llength [dict get $plan well]]} {
         paint_rect nwell [dict get $plan well]
     }
     set names {m1 metal1 m2 metal2 m3 metal3}
-    foreach item [dict get $plan rects] {
-        lassign $item layer x0 y0 x1 y1
-        paint_rect [dict get $names $layer] [list $x0 $y0 $x1 $y1]
-    }
-    set sizes {via1 {via1 260} via2 {via2 280}}
-    foreach item [dict get $plan vias] {
-        lassign $item via cx cy
-        lassign [dict get $sizes $via] type size
-        paint_rect $type [lah::square $cx $cy $size]
-    }
+    paint_wires [dict get $plan rects] $names [dict get $plan vias] {via1 {via1 260} via2 {via2 280}}
     foreach item [dict get $plan rings] {
         lassign $item type net x0 y0 x1 y1
         ring $type [list $x0 $y0 $x1 $y1]
@@ -196,15 +200,7 @@ proc lah::magic::draw_cap {plan unit folder} {
     }
 
     # paint wires and vias
-    foreach item [dict get $plan rects] {
-        lassign $item metal x0 y0 x1 y1
-        paint_rect [dict get $metals $metal] [list $x0 $y0 $x1 $y1]
-    }
-    foreach item [dict get $plan vias] {
-        lassign $item kind cx cy
-        lassign [dict get $table vias $kind] type size
-        paint_rect $type [lah::square $cx $cy $size]
-    }
+    paint_wires [dict get $plan rects] $metals [dict get $plan vias] [dict get $table vias]
 
     # label every port over its whole pin
     label_pins [dict get $plan labels] $metals
@@ -233,15 +229,8 @@ proc lah::magic::draw_block {plan folder} {
         ::magic::getcell $prim 0 child 0 0 parent [um $x] [um $y]
         ::magic::identify ${prim}_0
     }
-    foreach item [dict get $plan rects] {
-        lassign $item layer x0 y0 x1 y1
-        paint_rect [dict get $types $layer] [list $x0 $y0 $x1 $y1]
-    }
-    set sizes [list via2 [lah::route_rule via2] via3 [lah::route_rule via3]]
-    foreach item [dict get $plan vias] {
-        lassign $item via cx cy
-        paint_rect $via [lah::square $cx $cy [dict get $sizes $via]]
-    }
+    set sizes [list via2 [list via2 [lah::route_rule via2]] via3 [list via3 [lah::route_rule via3]]]
+    paint_wires [dict get $plan rects] $types [dict get $plan vias] $sizes
     label_pins [dict get $plan labels] $types
     ::magic::save $name
     set gds [file join $folder $name.gds]
