@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -487,6 +487,30 @@ This table holds every failing case found in the plan, its severity, the fix and
      - low
      - Refused by ``lah::block`` and by the SG13G2 back end.
      - ``tests/block_draw.test`` 2.9
+     - mended
+   * - B21
+     - On SKY130 every block that holds a ``res_xhigh_po`` resistor (``rppd`` by its other name), as a device or a string, stopped in ``markers.py``, because the block copied the marker 86/20 of ``res_high_po`` for every resistor, while ``res_xhigh_po`` carries 79/20. The README's own example string could not stand in a SKY130 block.
+     - high
+     - The block copies each resistor cell's marker by its model, the last layer of the model's entry in the kit table.
+     - ``tests/block_build.test`` markers-sky130-1 and -2: a block of a ``res_xhigh_po`` string, a ``res_xhigh_po`` device and a ``res_high_po`` device builds and passes ``signoff run --only drc,lvs,pex``. With 79/20 deleted from a copy of that block's GDS, LVS read the four ``res_xhigh_po`` resistors as ``res_generic_po`` and failed (one run made while mending, not a test).
+     - mended
+   * - B22
+     - A cell aligned to a cell that stands in a later row and has an alignment of its own stopped with a raw Tcl error (``key "xb" not known in dictionary``), because the placer took the aligned rows in floorplan order. The floorplan check had accepted it.
+     - medium
+     - Each cell stands after the cell before it in its row and after the cell it is aligned to, in that dependency order. Alignments may chain, and a cycle among these is refused with its cells before anything is written.
+     - ``tests/block_build.test`` align-sky130-1 to -3 and align-sg13g2-1 to -3: the five-transistor floorplan of the report builds on both kits with each aligned cell in its target's column and passes DRC and LVS, and two cells aligned to each other are refused with both names and an empty build folder; ``tests/block.test`` floorplan-order-1 to -4 and floorplan-align-3
+     - mended
+   * - B23
+     - The matched groups took their depths before the column constraints were known. A pair over a capacitor whose top is gate B, with the top's pin in the column of the pair's source, got drains at depth 0 and gates at depth 1 on SG13G2, and the source, which must lie above gate B, found no track before it, so a routable block was refused.
+     - medium
+     - A group's depth leaves room for every trunk that must lie before one of its members. The groups take their depths in the order of the constraints, groups that share a trunk keep one depth, and a group moves one track further wherever the fill still puts such a trunk at or past it. Groups that the columns ask to lie both before and after one another are refused with their nets.
+     - ``tests/block_build.test`` groups-sg13g2-1 to -3: the pair over the capacitor routes with the source before gate B and passes DRC and LVS on SG13G2, and a pair whose shared columns ask each group before the other is refused with both groups; ``tests/block.test`` groups-depth-1 to -3, groups-order-1 and -2, groups-merge-1 and groups-fit-1. The VGA's layout is unchanged on both kits (equal channel listings and records, and a KLayout XOR of every layer of ``vga`` against a build of ``94c1fa2`` found no difference).
+     - mended
+   * - B24
+     - A port of a primitive that meets two nets was refused without the instance whose pin differs (``net ref of mr3 meets net1 and net0 in the netlist``), and so were a ring net that meets another net and an inner net that another primitive meets.
+     - low
+     - Every refusal of the claim names its instances, and the README gives an example of each.
+     - ``tests/block.test`` claim-net-1 and -2, claim-ring-1, claim-inner-2 and -3, claim-nodes-1, claim-key-1, claim-twice-1, claim-instance-1, and the earlier claim tests
      - mended
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.

@@ -93,6 +93,85 @@ test left-edge-fixed-2 {a net that must lie above a net placed beforehand may co
     sorted [lah::left_edge c1 {a {0 10} b {20 30}} {{b a}} 8 0 {b 2}]
 } -result {a 3 b 2}
 
+# matched groups' depths against the columns that branches share
+
+# select a kit for the router's rules and name a block for its messages
+proc hand_router {} {
+    lah::kit sky130
+    set ::lah::block [dict create name hand]
+}
+
+# build a channel of trunks and of the columns that each side brings in
+proc channel {trunks top bottom} {
+    return [dict create trunks $trunks top $top bottom $bottom]
+}
+
+set source_over_gate [dict create 0 [channel {da {0 1000} gb {5000 30000} s {0 40000}} {25000 s} {25000 gb}]]
+set drain [list in {da db} {{da 0 top}}]
+set gate [list in {ga gb} {{gb 0 top}}]
+
+test groups-depth-1 {a group waits for a trunk that must lie before it, given in both orders} -body {
+    hand_router
+    set one [lah::assign_tracks $source_over_gate {0 top} [list $drain $gate] 400]
+    set two [lah::assign_tracks $source_over_gate {0 top} [list $gate $drain] 400]
+    list [sorted [dict get $one 0]] [sorted [dict get $two 0]]
+} -result {{da 0 gb 2 s 1} {da 0 gb 2 s 1}}
+
+test groups-depth-2 {with the column parted the groups take the first tracks} -body {
+    hand_router
+    set parted [dict create 0 [channel {da {0 1000} gb {5000 30000} s {0 40000}} {25000 s} {26000 gb}]]
+    sorted [dict get [lah::assign_tracks $parted {0 top} [list $drain $gate] 400] 0]
+} -result {da 0 gb 0 s 1}
+
+test groups-depth-3 {a channel filled from the bottom turns the constraint round} -body {
+    hand_router
+    set channels [dict create 0 [channel {da {0 1000} gb {5000 30000} s {0 40000}} {25000 gb} {25000 s}]]
+    sorted [dict get [lah::assign_tracks $channels {0 bottom} [list $drain $gate] 400] 0]
+} -result {da 0 gb 2 s 1}
+
+test groups-depth-4 {without constraints the groups take depths in their given order, given in both orders} -body {
+    hand_router
+    set channels [dict create 0 [channel {da {0 1000} gb {500 2000}} {} {}]]
+    list [sorted [dict get [lah::assign_tracks $channels {0 top} [list $drain $gate] 400] 0]] \
+        [sorted [dict get [lah::assign_tracks $channels {0 top} [list $gate $drain] 400] 0]]
+} -result {{da 0 gb 1} {da 1 gb 0}}
+
+test groups-depth-5 {a group that a shared column puts before another takes its depth first} -body {
+    hand_router
+    set channels [dict create 0 [channel {da {0 1000} gb {500 2000}} {800 gb} {800 da}]]
+    sorted [dict get [lah::assign_tracks $channels {0 top} [list $drain $gate] 400] 0]
+} -result {da 1 gb 0}
+
+test groups-order-1 {groups that must each lie before the other in two channels are refused with both} -body {
+    hand_router
+    set channels [dict create \
+        0 [channel {ga {0 5000} db {3000 9000}} {4000 db} {4000 ga}] \
+        1 [channel {da {0 5000} gb {3000 9000}} {4000 da} {4000 gb}]]
+    lah::assign_tracks $channels {0 bottom 1 top} [list [list in {da db} {{da 1 top} {db 0 bottom}}] [list in {ga gb} {{ga 0 bottom} {gb 1 top}}]] 400
+} -returnCodes error -result {lah::block hand: the columns that branches share ask the matched nets da, db of in and ga, gb of in to lie both before and after one another, and the nets of a group keep one depth, so no depth order of the groups meets them; move a cell so that those columns part}
+
+test groups-order-2 {one group whose members must lie before and after another trunk is refused} -body {
+    hand_router
+    set channels [dict create 0 [channel {t0 {0 1000} x {500 9000} t1 {8000 12000}} {500 t0 8000 x} {500 x 8000 t1}]]
+    lah::assign_tracks $channels {0 top} [list [list fb {t0 t1} {{t0 0 top} {t1 0 top}}]] 400
+} -returnCodes error -result {lah::block hand: the columns that branches share ask the matched nets t0, t1 of fb to lie both before and after one another, and the nets of a group keep one depth, so no depth order of the groups meets them; move a cell so that those columns part}
+
+test groups-merge-1 {groups that share a trunk keep one depth, which the later group's other channel sets} -body {
+    hand_router
+    set channels [dict create \
+        0 [channel {t0 {0 1000} t1 {3000 4000}} {} {}] \
+        1 [channel {q {0 9000} other {2000 5000}} {} {}]]
+    set groups [list [list mr {q r} {{q 1 top}}] [list fb {t0 t1} {{t0 0 top} {t1 0 top}}] [list in {ga gb} {{other 1 top} {t1 0 top}}]]
+    set tracks [lah::assign_tracks $channels {0 top 1 top} $groups 400]
+    list [sorted [dict get $tracks 0]] [sorted [dict get $tracks 1]]
+} -result {{t0 1 t1 1} {other 1 q 0}}
+
+test groups-fit-1 {a group whose members overlap in one channel finds no depth} -body {
+    hand_router
+    set channels [dict create 0 [channel {t0 {0 5000} t1 {3000 8000}} {} {}]]
+    lah::assign_tracks $channels {0 top} [list [list fb {t0 t1} {{t0 0 top} {t1 0 top}}]] 400
+} -returnCodes error -result {lah::block hand: the matched nets t0, t1 of fb find no common track depth}
+
 # claims of the netlist's instances
 
 foreach kit {sky130 sg13g2} {
@@ -123,11 +202,39 @@ test claim-missing-1 {a primitive whose instance the netlist lacks is refused} -
 
 test claim-net-1 {a primitive port that meets two nets of the netlist is refused} -body {
     claim sky130 [netlist sky130 split {"Xin_b outp inn tail vss" "Xin_b outp inn tail2 vss"}]
-} -result {lah::block small: net s of in meets tail and tail2 in the netlist}
+} -result {lah::block small: net s of in meets tail at Xin_a and tail2 at Xin_b in the netlist}
 
 test claim-ring-1 {a ring net that is another net of the netlist is refused} -body {
     claim sky130 [netlist sky130 ring {"Xld outp vb vdd vdd" "Xld outp vb vdd vdd2"}]
-} -result {lah::block small: ring net vdd of ld is vdd2 in the netlist}
+} -result {lah::block small: ring net vdd of ld is vdd2 at Xld in the netlist}
+
+test claim-net-2 {a mirror's gate that meets two nets names the instance whose pin differs} -body {
+    claim sky130 [netlist sky130 gate {"Xtail_out tail ibias vss vss" "Xtail_out tail bias2 vss vss"}]
+} -result {lah::block small: net ref of tail meets ibias at Xtail_ref and bias2 at Xtail_out in the netlist}
+
+test claim-nodes-1 {an instance with a node too few is refused with its name} -body {
+    claim sky130 [netlist sky130 nodes {"Xld outp vb vdd vdd" "Xld outp vb vdd"}]
+} -result {lah::block small: instance Xld has 3 nodes in the netlist and 4 in ld}
+
+test claim-key-1 {an instance without a size the primitive gives is refused with its name} -body {
+    claim sky130 [netlist sky130 nokey {"Xld outp vb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5" "Xld outp vb vdd vdd sky130_fd_pr__pfet_01v8 w=2"}]
+} -result {lah::block small: instance Xld has no l in the netlist, but l=0.5 in ld}
+
+test claim-twice-1 {an instance that two primitives claim is refused with both} -body {
+    small_prims sky130
+    try {
+        lah::device tail_ref -dev nfet_01v8 -w 2 -l 1
+        lah::guard tail_ref -ring ptap
+        lah::block small -netlist [file join $cases block_small_sky130.spice] -floorplan {{ld tail tail_ref} {in}}
+        lah::ready
+    } finally {
+        lah::reset
+    }
+} -returnCodes error -result {lah::block small: instance Xtail_ref is claimed by two primitives, tail and tail_ref}
+
+test claim-instance-1 {an instance line without a model is refused with its name} -body {
+    claim sky130 [netlist sky130 bare {".ends small" "Xbare outp\n.ends small"}]
+} -result "lah::block small: [file join $scratch bare.spice] line 8: instance Xbare has no nodes or no model"
 
 test claim-file-1 {a missing netlist is refused} -body {
     claim sky130 [file join $scratch none.spice]
@@ -161,7 +268,11 @@ test claim-inner-1 {a string whose taps sit where the list asks passes} -body {
 
 test claim-inner-2 {a tap moved by one unit along the string is refused before drawing} -body {
     string_claim moved
-} -result {lah::block moved: inner net n4 of fb is t0 in the netlist, which is met by sw}
+} -result {lah::block moved: inner net n4 of fb (Xfb_4, Xfb_5) is t0 in the netlist, which is met by sw (Xsw)}
+
+test claim-inner-3 {an inner net of a string that is a port of the block is refused with its instances} -body {
+    string_claim port
+} -result {lah::block port: inner net n5 of fb (Xfb_5, Xfb_6) is n5 in the netlist, which is a port of the block}
 
 # floorplans
 
@@ -184,6 +295,36 @@ test floorplan-align-1 {a cell aligned to a cell of its own row is refused} -bod
 test floorplan-align-2 {a cell aligned to a port it lacks is refused} -body {
     claim sky130 [file join $cases block_small_sky130.spice] {{ld tail} {{in gate ld g}}}
 } -result {lah::block small: in has no port gate to align; ports: da, db, ga, gb, s, vss}
+
+# order the cells of a floorplan as the placer does
+proc placing {floorplan} {
+    set ::lah::block [dict create rows [lah::read_floorplan test $floorplan]]
+    try {
+        return [lah::placing_order test]
+    } finally {
+        lah::reset
+    }
+}
+
+test floorplan-order-1 {a target in a later row with an alignment of its own is placed first} -body {
+    placing {{{xa d xb d}} {{xc d xd d} xb} {xe xd}}
+} -result {xe xd xc xb xa}
+
+test floorplan-order-2 {a chain of alignments places each target before its cell, given in both orders} -body {
+    list [placing {{{a p b q}} {{b p c q}} {c}}] [placing {{c} {{b p c q}} {{a p b q}}}]
+} -result {{c b a} {c b a}}
+
+test floorplan-order-3 {two cells aligned to each other are refused with both names} -body {
+    placing {{{a p b q}} {{b q a p}}}
+} -returnCodes error -result {test: the floorplan's alignments and rows form a cycle, so no cell of it can stand first: a waits for b, b waits for a}
+
+test floorplan-order-4 {a cycle through the rows' order is refused with its cells} -body {
+    placing {{{a p d q} b} {{c p b q} d}}
+} -returnCodes error -result {test: the floorplan's alignments and rows form a cycle, so no cell of it can stand first: a waits for d, d waits for c, c waits for b, b waits for a}
+
+test floorplan-align-3 {a cell aligned to a cell that is aligned itself passes the claim} -body {
+    claim sky130 [file join $cases block_small_sky130.spice] {{{ld g tail ref}} {{tail ref in ga}} {in}}
+} -result ok
 
 test floorplan-syntax-1 {a floorplan cell of three words is refused} -body {
     small_prims sky130

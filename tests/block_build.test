@@ -39,23 +39,38 @@ proc lah_read {path} {
     return $text
 }
 
-# run signoff's DRC and LVS on a built block, from the project's root
-proc signoff_drc_lvs {kit folder} {
-    set config [file join $::scratch block_small_$kit.toml]
+# run signoff's checks on a built block, from the project's root
+proc signoff_checks {kit cell folder schematic only} {
+    set config [file join $::scratch ${cell}_$kit.toml]
     set handle [open $config w]
     puts $handle "include = \"[file join $::root signoff prims_$kit.limits.toml]\""
     puts $handle ""
     puts $handle "\[library\]"
-    puts $handle "cells = \[\"small\"\]"
+    puts $handle "cells = \[\"$cell\"\]"
     puts $handle "layout = \"[file join $folder $kit gds {{cell}.gds}]\""
-    puts $handle "schematic = \"[file join $::cases block_small_$kit.spice]\""
+    puts $handle "schematic = \"$schematic\""
     close $handle
-    puts "running signoff drc and lvs of the small block on $kit"
+    puts "running signoff $only of block $cell on $kit"
     set start [pwd]
     cd $::root
-    catch {exec signoff run $config --only drc,lvs 2>@1} output
+    catch {exec signoff run $config --only $only 2>@1} output
     cd $start
     return $output
+}
+
+proc signoff_drc_lvs {kit folder} {
+    return [signoff_checks $kit small $folder [file join $::cases block_small_$kit.spice] drc,lvs]
+}
+
+# read the x offset of each primitive from a block record
+proc offsets {record} {
+    set found {}
+    foreach line [split [lah_read $record] \n] {
+        if {[lindex $line 0] eq "place"} {
+            dict set found [lindex $line 1] [lindex $line 3]
+        }
+    }
+    return $found
 }
 
 foreach kit {sky130 sg13g2} {
@@ -100,5 +115,69 @@ test refuse-unclaimed-1 {an instance that no primitive of the list claims is ref
     lassign [build sky130 [small_list extra $changed] $folder] status log
     list $status [regexp {no primitive of the call list claims Xspare} $log] [glob -nocomplain -directory $folder *]
 } -result {1 1 {}}
+
+# resistor markers by model
+
+set folder [file join $scratch res_sky130]
+lassign [build sky130 [file join $cases block_res_sky130.tcl] $folder] status log
+
+test markers-sky130-1 "a block of res_xhigh_po and res_high_po resistors builds on sky130" -body {
+    list $status [file exists [file join $folder sky130 gds rmix.gds]]
+} -result {0 1}
+
+test markers-sky130-2 "the block of both resistor models passes signoff's DRC, LVS and extraction" -body {
+    set output [signoff_checks sky130 rmix $folder [file join $cases block_res_sky130.spice] drc,lvs,pex]
+    list [regexp {PASS  drc } $output] [regexp {PASS  lvs } $output] [regexp {PASS  pex } $output]
+} -result {1 1 1}
+
+# floorplans whose alignments reach into later rows
+
+foreach kit {sky130 sg13g2} {
+    set folder [file join $scratch align_$kit]
+    lassign [build $kit [file join $cases block_align.tcl] $folder] status log
+
+    test align-$kit-1 "a cell aligned to a cell of a later row that is aligned itself stands in its column on $kit" -body {
+        set x [offsets [file join $folder $kit align.lah]]
+        list $status [expr {[dict get $x xa] == [dict get $x xb]}] [expr {[dict get $x xc] == [dict get $x xd]}]
+    } -result {0 1 1}
+
+    test align-$kit-2 "the aligned block passes signoff's DRC and LVS on $kit" -body {
+        set output [signoff_checks $kit align $folder [file join $cases block_align_$kit.spice] drc,lvs]
+        list [regexp {PASS  drc } $output] [regexp {PASS  lvs } $output]
+    } -result {1 1}
+
+    test align-$kit-3 "alignments that form a cycle are refused with both cells on $kit, and nothing is written" -body {
+        set calls [makeFile [string map [list {[info script]} [file join $cases block_align.tcl] \
+            "{{{xa d xb d}} {{xc d xd d} xb} {xe xd}}" "{{{xa d xb d}} {{xb d xa d}} {xc xd xe}}"] \
+            [lah_read [file join $cases block_align.tcl]]] align_cycle_$kit.tcl $scratch]
+        set folder [file join $scratch align_cycle_$kit]
+        lassign [build $kit $calls $folder] status log
+        list $status [regexp {lah::block align: the floorplan's alignments and rows form a cycle, so no cell of it can stand first: (xa waits for xb, xb waits for xa|xb waits for xa, xa waits for xb)} $log] \
+            [glob -nocomplain -directory $folder *]
+    } -result {1 1 {}}
+}
+
+# matched groups whose depths follow the columns that branches share
+
+set folder [file join $scratch paircap_sg13g2]
+lassign [build sg13g2 [file join $cases block_paircap.tcl] $folder] status log
+
+test groups-sg13g2-1 "a pair over a capacitor whose top shares the source's column routes on sg13g2, gate B below the source" -body {
+    list $status [regexp {channel c1, filled from the top: .*\ms ([0-9]+), inn ([0-9]+)} $log -> source gate] \
+        [expr {$source < $gate}] \
+        [regexp {matched nets ga, gb of in have branches of ([0-9.]+), \1 um} $log]
+} -result {0 1 1 1}
+
+test groups-sg13g2-2 "the pair over the capacitor passes signoff's DRC and LVS on sg13g2" -body {
+    set output [signoff_checks sg13g2 paircap $folder [file join $cases block_paircap_sg13g2.spice] drc,lvs]
+    list [regexp {PASS  drc } $output] [regexp {PASS  lvs } $output]
+} -result {1 1}
+
+test groups-sg13g2-3 "a pair whose columns ask each matched group before the other is refused with both groups" -body {
+    set folder [file join $scratch pairloop_sg13g2]
+    lassign [build sg13g2 [file join $cases block_pairloop.tcl] $folder] status log
+    list $status [regexp {lah::block pairloop: the columns that branches share ask the matched nets da, db of in and ga, gb of in to lie both before and after one another} $log] \
+        [file exists [file join $folder sg13g2 gds pairloop.gds]]
+} -result {1 1 0}
 
 cleanupTests

@@ -142,15 +142,16 @@ proc lah::claim_instances {} {
             lset own 0 0 X$prim
         }
         set map {}
+        set origin {}
         foreach instance $own {
             lassign $instance instance_name own_nodes model params
             if {![dict exists $by_name $instance_name]} {
                 error "$command: primitive $prim needs instance $instance_name, which netlist [dict get $block netlist] lacks"
             }
-            if {$instance_name in $claimed} {
-                error "$command: instance $instance_name is claimed by two primitives"
+            if {[dict exists $claimed $instance_name]} {
+                error "$command: instance $instance_name is claimed by two primitives, [dict get $claimed $instance_name] and $prim"
             }
-            lappend claimed $instance_name
+            dict set claimed $instance_name $prim
             lassign [dict get $by_name $instance_name] - nodes block_model block_params
             compare_instance $command $prim $instance_name $model $params $block_model $block_params
             if {[llength $nodes] != [llength $own_nodes]} {
@@ -158,10 +159,13 @@ proc lah::claim_instances {} {
             }
             foreach own_net $own_nodes net $nodes {
                 if {[dict exists $map $own_net] && [dict get $map $own_net] ne $net} {
-                    error "$command: net $own_net of $prim meets [dict get $map $own_net] and $net in the netlist"
+                    error "$command: net $own_net of $prim meets [dict get $map $own_net] at [dict get $origin $own_net] and $net at $instance_name in the netlist"
                 }
-                dict set map $own_net $net
-                dict set touched $net $prim 1
+                if {![dict exists $map $own_net]} {
+                    dict set map $own_net $net
+                    dict set origin $own_net $instance_name
+                }
+                dict lappend touched $net $prim $instance_name
             }
         }
 
@@ -171,7 +175,7 @@ proc lah::claim_instances {} {
                 continue
             }
             if {[dict exists $map $port] && [dict get $map $port] ne $port} {
-                error "$command: ring net $port of $prim is [dict get $map $port] in the netlist"
+                error "$command: ring net $port of $prim is [dict get $map $port] at [dict get $origin $port] in the netlist"
             }
             dict set map $port $port
         }
@@ -182,16 +186,17 @@ proc lah::claim_instances {} {
     # keep each primitive's inner nets inside it, so that a tap moved along a string is refused here
     dict for {prim map} $inner {
         dict for {own_net net} $map {
-            set others [lsearch -all -inline -not -exact [dict keys [dict get $touched $net]] $prim]
+            set own [instances_on $touched $net $prim 1]
+            set others [instances_on $touched $net $prim 0]
             if {$net in $ports || [llength $others]} {
                 set where [expr {$net in $ports ? "a port of the block" : "met by [join $others {, }]"}]
-                error "$command: inner net $own_net of $prim is $net in the netlist, which is $where"
+                error "$command: inner net $own_net of $prim ([join $own {, }]) is $net in the netlist, which is $where"
             }
         }
     }
     set unclaimed [lmap instance $instances {
         set instance_name [lindex $instance 0]
-        if {$instance_name in $claimed} continue
+        if {[dict exists $claimed $instance_name]} continue
         set instance_name
     }]
     if {[llength $unclaimed]} {
@@ -199,6 +204,21 @@ proc lah::claim_instances {} {
     }
     dict set block ports $ports
     dict set block nets $nets
+}
+
+# name the instances on a net, of one primitive or of every other, as
+# "Xname" or "prim (Xname, ...)"
+proc lah::instances_on {touched net prim own} {
+    set found {}
+    foreach {other instance} [dict get $touched $net] {
+        if {($other eq $prim) == $own} {
+            dict lappend found $other $instance
+        }
+    }
+    if {$own} {
+        return [lsort -unique -dictionary [dict get $found $prim]]
+    }
+    return [lmap {other names} $found {format "%s (%s)" $other [join [lsort -unique -dictionary $names] {, }]}]
 }
 
 # hold one instance's model and sizes to the netlist's
@@ -268,14 +288,6 @@ proc lah::check_block {} {
 proc lah::check_alignments {command} {
     variable block
     variable prims
-    set aligned {}
-    foreach row [dict get $block rows] {
-        foreach item $row {
-            if {[llength $item] == 4} {
-                lappend aligned [lindex $item 0]
-            }
-        }
-    }
     foreach row [dict get $block rows] {
         foreach item $row {
             if {[llength $item] != 4} {
@@ -285,9 +297,6 @@ proc lah::check_alignments {command} {
             if {![dict exists $prims $other]} {
                 error "$command: $prim is aligned to $other, which the list does not define"
             }
-            if {$other in $aligned} {
-                error "$command: $prim is aligned to $other, which is aligned itself"
-            }
             if {[lsearch -exact [lmap cell $row {lindex $cell 0}] $other] >= 0} {
                 error "$command: $prim is aligned to $other in its own row"
             }
@@ -296,6 +305,71 @@ proc lah::check_alignments {command} {
                     error "$command: $cell has no port $port to align; ports: [join [ports $cell] {, }]"
                 }
             }
+        }
+    }
+    placing_order $command
+}
+
+# order the floorplan's cells so that each follows the cell before it in its
+# row and the cell it is aligned to, and refuse a cycle with its cells
+proc lah::placing_order {command} {
+    variable block
+    set waits {}
+    foreach row [dict get $block rows] {
+        set previous ""
+        foreach item $row {
+            set prim [lindex $item 0]
+            dict set waits $prim {}
+            if {$previous ne ""} {
+                dict lappend waits $prim $previous
+            }
+            if {[llength $item] == 4} {
+                dict lappend waits $prim [lindex $item 2]
+            }
+            set previous $prim
+        }
+    }
+
+    # take the first cell in floorplan order whose cells are all placed
+    set order {}
+    set left [dict keys $waits]
+    while {[llength $left]} {
+        set next ""
+        foreach prim $left {
+            if {![llength [unplaced [dict get $waits $prim] $left]]} {
+                set next $prim
+                break
+            }
+        }
+        if {$next eq ""} {
+            set cycle [waiting_cycle $waits $left]
+            set steps [lmap prim [lrange $cycle 0 end-1] other [lrange $cycle 1 end] {list $prim waits for $other}]
+            error "$command: the floorplan's alignments and rows form a cycle, so no cell of it can stand first: [join $steps {, }]"
+        }
+        lappend order $next
+        set left [lsearch -all -inline -not -exact $left $next]
+    }
+    return $order
+}
+
+# keep the cells of a list that are still left unplaced
+proc lah::unplaced {cells left} {
+    return [lmap prim $cells {
+        if {$prim ni $left} continue
+        set prim
+    }]
+}
+
+# follow the waits among cells left unplaced until a cell comes round again;
+# every such cell waits for another one left
+proc lah::waiting_cycle {waits left} {
+    set path [list [lindex $left 0]]
+    while 1 {
+        set other [lindex [unplaced [dict get $waits [lindex $path end]] $left] 0]
+        set seen [lsearch -exact $path $other]
+        lappend path $other
+        if {$seen >= 0} {
+            return [lrange $path $seen end]
         }
     }
 }

@@ -236,16 +236,32 @@ proc lah::magic::draw_block {plan folder} {
     set gds [file join $folder $name.gds]
     ::magic::gds write $gds
 
-    # Magic writes a resistor cell's precision marker (RPM, 86/20) only where
-    # that cell is the top, so copy it from each resistor cell's own GDS
+    # Magic writes a resistor cell's marker (79/20 or 86/20, by model) only
+    # where that cell is the top, so copy it from each resistor cell's own GDS
     set resistors {}
     foreach cell [dict get $plan cells] {
         lassign $cell prim own
-        if {[dict get $lah::prims $prim device class] eq "res"} {
-            lappend resistors $prim=$own
+        set device [dict get $lah::prims $prim device]
+        if {[dict get $device class] eq "res"} {
+            dict lappend resistors [resistor_marker [dict get $device model]] $prim=$own
         }
     }
-    if {[llength $resistors]} {
-        exec $::env(PYTHON_EXE) [file join $lah::home markers.py] $gds 86/20 {*}$resistors
+    dict for {marker cells} $resistors {
+        exec $::env(PYTHON_EXE) [file join $lah::home markers.py] $gds $marker {*}$cells
     }
+}
+
+# name the marker layer of a resistor model, the last of the layers that make
+# it in the kit table, whose entry names the model without its width
+proc lah::magic::resistor_marker {model} {
+    set base ""
+    foreach known [dict keys [dict get $lah::table check devices]] {
+        if {[string first $known $model] == 0 && [string length $known] > [string length $base]} {
+            set base $known
+        }
+    }
+    if {$base eq ""} {
+        error "lah::block: the kit table gives no layers of resistor $model"
+    }
+    return [lindex [dict get $lah::table check devices $base] end]
 }

@@ -132,33 +132,9 @@ proc lah::plan_block {boxes} {
     set strap_zone [expr {$label_zone + [llength $supplies] * ($strap + $m4_space)}]
     set left [ceil_to [expr {$strap_zone + $gap}] $pitch]
 
-    # place the rows' cells left to right, aligned cells after the others
-    set offsets {}
+    set offsets [place_rows $boxes $left]
     set rows [dict get $block rows]
-    foreach pass {free aligned} {
-        foreach row $rows {
-            set has_alignment [expr {4 in [lmap item $row {llength $item}]}]
-            if {($pass eq "free") == $has_alignment} {
-                continue
-            }
-            set cursor $left
-            foreach item $row {
-                set prim [lindex $item 0]
-                lassign [dict get $boxes $prim] bx0 by0 bx1 by1
-                set x [ceil_to [expr {$cursor - $bx0}] $pitch]
-                if {[llength $item] == 4} {
-                    lassign $item - pin other other_pin
-                    set wanted [expr {[pin_column $other $other_pin] + [dict get $offsets $other] - [pin_column $prim $pin]}]
-                    if {$wanted < $x} {
-                        error "lah::block $name: $prim cannot stand with its $pin in the column of $other's $other_pin, because the cell before it in its row reaches past that column"
-                    }
-                    set x $wanted
-                }
-                dict set offsets $prim $x
-                set cursor [expr {$x + $bx1 + $gap}]
-            }
-        }
-    }
+
     # gather each net's pins by channel, side and column
     set row_count [llength $rows]
     set pins {}
@@ -183,38 +159,7 @@ proc lah::plan_block {boxes} {
         }
     }
 
-    # give each net of several channels a spine just right of the rows it crosses
-    set row_rights {}
-    foreach row $rows {
-        set right 0
-        foreach item $row {
-            set prim [lindex $item 0]
-            set right [expr {max($right, [dict get $offsets $prim] + [lindex [dict get $boxes $prim] 2])}]
-        }
-        lappend row_rights $right
-    }
-    set rows_right [tcl::mathfunc::max {*}$row_rights]
-    set spines {}
-    set spine_spans {}
-    set rightmost [ceil_to [expr {$rows_right + $gap}] $pitch]
-    foreach net [lsort [dict keys $nets_of]] {
-        set used [lsort -integer -unique [dict get $nets_of $net]]
-        if {$net in $supplies || [llength $used] < 2} {
-            continue
-        }
-        set first [lindex $used 0]
-        set last [lindex $used end]
-        set crossed [lrange $row_rights $first [expr {$last - 1}]]
-        set x [ceil_to [expr {[tcl::mathfunc::max {*}$crossed] + $gap}] $pitch]
-
-        # keep apart from spines that share a channel
-        while {[spine_taken $spine_spans $x $first $last]} {
-            incr x $pitch
-        }
-        dict set spines $net $x
-        lappend spine_spans [list $x $first $last]
-        set rightmost [expr {max($rightmost, $x + $pitch)}]
-    }
+    lassign [place_spines $rows $offsets $boxes $nets_of] spines rightmost
     set right_straps [ceil_to [expr {$rightmost + $gap}] $pitch]
     set width [expr {$right_straps + [llength $supplies] * ($strap + $m4_space) + $label_zone}]
 
@@ -284,7 +229,117 @@ proc lah::plan_block {boxes} {
         }
     }
 
-    # say from which side each matched net enters its channel
+    lassign [matched_channels $rows $channels] groups directions
+
+    # put the matched groups first, each on one depth next to its primitive
+    set clearance [expr {[lindex [route_rule via2_m3] 0] + [dict get $rules m3_space]}]
+    set tracks [assign_tracks $channels $directions $groups $clearance]
+    dict for {c assigned} $tracks {
+        set listed [lmap {net track} [lsort -stride 2 -integer -index 1 $assigned] {format "%s %d" $net $track}]
+        puts "lah::block $name: channel c$c, filled from the [dict get $directions $c]: [join $listed {, }]"
+    }
+
+    return [draw_block_plan $boxes $offsets $pins $spines $channels $directions $tracks $port_sides $groups $width]
+}
+
+# stand the rows' cells left to right from x = left, each after the cell
+# before it in its row and the cell it is aligned to, and return their offsets
+proc lah::place_rows {boxes left} {
+    variable block
+    variable rules
+    set name [dict get $block name]
+    set pitch [dict get $rules m2_pitch]
+    set gap [route_rule gap]
+    set items {}
+    set before {}
+    foreach row [dict get $block rows] {
+        set previous ""
+        foreach item $row {
+            dict set items [lindex $item 0] $item
+            dict set before [lindex $item 0] $previous
+            set previous [lindex $item 0]
+        }
+    }
+
+    set offsets {}
+    foreach prim [placing_order "lah::block $name"] {
+        set item [dict get $items $prim]
+        set previous [dict get $before $prim]
+        set cursor $left
+        if {$previous ne ""} {
+            set cursor [expr {[dict get $offsets $previous] + [lindex [dict get $boxes $previous] 2] + $gap}]
+        }
+        lassign [dict get $boxes $prim] bx0
+        set x [ceil_to [expr {$cursor - $bx0}] $pitch]
+        if {[llength $item] == 4} {
+            lassign $item - pin other other_pin
+            set wanted [expr {[pin_column $other $other_pin] + [dict get $offsets $other] - [pin_column $prim $pin]}]
+            if {$wanted < $x} {
+                error "lah::block $name: $prim cannot stand with its $pin in the column of $other's $other_pin, because the cell before it in its row reaches past that column"
+            }
+            set x $wanted
+        }
+        dict set offsets $prim $x
+    }
+    return $offsets
+}
+
+# give each net of several channels a spine just right of the rows it
+# crosses, and return the spines' columns and the right edge they reach
+proc lah::place_spines {rows offsets boxes nets_of} {
+    variable block
+    variable rules
+    set pitch [dict get $rules m2_pitch]
+    set gap [route_rule gap]
+    set supplies [dict get $block supplies]
+
+    # find each row's right edge
+    set row_rights {}
+    foreach row $rows {
+        set right 0
+        foreach item $row {
+            set prim [lindex $item 0]
+            set right [expr {max($right, [dict get $offsets $prim] + [lindex [dict get $boxes $prim] 2])}]
+        }
+        lappend row_rights $right
+    }
+    set rows_right [tcl::mathfunc::max {*}$row_rights]
+
+    # stand each spine right of the rows between its first and last channel
+    set spines {}
+    set spine_spans {}
+    set rightmost [ceil_to [expr {$rows_right + $gap}] $pitch]
+    foreach net [lsort [dict keys $nets_of]] {
+        set used [lsort -integer -unique [dict get $nets_of $net]]
+        if {$net in $supplies || [llength $used] < 2} {
+            continue
+        }
+        set first [lindex $used 0]
+        set last [lindex $used end]
+        set crossed [lrange $row_rights $first [expr {$last - 1}]]
+        set x [ceil_to [expr {[tcl::mathfunc::max {*}$crossed] + $gap}] $pitch]
+
+        # keep apart from spines that share a channel
+        while {[spine_taken $spine_spans $x $first $last]} {
+            incr x $pitch
+        }
+        dict set spines $net $x
+        lappend spine_spans [list $x $first $last]
+        set rightmost [expr {max($rightmost, $x + $pitch)}]
+    }
+    return [list $spines $rightmost]
+}
+
+# gather the matched groups of the block's primitives, each member as
+# {net channel side}, and fill each channel from the side its matched nets
+# enter, top down otherwise
+proc lah::matched_channels {rows channels} {
+    variable block
+    variable prims
+    set name [dict get $block name]
+    set supplies [dict get $block supplies]
+
+    # list each group's members with the side they enter from
     set groups {}
     foreach row $rows index [lsearch -all $rows *] {
         foreach item $row {
@@ -310,9 +365,10 @@ proc lah::plan_block {boxes} {
             }
         }
     }
+
     # fill each channel from the side its matched nets enter, top down otherwise
     set directions {}
-    for {set c 0} {$c <= $row_count} {incr c} {
+    foreach c [dict keys $channels] {
         set sides {}
         foreach group $groups {
             foreach member [lindex $group 2] {
@@ -324,80 +380,280 @@ proc lah::plan_block {boxes} {
         }
         set sides [lsort -unique $sides]
         if {[llength $sides] > 1} {
-            error "lah::block $name: channel $c holds matched nets of the rows above and below it, and can be filled towards only one of them; move one of those primitives to another row"
+            error "lah::block $name: channel c$c holds matched nets of the rows above and below it, and can be filled towards only one of them; move one of those primitives to another row"
         }
         dict set directions $c [expr {[llength $sides] ? [lindex $sides 0] : "top"}]
     }
 
-    # put the matched groups first, each on one depth next to its primitive
-    set clearance [expr {[lindex [route_rule via2_m3] 0] + [dict get $rules m3_space]}]
-    set fixed {}
-    foreach group $groups {
-        lassign $group prim group_ports members
-        for {set depth 0} {$depth < [route_rule tracks]} {incr depth} {
-            set fits 1
-            set trial $fixed
-            foreach member $members {
-                lassign $member net c
-                if {[dict exists $trial $c $net] && [dict get $trial $c $net] != $depth} {
-                    set fits 0
-                    break
+    return [list $groups $directions]
+}
+
+# assign every trunk a track, the matched groups first
+#
+# A group's depth must leave room for every trunk that must lie before one of
+# its members. Where the left-edge fill still puts such a trunk at or past the
+# group's depth, the group moves one track further and the channels are filled
+# again, until every constraint holds or a group runs out of tracks.
+proc lah::assign_tracks {channels directions groups clearance} {
+    variable block
+    set name [dict get $block name]
+    set limit [route_rule tracks]
+    set before [column_constraints $channels $directions]
+    lassign [group_units $groups] units owner
+    check_unit_order $name $units $owner $before
+
+    set floors [dict map {unit members} $units {expr 0}]
+    while 1 {
+        lassign [unit_depths $name $units $owner $before $floors $channels $clearance $limit] fixed depths
+        set tracks {}
+        set late {}
+        dict for {c channel} $channels {
+            set own_fixed [expr {[dict exists $fixed $c] ? [dict get $fixed $c] : {}}]
+            set assigned [left_edge c$c [dict get $channel trunks] [dict get $before $c] $limit $clearance $own_fixed]
+            foreach pair [dict get $before $c] {
+                lassign $pair first second
+                if {[dict get $assigned $first] < [dict get $assigned $second]} {
+                    continue
                 }
-                lassign [dict get $channels $c trunks $net] x0 x1
-                set occupied {}
-                if {[dict exists $trial $c]} {
-                    dict for {other track} [dict get $trial $c] {
-                        if {$other ne $net} {
-                            dict lappend occupied $track [dict get $channels $c trunks $other]
-                        }
-                    }
+                if {![dict exists $owner $c $second]} {
+                    error "lah::block $name: channel c$c cannot put $first before $second where their branches share a column"
                 }
-                if {![fits $x0 $x1 $depth $occupied $clearance]} {
-                    set fits 0
-                    break
-                }
-                dict set trial $c $net $depth
+                lappend late [dict get $owner $c $second]
             }
-            if {$fits} {
+            dict set tracks $c $assigned
+        }
+        if {![llength $late]} {
+            return $tracks
+        }
+        foreach unit [lsort -unique $late] {
+            dict set floors $unit [expr {[dict get $depths $unit] + 1}]
+        }
+    }
+}
+
+# list each channel's pairs {first second} of nets whose branches share a
+# column, where first must lie on the earlier track
+proc lah::column_constraints {channels directions} {
+    set before {}
+    dict for {c channel} $channels {
+        set pairs {}
+        set down [expr {[dict get $directions $c] eq "top"}]
+        dict for {column upper} [dict get $channel top] {
+            if {[dict exists $channel bottom $column]} {
+                set lower [dict get $channel bottom $column]
+                if {$lower ne $upper} {
+                    lappend pairs [expr {$down ? [list $upper $lower] : [list $lower $upper]}]
+                }
+            }
+        }
+        dict set before $c $pairs
+    }
+    return $before
+}
+
+# join matched groups that share a trunk into units, which keep one depth;
+# return the units' members {net c} and each member's unit by channel and net
+proc lah::group_units {groups} {
+    set units {}
+    set names {}
+    set owner {}
+    foreach group $groups index [lsearch -all $groups *] {
+        lassign $group prim group_ports members
+        set unit $index
+        dict set units $unit {}
+        dict set names $unit [list "[join $group_ports {, }] of $prim"]
+        foreach member $members {
+            lassign $member net c
+            if {![dict exists $owner $c $net]} {
+                dict set owner $c $net $unit
+                dict lappend units $unit [list $net $c]
+                continue
+            }
+
+            # take over the unit that holds this trunk already
+            set other [dict get $owner $c $net]
+            if {$other == $unit} {
+                continue
+            }
+            foreach moved [dict get $units $other] {
+                lassign $moved other_net other_c
+                dict set owner $other_c $other_net $unit
+            }
+            dict set units $unit [concat [dict get $units $other] [dict get $units $unit]]
+            dict set names $unit [concat [dict get $names $other] [dict get $names $unit]]
+            dict unset units $other
+            dict unset names $other
+        }
+    }
+    return [list [dict map {unit members} $units {list $members [dict get $names $unit]}] $owner]
+}
+
+# name the node of a trunk in the graph of track constraints: its unit, or
+# the trunk itself
+proc lah::track_node {owner c net} {
+    if {[dict exists $owner $c $net]} {
+        return [list unit [dict get $owner $c $net]]
+    }
+    return [list trunk $c $net]
+}
+
+# give each node of the constraint graph the nodes that must lie before it
+proc lah::constraint_graph {owner before} {
+    set preceding {}
+    dict for {c pairs} $before {
+        foreach pair $pairs {
+            lassign $pair first second
+            dict lappend preceding [track_node $owner $c $second] [track_node $owner $c $first]
+            if {![dict exists $preceding [track_node $owner $c $first]]} {
+                dict set preceding [track_node $owner $c $first] {}
+            }
+        }
+    }
+    return $preceding
+}
+
+# refuse units that must lie before themselves, because a unit keeps one depth
+proc lah::check_unit_order {name units owner before} {
+    set preceding [constraint_graph $owner $before]
+    set caught {}
+    dict for {unit entry} $units {
+        set start [list unit $unit]
+        if {![dict exists $preceding $start]} {
+            continue
+        }
+        set seen {}
+        set front [dict get $preceding $start]
+        while {[llength $front]} {
+            set node [lindex $front 0]
+            set front [lrange $front 1 end]
+            if {$node eq $start} {
+                lappend caught {*}[lindex $entry 1]
+                break
+            }
+            if {[dict exists $seen $node] || ![dict exists $preceding $node]} {
+                continue
+            }
+            dict set seen $node 1
+            lappend front {*}[dict get $preceding $node]
+        }
+    }
+    if {[llength $caught]} {
+        error "lah::block $name: the columns that branches share ask the matched nets [join $caught { and }] to lie both before and after one another, and the nets of a group keep one depth, so no depth order of the groups meets them; move a cell so that those columns part"
+    }
+}
+
+# give each unit the first depth from its floor that leaves room for the
+# trunks that must lie before it and where every member fits, in the order
+# the constraints allow and in the groups' order otherwise
+proc lah::unit_depths {name units owner before floors channels clearance limit} {
+    set preceding [constraint_graph $owner $before]
+    set trunks [lsearch -all -inline -index 0 [dict keys $preceding] trunk]
+    set waiting [lmap unit [dict keys $units] {list unit $unit}]
+    set levels {}
+    set fixed {}
+    set depths {}
+    while 1 {
+        set trunks [level_trunks $trunks $preceding levels]
+        if {![llength $waiting]} {
+            break
+        }
+
+        # take the first ready unit; where a cycle among trunks alone leaves
+        # none ready, take the first, and the left-edge fill refuses the cycle
+        set next [lindex $waiting 0]
+        foreach node $waiting {
+            if {[is_ready $node $preceding $levels]} {
+                set next $node
                 break
             }
         }
-        if {!$fits} {
-            error "lah::block $name: the matched nets [join $group_ports {, }] of $prim find no common track depth"
-        }
-        foreach member $members {
+        set unit [lindex $next 1]
+        set earliest [expr {max([dict get $floors $unit], [least_level $next $preceding $levels])}]
+        set depth [unit_fit $name [dict get $units $unit] $fixed $channels $clearance $earliest $limit]
+        foreach member [lindex [dict get $units $unit] 0] {
             lassign $member net c
             dict set fixed $c $net $depth
         }
+        dict set depths $unit $depth
+        dict set levels $next $depth
+        set waiting [lsearch -all -inline -not -exact $waiting $next]
     }
+    return [list $fixed $depths]
+}
 
-    # assign the other trunks of each channel
-    set tracks {}
-    for {set c 0} {$c <= $row_count} {incr c} {
-        set before {}
-        set down [expr {[dict get $directions $c] eq "top"}]
-        dict for {column upper} [dict get $channels $c top] {
-            if {[dict exists $channels $c bottom $column]} {
-                set lower [dict get $channels $c bottom $column]
-                if {$lower ne $upper} {
-                    lappend before [expr {$down ? [list $upper $lower] : [list $lower $upper]}]
+# give every trunk whose predecessors all have levels the least track it can
+# take, until no more are ready, and return the trunks left
+proc lah::level_trunks {trunks preceding levels_name} {
+    upvar 1 $levels_name levels
+    set progress 1
+    while {$progress} {
+        set progress 0
+        set left {}
+        foreach node $trunks {
+            if {[is_ready $node $preceding $levels]} {
+                dict set levels $node [least_level $node $preceding $levels]
+                set progress 1
+            } else {
+                lappend left $node
+            }
+        }
+        set trunks $left
+    }
+    return $trunks
+}
+
+# say whether every node that must lie before a node has its level
+proc lah::is_ready {node preceding levels} {
+    if {![dict exists $preceding $node]} {
+        return 1
+    }
+    foreach other [dict get $preceding $node] {
+        if {![dict exists $levels $other]} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# give the least track a node can take after the levelled nodes before it
+proc lah::least_level {node preceding levels} {
+    set least 0
+    if {[dict exists $preceding $node]} {
+        foreach other [dict get $preceding $node] {
+            if {[dict exists $levels $other]} {
+                set least [expr {max($least, [dict get $levels $other] + 1)}]
+            }
+        }
+    }
+    return $least
+}
+
+# find the first depth from earliest at which every member of a unit fits
+proc lah::unit_fit {name entry fixed channels clearance earliest limit} {
+    lassign $entry members names
+    for {set depth $earliest} {$depth < $limit} {incr depth} {
+        set fits 1
+        set trial $fixed
+        foreach member $members {
+            lassign $member net c
+            lassign [dict get $channels $c trunks $net] x0 x1
+            set occupied {}
+            if {[dict exists $trial $c]} {
+                dict for {other track} [dict get $trial $c] {
+                    dict lappend occupied $track [dict get $channels $c trunks $other]
                 }
             }
-        }
-        set own_fixed [expr {[dict exists $fixed $c] ? [dict get $fixed $c] : {}}]
-        set assigned [left_edge c$c [dict get $channels $c trunks] $before [route_rule tracks] $clearance $own_fixed]
-        foreach pair $before {
-            lassign $pair first second
-            if {[dict get $assigned $first] >= [dict get $assigned $second]} {
-                error "lah::block $name: channel c$c cannot put $first before $second where their branches share a column, because a matched net holds its track"
+            if {![fits $x0 $x1 $depth $occupied $clearance]} {
+                set fits 0
+                break
             }
+            dict set trial $c $net $depth
         }
-        dict set tracks $c $assigned
-        set listed [lmap {net track} [lsort -stride 2 -integer -index 1 $assigned] {format "%s %d" $net $track}]
-        puts "lah::block $name: channel c$c, filled from the [dict get $directions $c]: [join $listed {, }]"
+        if {$fits} {
+            return $depth
+        }
     }
-
-    return [draw_block_plan $boxes $offsets $pins $spines $channels $directions $tracks $port_sides $groups $width]
+    error "lah::block $name: the matched nets [join $names { and }] find no common track depth"
 }
 
 # say whether a spine stands in a column over a range of channels already

@@ -41,6 +41,7 @@ dict create \
             sd:licon poly:licon tap:licon licon:li li:mcon mcon:m1
             m1:via via:m2 m2:via2 via2:m3
         }
+        # each resistor's poly, implant and marker, the marker last
         devices {
             sky130_fd_pr__res_xhigh_po {66/20 94/20 79/20}
             sky130_fd_pr__res_high_po {66/20 94/20 86/20}

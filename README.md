@@ -332,7 +332,7 @@ lah::build: p-tap rings and shields tie the p-substrate, which every cell of a b
 
 ### lah::block NAME -netlist FILE -floorplan {ROW ...} [-supplies {NET ...}]
 
-Places the list's primitives in rows, routes every net of the block's schematic between their pins and writes one top cell NAME that holds the primitive cells. It is the list's last call, and a list builds one block.
+Places the list's primitives in rows, routes every net of the block's schematic between their pins and writes one top cell NAME that holds the primitive cells. It is the list's last call, and a list builds one block, so a second `lah::block` is refused. NAME must start with a lower-case letter and hold only a-z, 0-9 and _, and a name of one of the list's primitives is refused, because the block's GDS would overwrite that primitive's.
 
 ```tcl
 lah::block vga -netlist [lah::built vga.spice] -floorplan [list \
@@ -342,14 +342,31 @@ lah::block vga -netlist [lah::built vga.spice] -floorplan [list \
 | Option | Meaning | Refused when |
 |---|---|---|
 | `-netlist` | the block's kit SPICE, with one `.subckt NAME` whose ports become the block's ports | the file cannot be read, holds no `.subckt NAME`, or holds a line other than an X instance inside it |
-| `-floorplan` | the rows from top to bottom, each a list of cells from left to right. A cell is a primitive's name, or `{NAME PIN OTHER OTHER_PIN}` to stand NAME so that its pin PIN lies in the column of OTHER's pin OTHER_PIN, in another row | a row is empty, a primitive is left out or placed twice, a name is unknown, a cell is aligned to a cell of its own row, to an aligned cell or to a port the cell lacks, or the cell before it in its row reaches past the aligned column |
+| `-floorplan` | the rows from top to bottom, each a list of cells from left to right. A cell is a primitive's name, or `{NAME PIN OTHER OTHER_PIN}` to stand NAME so that its pin PIN lies in the column of OTHER's pin OTHER_PIN, in another row | a row is empty, a primitive is left out or placed twice, a name is unknown, a cell is aligned to a cell of its own row or to a port the cell lacks, the alignments and rows form a cycle, or the cell before it in its row reaches past the aligned column |
 | `-supplies` | the nets that run as rails, `vdd vss` by default | empty |
 
 `lah::built NAME` gives the path of a built file of the selected kit, such as the netlist that `make vga` writes, while `lah::build` runs the list.
 
-Before anything is drawn, the block holds every primitive to the netlist. Each primitive's own schematic names its instances: `XNAME_a` and `XNAME_b` of a pair, `XNAME_ref` and `XNAME_out` of a mirror, `XNAME_1` to `XNAME_N` of a string, `XNAME` of a single device (a resistor of several strips, `XNAME_1` and up). Each must be in the netlist with the same model and the same `w`, `l` and `m` (`mult` is not compared). The nets that a primitive's instances meet map its ports onto the block's nets. A ring or shield net is the block's net of the same name. Refused, with the names: an instance that no primitive claims, a primitive instance that the netlist lacks, a model or size that differs, a port that meets two nets, a ring net that meets another net, and an inner net of a primitive (such as a string's node between two units) that another primitive meets or that is a port. A tap drawn one unit away from where the netlist puts it is therefore refused here and not only in LVS.
+Before anything is drawn, the block holds every primitive to the netlist. Each primitive's own schematic names its instances: `XNAME_a` and `XNAME_b` of a pair, `XNAME_ref` and `XNAME_out` of a mirror, `XNAME_1` to `XNAME_N` of a string, `XNAME` of a single device (a resistor of several strips, `XNAME_1` and up). Each must be in the netlist with the same model and the same `w`, `l` and `m` (`mult` is not compared). The nets that a primitive's instances meet map its ports onto the block's nets. A ring or shield net is the block's net of the same name. Every refusal names the instance, and the table gives an example of each.
 
-The placer and router are described under Blocks in the Layout section. The build writes the primitives to `build/KIT/NAME/` (their GDS, schematics and records), so that they do not overwrite the library's own cells, and the block to `build/KIT/gds/NAME.gds` and its record `build/KIT/NAME.lah`. It prints the branch length of every matched net.
+| Refused | Message |
+|---|---|
+| an instance that no primitive claims | `no primitive of the call list claims Xspare` |
+| a primitive instance that the netlist lacks | `primitive ld needs instance Xld, which netlist FILE lacks` |
+| an instance that two primitives claim | `instance Xtail_ref is claimed by two primitives, tail and tail_ref` |
+| a model that differs | `instance Xld is sky130_fd_pr__pfet_01v8_lvt in the netlist but sky130_fd_pr__pfet_01v8 in ld` |
+| a size that differs or is missing | `instance Xtail_out has w=2.5 in the netlist but w=2 in tail`, `instance Xld has no l in the netlist, but l=0.5 in ld` |
+| another number of nodes | `instance Xld has 3 nodes in the netlist and 4 in ld` |
+| a port that meets two nets | `net ref of tail meets ibias at Xtail_ref and bias2 at Xtail_out in the netlist` |
+| a ring net that meets another net | `ring net vdd of ld is vdd2 at Xld in the netlist` |
+| an inner net of a primitive (such as a string's node between two units) that another primitive meets or that is a port | `inner net n4 of fb (Xfb_4, Xfb_5) is t0 in the netlist, which is met by sw (Xsw)` |
+| an instance line without nodes or model | `FILE line 8: instance Xbare has no nodes or no model` |
+
+A tap drawn one unit away from where the netlist puts it is therefore refused here and not only in LVS.
+
+The floorplan is checked before anything is drawn too. A cell stands after the cell before it in its row and after the cell it is aligned to, so an aligned cell may take its column from a cell of a later row, and alignments may chain. A cycle among these is refused with its cells, for example `the floorplan's alignments and rows form a cycle, so no cell of it can stand first: a waits for b, b waits for a`.
+
+The placer and router are described under Blocks in the Layout section. The build writes the primitives to `build/KIT/NAME/` (their GDS, schematics and records), so that they do not overwrite the library's own cells, and the block to `build/KIT/gds/NAME.gds` and its record `build/KIT/NAME.lah`. It prints the branch length of every matched net, and refuses a group whose branches differ in length.
 
 ### Ports of a pair cell
 
@@ -400,9 +417,9 @@ Each pin leaves its cell on a metal 2 branch, straight up from a top pin or down
 
 The trunks of a channel take tracks by the constrained left-edge algorithm. Trunks are taken in order of their left end, then their right end, then their name, so the order of the netlist does not matter. Each track is filled in turn with every trunk that keeps its clearance from the trunks already there, so two trunks that touch or come within one via land and one metal 3 space never share a track. Where a pin from the row above and a pin of another net from the row below share a column, both branches run in that column, so the upper net's trunk must lie above the lower one's. A trunk waits for the trunks that must lie before it. A cycle of such constraints, or a channel that needs more than 48 tracks, is refused with the channel (`c0` at the top) and the nets.
 
-The supplies run as metal 3 rails through every channel from the block's left edge to its right edge, and one metal 4 strap per supply at each side joins a supply's rails through via3. Every port of the netlist is a labelled metal 3 pin at the block's edge: the port's trunk in its first channel runs out to the nearer side, and the supplies are labelled on their rails in the top channel.
+The supplies run as metal 3 rails through every channel from the block's left edge to its right edge, and one metal 4 strap per supply at each side joins a supply's rails through via3. Every port of the netlist is a labelled metal 3 pin at the block's edge: the port's trunk in its first channel runs out to the nearer side, and the supplies are labelled on their rails in the top channel. A port that meets no pin of a primitive is refused.
 
-A pair's drains and gates, and a string's taps, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes the first track at which all its members fit, before the other trunks. So each member of a group lies the same number of tracks from its primitive, and with the cells centred in their rows, each has a branch of the same length and the same vias. A channel that holds matched nets of the rows above and below it is refused, and so is a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
+A pair's drains and gates, and a string's taps, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes one depth, the same number of tracks from its primitive for every member, before the other trunks. With the cells centred in their rows, each member therefore has a branch of the same length and the same vias. Groups that share a trunk keep one depth together. A group's depth leaves room for every trunk that must lie before one of its members where branches share a column. The groups take their depths in the order that these constraints give, and otherwise in floorplan order, each at the first depth from that room where all its members fit. Where the left-edge fill still puts a trunk at or past the depth of a group that it must lie before, that group moves one track further and the channels are filled again. Refused: a channel that holds matched nets of the rows above and below it, groups that the shared columns ask to lie both before and after one another (such as a pair whose gate A must lie nearer the pair than drain B in the channel above it, and drain A nearer than gate B in the channel below), and a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
 
 The kit table's `route` entry gives the numbers, each held to a rule of the kit's DRC deck. A land is given along the trunk by across it.
 
@@ -420,7 +437,7 @@ The kit table's `route` entry gives the numbers, each held to a rule of the kit'
 
 On SKY130 Magic places each primitive's cell in the block's top cell and paints the routing. On SG13G2 a KLayout script copies each primitive's cell tree from its own GDS into the block and draws the routing. Every SG13G2 primitive names its transistor PCell variant `pmos` or `nmos` whatever its size, so a cell is shared only where its name and its contents both match, and otherwise the copy takes a new name. Port labels go on the pin layer of their metal and again on its text layer, which the kit's KLayout LVS deck reads.
 
-On SKY130 Magic writes a resistor cell's precision-resistor marker (RPM, 86/20) only where that cell is the top cell, so the block copies it from each resistor cell's own GDS into the block's GDS. Without it, LVS reads the string and Rz as generic poly resistors.
+On SKY130 Magic writes a resistor cell's marker layer only where that cell is the top cell, so the block copies it from each resistor cell's own GDS into the block's GDS. The marker follows the model, the last layer of the model's entry in the kit table: 86/20 (RPM) for `res_high_po` and 79/20 for `res_xhigh_po`. Without it, LVS reads the string and Rz as generic poly resistors.
 
 ## Layout checks
 
