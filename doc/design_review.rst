@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -512,6 +512,32 @@ This table holds every failing case found in the plan, its severity, the fix and
      - Every refusal of the claim names its instances, and the README gives an example of each.
      - ``tests/block.test`` claim-net-1 and -2, claim-ring-1, claim-inner-2 and -3, claim-nodes-1, claim-key-1, claim-twice-1, claim-instance-1, and the earlier claim tests
      - mended
+   * - B25
+     - A string tap that meets no other pin and is no port has no trunk, and the build stopped with a raw Tcl error when it measured that tap's branch. A tap on a supply net was left out of its group's routing but still measured, so the block was refused for unequal branches.
+     - high
+     - A group's member without a trunk, or on a supply, is left out of the group, and only routed members are measured and listed.
+     - ``tests/block_build.test`` probe-sky130-1 and -2, probe-sg13g2-1 and -2: both strings build with equal branches on the routed taps and pass DRC and LVS on both kits
+     - mended
+   * - B26
+     - A pair beside a cell taller by an odd number of 5 nm steps stood 2.5 nm off centre after snapping, so its drains' branches differed by 5 nm (7205 against 7200 nm on SG13G2) and the block was refused. On SKY130 sizes step by 10 nm, and no such case was found there.
+     - medium
+     - The row grows by one grid step where that centres every cell with matched nets at its top and bottom. Two such cells in one row whose heights differ by an odd number of steps are refused with both names, because no row height centres both.
+     - ``tests/block_build.test`` probe-sg13g2-4 (equal branches, DRC and LVS) and probe-sg13g2-5 (two pairs of 1.165 and 1.17 um fingers refused)
+     - mended, two cells of unlike parity refused
+   * - B27
+     - A cell that stands first in its row, aligned to a pin near the block's left edge, was refused with a message that blamed the cell before it in its row, which did not exist. The left margin was what blocked it.
+     - medium
+     - Such a cell takes its column, and every cell then moves right by whole metal 2 pitches until the block's left margin holds.
+     - ``tests/block_build.test`` probe-sky130-3 and probe-sg13g2-3 (the block builds with every box right of the origin, DRC and LVS pass)
+     - mended
+   * - B28
+     - The claim compared only the sizes that a primitive's schematic gives, so a resistor strip with ``m=2`` in the netlist was claimed, the block built, and LVS failed on the strip's width.
+     - medium
+     - A ``w``, ``l`` or ``m`` that the primitive does not give is refused where the netlist has it, except ``m=1``.
+     - ``tests/block.test`` claim-count-1 and -2
+     - mended
+
+Watch items from the probe of the repaired code, judged no fault: a string whose two taps on one side are both block ports is refused as a group that finds no common depth, because both trunks run out to the same edge and overlap. The refusal of a group that must lie before itself names the nets but not the channel. The left-edge fill takes trunks by their left ends, so a trunk that must lie before a matched group can land past a free track, and the group then moves one track further than it needs: in the pair over a capacitor (``tests/cases/block_paircap.tcl``) the gates lie at depth 3 with depth 2 of the channel above the pair empty, and their branches are 1.885 um against 0.385 um for the drains.
 
 Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
 

@@ -236,6 +236,41 @@ test claim-instance-1 {an instance line without a model is refused with its name
     claim sky130 [netlist sky130 bare {".ends small" "Xbare outp\n.ends small"}]
 } -result "lah::block small: [file join $scratch bare.spice] line 8: instance Xbare has no nodes or no model"
 
+# claim a one-strip resistor against a netlist
+proc resistor_claim {changes} {
+    lah::kit sky130
+    try {
+        lah::device rz -dev rppd -unit 2k
+        lah::guard rz -ring ptap
+        lah::block twice -netlist [netlist_of block_res_count_sky130 twice_$::claims $changes] -floorplan {{rz}} -supplies vss
+        lah::ready
+        return ok
+    } on error message {
+        return $message
+    } finally {
+        incr ::claims
+        lah::reset
+    }
+}
+
+# write a case netlist with some text changed, and return its path
+proc netlist_of {case name changes} {
+    set path [file join $::scratch $name.spice]
+    set handle [open $path w]
+    puts -nonewline $handle [string map $changes [lah::read_file [file join $::cases $case.spice]]]
+    close $handle
+    return $path
+}
+set claims 0
+
+test claim-count-1 {a resistor that the netlist doubles with m=2 is refused with its instance} -body {
+    resistor_claim {}
+} -result {lah::block twice: instance Xrz has m=2 in the netlist, which rz does not give}
+
+test claim-count-2 {the same resistor with m=1 or without m passes, and with w given is refused} -body {
+    list [resistor_claim {m=2 m=1}] [resistor_claim {" m=2" ""}] [resistor_claim {m=2 w=1.41}]
+} -result {ok ok {lah::block twice: instance Xrz has w=1.41 in the netlist, which rz does not give}}
+
 test claim-file-1 {a missing netlist is refused} -body {
     claim sky130 [file join $scratch none.spice]
 } -result "lah::block small: cannot read netlist [file join $scratch none.spice]"

@@ -180,4 +180,45 @@ test groups-sg13g2-3 "a pair whose columns ask each matched group before the oth
         [file exists [file join $folder sg13g2 gds pairloop.gds]]
 } -result {1 1 0}
 
+# blocks from a probe of random small blocks
+
+# build a case on a kit and hold it to signoff's DRC and LVS
+proc build_and_sign {kit case cell} {
+    set folder [file join $::scratch ${case}_$kit]
+    lassign [build $kit [file join $::cases block_$case.tcl] $folder] status log
+    set output [signoff_checks $kit $cell $folder [file join $::cases block_${case}_$kit.spice] drc,lvs]
+    return [list $status $log [regexp {PASS  drc } $output] [regexp {PASS  lvs } $output] $folder]
+}
+
+foreach kit {sky130 sg13g2} {
+    test probe-$kit-1 "a string tap that meets nothing is no matched net, and the block routes on $kit" -body {
+        lassign [build_and_sign $kit tap_unused tapfree] status log drc lvs
+        list $status [regexp {matched nets t1, t2 of fb have branches of ([0-9.]+), \1 um} $log] $drc $lvs
+    } -result {0 1 1 1}
+
+    test probe-$kit-2 "a string tap on a supply is no matched net, and the block routes on $kit" -body {
+        lassign [build_and_sign $kit tap_supply tapsupply] status log drc lvs
+        list $status [regexp {matched nets t1, t2 of fb have branches of ([0-9.]+), \1 um} $log] $drc $lvs
+    } -result {0 1 1 1}
+
+    test probe-$kit-3 "a cell first in its row aligned near the left edge moves the block right on $kit" -body {
+        lassign [build_and_sign $kit align_first first] status log drc lvs folder
+        set record [split [lah_read [file join $folder $kit first.lah]] \n]
+        set boxes [lmap line [lsearch -all -inline $record {place *}] {lindex $line 5}]
+        list $status $drc $lvs [expr {[tcl::mathfunc::min {*}$boxes] > 0}]
+    } -result {0 1 1 1}
+}
+
+test probe-sg13g2-4 "a pair beside a cell taller by an odd number of grid steps keeps equal branches" -body {
+    lassign [build_and_sign sg13g2 parity parity] status log drc lvs
+    list $status [regexp {matched nets da, db of in have branches of ([0-9.]+), \1 um} $log] $drc $lvs
+} -result {0 1 1 1}
+
+test probe-sg13g2-5 "two pairs in one row whose heights differ by one grid step are refused with both names" -body {
+    set folder [file join $scratch parity_mixed_sg13g2]
+    lassign [build sg13g2 [file join $cases block_parity_mixed.tcl] $folder] status log
+    list $status [regexp {lah::block mixed: (wide and in|in and wide) hold matched nets at their top and bottom, and their heights differ by an odd number of grid steps} $log] \
+        [file exists [file join $folder sg13g2 gds mixed.gds]]
+} -result {1 1 0}
+
 cleanupTests

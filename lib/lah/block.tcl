@@ -226,6 +226,17 @@ proc lah::compare_instance {command prim instance model params block_model block
     if {$model ne $block_model} {
         error "$command: instance $instance is $block_model in the netlist but $model in $prim"
     }
+
+    # a size that the primitive leaves at its default must be absent, or m=1
+    foreach key {w l m} {
+        if {[dict exists $params $key] || ![dict exists $block_params $key]} {
+            continue
+        }
+        set value [dict get $block_params $key]
+        if {$key ne "m" || [spice_number $value] != 1} {
+            error "$command: instance $instance has $key=$value in the netlist, which $prim does not give"
+        }
+    }
     dict for {key value} $params {
         if {![dict exists $block_params $key]} {
             error "$command: instance $instance has no $key in the netlist, but $key=$value in $prim"

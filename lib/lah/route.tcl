@@ -274,12 +274,20 @@ proc lah::place_rows {boxes left} {
         if {[llength $item] == 4} {
             lassign $item - pin other other_pin
             set wanted [expr {[pin_column $other $other_pin] + [dict get $offsets $other] - [pin_column $prim $pin]}]
-            if {$wanted < $x} {
+            if {$wanted < $x && $previous ne ""} {
                 error "lah::block $name: $prim cannot stand with its $pin in the column of $other's $other_pin, because the cell before it in its row reaches past that column"
             }
             set x $wanted
         }
         dict set offsets $prim $x
+    }
+
+    # move every cell right by whole pitches where an aligned cell that
+    # stands first in its row reaches past the left margin
+    set reach [tcl::mathfunc::min {*}[lmap {prim x} $offsets {expr {$x + [lindex [dict get $boxes $prim] 0]}}]]
+    if {$reach < $left} {
+        set shift [ceil_to [expr {$left - $reach}] $pitch]
+        set offsets [dict map {prim x} $offsets {expr {$x + $shift}}]
     }
     return $offsets
 }
@@ -331,7 +339,7 @@ proc lah::place_spines {rows offsets boxes nets_of} {
 }
 
 # gather the matched groups of the block's primitives, each member as
-# {net channel side}, and fill each channel from the side its matched nets
+# {net channel side port}, and fill each channel from the side its matched nets
 # enter, top down otherwise
 proc lah::matched_channels {rows channels} {
     variable block
@@ -357,7 +365,7 @@ proc lah::matched_channels {rows channels} {
                     if {![dict exists $channels $c trunks $net]} {
                         continue
                     }
-                    lappend members [list $net $c [expr {$side eq "top" ? "bottom" : "top"}]]
+                    lappend members [list $net $c [expr {$side eq "top" ? "bottom" : "top"}] $own]
                 }
                 if {[llength $members] > 1} {
                     lappend groups [list $prim $group $members]
@@ -717,11 +725,7 @@ proc lah::draw_block_plan {boxes offsets pins spines channels directions tracks 
         set y [expr {$y + $height}]
         if {$c > 0} {
             set r [expr {$c - 1}]
-            set tallest 0
-            foreach item [lindex $rows $r] {
-                lassign [dict get $boxes [lindex $item 0]] - by0 - by1
-                set tallest [expr {max($tallest, $by1 - $by0)}]
-            }
+            set tallest [row_height [lindex $rows $r] $boxes]
             dict set row_spans $r [list $y [expr {$y + $tallest}]]
             set y [expr {$y + $tallest}]
         }
@@ -842,19 +846,65 @@ proc lah::draw_block_plan {boxes offsets pins spines channels directions tracks 
         }
     }
 
-    # measure each matched net's branch
+    # measure the branch of each matched net that is routed as one
     set matched {}
     foreach group $groups {
-        lassign $group prim group_ports
-        set lengths [lmap own $group_ports {
-            expr {[dict exists $branch_lengths $prim $own] ? [dict get $branch_lengths $prim $own] : "-"}
-        }]
-        lappend matched [list $prim $group_ports $lengths]
+        lassign $group prim - members
+        set routed [lmap member $members {lindex $member 3}]
+        set lengths [lmap own $routed {dict get $branch_lengths $prim $own}]
+        lappend matched [list $prim $routed $lengths]
     }
 
     set cells [lmap place $places {lrange $place 0 2}]
     return [dict create name [dict get $block name] cells $cells places $places rects $rects vias $vias \
         labels $labels matched $matched box [list 0 0 $width $height]]
+}
+
+# give a row the height of its tallest cell, grown by one grid step where
+# that lets every cell with matched nets on both sides stand exactly
+# centred, so that its top and bottom branches are alike
+proc lah::row_height {row boxes} {
+    variable block
+    variable prims
+    variable rules
+    set grid [dict get $rules grid]
+    set tallest 0
+    foreach item $row {
+        lassign [dict get $boxes [lindex $item 0]] - by0 - by1
+        set tallest [expr {max($tallest, $by1 - $by0)}]
+    }
+
+    # sort the two-sided matched cells by the parity of their spare height
+    set parities {}
+    foreach item $row {
+        set prim [lindex $item 0]
+        if {![matched_both_sides [dict get $prims $prim]]} {
+            continue
+        }
+        lassign [dict get $boxes $prim] - by0 - by1
+        dict lappend parities [expr {(($tallest - $by1 + $by0) / $grid) % 2}] $prim
+    }
+    if {[dict size $parities] > 1} {
+        error "lah::block [dict get $block name]: [join [dict get $parities 0] {, }] and [join [dict get $parities 1] {, }] hold matched nets at their top and bottom, and their heights differ by an odd number of grid steps, so they cannot all stand centred in one row; put them in different rows"
+    }
+    if {[dict exists $parities 1]} {
+        incr tallest $grid
+    }
+    return $tallest
+}
+
+# say whether a primitive has a matched group with pins at its top and its bottom
+proc lah::matched_both_sides {prim} {
+    foreach group [matched_groups $prim] {
+        set sides {}
+        foreach own $group {
+            lappend sides [lindex [lsearch -inline -index 0 [dict get $prim pins] $own] 1]
+        }
+        if {[llength [lsort -unique $sides]] > 1} {
+            return 1
+        }
+    }
+    return 0
 }
 
 # put a via2 with its metal 2 and metal 3 lands at a point of the plan that the caller builds

@@ -342,12 +342,12 @@ lah::block vga -netlist [lah::built vga.spice] -floorplan [list \
 | Option | Meaning | Refused when |
 |---|---|---|
 | `-netlist` | the block's kit SPICE, with one `.subckt NAME` whose ports become the block's ports | the file cannot be read, holds no `.subckt NAME`, or holds a line other than an X instance inside it |
-| `-floorplan` | the rows from top to bottom, each a list of cells from left to right. A cell is a primitive's name, or `{NAME PIN OTHER OTHER_PIN}` to stand NAME so that its pin PIN lies in the column of OTHER's pin OTHER_PIN, in another row | a row is empty, a primitive is left out or placed twice, a name is unknown, a cell is aligned to a cell of its own row or to a port the cell lacks, the alignments and rows form a cycle, or the cell before it in its row reaches past the aligned column |
+| `-floorplan` | the rows from top to bottom, each a list of cells from left to right. A cell is a primitive's name, or `{NAME PIN OTHER OTHER_PIN}` to stand NAME so that its pin PIN lies in the column of OTHER's pin OTHER_PIN, in another row | the floorplan or a row is empty, a cell is neither a name nor four words, a primitive is left out or placed twice, a name is unknown, a cell is aligned to a cell of its own row or to a port the cell lacks, the alignments and rows form a cycle, or the cell before it in its row reaches past the aligned column |
 | `-supplies` | the nets that run as rails, `vdd vss` by default | empty |
 
 `lah::built NAME` gives the path of a built file of the selected kit, such as the netlist that `make vga` writes, while `lah::build` runs the list.
 
-Before anything is drawn, the block holds every primitive to the netlist. Each primitive's own schematic names its instances: `XNAME_a` and `XNAME_b` of a pair, `XNAME_ref` and `XNAME_out` of a mirror, `XNAME_1` to `XNAME_N` of a string, `XNAME` of a single device (a resistor of several strips, `XNAME_1` and up). Each must be in the netlist with the same model and the same `w`, `l` and `m` (`mult` is not compared). The nets that a primitive's instances meet map its ports onto the block's nets. A ring or shield net is the block's net of the same name. Every refusal names the instance, and the table gives an example of each.
+Before anything is drawn, the block holds every primitive to the netlist. Each primitive's own schematic names its instances: `XNAME_a` and `XNAME_b` of a pair, `XNAME_ref` and `XNAME_out` of a mirror, `XNAME_1` to `XNAME_N` of a string, `XNAME` of a single device (a resistor of several strips, `XNAME_1` and up). Each must be in the netlist with the same model and the same `w`, `l` and `m` (`mult` is not compared). A `w`, `l` or `m` that the primitive's schematic does not give, such as `m` on a resistor strip, must be absent from the netlist, and only `m=1` passes. The nets that a primitive's instances meet map its ports onto the block's nets. A ring or shield net is the block's net of the same name. Every refusal names the instance, and the table gives an example of each.
 
 | Refused | Message |
 |---|---|
@@ -356,6 +356,7 @@ Before anything is drawn, the block holds every primitive to the netlist. Each p
 | an instance that two primitives claim | `instance Xtail_ref is claimed by two primitives, tail and tail_ref` |
 | a model that differs | `instance Xld is sky130_fd_pr__pfet_01v8_lvt in the netlist but sky130_fd_pr__pfet_01v8 in ld` |
 | a size that differs or is missing | `instance Xtail_out has w=2.5 in the netlist but w=2 in tail`, `instance Xld has no l in the netlist, but l=0.5 in ld` |
+| a size that the primitive does not give | `instance Xrz has m=2 in the netlist, which rz does not give` |
 | another number of nodes | `instance Xld has 3 nodes in the netlist and 4 in ld` |
 | a port that meets two nets | `net ref of tail meets ibias at Xtail_ref and bias2 at Xtail_out in the netlist` |
 | a ring net that meets another net | `ring net vdd of ld is vdd2 at Xld in the netlist` |
@@ -411,7 +412,7 @@ A capacitor array's pins and a capacitor's are all at the top, as the capacitor 
 
 ### Blocks
 
-A block stands in rows, the floorplan's first row at the top. The cells of a row stand left to right with a gap between them, and every cell's offset is a multiple of the metal 2 pitch, so every pin of the block lies on one metal 2 grid. Each cell is centred on its row, and the row is as tall as its tallest cell. A channel runs above each row and below the last one.
+A block stands in rows, the floorplan's first row at the top. The cells of a row stand left to right with a gap between them, and every cell's offset is a multiple of the metal 2 pitch, so every pin of the block lies on one metal 2 grid. Each cell is centred on its row, and the row is as tall as its tallest cell. Where a cell with matched nets at its top and bottom (a pair, or a string with `-pins near`) would then stand half a grid step off centre, the row grows by one grid step, and two such cells in one row whose heights differ by an odd number of grid steps are refused. A cell aligned to another row's pin may stand first in its row and reach left of the block's margin, and then every cell moves right by whole metal 2 pitches. A channel runs above each row and below the last one.
 
 Each pin leaves its cell on a metal 2 branch, straight up from a top pin or down from a bottom pin, into the channel on its side. There it meets its net's trunk, a horizontal metal 3 wire, through a via2. A net has one trunk in each channel where it has pins, from its leftmost to its rightmost connection. A net with pins in more than one channel also gets a spine, a metal 2 column just right of the rows it crosses, which joins its trunks. Branches and spines cross other nets' trunks on another metal and never touch them.
 
@@ -419,7 +420,7 @@ The trunks of a channel take tracks by the constrained left-edge algorithm. Trun
 
 The supplies run as metal 3 rails through every channel from the block's left edge to its right edge, and one metal 4 strap per supply at each side joins a supply's rails through via3. Every port of the netlist is a labelled metal 3 pin at the block's edge: the port's trunk in its first channel runs out to the nearer side, and the supplies are labelled on their rails in the top channel. A port that meets no pin of a primitive is refused.
 
-A pair's drains and gates, and a string's taps, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes one depth, the same number of tracks from its primitive for every member, before the other trunks. With the cells centred in their rows, each member therefore has a branch of the same length and the same vias. Groups that share a trunk keep one depth together. A group's depth leaves room for every trunk that must lie before one of its members where branches share a column. The groups take their depths in the order that these constraints give, and otherwise in floorplan order, each at the first depth from that room where all its members fit. Where the left-edge fill still puts a trunk at or past the depth of a group that it must lie before, that group moves one track further and the channels are filled again. Refused: a channel that holds matched nets of the rows above and below it, groups that the shared columns ask to lie both before and after one another (such as a pair whose gate A must lie nearer the pair than drain B in the channel above it, and drain A nearer than gate B in the channel below), and a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
+A pair's drains and gates, and a string's taps, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes one depth, the same number of tracks from its primitive for every member, before the other trunks. With the cells centred in their rows, each member therefore has a branch of the same length and the same vias. Groups that share a trunk keep one depth together. A member on a supply net, or one that meets no other pin and is no port, has no trunk and is left out of its group, and the build lists only the members it routes. A group's depth leaves room for every trunk that must lie before one of its members where branches share a column. The groups take their depths in the order that these constraints give, and otherwise in floorplan order, each at the first depth from that room where all its members fit. Where the left-edge fill still puts a trunk at or past the depth of a group that it must lie before, that group moves one track further and the channels are filled again. Refused: a channel that holds matched nets of the rows above and below it, groups that the shared columns ask to lie both before and after one another (such as a pair whose gate A must lie nearer the pair than drain B in the channel above it, and drain A nearer than gate B in the channel below), and a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
 
 The kit table's `route` entry gives the numbers, each held to a rule of the kit's DRC deck. A land is given along the trunk by across it.
 
