@@ -241,7 +241,7 @@ proc lah::magic::draw_block {plan folder} {
     set resistors {}
     foreach cell [dict get $plan cells] {
         lassign $cell prim own
-        set device [dict get $lah::prims $prim device]
+        set device [lah::device_of "lah::block" [dict get $lah::prims $prim call dev]]
         if {[dict get $device class] eq "res"} {
             dict lappend resistors [resistor_marker [dict get $device model]] $prim=$own
         }
@@ -251,17 +251,10 @@ proc lah::magic::draw_block {plan folder} {
     }
 }
 
-# name the marker layer of a resistor model, the last of the layers that make
-# it in the kit table, whose entry names the model without its width
+# name the marker layer of a resistor model, the last of the layers that make it in the kit table
 proc lah::magic::resistor_marker {model} {
-    set base ""
-    foreach known [dict keys [dict get $lah::table check devices]] {
-        if {[string first $known $model] == 0 && [string length $known] > [string length $base]} {
-            set base $known
-        }
-    }
-    if {$base eq ""} {
+    if {![dict exists $lah::table check devices $model]} {
         error "lah::block: the kit table gives no layers of resistor $model"
     }
-    return [lindex [dict get $lah::table check devices $base] end]
+    return [lindex [dict get $lah::table check devices $model] end]
 }

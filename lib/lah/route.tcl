@@ -408,11 +408,12 @@ proc lah::assign_tracks {channels directions groups clearance} {
     set limit [route_rule tracks]
     set before [column_constraints $channels $directions]
     lassign [group_units $groups] units owner
-    check_unit_order $name $units $owner $before
+    set preceding [constraint_graph $owner $before]
+    check_unit_order $name $units $preceding
 
     set floors [dict map {unit members} $units {expr 0}]
     while 1 {
-        lassign [unit_depths $name $units $owner $before $floors $channels $clearance $limit] fixed depths
+        lassign [unit_depths $name $units $preceding $floors $channels $clearance $limit] fixed depths
         set tracks {}
         set late {}
         dict for {c channel} $channels {
@@ -521,8 +522,7 @@ proc lah::constraint_graph {owner before} {
 }
 
 # refuse units that must lie before themselves, because a unit keeps one depth
-proc lah::check_unit_order {name units owner before} {
-    set preceding [constraint_graph $owner $before]
+proc lah::check_unit_order {name units preceding} {
     set caught {}
     dict for {unit entry} $units {
         set start [list unit $unit]
@@ -553,8 +553,7 @@ proc lah::check_unit_order {name units owner before} {
 # give each unit the first depth from its floor that leaves room for the
 # trunks that must lie before it and where every member fits, in the order
 # the constraints allow and in the groups' order otherwise
-proc lah::unit_depths {name units owner before floors channels clearance limit} {
-    set preceding [constraint_graph $owner $before]
+proc lah::unit_depths {name units preceding floors channels clearance limit} {
     set trunks [lsearch -all -inline -index 0 [dict keys $preceding] trunk]
     set waiting [lmap unit [dict keys $units] {list unit $unit}]
     set levels {}
