@@ -56,10 +56,13 @@ check:
 crosscheck:
 	@status=0; for kit in $(KIT); do tclsh tests/crosscheck_signoff.tcl $$kit || status=1; done; exit $$status
 
-# hold the VGA's extracted wiring capacitance to a hand estimate, after
-# signoff run signoff/vga_sky130.toml
+# hold the VGA's extracted wiring capacitance to a hand estimate on each kit,
+# after signoff run signoff/vga_KIT.toml, and go on after a failure
 wiring:
-	tclsh benches/wiring_cap.tcl build/signoff/vga_sky130/netlists/vga.spice $(BUILD)/sky130/vga.lah vfb vout vinn
+	@status=0; for kit in $(KIT); do \
+		echo "== wiring capacitance on $$kit"; \
+		tclsh benches/wiring_cap.tcl build/signoff/vga_$$kit/netlists/vga.spice $(BUILD)/$$kit/vga.lah vfb vout vinn || status=1; \
+	done; exit $$status
 
 # size the VGA, write its kit netlist and its benches
 vga: deps rtl $(addprefix vga-,$(KIT))

@@ -3,9 +3,9 @@
 # Run as "tclsh benches/wiring_cap.tcl ?-tech FILE? NETLIST RECORD ?NET ...?"
 # from the project's root, with the extracted netlist of a routed block and
 # its block record, after "signoff run". It sums each net's capacitors in the
-# netlist, estimates them by hand from the block's drawn shapes and Magic's
-# capacitance table, and exits 1 when a ratio is out of bounds, 2 on an input
-# it cannot read.
+# netlist, estimates them by hand from the block's drawn shapes and the
+# capacitance table of the Magic tech file of the record's kit, and exits 1
+# when a ratio is out of bounds, 2 on an input it cannot read.
 
 set tool wiring_cap
 set here [file dirname [file normalize [info script]]]
@@ -13,29 +13,76 @@ source [file join $here array_common.tcl]
 
 # The estimate leaves out the fringe from an edge onto the layer below and
 # treats an edge that faces a neighbour as fully shielded, which puts it 11 to
-# 15 % below Magic's figures on the VGA's nets. 0.67 to 1.5 passes that and
-# fails a net with half or twice the estimate.
+# 15 % below Magic's figures on the VGA's nets on SKY130, and from 3 % above to
+# 9 % below on SG13G2. 0.67 to 1.5 passes that and fails a net with half or
+# twice the estimate.
 set lowest 0.67
 set highest 1.5
 
 set default_nets {vfb vout vinn}
 
-# Magic's type names for each conductor, and for the layers under a wire
-set conductors {*poly poly allli li allm1 m1 allm2 m2 allm3 m3 allm4 m4 allm5 m5}
-set lowers [dict merge $conductors {allpolynonres poly allactive active allactivenonfet active}]
-set stack {active poly li m1 m2 m3 m4 m5}
+# Each kit gives its Magic tech file under PDK_ROOT, Magic's type names for
+# each conductor and for the layers under a wire, its conductors from the
+# bottom, and what its netlist holds of the devices. SG13G2's thin-oxide
+# diffusion stands for all of its diffusion, and its table takes a gate for
+# poly, so a gate's area adds to the capacitance of its net.
+set kits {
+    sky130 {
+        tech {sky130A libs.tech magic sky130A.tech}
+        conductors {*poly poly allli li allm1 m1 allm2 m2 allm3 m3 allm4 m4 allm5 m5}
+        lowers {allpolynonres poly allactive active allactivenonfet active}
+        stack {active poly li m1 m2 m3 m4 m5}
+        devices "Transistor junctions (ad, as, pd, ps) and gates are model parameters, so the netlist and the estimate both leave them out."
+    }
+    sg13g2 {
+        tech {ihp-sg13g2 libs.tech magic ihp-sg13g2.tech}
+        conductors {allpoly poly allm1 m1 allm2 m2 allm3 m3 allm4 m4 allm5 m5 allm6 tm1 allm7 tm2}
+        lowers {alldifflvnonfet active}
+        stack {active poly m1 m2 m3 m4 m5 tm1 tm2}
+        devices "Transistor junctions (ad, as, pd, ps) and gates are model parameters, so the estimate leaves them out. The netlist leaves out the junctions but holds each gate's area as poly over the substrate."
+    }
+}
 
-# read the nominal capacitances of Magic's extract section as table lines
-proc read_coefficients {path} {
+# read a tech file as path, number and text of each line, with its includes
+# in place
+proc tech_lines {path {including {}}} {
+    if {[file normalize $path] in $including} {
+        return -code error "$path includes itself"
+    }
+    lappend including [file normalize $path]
     if {[catch {read_text $path} text]} {
         return -code error "cannot read $path: $text"
     }
-    set table {}
-    set inside 0
-    set nominal 1
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
+        set fields [regexp -all -inline {\S+} [regsub {#.*$} $line {}]]
+        if {[lindex $fields 0] ne "include" || [llength $fields] != 2} {
+            lappend lines [list $path $number $line]
+            continue
+        }
+
+        # find the file as Magic does, beside this one and with .tech added
+        set name [lindex $fields 1]
+        if {[file extension $name] ne ".tech"} {
+            append name .tech
+        }
+        lappend lines {*}[tech_lines [file join [file dirname $path] $name] $including]
+    }
+    return $lines
+}
+
+# read the nominal capacitances of Magic's extract section as table lines
+proc read_coefficients {path kit} {
+    set conductors [dict get $::kits $kit conductors]
+    set lowers [dict merge $conductors [dict get $::kits $kit lowers]]
+    set stack [dict get $::kits $kit stack]
+    set table {}
+    set inside 0
+    set nominal 1
+    foreach entry [tech_lines $path] {
+        lassign $entry file number line
         set fields [regexp -all -inline {\S+} [regsub {#.*$} $line {}]]
         set keyword [lindex $fields 0]
         if {!$inside} {
@@ -55,7 +102,7 @@ proc read_coefficients {path} {
         if {!$nominal || $keyword ni {defaultareacap defaultperimeter defaultsidewall defaultoverlap}} {
             continue
         }
-        set layer [expr {[dict exists $::conductors [lindex $fields 1]] ? [dict get $::conductors [lindex $fields 1]] : ""}]
+        set layer [expr {[dict exists $conductors [lindex $fields 1]] ? [dict get $conductors [lindex $fields 1]] : ""}]
         if {$layer eq ""} {
             continue
         }
@@ -75,22 +122,24 @@ proc read_coefficients {path} {
             }
             defaultoverlap {
                 set lower [lindex $fields 3]
-                if {![dict exists $::lowers $lower]} {
+                if {![dict exists $lowers $lower]} {
                     continue
                 }
-                set key [list overlap $layer [dict get $::lowers $lower]]
+                set key [list overlap $layer [dict get $lowers $lower]]
                 set values [lrange $fields 5 end]
                 set count 1
             }
         }
+
+        # allow a negative sidewall offset, which SG13G2 gives, but no negative capacitance
         if {[llength $values] != $count || [llength [lmap value $values {
-                if {[string is double -strict $value] && $value >= 0} continue
+                if {[string is double -strict $value]} continue
                 set value
-            }]]} {
-            return -code error "$path line $number is garbled: [string trim $line]"
+            }]] || [lindex $values 0] < 0} {
+            return -code error "$file line $number is garbled: [string trim $line]"
         }
         if {[dict exists $table $key] && [dict get $table $key] ne $values} {
-            return -code error "$path line $number gives [join $key { }] a second value: [string trim $line]"
+            return -code error "$file line $number gives [join $key { }] a second value: [string trim $line]"
         }
         dict set table $key $values
     }
@@ -100,13 +149,13 @@ proc read_coefficients {path} {
 
     # require every coefficient that the estimate uses
     set missing {}
-    foreach layer [lrange $::stack 1 end] {
+    foreach layer [lrange $stack 1 end] {
         foreach kind {area perimeter sidewall} {
             if {![dict exists $table [list $kind $layer]]} {
                 lappend missing "$kind of $layer"
             }
         }
-        foreach lower [lrange $::stack 0 [lsearch $::stack $layer]-1] {
+        foreach lower [lrange $stack 0 [lsearch $stack $layer]-1] {
             if {"$layer $lower" ne "poly active" && ![dict exists $table [list overlap $layer $lower]]} {
                 lappend missing "overlap of $layer over $lower"
             }
@@ -232,9 +281,6 @@ if {[catch {read_record $record} lines] || [catch {record_kit $lines} kit]
         || [catch {record_line $lines block} block]} {
     fail "record $record: [expr {[info exists block] ? $block : [info exists kit] ? $kit : $lines}]" 2
 }
-if {$kit ne "sky130"} {
-    fail "record $record: the estimate has Magic's capacitance table of sky130 alone, not of $kit" 2
-}
 set cell [lindex $block 1 1]
 set folder [file dirname $record]
 set places [dict create]
@@ -266,9 +312,10 @@ foreach net $nets {
 
 # read Magic's capacitances
 if {$tech eq ""} {
-    set tech [file join [environment PDK_ROOT 2] sky130A libs.tech magic sky130A.tech]
+    set tech [file join [environment PDK_ROOT 2] {*}[dict get $kits $kit tech]]
 }
-if {[catch {read_coefficients $tech} table]} {
+report "reading the capacitances of $kit in $tech"
+if {[catch {read_coefficients $tech $kit} table]} {
     fail $table 2
 }
 
@@ -295,7 +342,7 @@ foreach net $nets {
 # measure each net's shapes
 report "tracing [join $nets {, }] in $layout"
 set python [environment PYTHON_EXE 2]
-if {[catch {exec $python [file join $here wiring_cap.py] $layout $cell {*}$requests << $table 2>@stderr} output]} {
+if {[catch {exec $python [file join $here wiring_cap.py] $kit $layout $cell {*}$requests << $table 2>@stderr} output]} {
     fail "the shapes could not be measured: $output" 2
 }
 set estimate [dict create]
@@ -315,7 +362,7 @@ foreach line [split [string trim $output] \n] {
 
 # print each net's shapes and their parts of the estimate
 puts "Extracted: every capacitor of the netlist with a node on the net, to the substrate, the wells and other nets."
-puts "Transistor junctions (ad, as, pd, ps) and gates are model parameters, so the netlist and the estimate both leave them out."
+puts [dict get $kits $kit devices]
 puts ""
 puts [format "%-6s %-5s %10s %10s %9s %9s %9s %9s %9s" net layer area_um2 perim_um facing_um ground_fF overlap_fF fringe_fF side_fF]
 foreach row $rows {

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. F1 to F16 come from a review of the plan for the folded string and the compact VGA, before code, by a reviewer who got only the requirements, the plan and its issue and worked concrete cases with small Python and ngspice models of the fold, the links and the code-0 loop. F17 to F19 come from building the folded string and the VGA with it, and F20 from the tests of the folded string's check. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -96,6 +96,18 @@ This table holds every failing case found in the plan, its severity, the fix and
      - medium
      - ``lah::ready`` also refuses an n-tap ring on the substrate net of its list. ``make draw`` keeps its n-tap rings off that net.
      - ``tests/substrate.test`` (substrate-6: an n-tap ring on ``tail`` beside a p-tap ring on ``tail`` refused, and an n-tap ring on ``s`` beside another pair's p-tap ring on its own ``s`` accepted)
+     - mended
+   * - 15
+     - The routed VGA on SKY130 had 1829 fF of wiring, 141 fF of it on ``vinn``, because the one-row string spread the switches over 218 um, and the extracted cell kept 52.6 degrees of phase margin at ff_cold against the 55 degree row.
+     - high
+     - The string is folded into 4 rows under the switches, which stand together under the op-amp, so the block is near square and ``vinn`` is short (F1 to F3, F17). The sizing against the routed block's wiring and junctions, and the 58 degree target, are the next issue's.
+     - ``loop`` on the extracted cell of both kits at every corner in ``signoff run``, figures in ``doc/vga_layout.rst``. The second simulation with the loop broken by an inductor at ``vfb`` was not run on the folded layout.
+     - mended for the row, target open
+   * - 20
+     - Folding the string and gathering the switches moves wiring from ``vinn`` to the tap nets, so ``vinn`` alone can shrink while the margin falls.
+     - medium
+     - The fold and the floorplan were chosen by the code-0 loop on the extracted cell, with the wiring of ``vinn`` and all seven taps listed (F2, F3).
+     - the floorplan and wiring tables of ``doc/vga_layout.rst``
      - mended
    * - E1
      - On SG13G2 every pair shorter than 0.5 um broke rule M1.b (metal 1 space 0.18 um). At short L the PCell's source and drain metal come within 0.04 um across and 0.09 um up of the gate contact's metal, which the library adds above the diffusion. ``lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1`` gave 64 such errors and passed LVS.
@@ -535,6 +547,127 @@ This table holds every failing case found in the plan, its severity, the fix and
      - medium
      - A ``w``, ``l`` or ``m`` that the primitive does not give is refused where the netlist has it, except ``m=1``.
      - ``tests/block.test`` claim-count-1 and -2
+     - mended
+
+   * - F1
+     - At the trial fold of 3 rows on SG13G2 the pins of t1 and t3 stand 4.3 um apart, and at 4 rows on SKY130 some pins stand 12.4 um apart, so a switch with its ring cannot stand with its drain over its tap, as the plan's floorplan (a) asked.
+     - high
+     - The switches are gathered under the op-amp in the order of their taps along the string's top edge, not aligned to them, and each tap runs as a trunk in the channel between the switches and the string.
+     - ``design/vga/vga.tcl``; the VGA builds on both kits and passes DRC, LVS and extraction in ``signoff run``
+     - mended
+   * - F2
+     - At code 0 the wiring of t1 weighs 70 % and of t2 45 % of t0's (ladder model, checked in ngspice to 1 mdeg), with ``vinn`` at 107 to 131 %, so the plan's reading that the other taps matter little was wrong.
+     - medium
+     - Floorplans are judged by the probe's margin at every corner on the extracted cell, with the wiring of ``vinn`` and all seven taps listed.
+     - ``doc/vga_layout.rst``, the floorplans compared and the final one, per-net wiring and phase margin at each corner
+     - mended
+   * - F3
+     - Where t0 lands depends on the fold: at the far end for 2 rows, at the centre for 3, at the ``vin`` end for 4, so the row count and the switches' order must be chosen together with where the pair stands.
+     - medium
+     - The fold and floorplan were chosen from six floorplans built and extracted on SKY130 and three on SG13G2 (``doc/vga_layout.rst``). Every SKY130 candidate came within 0.6 degree of the others at ff_cold, so no option for the string's direction was added.
+     - the floorplan table of ``doc/vga_layout.rst``
+     - mended
+   * - F4
+     - A rough model put the gain of the folded floorplan at a part of the 2.4 to 4.2 degree shortfall at ff_cold, so the phase margin row could still miss.
+     - medium
+     - The row stays pending if the extracted cell misses it, and the next issue sizes against the layout.
+     - ``loop`` in ``signoff run`` of both ``vga`` configurations
+     - see ``doc/vga_layout.rst``
+   * - F5
+     - With 2 rows there is one link, and a check that compares links only with each other never holds it. A detour of 300 um of metal 1 (about 75 Ohm) moves the tap ratios by 0.73 to 0.83 %, past the 0.5 % row, and would pass.
+     - high
+     - Each link must stay in the column of its two units and be one straight strip of metal 1 across the gap between the rows, and all links must be of one size.
+     - ``tests/resarray_fold.test``: damaged copies with a cut link, a detour over the next column and a link carried on metal 2 fail rule ``string`` on both kits. No copy with links of unequal size, and none with the walk in another order, was made.
+     - mended
+   * - F6
+     - At 3 rows the link from row 1 to row 2 carries t2's via and metal 2 column. A check that took those as layers of the link would fail a clean string.
+     - medium
+     - The check holds only the metal 1 of the link's net in the link's column, and only that net's metal 1 outside the column.
+     - clean strings of 2, 3 and 4 rows pass ``lah::check`` on both kits in ``tests/resarray_fold.test`` and ``tests/fold_build.test``, and the edge cell ``fold_most`` (10 rows on SKY130, 5 on SG13G2) in ``make check``
+     - mended
+   * - F7
+     - The filler dummies of a short last row, and a row shifted by one pitch, were not held by the planned check.
+     - medium
+     - Every row must hold its bodies on the columns of the first row, so a missing filler or a shifted row fails rule ``string``, and each row end must hold K dummies.
+     - ``tests/resarray_fold.test``: a filler of the short last row removed, and row-end dummies removed in row 2 and in a middle row, fail on both kits
+     - mended
+   * - F8
+     - With 3 rows or more the outer rows face the guard ring and the inner rows face other rows, so the units lose equal surroundings. A 1 % shift of the outer rows (an assumed figure) gives tap errors of 0.34 % at 3 rows to 0.79 % at 9.
+     - medium
+     - A string of 3 rows or more has K rows of dummies above its first row and below its last, and the ``dummy`` rule fails a unit in them.
+     - ``tests/resarray_fold.test``: a dummy of a dummy row removed fails on both kits; the VGA's string (4 rows) in ``signoff run``
+     - mended
+   * - F9
+     - The check does not test a unit's orientation, so a row drawn mirrored would pass.
+     - low
+     - None. Both kits draw the unit symmetric about its body's centre line, so a mirrored unit is the same device, and a mirrored unit's heads still meet the walk of the string.
+     - none
+     - watch
+   * - F10
+     - A matched net might have to cross a folded string, which the router cannot draw over a row.
+     - medium
+     - None needed. A net that reaches both sides of a row takes a spine right of the rows it crosses, never over a cell, and a folded string is a cell like any other there. In the VGA the string is the last row and every tap leaves at its top edge.
+     - ``doc/vga_layout.rst``, channels and nets
+     - watch
+   * - F11
+     - "The most rows the kit allows" was not defined. 97 units fold only into 1 to 9, 11, 14, 20, 33 or 97 rows, and a narrow unit has too few metal 2 columns for every tap at many rows.
+     - medium
+     - A fold that leaves a row empty, or whose taps find no free column, is refused naming ``-rows``. The edge cells are a string of 30 units in 1 row and in the most rows whose pins each kit takes out (10 on SKY130 and 5 on SG13G2, where 6 and 10 rows are refused).
+     - edge cells ``fold_least`` and ``fold_most`` in ``signoff run`` of ``prims_sky130`` and ``prims_sg13g2``; ``tests/resarray_fold.test`` refusals
+     - mended
+   * - F12
+     - A metal 2 column next to a via land of another column could break metal 2 spacing.
+     - low
+     - Columns keep one metal 2 pitch from each other over the heights they share, which leaves 0.23 um on SKY130 and 0.235 um on SG13G2 between a land and a wire, above both kits' metal 2 space.
+     - DRC of the strings of 2 and 4 rows in ``tests/fold_build.test`` and of ``fold_most`` in ``signoff run`` of both ``prims`` configurations
+     - mended
+   * - F13
+     - With 2 rows and ``-pins near`` the link carrying t0 lies on the middle of the array, so "upper half" decides nothing.
+     - low
+     - A tap belongs to the row of the unit before it, so a link's tap leaves from the upper row.
+     - ``tests/resarray_fold.test``: the string ``two`` (30 units in 2 rows, ``-pins near``) has t0 on its link and passes the ``pin`` rule on both kits
+     - mended
+   * - F14
+     - If the fold's entry rule held for 1 row, today's one-row string would change.
+     - low
+     - One row keeps today's drawing.
+     - a KLayout XOR of every layer of the VGA built with one row against the build of ``06d7ab5`` found no difference on either kit (a run made while building, not a test)
+     - mended
+   * - F15
+     - ``fb_tap_error`` sees the links only if the extraction carries wire resistance.
+     - medium
+     - None needed. The ``fb`` cell of ``prims_*`` is extracted with ``parasitics = "rc"``.
+     - ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``; bench ``res`` on the folded ``fb``
+     - watch
+   * - F16
+     - ``-rows 010`` could read as 8 in Tcl, and ``0x4`` as 4.
+     - low
+     - ``-rows`` takes decimal digits only.
+     - ``tests/resarray_fold.test`` refusals
+     - mended
+   * - F17
+     - With the switches gathered, the tap trunks overlap in their channel and cannot share one track depth, so the block was refused with "find no common track depth".
+     - high
+     - A folded string's taps are plain nets. A tap carries no DC current, because its switch is in series with the op-amp's input, so its wire sets no ratio. A one-row string's taps stay matched.
+     - the VGA on both kits in ``signoff run``
+     - mended
+   * - F19
+     - The VGA's floorplan written over several lines put line breaks into the block record's ``call`` line, and ``lah::check`` could not read the record.
+     - medium
+     - A record writes each call on one line, with its white space run together.
+     - ``make check`` on the VGA of both kits
+     - mended
+   * - F20
+     - The first check of a folded string compared its rows only where the record gave two rows or more, so a two-row string without dummies passed against a record of one row. It took the columns from row 1, so a dummy missing there was reported as every other row off the grid, and it found a unit's place by its index in the row, so a missing dummy also reported a unit out of place.
+     - medium
+     - The rows are compared for every string, the columns are those that most rows share, and a unit's place is its column of that grid.
+     - ``tests/resarray_fold.test`` fold-7 (record of 1 row), fold-5 3 and 7, on both kits
+     - mended
+   * - F18
+     - The first SG13G2 fold put its rows 0.30 um apart, and KLayout's deck failed pSD.b and EXTB.b (0.31 um) between the rows.
+     - medium
+     - Rows of a string stand 0.31 um apart on SG13G2 (kit rule ``res_row_space``) and 0.48 um on SKY130.
+     - ``tests/fold_build.test`` (97 units in 1, 2 and 4 rows, DRC, LVS and extraction on both kits)
      - mended
 
 Watch items from the probe of the repaired code, judged no fault: a string whose two taps on one side are both block ports is refused as a group that finds no common depth, because both trunks run out to the same edge and overlap. The refusal of a group that must lie before itself names the nets but not the channel. The left-edge fill takes trunks by their left ends, so a trunk that must lie before a matched group can land past a free track, and the group then moves one track further than it needs: in the pair over a capacitor (``tests/cases/block_paircap.tcl``) the gates lie at depth 3 with depth 2 of the channel above the pair empty, and their branches are 1.885 um against 0.385 um for the drains.

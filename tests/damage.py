@@ -49,13 +49,27 @@
 #   flat X0 Y0 X1 Y1 OPERATION ...
 #                               flatten the cell and apply OPERATION to the
 #                               shapes and labels inside the box alone
+#   pluck SPOT BODY LAYER ...   delete each LAYER across the SPOT-th body of
+#                               layer BODY, over the height of its row
+#   below SPOT BODY LAYER ...   delete each LAYER in a band 100 nm tall across
+#                               the middle of the gap below that body
+#   detour SPOT BODY LAYER      cut LAYER as below does, and join the cut by a
+#                               LAYER piece that reaches over the body beside
+#                               it on the right
+#   bridge SPOT BODY LAYER VIA NM METAL
+#                               cut LAYER as below does, and join the cut on
+#                               METAL through a square of VIA NM wide on
+#                               either side of it
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
+# SPOT counts the bodies of a folded string row by row from the top left
+# from 0, or from the bottom right from -1.
 # Layers are given as L/D.
 import sys
 
 import klayout.db as db
 
 CUT = 1000
+BAND = 100
 
 
 def layer_of(layout, text):
@@ -371,13 +385,83 @@ def flat(layout, top, x0, y0, x1, y1, operation, *arguments):
     top.flatten(-1, True)
 
 
+def spot(layout, top, index, layer):
+    """The rows of resistor bodies from the top, each from the left, and
+    the row and the place in it of the SPOT-th body, in a flat cell."""
+    top.flatten(-1, True)
+    rows = {}
+    for polygon in db.Region(top.shapes(layer_of(layout, layer))).merged().each():
+        box = polygon.bbox()
+        rows.setdefault(box.center().y, []).append(box)
+    rows = [sorted(rows[y], key=lambda box: box.left) for y in sorted(rows, reverse=True)]
+    spots = [(row, place) for row, boxes in enumerate(rows) for place in range(len(boxes))]
+    position = int(index)
+    if not -len(spots) <= position < len(spots):
+        raise SystemExit(f"damage: no resistor body {index} among {len(spots)}")
+    row, place = spots[position]
+    return rows, row, place
+
+
+def pluck(layout, top, index, layer, *layers):
+    rows, row, place = spot(layout, top, index, layer)
+    box, span = rows[row][place], top.bbox()
+
+    # reach halfway to the rows above and below, or out to the cell's edge
+    ceiling = (box.top + rows[row - 1][0].bottom) // 2 if row > 0 else span.top
+    floor = (box.bottom + rows[row + 1][0].top) // 2 if row < len(rows) - 1 else span.bottom
+    cut(layout, top, db.Box(box.left, floor, box.right, ceiling), (layer,) + layers)
+
+
+def gap_below(layout, top, index, layer):
+    """The row of the SPOT-th body, and a band BAND tall across that body's
+    width in the middle of the gap between it and the body under it."""
+    rows, row, place = spot(layout, top, index, layer)
+    if row == len(rows) - 1:
+        raise SystemExit("damage: a body of the bottom row has no gap below it")
+    box = rows[row][place]
+    under = [other for other in rows[row + 1] if other.left < box.right and box.left < other.right]
+    if not under:
+        raise SystemExit(f"damage: no body stands under body {index}")
+    middle = (box.bottom + under[0].top) // 2
+    return rows[row], db.Box(box.left, middle - BAND // 2, box.right, middle + BAND // 2)
+
+
+def below(layout, top, index, layer, *layers):
+    row, band = gap_below(layout, top, index, layer)
+    cut(layout, top, band, layers)
+
+
+def detour(layout, top, index, layer, metal):
+    row, band = gap_below(layout, top, index, layer)
+    beside = [other for other in row if other.left > band.right]
+    if not beside:
+        raise SystemExit(f"damage: body {index} has no body beside it on the right")
+    cut(layout, top, band, (metal,))
+    top.shapes(layer_of(layout, metal)).insert(db.Box(band.left, band.bottom - BAND, beside[0].right, band.top + BAND))
+
+
+def bridge(layout, top, index, layer, lower, via, nanometres, upper):
+    row, band = gap_below(layout, top, index, layer)
+    cut(layout, top, band, (lower,))
+
+    # stand a via on the lower metal either side of the cut, and join the two on the upper metal
+    size, centre = int(nanometres), band.center().x
+    left, right = centre - size // 2, centre + size // 2
+    for y in (band.bottom - size, band.top):
+        top.shapes(layer_of(layout, via)).insert(db.Box(left, y, right, y + size))
+    margin = BAND // 2
+    top.shapes(layer_of(layout, upper)).insert(db.Box(left - margin, band.bottom - size - margin,
+                                                       right + margin, band.top + size + margin))
+
+
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
               "corner": corner, "cover": cover, "strip": strip, "stub": stub,
               "unit": unit, "between": between, "trim": trim, "unlabel": unlabel,
               "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever,
               "window": window, "label": label,
               "inward": inward, "relabel": relabel, "stick": stick,
-              "twin": twin, "budge": budge, "flat": flat}
+              "twin": twin, "budge": budge, "flat": flat,
+              "pluck": pluck, "below": below, "detour": detour, "bridge": bridge}
 
 
 def main(arguments):

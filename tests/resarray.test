@@ -213,7 +213,7 @@ test resarray-5.3 "the record states the unit, the string and its taps" -body {
     set lines [lah::record_resarray s]
     lah::reset
     set lines
-} -result {{primitive s resarray} {device rppd res} {unit 1000 7510 1999.447} {dummies 2} {string 30} {tap t0 15} {tap t1 10} {tap t2 6} {ends vin vfb} {ring ptap vss}}
+} -result {{primitive s resarray} {device rppd res} {unit 1000 7510 1999.447} {dummies 2} {string 30} {rows 1} {tap t0 15} {tap t1 10} {tap t2 6} {ends vin vfb} {ring ptap vss}}
 
 test resarray-5.4 "a string without a guard ring is not built" -body {
     lah::kit sg13g2

@@ -23,17 +23,18 @@ proc within {expected actual} {
 }
 customMatch within within
 
-# lay out the block tiny with its record, schematic and primitive record
-proc prepare {{record wiring_cap_tiny.lah} {layout 1}} {
+# lay out the block tiny with its record, schematic and primitive record, by
+# the given layout script or with no layout
+proc prepare {{record wiring_cap_tiny.lah} {layout wiring_layout.py}} {
     set block [file join $::scratch block]
     file delete -force $block
     file mkdir [file join $block tiny]
     file copy [file join $::cases $record] [file join $block tiny.lah]
     file copy [file join $::cases wiring_cap_tiny.spice] [file join $block tiny.spice]
     file copy [file join $::cases wiring_cap_in.lah] [file join $block tiny in.lah]
-    if {$layout} {
+    if {$layout ne ""} {
         file mkdir [file join $block gds]
-        exec $::env(PYTHON_EXE) [file join $::here wiring_layout.py] [file join $block gds tiny.gds]
+        exec $::env(PYTHON_EXE) [file join $::here $layout] [file join $block gds tiny.gds]
     }
     return [file join $block tiny.lah]
 }
@@ -71,6 +72,17 @@ proc run_tech {tech} {
     return [run -tech [file join $::cases $tech] [file join $::cases wiring_cap_hand.sp] $::record]
 }
 
+# lay out the block on SG13G2
+proc prepare_sg13g2 {} {
+    return [prepare wiring_cap_sg13g2.lah [file join cases wiring_sg13g2_layout.py]]
+}
+
+# run the check on an SG13G2 case netlist, with the kit's tech file or a case one
+proc run_sg13g2 {name {tech ""}} {
+    set options [expr {$tech eq "" ? {} : [list -tech [file join $::cases $tech]]}]
+    return [run {*}$options [file join $::cases wiring_sg13g2_$name.sp] $::record]
+}
+
 # read the name = value lines of a run
 proc figures {result} {
     set values [dict create]
@@ -83,12 +95,16 @@ proc figures {result} {
 }
 
 # pick figures of a run with its status first
-proc measure {name args} {
-    set result [run_case $name]
+proc pick {result args} {
     set values [figures $result]
     return [concat [dict get $result status] [lmap figure $args {
         expr {[dict exists $values $figure] ? [dict get $values $figure] : "missing"}
     }]]
+}
+
+# pick figures of a run on a case netlist
+proc measure {name args} {
+    return [pick [run_case $name] {*}$args]
 }
 
 # Hand estimates from Magic's sky130A.tech, in aF/um2 and aF/um:
@@ -193,17 +209,109 @@ test wiring_cap-5.6 {a capacitance table that lacks a layer fails} -body {
     list [dict get $result status] [string match "*gives no area of poly*" [dict get $result errors]]
 } -result {2 1}
 
-test wiring_cap-5.7 {a record of kit sg13g2 fails} -body {
-    set record [prepare wiring_cap_sg13g2.lah]
-    dict get [run_case hand] status
+test wiring_cap-5.7 {a record of kit nokit fails} -body {
+    set block [file dirname $record]
+    makeFile [string map {"kit sky130" "kit nokit"} [viewFile tiny.lah $block]] tiny.lah $block
+    set result [run_case hand]
+    list [dict get $result status] [string match "*no known kit*nokit*" [dict get $result errors]]
 } -cleanup {
     set record [prepare]
-} -result 2
+} -result {2 1}
 
 test wiring_cap-5.8 {a missing layout fails} -body {
-    set record [prepare wiring_cap_tiny.lah 0]
+    set record [prepare wiring_cap_tiny.lah ""]
     set result [run_case hand]
     list [dict get $result status] [string match "*cannot read*tiny.gds*" [dict get $result errors]]
+} -cleanup {
+    set record [prepare]
+} -result {2 1}
+
+# Hand estimates on SG13G2 from the nominal values of Magic's
+# ihp-sg13g2-extract.tech, on the same shapes:
+# vout, metal 3 alone: 37 * 11.994 + 200.74 * 31.352 = 6737.37848 aF
+# vfb: 443.778 area, 2 * 100 * 37.679 / (0.32 - 0.045) = 27402.9091 sidewall,
+# 0.74 * 31.352 = 23.2005 fringe at the ends, 27869.8876 aF in all
+# vinn, metal 2: 7.0518 * 18.180 + 101.02 * 34.798 = 3643.4957 aF
+set sg13g2_vout 6.73737848
+set sg13g2_vfb 27.8698876
+set sg13g2_vinn 3.6434957
+
+test wiring_cap-6.1 {the SG13G2 estimates match the hand figures, and the ratios pass} -setup {
+    set record [prepare_sg13g2]
+} -body {
+    pick [run_sg13g2 hand] vout_estimate_ff vfb_estimate_ff vinn_estimate_ff \
+        vout_extracted_ff vfb_extracted_ff vinn_extracted_ff
+} -cleanup {
+    set record [prepare]
+} -match within -result [list 0 $sg13g2_vout $sg13g2_vfb $sg13g2_vinn \
+    [expr {1.2 * $sg13g2_vout}] [expr {0.8 * $sg13g2_vfb}] $sg13g2_vinn]
+
+test wiring_cap-6.2 {SG13G2 takes the kit's tech file, and the output says its netlist holds the gates} -setup {
+    set record [prepare_sg13g2]
+} -body {
+    set result [run_sg13g2 hand]
+    list [string match "*capacitances of sg13g2 in */ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech*" [dict get $result errors]] \
+        [string match "*netlist leaves out the junctions but holds each gate's area*" [dict get $result output]]
+} -cleanup {
+    set record [prepare]
+} -result {1 1}
+
+test wiring_cap-6.3 {a ratio of 1.501 fails on SG13G2} -setup {
+    set record [prepare_sg13g2]
+} -body {
+    set result [run_sg13g2 high_out]
+    list [dict get $result status] [dict get [figures $result] worst_ratio] \
+        [string match "*FAIL*vout*" [dict get $result errors]]
+} -cleanup {
+    set record [prepare]
+} -match glob -result {1 1.5010 1}
+
+test wiring_cap-6.4 {a ratio of 0.669 fails on SG13G2} -setup {
+    set record [prepare_sg13g2]
+} -body {
+    set result [run_sg13g2 low_out]
+    list [dict get $result status] [dict get [figures $result] worst_ratio] \
+        [string match "*FAIL*vout*" [dict get $result errors]]
+} -cleanup {
+    set record [prepare]
+} -match glob -result {1 0.6690 1}
+
+test wiring_cap-6.5 {a missing SG13G2 tech file fails} -setup {
+    set record [prepare_sg13g2]
+    set root $env(PDK_ROOT)
+    set env(PDK_ROOT) $scratch
+} -body {
+    set result [run_sg13g2 hand]
+    list [dict get $result status] [string match "*cannot read */ihp-sg13g2/libs.tech/magic/ihp-sg13g2.tech*" [dict get $result errors]]
+} -cleanup {
+    set env(PDK_ROOT) $root
+    set record [prepare]
+} -result {2 1}
+
+test wiring_cap-6.6 {a tech file whose included file is missing fails} -setup {
+    set record [prepare_sg13g2]
+} -body {
+    set result [run_sg13g2 hand wiring_sg13g2_lost.tech]
+    list [dict get $result status] [string match "*cannot read */wiring_sg13g2_absent.tech*" [dict get $result errors]]
+} -cleanup {
+    set record [prepare]
+} -result {2 1}
+
+test wiring_cap-6.7 {a garbled line of an included extract section fails with its file and line} -setup {
+    set record [prepare_sg13g2]
+} -body {
+    set result [run_sg13g2 hand wiring_sg13g2_garbled.tech]
+    list [dict get $result status] \
+        [string match "*wiring_sg13g2_garbled_extract.tech line 5 is garbled*-11.994*" [dict get $result errors]]
+} -cleanup {
+    set record [prepare]
+} -result {2 1}
+
+test wiring_cap-6.8 {a tech file that includes itself fails} -setup {
+    set record [prepare_sg13g2]
+} -body {
+    set result [run_sg13g2 hand wiring_sg13g2_loop.tech]
+    list [dict get $result status] [string match "*wiring_sg13g2_loop.tech includes itself*" [dict get $result errors]]
 } -cleanup {
     set record [prepare]
 } -result {2 1}

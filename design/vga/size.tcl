@@ -45,7 +45,7 @@ set targets [dict create \
     swing 0.2 ron_max 300 \
     in_w 5 in_l 0.5 load_dev nfet_01v8_lvt load_w 6 load_l 2 load_units 2 load_area_min 16 \
     tail_l 1 tail_gm_id 10 bias_l 1 bias_gm_id 12 drive_w 5 drive_l 0.5 pair_margin_min 0.2 \
-    rz_w 1.41 rz_factor 1.4 cc_side 10 fb_w 5.73 finger_max 20]
+    rz_w 1.41 rz_factor 1.4 cc_side 10 fb_w 5.73 fb_rows 4 finger_max 20]
 set kit_targets [dict create \
     sky130 {vcm 0.70 sw_dev nfet_01v8_lvt in_w 10 load_w 8} \
     sg13g2 {vcm 0.40 sw_dev nfet_01v8_lvt rz_w 1 cc_side 8.17 fb_w 4 tail_gm_id 20 tail_l 0.5 finger_max 10 gbw 115e6 rz_factor 2.0 load_w 8 load_l 1 load_units 4}]
@@ -493,7 +493,7 @@ set sizes [dict create vcm $vcm ibias $ibias units $units taps $taps \
     bias_w $bias_w bias_l $bias_l bias_ref $bias_ref bias_out $bias_out \
     drive_w $drive_w drive_l $drive_l drive_nf $drive_nf \
     rz_w $rz_w rz_l $rz_l cc_w $cc_side cc_l $cc_side cc_units $cc_units \
-    fb_w $fb_w fb_l $fb_l fb_units $units fb_taps $taps fb_unit $unit fb_gains $gains \
+    fb_w $fb_w fb_l $fb_l fb_units $units fb_taps $taps fb_unit $unit fb_gains $gains fb_rows $fb_rows \
     sw_w [format %g $sw_w] sw_l $sw_l sw_nf $sw_nf]
 proc model {call} {
     return [dict get [lah::device_of size.tcl $call] model]

@@ -25,20 +25,20 @@ lah::device rz -dev res_high_po -w $rz_w -l $rz_l
 lah::guard rz -ring ptap
 lah::device cc -dev cap_mim_m3_1 -w $cc_w -l $cc_l -count $cc_units
 
-# feedback string and its tap switches
-lah::resarray fb -dev res_high_po -unit $fb_unit -w $fb_w -taps $fb_gains -pins top
+# feedback string, folded into rows, and its tap switches
+lah::resarray fb -dev res_high_po -unit $fb_unit -w $fb_w -taps $fb_gains -pins top -rows $fb_rows
 lah::guard fb -ring ptap
-set switches {}
 for {set k 6} {$k >= 0} {incr k -1} {
     lah::device sw$k -dev nfet_01v8_lvt -w $sw_w -l $sw_l -nf $sw_nf
     lah::guard sw$k -ring ptap
-    lappend switches [list sw$k d fb t$k]
 }
 
-# each switch stands over its tap
-lah::block vga -netlist [lah::built vga.spice] -floorplan [list \
-    {bias} \
-    {tail in source drive} \
-    {load rz cc} \
-    $switches \
-    {fb}]
+# gather the switches under the op-amp in the order of their taps along the
+# string's top edge, so that the inverting input and the tap wires stay short
+lah::block vga -netlist [lah::built vga.spice] -floorplan {
+    {bias source}
+    {tail in drive}
+    {load rz cc}
+    {sw0 sw1 sw6 sw5 sw2 sw4 sw3}
+    {fb}
+}

@@ -430,7 +430,7 @@ proc lah::record_block {plan path folder} {
     set lines [list "# block record of $name on $kit, written by lah::build from the calls below" \
         "kit $kit" "grid [dict get $rules grid]"]
     foreach words [dict get $calls $name] {
-        lappend lines "call $words"
+        lappend lines [call_line $words]
     }
     lappend lines "block $name"
     foreach place [dict get $plan places] {

@@ -3,6 +3,7 @@
 # Run by lah::check as "python check.py GDS RECORD kit=KIT LAYER=L/D ... stack=A:B,...".
 # It prints one line per finding and exits 0 when clean, 1 when a rule
 # fails and 2 when an input cannot be read.
+import collections
 import os
 import sys
 
@@ -468,7 +469,7 @@ def check_centroid(cell, prim, fingers, grid, fail, say, pitch=None):
 
 
 # record lines of a resistor string beyond those of every primitive
-STRING_KEYS = ("unit", "string", "tap", "ends")
+STRING_KEYS = ("unit", "string", "rows", "tap", "ends")
 
 
 def read_string_line(prim, key, rest, where, line):
@@ -478,6 +479,8 @@ def read_string_line(prim, key, rest, where, line):
         prim["l"] = number(rest[1], "unit length", where)
     elif key == "string" and len(rest) == 1:
         prim["units"] = number(rest[0], "string units", where)
+    elif key == "rows" and len(rest) == 1:
+        prim["rows"] = number(rest[0], "string rows", where)
     elif key == "tap" and len(rest) == 2:
         prim.setdefault("taps", {})[rest[0]] = number(rest[1], "tap units", where)
     elif key == "ends" and len(rest) == 2:
@@ -501,11 +504,40 @@ def units_of(cell):
     return sorted(result, key=lambda unit: (unit["x"], unit["y"]))
 
 
+def fold_counts(prim):
+    """Count the units of each row of a string, folded as lah::resarray folds it."""
+    total, rows = prim["units"], prim.get("rows", 1)
+    if rows < 1 or rows > total:
+        raise Unreadable(f"primitive {prim['name']} records {rows} rows for a string of {total} units")
+    if rows == 1:
+        return [total]
+    full = -(-total // rows)
+    if rows > 2 and full % 2 == 0:
+        full += 1
+    last = total - (rows - 1) * full
+    if last < 1:
+        raise Unreadable(f"primitive {prim['name']} records {rows} rows, which leave the last row of "
+                         f"{total} units empty")
+    return [full] * (rows - 1) + [last]
+
+
+def string_rows(cell, units):
+    """Group the unit bodies into rows by their height, the top row first."""
+    rows = {}
+    for unit in units:
+        rows.setdefault(unit["y"], []).append(unit)
+    return [sorted(rows[y], key=lambda unit: unit["x"]) for y in sorted(rows, reverse=True)]
+
+
 def check_string(cell, prim, units, fail, say):
-    """Hold a resistor string to its unit size, its dummies and its order of taps."""
+    """Hold a resistor string to its unit size, its rows, its dummies, its links and its order of taps."""
     name = prim["name"]
     rail = prim["rings"][0]["net"]
     total, dummies = prim["units"], prim["dummies"]
+    counts = fold_counts(prim)
+    folded = len(counts) > 1
+    margin = dummies if len(counts) > 2 else 0
+    columns = counts[0] + 2 * dummies
 
     # hold each body to the call's size, W across the string
     for unit in units:
@@ -515,9 +547,11 @@ def check_string(cell, prim, units, fail, say):
         elif (round(width * cell.nm), round(length * cell.nm)) != (prim["w"], prim["l"]):
             fail("finger", name, f"the unit {place(cell, unit['x'], unit['y'])} is drawn W {cell.um(width):g} um, "
                  f"L {cell.um(length):g} um; the call asked for W {prim['w'] / 1000:g} um, L {prim['l'] / 1000:g} um")
-    if len(units) != total + 2 * dummies:
+    drawn = len(counts) + 2 * margin
+    if len(units) != drawn * columns:
+        fold = f" in {len(counts)} rows of {columns} bodies and {margin} rows of dummies above and below" if folded else ""
         fail("finger", name, f"the cell holds {len(units)} unit resistors; the call asked for {total} "
-             f"and {dummies} dummies at each end")
+             f"and {dummies} dummies at each end{fold}")
 
     # hold each body to the layers that make the recorded device all over it
     bases = sorted((base for base in cell.devices if prim["model"].startswith(base)), key=len)
@@ -540,13 +574,7 @@ def check_string(cell, prim, units, fail, say):
         if unit["role"] == "unit" and rail in ends:
             fail("dummy", name, f"the unit {place(cell, unit['x'], unit['y'])} has one end on {rail} and the "
                  f"other on {[end for end in ends if end != rail][0]}, so it is no dummy and no unit of the string")
-    roles = [unit["role"] for unit in units]
-    for side, order in (("left", roles), ("right", roles[::-1])):
-        ends = next((index for index, role in enumerate(order) if role != "dummy"), len(order))
-        if ends < dummies:
-            unit = units[0] if side == "left" else units[-1]
-            fail("dummy", name, f"the {side} end {place(cell, unit['x'], unit['y'])} has {ends} of the "
-                 f"{dummies} dummy units tied to {rail} that the call asked for")
+    rows = check_rows(cell, prim, units, drawn, margin, fail)
 
     # walk the string from its first end and read the net after each unit
     first, last = prim["ends"]
@@ -555,7 +583,7 @@ def check_string(cell, prim, units, fail, say):
     if len({key[1] for key in starts}) != 1:
         fail("string", name, f"{len({key[1] for key in starts})} pieces of net {first} end the string, not one")
         return
-    key, left, after = starts[0], list(active), {}
+    key, left, after, walk = starts[0], list(active), {}, []
     for count in range(1, len(active) + 1):
         following = [unit for unit in left if key in unit["keys"]]
         if len(following) != 1:
@@ -566,6 +594,7 @@ def check_string(cell, prim, units, fail, say):
         left.remove(unit)
         key = unit["keys"][1] if unit["keys"][0] == key else unit["keys"][0]
         after[count] = key[0]
+        walk.append(unit)
     taps = {units: tap for tap, units in prim["taps"].items()}
     for count, net in after.items():
         wanted = last if count == total else taps.get(count, "?")
@@ -573,9 +602,91 @@ def check_string(cell, prim, units, fail, say):
             fail("string", name, f"the net after unit {count} of the string is {net}, not {wanted}")
     if len(active) != total:
         fail("string", name, f"the string from {first} holds {len(active)} units; the call asked for {total}")
+    if folded and rows is not None and len(walk) == total:
+        check_fold(cell, prim, rows, walk, counts, margin, fail)
     listed = ", ".join(f"{tap} {units}" for tap, units in prim["taps"].items())
-    say(f"{name}: a string of {len(active)} units from {first} to {after.get(len(active), '?')}, "
-        f"dummies {roles.count('dummy')}, " + (f"taps at {listed}" if listed else "no taps"))
+    fold = f" in {len(counts)} rows" if folded else ""
+    say(f"{name}: a string of {len(active)} units{fold} from {first} to {after.get(len(active), '?')}, "
+        f"dummies {[unit['role'] for unit in units].count('dummy')}, " + (f"taps at {listed}" if listed else "no taps"))
+
+
+def check_rows(cell, prim, units, drawn, margin, fail):
+    """Hold the bodies to rows on one column grid, each row ended by K dummies, and give the rows."""
+    name, dummies = prim["name"], prim["dummies"]
+    rows = string_rows(cell, units)
+    if len(rows) != drawn:
+        fail("string", name, f"the bodies stand in {len(rows)} rows; the record's {prim.get('rows', 1)} rows of "
+             f"units and {margin} rows of dummies above and below make {drawn}")
+        return None
+
+    # take the columns that most rows share, so that a damaged row is the one named
+    grids = collections.Counter(tuple(unit["x"] for unit in row) for row in rows)
+    grid = list(grids.most_common(1)[0][0])
+    for number, row in enumerate(rows, 1):
+        if [unit["x"] for unit in row] != grid:
+            fail("string", name, f"row {number} {place(cell, row[0]['x'], row[0]['y'])} holds {len(row)} bodies "
+                 f"off the {len(grid)} columns that the other rows share")
+        roles = [unit["role"] for unit in row]
+        where = f"row {number} " if len(rows) > 1 else ""
+        if number <= margin or number > len(rows) - margin:
+            if "unit" in roles:
+                unit = row[roles.index("unit")]
+                fail("dummy", name, f"the unit {place(cell, unit['x'], unit['y'])} stands in {where}of the "
+                     f"dummy rows above and below the string")
+            continue
+        for side, order in (("left", roles), ("right", roles[::-1])):
+            ends = next((index for index, role in enumerate(order) if role != "dummy"), len(order))
+            if ends < dummies:
+                unit = row[0] if side == "left" else row[-1]
+                fail("dummy", name, f"the {side} end of {where}{place(cell, unit['x'], unit['y'])} has {ends} of the "
+                     f"{dummies} dummy units tied to {prim['rings'][0]['net']} that the call asked for")
+    prim["grid"] = grid
+    return rows
+
+
+def check_fold(cell, prim, rows, walk, counts, margin, fail):
+    """Hold a folded string to its rows, run in turn both ways, and to equal straight links."""
+    name, dummies = prim["name"], prim["dummies"]
+    full = counts[0]
+    index = 0
+    for row, count in enumerate(counts):
+        for position in range(count):
+            column = dummies + (full - 1 - position if row % 2 else position)
+            x, y = prim["grid"][column], rows[margin + row][0]["y"]
+            unit = walk[index]
+            if (unit["x"], unit["y"]) != (x, y):
+                fail("string", name, f"unit {index + 1} of the string stands {place(cell, unit['x'], unit['y'])}; "
+                     f"the fold of {len(counts)} rows puts it {place(cell, x, y)}, in row "
+                     f"{row + 1}, which runs {'right to left' if row % 2 else 'left to right'}")
+                return
+            index += 1
+
+    # hold each link to one straight metal 1 strip across the gap, in the column of its two units
+    pitch = rows[0][1]["x"] - rows[0][0]["x"] if len(rows[0]) > 1 else walk[0]["box"].width()
+    sizes = {}
+    for row in range(len(counts) - 1):
+        count = sum(counts[:row + 1])
+        upper, lower = walk[count - 1], walk[count]
+        net = cell.l2n.probe_net(cell.regions["poly"], db.Point(upper["x"], upper["box"].bottom - round(50 / cell.nm)))
+        metal = cell.l2n.shapes_of_net(net, cell.regions["m1"], True) if net is not None else db.Region()
+        band = db.Region(db.Box(upper["box"].left - pitch * len(rows[0]), lower["box"].top,
+                                upper["box"].right + pitch * len(rows[0]), upper["box"].bottom))
+        column = db.Region(db.Box(upper["x"] - pitch // 2, lower["box"].top, upper["x"] + pitch // 2, upper["box"].bottom))
+        strip = (metal & column).merged()
+        gap = upper["box"].bottom - lower["box"].top
+        middle = (upper["box"].bottom + lower["box"].top) // 2
+        label = f"the link from row {row + 1} to row {row + 2} {place(cell, upper['x'], (upper['y'] + lower['y']) // 2)}"
+        if not ((metal & band) - column).is_empty():
+            fail("string", name, f"{label} strays out of the column of its two units")
+        elif (strip.count() != 1 or not next(strip.each()).is_box() or 2 * strip.bbox().height() < gap
+              or not strip.bbox().bottom < middle < strip.bbox().top):
+            fail("string", name, f"{label} is no straight strip of metal 1 across the gap between the rows")
+        else:
+            sizes[row] = (strip.bbox().width(), strip.bbox().height())
+    if len(set(sizes.values())) > 1:
+        listed = ", ".join(f"row {row + 1} {cell.um(width):g} by {cell.um(height):g} um"
+                           for row, (width, height) in sizes.items())
+        fail("string", name, f"the links between rows differ in size: {listed}")
 
 
 def loops(region):

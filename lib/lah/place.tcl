@@ -482,23 +482,36 @@ proc lah::ring_pin {placed box} {
 # take a metal 1 piece of a net up through via1 and out on metal 2 to the edge of its side
 #
 # The via sits in the metal 2 column nearest the middle of the piece that
-# holds its land. On a piece narrower than that, it sits in the middle and
-# metal 2 jogs over to the nearest column.
-proc lah::piece_pin {net side x0 x1 y box} {
+# holds its land and keeps a pitch from every column already taken. On a
+# piece narrower than that, it sits in the middle and metal 2 jogs over to
+# the nearest column. Returns nothing where every column is taken.
+proc lah::piece_pin {net side x0 x1 y box {taken {}}} {
     variable rules
     set v1 [dict get $rules via1_land]
     set width [dict get $rules m2_width]
     set pitch [dict get $rules m2_pitch]
     set middle [expr {($x0 + $x1) / 2.0}]
+    set span [column_span $side $y $box]
     set x ""
+    set fits 0
     for {set column [snap_up [expr {$x0 + $v1 / 2}] $pitch]} {$column + $v1 / 2 <= $x1} {incr column $pitch} {
+        set fits 1
+        if {[column_taken $column $span $taken $pitch]} {
+            continue
+        }
         if {$x eq "" || abs($column - $middle) < abs($x - $middle)} {
             set x $column
         }
     }
+    if {$x eq "" && $fits} {
+        return {}
+    }
     if {$x eq ""} {
         set x [on_pitch $middle]
         set via [snap $middle]
+        if {[column_taken $x $span $taken $pitch]} {
+            return {}
+        }
     } else {
         set via $x
     }
@@ -510,4 +523,24 @@ proc lah::piece_pin {net side x0 x1 y box} {
     lassign [edge_pin $net $side $x $y $width $box] wire pin label
     lappend wires $wire
     return [list $wires [list [list via1 $via $y]] $pin $label]
+}
+
+# give the heights that a pin's metal 2 column takes, from its via land to the edge of its side
+proc lah::column_span {side y box} {
+    variable rules
+    set v1 [dict get $rules via1_land]
+    lassign [pin_box $box] -> by0 -> by1
+    return [expr {$side eq "top" ? [list [expr {$y - $v1}] $by1] : [list $by0 [expr {$y + $v1}]]}]
+}
+
+# tell whether a metal 2 column lies within a pitch of a column already taken over the same heights
+proc lah::column_taken {column span taken pitch} {
+    lassign $span y0 y1
+    foreach other $taken {
+        lassign $other x other0 other1
+        if {abs($column - $x) < $pitch && $y0 < $other1 && $other0 < $y1} {
+            return 1
+        }
+    }
+    return 0
 }

@@ -21,6 +21,11 @@ foreach command {pair mirror resarray caparray device guard block} {
     }
 }
 
+# give a call as one record line, its white space run together
+proc lah::call_line {words} {
+    return "call [regsub -all {\s+} [string trim $words] { }]"
+}
+
 # write the call record of one primitive
 proc lah::record {name path} {
     variable kit
@@ -31,7 +36,7 @@ proc lah::record {name path} {
     set lines [list "# call record of $name on $kit, written by lah::build from the calls below" \
         "kit $kit" "grid [dict get $rules grid]"]
     foreach words [dict get $calls $name] {
-        lappend lines "call $words"
+        lappend lines [call_line $words]
     }
 
     # state what the calls ask for, in nanometres

@@ -12,7 +12,7 @@ proc lah::resarray {name args} {
     variable largest_dummies
     set command "lah::resarray $name"
     check_name $command $name
-    set o [options $command {dev "" unit "" taps "" w "" dummies 1 bound 0.12 pins near} {dev unit taps} $args]
+    set o [options $command {dev "" unit "" taps "" w "" dummies 1 bound 0.12 pins near rows 1} {dev unit taps} $args]
     if {[dict get $o pins] ni {near top}} {
         error "$command: -pins must be near (each tap at the edge of its head) or top (every tap and end at the top edge), got '[dict get $o pins]'"
     }
@@ -32,6 +32,8 @@ proc lah::resarray {name args} {
     # size the unit, then the string
     lassign [resistor_unit $command $device [dict get $o w] $ohms] model w l realised
     set string [choose_string $command $gains $bound]
+    set rows [count $command -rows [dict get $o rows] 1 [dict get $string units]]
+    fold_counts $command [dict get $string units] $rows
     report_string $name $string $gains $model $w $l $ohms $realised
 
     set taps {}
@@ -42,7 +44,7 @@ proc lah::resarray {name args} {
     }
     dict set prims $name [dict create type resarray call $o device [dict merge $device [list model $model]] \
         w $w l $l ohms $realised dummies $dummies units [dict get $string units] taps $taps \
-        error_db [dict get $string error] pin_side [dict get $o pins]]
+        error_db [dict get $string error] pin_side [dict get $o pins] rows $rows]
     lappend order $name
     return $name
 }
@@ -291,7 +293,8 @@ proc lah::record_resarray {name} {
         "device [dict get $prim device model] res" \
         "unit [dict get $prim w] [dict get $prim l] [format %.3f [dict get $prim ohms]]" \
         "dummies [dict get $prim dummies]" \
-        "string [dict get $prim units]"]
+        "string [dict get $prim units]" \
+        "rows [dict get $prim rows]"]
     dict for {tap units} [dict get $prim taps] {
         lappend lines "tap $tap $units"
     }
@@ -299,86 +302,220 @@ proc lah::record_resarray {name} {
     return $lines
 }
 
-# place a string: units side by side, joined head to head at the top and bottom in turn
+# count the units of each row of a string folded into R rows
+#
+# Every row but the last holds c units and leaves at its bottom head, where
+# the link to the next row starts. A row between the first and the last
+# enters at its top head, so it must hold an odd count.
+proc lah::fold_counts {command total rows} {
+    if {$rows == 1} {
+        return [list $total]
+    }
+    set full [expr {($total + $rows - 1) / $rows}]
+    if {$rows > 2 && $full % 2 == 0} {
+        incr full
+    }
+    set last [expr {$total - ($rows - 1) * $full}]
+    if {$last < 1} {
+        set odd [expr {$rows > 2 ? ", an odd count because a middle row enters at its top and leaves at its bottom" : ""}]
+        error "$command: -rows $rows leaves row $rows empty: each of the first [expr {$rows - 1}] rows holds $full units$odd, and those [expr {($rows - 1) * $full}] units leave none of the $total for the last row; ask for fewer rows"
+    }
+    return [concat [lrepeat [expr {$rows - 1}] $full] $last]
+}
+
+# give each unit of a folded string its row, its column and the head it enters by
+#
+# Odd rows run left to right and even rows right to left, so a row's last
+# unit and the next row's first unit stand in one column.
+proc lah::string_slots {counts dummies} {
+    set full [lindex $counts 0]
+    set entry [expr {[llength $counts] > 1 && $full % 2 ? "top" : "bottom"}]
+    set slots {}
+    set row 0
+    foreach count $counts {
+        for {set position 0} {$position < $count} {incr position} {
+            set column [expr {$row % 2 ? $dummies + $full - 1 - $position : $dummies + $position}]
+            lappend slots [list $row $column $entry]
+            set entry [other_side $entry]
+        }
+        set entry top
+        incr row
+    }
+    return $slots
+}
+
+proc lah::other_side {side} {
+    return [expr {$side eq "top" ? "bottom" : "top"}]
+}
+
+# place a string: units in rows, joined head to head and from row to row by a link in one column
 proc lah::place_resarray {name unit} {
     variable prims
     variable rules
     set prim [dict get $prims $name]
     set k [dict get $prim dummies]
     set total [dict get $prim units]
-    set count [expr {$total + 2 * $k}]
+    set rows [expr {[dict exists $prim rows] ? [dict get $prim rows] : 1}]
+    set counts [fold_counts "lah::resarray $name" $total $rows]
+    set columns [expr {[lindex $counts 0] + 2 * $k}]
+    set space [dict get $rules res_space]
+    set step [expr {2 * [dict get $rules grid]}]
     lassign [dict get $unit body] bx0 by0 bx1 by1
-    set pitch [snap_up [expr {$bx1 - $bx0 + [dict get $rules res_space]}] [expr {2 * [dict get $rules grid]}]]
+    lassign [dict get $unit ext] ex0 ey0 ex1 ey1
+    set pitch [snap_up [expr {$bx1 - $bx0 + $space}] $step]
+    set height [snap_up [expr {$ey1 - $ey0 + [dict get $rules res_row_space]}] $step]
+    set margin [expr {$rows > 2 ? $k : 0}]
+    set slots [lmap slot [string_slots $counts $k] {lreplace $slot 0 0 [expr {[lindex $slot 0] + $margin}]}]
+    foreach side {top bottom} {
+        dict set heads $side [dict get $unit $side]
+    }
 
-    # put every unit upright, dummies at both ends
+    # put every unit upright, row 1 on top, dummies in the columns that no unit of the row takes
+    #
+    # A string of three rows or more has K rows of dummies above and below,
+    # so that its outer rows face a row as the inner ones do.
+    set taken {}
+    foreach slot $slots {
+        lassign $slot row column
+        dict set taken $row,$column 1
+    }
     set units {}
     set content {}
-    for {set i 0} {$i < $count} {incr i} {
-        set role [expr {$i < $k || $i >= $k + $total ? "D" : "R"}]
-        set x [expr {$i * $pitch}]
-        lappend units [list $role R0 $x 0]
-        set content [rect_union $content [rect_place [dict get $unit ext] R0 $x 0]]
-    }
-
-    # join unit j to unit j + 1 at the top for odd j and at the bottom for even j
-    set rects {}
-    set heads {}
-    foreach side {top bottom} {
-        lassign [dict get $unit $side] hx0 hy0 hx1 hy1
-        dict set heads $side [list $hx0 $hy0 $hx1 $hy1]
-    }
-    set nets [string_nets $prim]
-    set ports [ports $name]
-    set pieces {}
-    for {set j 1} {$j < $total} {incr j} {
-        set side [expr {$j % 2 ? "top" : "bottom"}]
-        lassign [dict get $heads $side] hx0 hy0 hx1 hy1
-        set left [expr {($k + $j - 1) * $pitch}]
-        lappend rects [list m1 [expr {$left + $hx0}] $hy0 [expr {$left + $pitch + $hx1}] $hy1]
-        if {[lindex $nets $j] in $ports} {
-            lappend pieces [list [lindex $nets $j] $side [expr {$left + $hx0}] [expr {$left + $pitch + $hx1}] [expr {($hy0 + $hy1) / 2}]]
+    for {set row 0} {$row < $rows + 2 * $margin} {incr row} {
+        set y [expr {-$row * $height}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch}]
+            lappend units [list [expr {[dict exists $taken $row,$column] ? "R" : "D"}] R0 $x $y]
+            set content [rect_union $content [rect_place [dict get $unit ext] R0 $x $y]]
         }
     }
 
-    # take the string's ends from their heads
-    foreach net [list [lindex $nets 0] [lindex $nets end]] j [list 1 $total] side [list bottom [expr {$total % 2 ? "top" : "bottom"}]] {
+    # join each unit to the next across their heads, or by a link down to the next row
+    set nets [string_nets $prim]
+    set ports [ports $name]
+    set rects {}
+    set pieces {}
+    for {set j 1} {$j < $total} {incr j} {
+        lassign [lindex $slots $j-1] row column entry
+        lassign [lindex $slots $j] next_row next_column
+        set side [other_side $entry]
+        set y [expr {-$row * $height}]
+        if {$next_row == $row} {
+            lassign [dict get $heads $side] hx0 hy0 hx1 hy1
+            set left [expr {min($column, $next_column) * $pitch}]
+            set plate [list [expr {$left + $hx0}] [expr {$y + $hy0}] [expr {$left + $pitch + $hx1}] [expr {$y + $hy1}]]
+        } else {
+            set plate [string_link $heads [expr {$column * $pitch}] $y [expr {$y - $height}]]
+        }
+        lappend rects [list m1 {*}$plate]
+        if {[lindex $nets $j] in $ports} {
+            lappend pieces [string_piece [lindex $nets $j] [expr {$row - $margin}] $side $heads [expr {$column * $pitch}] $y $plate]
+        }
+    }
+
+    # take the string's ends from the heads where it enters and leaves
+    foreach net [list [lindex $nets 0] [lindex $nets end]] slot [list [lindex $slots 0] [lindex $slots end]] \
+            leaves {0 1} {
+        lassign $slot row column entry
+        set side [expr {$leaves ? [other_side $entry] : $entry}]
         lassign [dict get $heads $side] hx0 hy0 hx1 hy1
-        set left [expr {($k + $j - 1) * $pitch}]
-        lappend pieces [list $net $side [expr {$left + $hx0}] [expr {$left + $hx1}] [expr {($hy0 + $hy1) / 2}]]
+        set x [expr {$column * $pitch}]
+        set y [expr {-$row * $height}]
+        set plate [list [expr {$x + $hx0}] [expr {$y + $hy0}] [expr {$x + $hx1}] [expr {$y + $hy1}]]
+        lappend pieces [string_piece $net [expr {$row - $margin}] $side $heads $x $y $plate]
     }
 
     # ring the string
     set ring [dict get $prim ring]
-    set width [dict get $rules ring_width]
     lassign [rings_round $content $ring] rings well box outer
+    lappend rects {*}[dummy_ties $units $heads $pitch $columns $outer]
 
-    # tie both heads of every dummy to the ring by plates from its two sides
-    if {$k > 0} {
-        lassign $outer ox0 -> ox1
-        set middle [expr {$width / 2}]
-        foreach side {top bottom} {
-            lassign [dict get $heads $side] hx0 hy0 hx1 hy1
-            lappend rects [list m1 [expr {$ox0 + $middle}] $hy0 [expr {($k - 1) * $pitch + $hx1}] $hy1]
-            lappend rects [list m1 [expr {($count - $k) * $pitch + $hx0}] $hy0 [expr {$ox1 - $middle}] $hy1]
-        }
-    }
-
-    # take each tap and end out to the edge of its head, or over the string to the top edge,
-    # and the ring's net up from the ring
+    # take each tap and end out to its edge, each in a metal 2 column of its own, and the ring's net up from the ring
     set vias {}
     set pins {}
     set labels {}
-    if {[dict exists $prim pin_side] && [dict get $prim pin_side] eq "top"} {
-        set pieces [lmap piece $pieces {lreplace $piece 1 1 top}]
-    }
-    set outlets [lmap piece $pieces {piece_pin {*}$piece $box}]
-    foreach placed $rings {
-        lappend outlets [ring_pin $placed $box]
-    }
-    foreach outlet $outlets {
+    set to_top [expr {[dict exists $prim pin_side] && [dict get $prim pin_side] eq "top"}]
+    foreach outlet [string_outlets "lah::resarray $name" $pieces $rows $to_top $box] {
         take_outlet $outlet
+    }
+    foreach placed $rings {
+        take_outlet [ring_pin $placed $box]
     }
 
     return [dict create name $name pitch $pitch units $units rects $rects vias $vias \
         rings $rings labels $labels well $well box [pin_box $box] pins $pins]
+}
+
+# draw the metal 1 link from a unit's bottom head down to the top head of the unit under it
+proc lah::string_link {heads x y below} {
+    lassign [dict get $heads bottom] bx0 by0 bx1 by1
+    lassign [dict get $heads top] tx0 ty0 tx1 ty1
+    return [list [expr {$x + max($bx0, $tx0)}] [expr {$below + $ty0}] [expr {$x + min($bx1, $tx1)}] [expr {$y + $by1}]]
+}
+
+# name a tap's or an end's metal 1 piece: its net, row, head side, span in x and the height of its via
+#
+# A link's via sits on the head it leaves from, where metal 1 is as wide as on any head.
+proc lah::string_piece {net row side heads x y plate} {
+    lassign $plate px0 -> px1
+    lassign [dict get $heads $side] -> hy0 -> hy1
+    return [list $net $row $side $px0 $px1 [expr {$y + ($hy0 + $hy1) / 2}]]
+}
+
+# tie both heads of every dummy to the ring by plates from its two sides, row by row
+proc lah::dummy_ties {units heads pitch columns outer} {
+    variable rules
+    lassign $outer ox0 -> ox1
+    set middle [expr {[dict get $rules ring_width] / 2}]
+    set roles {}
+    foreach placed $units {
+        dict lappend roles [lindex $placed 3] [lindex $placed 0]
+    }
+    set rects {}
+    dict for {y row} $roles {
+        set left [lsearch -not $row D]
+        set right [expr {$columns - 1 - [lsearch -not [lreverse $row] D]}]
+        foreach side {top bottom} {
+            lassign [dict get $heads $side] hx0 hy0 hx1 hy1
+            if {$left < 0} {
+                lappend rects [list m1 [expr {$ox0 + $middle}] [expr {$y + $hy0}] [expr {$ox1 - $middle}] [expr {$y + $hy1}]]
+                continue
+            }
+            if {$left > 0} {
+                lappend rects [list m1 [expr {$ox0 + $middle}] [expr {$y + $hy0}] [expr {($left - 1) * $pitch + $hx1}] [expr {$y + $hy1}]]
+            }
+            if {$right < $columns - 1} {
+                lappend rects [list m1 [expr {($right + 1) * $pitch + $hx0}] [expr {$y + $hy0}] [expr {$ox1 - $middle}] [expr {$y + $hy1}]]
+            }
+        }
+    }
+    return $rects
+}
+
+# take every tap and end to an edge of the string, each in a metal 2 column of its own
+#
+# A one-row string takes each piece out at the edge of its head, unless every
+# pin goes to the top. A folded string takes the pieces of its upper half of
+# rows to the top and the rest to the bottom. Columns go to the narrowest
+# pieces first, because a column runs over the rows that it passes.
+proc lah::string_outlets {command pieces rows to_top box} {
+    set order [lsort -integer -indices [lmap piece $pieces {expr {[lindex $piece 4] - [lindex $piece 3]}}]]
+    set taken {}
+    set outlets [lrepeat [llength $pieces] {}]
+    foreach index $order {
+        lassign [lindex $pieces $index] net row side x0 x1 y
+        if {$to_top} {
+            set side top
+        } elseif {$rows > 1} {
+            set side [expr {2 * $row < $rows ? "top" : "bottom"}]
+        }
+        set outlet [piece_pin $net $side $x0 $x1 $y $box $taken]
+        if {![llength $outlet]} {
+            error "$command: -rows $rows leaves no free metal 2 column to take $net from row [expr {$row + 1}] to the $side edge, because the columns of other taps take every track over its metal; ask for fewer rows"
+        }
+        lassign [lindex $outlet 2] -> -> px0 -> px1
+        lappend taken [list [expr {($px0 + $px1) / 2}] {*}[column_span $side $y $box]]
+        lset outlets $index $outlet
+    }
+    return $outlets
 }

@@ -100,12 +100,19 @@ proc lah::ceil_to {value step} {
 }
 
 # name the matched nets of a primitive, each group by its own port names
+#
+# A folded string's taps are routed as plain nets. A tap carries no DC
+# current, so its wire sets no ratio, and taps that leave a folded string in
+# interleaved columns cannot share one track depth.
 proc lah::matched_groups {prim} {
     switch [dict get $prim type] {
         pair {
             return {{da db} {ga gb}}
         }
         resarray {
+            if {[dict exists $prim rows] && [dict get $prim rows] > 1} {
+                return {}
+            }
             return [list [dict keys [dict get $prim taps]]]
         }
     }

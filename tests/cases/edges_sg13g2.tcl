@@ -23,3 +23,9 @@ lah::guard long_pmos -ring ntap -shield vss
 # short channel at a wide finger
 lah::pair short -dev sg13_lv_nmos -w 5 -l 0.15 -nf 8 -pattern BAAB -dummies 1
 lah::guard short -ring ptap
+
+# a string of 30 units in one row and in the most rows whose pins this kit can take out
+lah::resarray fold_least -dev rppd -unit 2k -taps {1 2 4} -rows 1
+lah::guard fold_least -ring ptap
+lah::resarray fold_most -dev rppd -unit 2k -taps {1 2 4} -rows 5
+lah::guard fold_most -ring ptap

@@ -52,7 +52,7 @@ dict create \
         via1_land 290 via2_land 290
         ring_width 400 ring_metal 300 ring_space 400
         well_enclose_tap 240 well_space_ptap 310
-        res_width 1000 res_space 300
+        res_width 1000 res_space 300 res_row_space 310
         route {
             branch 200 trunk 290 track 500 margin 240 gap 1920 tracks 48 trunk_length 500
             via2 190 via2_m2 {200 290} via2_m3 {500 290}

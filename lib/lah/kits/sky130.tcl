@@ -58,7 +58,7 @@ dict create \
         via1_land 320 via2_land 370
         ring_width 410 ring_metal 290 ring_space 300
         well_enclose_tap 180 well_space_ptap 300
-        res_width 1410 res_space 480 res_model_per_width 1 res_lmin 510
+        res_width 1410 res_space 480 res_row_space 480 res_model_per_width 1 res_lmin 510
         mos_mult 1
         route {
             branch 140 trunk 370 track 690 margin 600 gap 2300 tracks 48 trunk_length 700

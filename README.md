@@ -108,7 +108,7 @@ The sizing script stops with the reason when a target cannot be met: a phase mar
 
 The VGA's layout is built as well, and `signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml` each plant two faults in its routing with `tests/faults/damage_block.tcl`. One cuts the longest signal trunk that has two vias or more, in the widest gap between its vias. The other joins the lowest pair of signal trunks on neighbouring tracks that run over the same x. LVS must fail on both.
 
-`make wiring`, after `signoff run signoff/vga_sky130.toml`, sums every extracted capacitor on `vfb`, `vout` and `vinn` (the op-amp's inverting input) and compares each sum with a hand estimate from the net's drawn shapes (`benches/wiring_cap.tcl`). The estimate takes each wire's area and perimeter over the substrate, its overlap with other nets' wires above and below, and the sidewall coupling of each edge that faces another net, at the nominal values of the extract section of Magic's `sky130A.tech`. The check fails where the extracted sum is below 0.67 or above 1.5 times the estimate.
+`make wiring`, after `signoff run signoff/vga_KIT.toml` on each kit, sums every extracted capacitor on `vfb`, `vout` and `vinn` (the op-amp's inverting input) and compares each sum with a hand estimate from the net's drawn shapes (`benches/wiring_cap.tcl`). The estimate takes each wire's area and perimeter over the substrate, its overlap with other nets' wires above and below, and the sidewall coupling of each edge that faces another net, at the nominal values of the extract section of Magic's tech file of the kit (`sky130A.tech`, and the extract file that the SG13G2 tech file includes). On SG13G2 the MIM plate shields top metal 1 from metal 5, as it does in Magic's extraction. The check fails where the extracted sum is below 0.67 or above 1.5 times the estimate.
 
 `make characterise` writes the gm/Id, noise and switch tables of both kits (`characterisation/KIT/gmid.tcl`, read through `characterisation/lookup.tcl`) and the resistor tables, from ngspice runs of the kit models at the four corners. The tables are committed, so `make vga` needs no characterisation run.
 
@@ -177,7 +177,7 @@ A ratio whose two numbers are both odd, such as 1:1, 1:3 or 3:5, is refused with
 
 In the schematic the devices are `XNAME_ref` with `m` equal to K and `XNAME_out` with `m` equal to M. A guard ring or shield on `ref` or `out` is refused.
 
-### lah::resarray NAME -dev D -unit R -taps {G ...} [-w W] [-dummies K] [-bound DB] [-pins near|top]
+### lah::resarray NAME -dev D -unit R -taps {G ...} [-w W] [-dummies K] [-bound DB] [-pins near|top] [-rows R]
 
 Builds a string of N equal unit resistors from port `vin` to port `vfb`, with a tap after every unit count that the gains ask for. The string serves an inverting amplifier whose input resistor runs from `vin` to a tap and whose feedback resistor runs from that tap to `vfb`. A tap n units from `vin` therefore gives the gain (N - n)/n, and tap `tK` serves gain K of the list.
 
@@ -190,6 +190,7 @@ Builds a string of N equal unit resistors from port `vin` to port `vfb`, with a 
 | `-dummies` | dummy units at each end, 1 by default | not a whole number from 0 to 16 |
 | `-bound` | largest step error allowed, dB, 0.12 by default | not a positive number, or no string of up to 256 units meets it |
 | `-pins` | `near` takes each tap and end out at the edge of its head, `top` takes every tap and end out at the top edge, over the string, so that a row of cells above the string reaches every tap alike | another word |
+| `-rows` | rows that the string is folded into, 1 by default | not a whole number from 1 to N, a fold that leaves the last row empty, or a fold whose taps find no free metal 2 column to their edge |
 
 | Call names | SKY130 builds | SG13G2 builds |
 |---|---|---|
@@ -208,6 +209,8 @@ The unit's length comes from the kit's resistor table, `characterisation/KIT/res
 | `vfb` | the string's other end |
 | `t0` ... | one tap per gain, `t0` for the first |
 | ring net | resistor body and dummies (`-net` of the guard, `vss` by default) |
+
+A folded string draws the same N units, so its schematic, unit counts and tap errors are those of the one-row string. With R rows the first R - 1 rows hold c = N/R units, rounded up, and the last row the rest. With three rows or more c is raised to the next odd number, because a row between the first and the last enters at its top head and leaves at its bottom head. A fold that leaves the last row empty is refused with c, so 97 units fold into 1 to 9, 11, 14, 20, 33 or 97 rows. The VGA's string of 97 units in 4 rows holds 25, 25, 25 and 22 units.
 
 In the schematic the units are `XNAME_1` to `XNAME_N` from `vin`, and the nets between them `n1`, `n2` and so on where no tap sits. A string needs a `ptap` guard ring, which ties the resistors' body.
 
@@ -389,7 +392,7 @@ Fingers of A keep their gate contact on top and fingers of B are mirrored about 
 
 Every unit of a mirror keeps its gate contact on top. One metal 2 track above the row joins every gate. Below the row the reference drains, the output drains and the common source each have a track, in that order from the row outward. Metal 3 joins the gate track to the reference drain track at both row ends, which diode-connects the reference. The gate, reference drain and source tracks run to the row ends, and the output track spans the fingers, as the pair's gate and drain tracks do. A ring on the source net is joined to the source track as for the pair.
 
-A string stands in one row. Each unit is drawn upright by the kit, Magic's generator on SKY130 and the `rppd` PCell on SG13G2, and the units stand side by side at the kit's resistor spacing (0.48 um on SKY130 and 0.3 um on SG13G2, so that the implant and resistor markers of neighbours merge). Unit j is joined to unit j + 1 by metal 1 across their heads, at the top for odd j and at the bottom for even j, so every link is the same shape. The dummies at each end are covered by metal 1 plates that run into the guard ring, so both their heads and their body sit on the ring's net. On SKY130 the string is drawn flat, because Magic writes the markers of each unit cell apart and leaves them broken between units.
+A string stands in one row, or in the rows of `-rows`. Each unit is drawn upright by the kit, Magic's generator on SKY130 and the `rppd` PCell on SG13G2, and the units stand side by side at the kit's resistor spacing (0.48 um on SKY130 and 0.3 um on SG13G2, so that the implant and resistor markers of neighbours merge). Unit j is joined to unit j + 1 by metal 1 across their heads, at the top for odd j and at the bottom for even j, so every link is the same shape. The dummies at each end are covered by metal 1 plates that run into the guard ring, so both their heads and their body sit on the ring's net. A folded string stands its rows under one another, the first on top, every unit in the same orientation. Odd rows run left to right and even rows right to left, so a row's last unit stands over the next row's first, and one straight metal 1 strip, as wide as the head, joins the two heads across the gap between the rows. Every link therefore has the same length and layer. Each row has the K dummies of `-dummies` at both ends, a shorter last row fills its free columns with dummies, and with three rows or more K rows of dummies stand above the first row and below the last, so that every unit faces a row of units or dummies on both sides. The gap between rows is 0.48 um on SKY130 and 0.31 um on SG13G2, the p+ implant and EXTBlock space there. One guard ring encloses the whole array. On SKY130 the string is drawn flat, because Magic writes the markers of each unit cell apart and leaves them broken between units.
 
 ### Pins
 
@@ -397,13 +400,14 @@ Every port of a cell has exactly one pin, a metal 2 rectangle at the cell's top 
 
 A track's pin leaves on the track's own side of the row. A net with tracks on both sides takes one pin, on the track that crosses fewer tracks on its way out, and at the bottom on a tie, because the ring pins take the top. The pin of an inner track jumps the tracks outside it on metal 3. A via2 on the track takes it up to metal 3, which runs out past the outer tracks and the rings, and a second via2 drops it onto the metal 2 pin beyond them. Tracks at the same distance from the row share one column on both sides, so the pins of `ga` and `gb` mirror each other about the row's centre line, as do those of `da` and `db`. The columns are two metal 2 pitches apart about the centre of the active fingers, and the columns of jumped pins are the nearest to the centre, clear of the metal 3 joins at the row ends. Where a short row has no room for its columns, its tracks are lengthened to reach them, and matched tracks stay alike. The ring and shield nets take their pins at the top, through via1 from the top side of their ring, in the first column over the ring's metal from the left. A ring on a track's net takes no pin of its own.
 
-A string's taps and ends go out from their links and end heads through via1 and metal 2 to the nearer edge. The via sits in the column nearest the middle of its link or head, and where a head is narrower than the via's land, the via sits in the middle and metal 2 jogs over to the column.
+A string's taps and ends go out from their links and end heads through via1 and metal 2 to the nearer edge. The via sits in the column nearest the middle of its link or head, and where a head is narrower than the via's land, the via sits in the middle and metal 2 jogs over to the column. A folded string takes the taps of its upper half of rows to the top edge and the rest to the bottom, or all of them to the top with `-pins top`, each over the rows on its way. A tap after a row's last unit leaves from that unit's bottom head. Every column keeps one metal 2 pitch from each other column that runs over the same heights, the narrowest pieces choosing first, and a fold in which a tap finds no such column is refused.
 
 | Cell | Pins at the top | Pins at the bottom | Jumped on metal 3 |
 |---|---|---|---|
 | pair | `ga`, `db`, ring net, shield net | `gb`, `da`, `s` | `ga`, `gb`, `da`, `db` |
 | mirror | `ref`, ring net, shield net | `out`, `s` | `out` |
 | string | taps after an odd unit count, `vfb` where N is odd, ring net | `vin`, taps after an even unit count, `vfb` where N is even | none |
+| folded string | taps and ends of the upper half of rows, ring net | taps and ends of the lower half | none |
 | device, transistor | `g`, ring net, shield net | `d`, `s` | `d` |
 | device, resistor | as a string, `p` for `vin` and `n` for `vfb` | as a string | none |
 | device, capacitor | `top`, `bottom` | none | none |
@@ -420,7 +424,7 @@ The trunks of a channel take tracks by the constrained left-edge algorithm. Trun
 
 The supplies run as metal 3 rails through every channel from the block's left edge to its right edge, and one metal 4 strap per supply at each side joins a supply's rails through via3. Every port of the netlist is a labelled metal 3 pin at the block's edge: the port's trunk in its first channel runs out to the nearer side, and the supplies are labelled on their rails in the top channel. A port that meets no pin of a primitive is refused.
 
-A pair's drains and gates, and a string's taps, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes one depth, the same number of tracks from its primitive for every member, before the other trunks. With the cells centred in their rows, each member therefore has a branch of the same length and the same vias. Groups that share a trunk keep one depth together. A member on a supply net, or one that meets no other pin and is no port, has no trunk and is left out of its group, and the build lists only the members it routes. A group's depth leaves room for every trunk that must lie before one of its members where branches share a column. The groups take their depths in the order that these constraints give, and otherwise in floorplan order, each at the first depth from that room where all its members fit. Where the left-edge fill still puts a trunk at or past the depth of a group that it must lie before, that group moves one track further and the channels are filled again. Refused: a channel that holds matched nets of the rows above and below it, groups that the shared columns ask to lie both before and after one another (such as a pair whose gate A must lie nearer the pair than drain B in the channel above it, and drain A nearer than gate B in the channel below), and a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
+A pair's drains and gates, and the taps of a string in one row, are matched nets. A channel that holds matched nets is filled from their primitive's side, and each group takes one depth, the same number of tracks from its primitive for every member, before the other trunks. With the cells centred in their rows, each member therefore has a branch of the same length and the same vias. Groups that share a trunk keep one depth together. A member on a supply net, or one that meets no other pin and is no port, has no trunk and is left out of its group, and the build lists only the members it routes. A group's depth leaves room for every trunk that must lie before one of its members where branches share a column. The groups take their depths in the order that these constraints give, and otherwise in floorplan order, each at the first depth from that room where all its members fit. Where the left-edge fill still puts a trunk at or past the depth of a group that it must lie before, that group moves one track further and the channels are filled again. Refused: a channel that holds matched nets of the rows above and below it, groups that the shared columns ask to lie both before and after one another (such as a pair whose gate A must lie nearer the pair than drain B in the channel above it, and drain A nearer than gate B in the channel below), and a group that finds no common track. The trunks beyond the branches follow the circuit, so the drain of the pair that feeds the second stage carries more wire than the other.
 
 The kit table's `route` entry gives the numbers, each held to a rule of the kit's DRC deck. A land is given along the trunk by across it.
 
@@ -446,11 +450,11 @@ On SKY130 Magic writes a resistor cell's marker layer only where that cell is th
 
 | Rule | Fails when |
 |---|---|
-| `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net. For a string, an end has fewer dummy units with both heads on the ring's net, or a unit has one head on it. For a capacitor array, fewer than K complete rings of unit-size dummies surround the active units, or a unit is neither a unit of a bit nor a dummy with both plates on the dummy net. |
+| `dummy` | a row end has fewer dummy fingers than the call asked for, or a finger is neither a device of the call nor a dummy with its gate, source and drain on the guard ring's net. For a string, an end of any row has fewer dummy units with both heads on the ring's net, a unit stands in a dummy row, or a unit has one head on it. For a capacitor array, fewer than K complete rings of unit-size dummies surround the active units, or a unit is neither a unit of a bit nor a dummy with both plates on the dummy net. |
 | `centroid` | the gate-area centroid of a device (A or B of a pair, the reference or output of a mirror) lies more than one grid step (5 nm) from the centre of the active fingers in x or in y, or from the centroid of another device of the primitive. A bit of a capacitor array that has one unit, and the array's terminating unit, must instead lie in a unit cell next to the centre, within one unit pitch of it in x and in y. A mirror built without `-centroid` is not held to this rule. |
 | `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net, or an n-tap ring's n-well leaves a finger outside it. Shapes that touch only at a corner do not close a loop. |
 | `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for. For a string, a unit's drawn body differs from the call's W and L, a layer that makes the recorded resistor does not cover its whole body (on SKY130 the poly, p+ implant and resistor marker, on SG13G2 the p+ implant, salicide block and EXTBlock), or the cell holds another number of units than the string and its dummies |
-| `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` (a resistor from `p` to `n`) through the units the call asked for, or a tap's net does not follow the unit count that the call gave it |
+| `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` (a resistor from `p` to `n`) through the units the call asked for, or a tap's net does not follow the unit count that the call gave it. For a folded string, the bodies do not stand in the recorded rows on one column grid, a unit is not where the fold puts it (each row in turn, odd rows left to right), or a link between rows leaves the column of its two units, is not one straight strip of metal 1 across the gap, or differs in size from another link |
 | `pin` | a port of the record's `ports` line has no `pin` line or more than one, a `pin` line names no port, a pin is not on metal 2 or its centre is off the kit's metal 2 pitch, no metal 2 shape covers the recorded pin, that shape carries no metal 2 label of the net, the shape does not reach the cell's top or bottom edge on the pin's side, or the net carries a second label anywhere in the cell, on any layer. The edge is the bounding box of every shape of the flattened cell. |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
