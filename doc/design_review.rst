@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. F1 to F16 come from a review of the plan for the folded string and the compact VGA, before code, by a reviewer who got only the requirements, the plan and its issue and worked concrete cases with small Python and ngspice models of the fold, the links and the code-0 loop. F17 to F19 come from building the folded string and the VGA with it, and F20 from the tests of the folded string's check. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. F1 to F16 come from a review of the plan for the folded string and the compact VGA, before code, by a reviewer who got only the requirements, the plan and its issue and worked concrete cases with small Python and ngspice models of the fold, the links and the code-0 loop. F17 to F19 come from building the folded string and the VGA with it, and F20 from the tests of the folded string's check. F21 to F24 come from a probe of the folded string: 43 strings on each kit from 4 to 139 units in 2 to 33 rows (dummies 0 to 3, both pin sides, every width, all three resistor names), six small blocks on each kit with the string in the first, a middle and the last row, and 15 damaged copies on each kit. Every string and block that was built passed DRC, LVS, extraction and ``lah::check``. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -101,7 +101,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - The routed VGA on SKY130 had 1829 fF of wiring, 141 fF of it on ``vinn``, because the one-row string spread the switches over 218 um, and the extracted cell kept 52.6 degrees of phase margin at ff_cold against the 55 degree row.
      - high
      - The string is folded into 4 rows under the switches, which stand together under the op-amp, so the block is near square and ``vinn`` is short (F1 to F3, F17). The sizing against the routed block's wiring and junctions, and the 58 degree target, are the next issue's.
-     - ``loop`` on the extracted cell of both kits at every corner in ``signoff run``, figures in ``doc/vga_layout.rst``. The second simulation with the loop broken by an inductor at ``vfb`` was not run on the folded layout.
+     - ``loop`` on the extracted cell of both kits at every corner in ``signoff run`` (57.2 degrees at ff_cold on SKY130, 64.6 on SG13G2, ``.ci/run`` on ``7f39b1b``); a second simulation with the loop broken by an inductor at ``vfb`` on the same extracted netlists gives 55.5 and 63.1 degrees at ff_cold (a run made for ``doc/vga_layout.rst``, not in CI)
      - mended for the row, target open
    * - 20
      - Folding the string and gathering the switches moves wiring from ``vinn`` to the tap nets, so ``vinn`` alone can shrink while the margin falls.
@@ -468,8 +468,8 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A hand estimate of wiring capacitance from length alone cannot catch a factor of 2, because a trunk between two neighbours has 2.5 times the capacitance of one alone.
      - low
      - The estimate counts neighbours.
-     - ``make wiring`` in ``.ci/run`` (``benches/wiring_cap.tcl``), extracted against estimated on SKY130: 5.377 against 4.620 fF on ``vfb``, 158.8 against 141.3 fF on ``vout``, 141.0 against 124.8 fF on ``vinn`` (ratios 1.12 to 1.16, bound 0.67 to 1.5); ``tests/wiring_cap.test``
-     - mended, SKY130 only
+     - ``make wiring`` in ``.ci/run`` (``benches/wiring_cap.tcl``) on both kits, figures of the folded layout in ``doc/vga_layout.rst`` (ratios 1.01 to 1.24, bound 0.67 to 1.5). On the one-row layout of ``06d7ab5`` it gave 5.377 against 4.620 fF on ``vfb``, 158.8 against 141.3 fF on ``vout`` and 141.0 against 124.8 fF on ``vinn`` on SKY130, and 4.766 against 4.891, 275.3 against 252.3 and 170.0 against 165.6 fF on SG13G2. ``tests/wiring_cap.test``, the SG13G2 cases 6.1 to 6.8 included; one SG13G2 metal 3 trunk of ``vfb`` worked out by hand from the tech file's coefficients (3.733 fF) equals the script's figure for it.
+     - mended
    * - B16
      - The plan gave no trunk, pitch, land or margin numbers for SG13G2.
      - low
@@ -486,8 +486,8 @@ This table holds every failing case found in the plan, its severity, the fix and
      - On the extracted SKY130 VGA, with wire resistance, the phase margin at code 0 is 52.6 degrees at ff_cold (56.2 at ss_cold, 57.3 at tt, 60.6 at ss_hot) against 73.0 to 79.0 on the schematic. With every wiring capacitor taken out of the extracted netlist it is 65.8 at ff_cold, and with the transistors' drain and source areas taken out 55.7. Taking out the capacitors of one net at a time gains 5.4 degrees on ``vinn``, 2.3 on ``da``, 2.3 on ``tail`` and 2.1 on ``x1``, and most of them lie inside the cells or beside the rails. Standing the load with its reference under the pair's ``da`` gained 0.1 degree, and packing the switches together is refused by the taps' equal-depth rule. The extracted SG13G2 VGA keeps 57.5 degrees at ff_cold (``.ci/run`` on ``1b938be``).
      - high
      - None in this issue. The sizing must take the routed wiring and the drain junctions, and the rows after extraction are the next issue's work.
-     - ``loop`` in ``signoff run signoff/vga_sky130.toml``; ``signoff/pending``
-     - open
+     - ``loop`` in ``signoff run signoff/vga_sky130.toml``. With the string folded (rows 15 and 20, F1 to F3) the extracted cell keeps 57.2 degrees at ff_cold and meets the row, and the row left ``signoff/pending``.
+     - row met, sizing against the layout open
    * - B19
      - Every SG13G2 primitive names its transistor PCell variant ``pmos`` or ``nmos`` whatever its size, so reading the primitives into one block by cell name would give every pair the first one's gate length.
      - medium
@@ -637,7 +637,7 @@ This table holds every failing case found in the plan, its severity, the fix and
      - ``fb_tap_error`` sees the links only if the extraction carries wire resistance.
      - medium
      - None needed. The ``fb`` cell of ``prims_*`` is extracted with ``parasitics = "rc"``.
-     - ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``; bench ``res`` on the folded ``fb``
+     - ``signoff/prims_sky130.toml`` and ``signoff/prims_sg13g2.toml``; bench ``res`` on the example's ``fb``, now folded into 4 rows, gives a worst tap error of 0.093 % on SKY130 and 0.057 % on SG13G2 at ff_cold against the 0.5 % row (0.049 % and 0.041 % in one row), in ``.ci/run`` on ``7f39b1b``
      - watch
    * - F16
      - ``-rows 010`` could read as 8 in Tcl, and ``0x4`` as 4.
@@ -651,6 +651,12 @@ This table holds every failing case found in the plan, its severity, the fix and
      - A folded string's taps are plain nets. A tap carries no DC current, because its switch is in series with the op-amp's input, so its wire sets no ratio. A one-row string's taps stay matched.
      - the VGA on both kits in ``signoff run``
      - mended
+   * - F18
+     - The first SG13G2 fold put its rows 0.30 um apart, and KLayout's deck failed pSD.b and EXTB.b (0.31 um) between the rows.
+     - medium
+     - Rows of a string stand 0.31 um apart on SG13G2 (kit rule ``res_row_space``) and 0.48 um on SKY130.
+     - ``tests/fold_build.test`` (97 units in 1, 2 and 4 rows, DRC, LVS and extraction on both kits)
+     - mended
    * - F19
      - The VGA's floorplan written over several lines put line breaks into the block record's ``call`` line, and ``lah::check`` could not read the record.
      - medium
@@ -663,16 +669,34 @@ This table holds every failing case found in the plan, its severity, the fix and
      - The rows are compared for every string, the columns are those that most rows share, and a unit's place is its column of that grid.
      - ``tests/resarray_fold.test`` fold-7 (record of 1 row), fold-5 3 and 7, on both kits
      - mended
-   * - F18
-     - The first SG13G2 fold put its rows 0.30 um apart, and KLayout's deck failed pSD.b and EXTB.b (0.31 um) between the rows.
+   * - F21
+     - A fold refused for want of metal 2 columns is refused while it is placed. A call list with a clean string before it had already written that string's GDS, schematic and record.
      - medium
-     - Rows of a string stand 0.31 um apart on SG13G2 (kit rule ``res_row_space``) and 0.48 um on SKY130.
-     - ``tests/fold_build.test`` (97 units in 1, 2 and 4 rows, DRC, LVS and extraction on both kits)
+     - ``lah::build`` places every primitive of the list before it draws any, and a refusal while placing leaves no cell, schematic or record.
+     - ``tests/resarray_fold.test`` fold-1.sky130.7 and fold-1.sg13g2.7
      - mended
+   * - F22
+     - A whole column of bodies moved 10 nm in every row passed ``lah::check``, because every row shared the moved columns. A one-row string had the same gap.
+     - medium
+     - The columns of a string must stand at one pitch.
+     - ``tests/resarray_fold.test`` fold-4.KIT.8 on both kits
+     - mended
+   * - F23
+     - The one link of a two-row string widened by 100 nm passed on SKY130, because links were held only to each other and the widened strip was still a rectangle.
+     - low
+     - Every link must be as wide as a head, measured from the plate that joins the string's first two units.
+     - ``tests/resarray_fold.test`` fold-4.KIT.7 on both kits
+     - mended
+   * - F24
+     - A tap takes a metal 2 column only over its own head or link, so folds with free metal 2 over the dummy columns are refused: 4 units in 4 rows and 15 in 15 rows on both kits, 6 in 6 rows on SKY130, and 30 in 10 rows, 97 in 20 rows and 97 in 33 rows on SG13G2.
+     - low
+     - None yet. The refusal names ``-rows`` and the reason, so no cell is drawn wrong. A search that jogs metal 2 over to a free column would draw these folds.
+     - ``tests/resarray_fold.test`` fold-1.sg13g2.8, a listed miss that does not fail CI
+     - open
 
 Watch items from the probe of the repaired code, judged no fault: a string whose two taps on one side are both block ports is refused as a group that finds no common depth, because both trunks run out to the same edge and overlap. The refusal of a group that must lie before itself names the nets but not the channel. The left-edge fill takes trunks by their left ends, so a trunk that must lie before a matched group can land past a free track, and the group then moves one track further than it needs: in the pair over a capacitor (``tests/cases/block_paircap.tcl``) the gates lie at depth 3 with depth 2 of the channel above the pair empty, and their branches are 1.885 um against 0.385 um for the drains.
 
-Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule.
+Watch items from the second probe, which no rule promises and on which DRC, LVS and extraction were not run: a string link moved to metal 2 with its vias passes, and on SKY130 a string unit moved 200 nm out of the row passes, because the merged markers still cover it. On SG13G2 the same move fails the ``finger`` rule. Since F22 the columns of a string must stand at one pitch and its rows at one height each, which such a move breaks, but the probe's case was not run again.
 
 Watch items from the probe of ``lah::device``, judged no fault: the record of a single device asks for no place of a finger or unit, because a single device has no centroid. A SKY130 transistor finger moved by 200 nm along its row, a finger lifted by 200 to 300 nm on either kit, a capacitor unit moved by 200 nm on either kit or lifted by 200 nm on SG13G2, and an SG13G2 resistor unit moved by 100 nm all pass ``lah::check``. ``signoff run --only drc,lvs`` on these copies failed the SKY130 finger moved 200 nm in DRC (difftap.3, m1.2) and in LVS (Magic reads mcon cuts 0.19 um apart as one contact, so ``d`` and ``s`` meet), the SKY130 finger lifted 200 nm in DRC (m1.2), the SKY130 capacitor unit in DRC (capm.11) and the SG13G2 resistor unit in DRC (pSD.b, EXTB.b). The lifted SG13G2 finger, the single SKY130 finger moved by 200 nm or lifted by 300 nm, the single SG13G2 finger lifted by 300 nm and the SG13G2 capacitor units passed both, so they are still the device that the record asks for. A label of a name that is no port, such as ``foo`` on the SG13G2 Metal2 text layer over ``d``, also passes ``lah::check``, and DRC and LVS pass it too.
 
@@ -682,4 +706,4 @@ Watch items from the VGA's review, on the schematic: the SG13G2 noise at ss_hot 
 
 Watch items from the datasheet of the single devices (``doc/device_vga.rst``, figures from ``.ci/run`` on commit ``e436394`` and an ngspice run at tt made for that page): the extracted ``cc`` holds wiring between its plates of 5.0 % of Cc on SKY130 and 0.72 % on SG13G2, so the extracted cell simulates 1.082 pF against the 1.030 pF of its schematic (1.022 against 1.014 pF on SG13G2). Whether Magic counts there a part of what the MIM model already holds is not known. On SG13G2 the extraction puts 9.298 fF between the gate of ``drive`` and ``vss`` (1.860 fF on SKY130), which may overlap the transistor model's own gate capacitance. Both move the VGA's compensation once the block is extracted, and the block's benches must decide.
 
-Watch items from the block, judged no fault yet: ``lah::check`` holds a primitive inside a block by cutting its recorded box out of the flattened block, so a primitive that the block moved is caught only because its pins, rings and tracks no longer sit where its record puts them (a move of 5 nm failed each kind in ``tests/block_check.test``). A routing shape inside a box is checked as part of that primitive, and two boxes that overlap are not refused. The wiring comparison estimates 12 to 16 % below the extracted sums on every net, because it leaves out the fringe from an edge onto the layer below and takes an edge that faces a neighbour as fully shielded. The planted cut falls on ``vinn`` and the planted short joins ``sel1`` to ``sel2`` in today's routing, and another floorplan may move them, so each fault prints the shapes it damaged.
+Watch items from the block, judged no fault yet: ``lah::check`` holds a primitive inside a block by cutting its recorded box out of the flattened block, so a primitive that the block moved is caught only because its pins, rings and tracks no longer sit where its record puts them (a move of 5 nm failed each kind in ``tests/block_check.test``). A routing shape inside a box is checked as part of that primitive, and two boxes that overlap are not refused. The wiring comparison estimates 12 to 16 % below the extracted sums on every SKY130 net of the one-row layout, because it leaves out the fringe from an edge onto the layer below and takes an edge that faces a neighbour as fully shielded. On SG13G2 it lies 3 % above to 9 % below, and it leaves out the gate area that SG13G2's Magic counts as capacitance on the gate's net (about 1.75 fF of ``vinn``'s 170 fF). On the folded SKY130 layout the extracted ``tail``, the input pair's n-well net, is 1.60 times its estimate, outside the bound, and ``make wiring`` does not hold ``tail``. The planted cut falls on ``vinn`` and the planted short joins ``sel1`` to ``sel2`` in today's routing, and another floorplan may move them, so each fault prints the shapes it damaged.

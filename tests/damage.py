@@ -60,6 +60,10 @@
 #                               cut LAYER as below does, and join the cut on
 #                               METAL through a square of VIA NM wide on
 #                               either side of it
+#   widen SPOT BODY LAYER NM    widen the LAYER in the gap below that body by
+#                               NM on its right
+#   column SPOT BODY NM         move every shape that stands wholly inside the
+#                               column of that body, in every row, by NM in x
 # INDEX counts unit fingers from the left from 0, or from the right from -1.
 # SPOT counts the bodies of a folded string row by row from the top left
 # from 0, or from the bottom right from -1.
@@ -454,6 +458,30 @@ def bridge(layout, top, index, layer, lower, via, nanometres, upper):
                                                        right + margin, band.top + size + margin))
 
 
+def widen(layout, top, index, layer, metal, nanometres):
+    band = gap_below(layout, top, index, layer)[1]
+    rows, place_row, place = spot(layout, top, index, layer)
+    under = [other for other in rows[place_row + 1] if other.left < band.right and band.left < other.right][0]
+    box = rows[place_row][place]
+    metal_region = db.Region(top.shapes(layer_of(layout, metal))) & db.Region(db.Box(band.left, under.top, band.right, box.bottom))
+    link = metal_region.merged().bbox()
+    if link.empty():
+        raise SystemExit(f"damage: no {metal} in the gap below body {index}")
+    top.shapes(layer_of(layout, metal)).insert(db.Box(link.right, under.top, link.right + int(nanometres), box.bottom))
+
+
+def column(layout, top, index, layer, nanometres):
+    rows, row, place = spot(layout, top, index, layer)
+    x = rows[row][place].center().x
+    pitch = rows[row][1].left - rows[row][0].left
+    span = top.bbox()
+    window = db.Box(x - pitch // 2 + 1, span.bottom, x + pitch // 2 - 1, span.top)
+    for layer_index in layout.layer_indexes():
+        shapes = top.shapes(layer_index)
+        for shape in [shape for shape in shapes.each() if shape.bbox().inside(window)]:
+            shape.transform(db.Trans(int(nanometres), 0))
+
+
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
               "corner": corner, "cover": cover, "strip": strip, "stub": stub,
               "unit": unit, "between": between, "trim": trim, "unlabel": unlabel,
@@ -461,7 +489,8 @@ OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap":
               "window": window, "label": label,
               "inward": inward, "relabel": relabel, "stick": stick,
               "twin": twin, "budge": budge, "flat": flat,
-              "pluck": pluck, "below": below, "detour": detour, "bridge": bridge}
+              "pluck": pluck, "below": below, "detour": detour, "bridge": bridge,
+              "widen": widen, "column": column}
 
 
 def main(arguments):

@@ -68,6 +68,46 @@ foreach kit {sky130 sg13g2} {
     }
 }
 
+# refuse a fold whose taps find no metal 2 column only when it is placed, after a
+# clean string of the same list, and write no cell, schematic or record
+set crowded [makeFile {lah::resarray clean -dev rppd -unit 2k -taps {1 2 4} -rows 2
+lah::guard clean -ring ptap
+lah::resarray crowded -dev rppd -unit 2k -taps {1 3} -pins top -rows 4
+lah::guard crowded -ring ptap} crowded.tcl $scratch]
+set magicrc [file join $env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+foreach kit {sky130 sg13g2} {
+    test fold-1.$kit.7 "a fold refused while placing writes no cell of its list on $kit" -body {
+        set folder [file join $scratch crowded_$kit]
+        file delete -force $folder
+        file mkdir $folder
+        if {$kit eq "sky130"} {
+            set env(LAH_ARGS) [list sky130 $crowded $folder]
+            set failed [catch {exec magic -dnull -noconsole -rcfile $magicrc $builder </dev/null 2>@1} log]
+            unset env(LAH_ARGS)
+        } else {
+            set failed [catch {exec [info nameofexecutable] $builder sg13g2 $crowded $folder 2>@1} log]
+        }
+        set written [lmap path [glob -nocomplain -directory [file join $folder $kit] -types f *.gds *.spice *.lah */*.gds] {
+            file tail $path
+        }]
+        list [regexp {lah::resarray crowded: -rows 4 leaves no free metal 2 column} $log] $written
+    } -result {1 {}}
+}
+
+# Listed miss, which does not fail CI: a tap takes a metal 2 column only
+# over its own head or link, so a fold of one unit a row is refused although
+# metal 2 over the dummy columns beside it is free (design review F24).
+testConstraint knownMiss 0
+set narrow [makeFile {lah::resarray narrow -dev rppd -unit 2k -taps {1 3} -pins top -rows 4
+lah::guard narrow -ring ptap} narrow.tcl $scratch]
+test fold-1.sg13g2.8 "four units in four rows, with free metal 2 over the dummies, build on sg13g2" -constraints knownMiss -body {
+    set folder [file join $scratch narrow]
+    file delete -force $folder
+    file mkdir $folder
+    catch {exec [info nameofexecutable] $builder sg13g2 $narrow $folder 2>@1} log
+    file exists [file join $folder sg13g2 gds narrow.gds]
+} -result 1
+
 # call the example string in a number of rows, and keep its record, schematic and printed lines
 proc fold_of {kit rows} {
     lah::kit $kit
@@ -234,6 +274,19 @@ foreach kit {sky130 sg13g2} {
             [dict get $via $kit] [dict get $via_size $kit] [dict get $metal2 $kit]
         check $folder $kit three
     } -match glob -result {1 lah::check: FAIL string: three: the link from row 1 to row 2 at (*) um is no straight strip of metal 1 across the gap between the rows*}
+
+    test fold-4.$kit.7 "the one link of two rows widened by 100 nm fails on $kit" -body {
+        set folder [case $kit two widen]
+        damage $folder $kit two widen 15 [dict get $body $kit] [dict get $metal $kit] 100
+        check $folder $kit two
+    } -match glob -result {1 lah::check: FAIL string: two: the link from row 1 to row 2 at (*) um *}
+
+    # move one column of bodies, in every row alike
+    test fold-4.$kit.8 "a column moved 10 nm in every row fails on $kit" -body {
+        set folder [case $kit three column]
+        damage $folder $kit three column 5 [dict get $body $kit] 10
+        check $folder $kit three
+    } -match glob -result {1 *FAIL string: three: the columns stand at 3 pitches from * um, not at one*}
 
     # remove a dummy at a row end, in the short last row and in the dummy rows
     test fold-5.$kit.1 "the left dummy of row 2 of two removed fails on $kit" -body {

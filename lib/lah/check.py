@@ -622,6 +622,10 @@ def check_rows(cell, prim, units, drawn, margin, fail):
     # take the columns that most rows share, so that a damaged row is the one named
     grids = collections.Counter(tuple(unit["x"] for unit in row) for row in rows)
     grid = list(grids.most_common(1)[0][0])
+    steps = sorted({second - first for first, second in zip(grid, grid[1:])})
+    if len(steps) > 1:
+        fail("string", name, f"the columns stand at {len(steps)} pitches from {cell.um(steps[0]):g} to "
+             f"{cell.um(steps[-1]):g} um, not at one, so the units differ in their neighbours")
     for number, row in enumerate(rows, 1):
         if [unit["x"] for unit in row] != grid:
             fail("string", name, f"row {number} {place(cell, row[0]['x'], row[0]['y'])} holds {len(row)} bodies "
@@ -661,8 +665,9 @@ def check_fold(cell, prim, rows, walk, counts, margin, fail):
                 return
             index += 1
 
-    # hold each link to one straight metal 1 strip across the gap, in the column of its two units
+    # hold each link to one straight metal 1 strip across the gap, in the column of its two units, as wide as a head
     pitch = rows[0][1]["x"] - rows[0][0]["x"] if len(rows[0]) > 1 else walk[0]["box"].width()
+    head = head_width(cell, walk, pitch)
     sizes = {}
     for row in range(len(counts) - 1):
         count = sum(counts[:row + 1])
@@ -681,12 +686,29 @@ def check_fold(cell, prim, rows, walk, counts, margin, fail):
         elif (strip.count() != 1 or not next(strip.each()).is_box() or 2 * strip.bbox().height() < gap
               or not strip.bbox().bottom < middle < strip.bbox().top):
             fail("string", name, f"{label} is no straight strip of metal 1 across the gap between the rows")
+        elif head is not None and strip.bbox().width() != head:
+            fail("string", name, f"{label} is {cell.um(strip.bbox().width()):g} um wide, not the "
+                 f"{cell.um(head):g} um of a head")
         else:
             sizes[row] = (strip.bbox().width(), strip.bbox().height())
     if len(set(sizes.values())) > 1:
         listed = ", ".join(f"row {row + 1} {cell.um(width):g} by {cell.um(height):g} um"
                            for row, (width, height) in sizes.items())
         fail("string", name, f"the links between rows differ in size: {listed}")
+
+
+def head_width(cell, walk, pitch):
+    """Measure a head's metal 1 from the plate that joins the first two units, where they share a row."""
+    first, second = walk[0], walk[1]
+    shared = [index for index, key in enumerate(first["keys"]) if key in second["keys"]]
+    if first["y"] != second["y"] or not shared:
+        return None
+    reach = round(50 / cell.nm)
+    y = first["box"].bottom - reach if shared[0] == 0 else first["box"].top + reach
+    net = cell.l2n.probe_net(cell.regions["poly"], db.Point(first["x"], y))
+    if net is None:
+        return None
+    return cell.l2n.shapes_of_net(net, cell.regions["m1"], True).merged().bbox().width() - pitch
 
 
 def loops(region):

@@ -570,19 +570,24 @@ proc lah::build {calls folder} {
     set abstracts [file join $cells_out abstracts]
     set gds [file join $cells_out gds]
     file delete -force $abstracts
-    file mkdir $abstracts $gds [file join $out gds]
+    file mkdir $abstracts
 
     # keep magic's cell files apart and fresh
     set start [pwd]
+    set cells ""
     if {$kit eq "sky130"} {
         set cells [file join $cells_out mag]
         file delete -force $cells
         file mkdir $cells
         cd $cells
     }
+
+    # place every primitive before any is drawn, so that a refusal while
+    # placing leaves no cell, schematic or record behind
+    set placed {}
     try {
         foreach name $order {
-            puts "lah: building $name on $kit"
+            puts "lah: placing $name on $kit"
 
             # draw resistor and capacitor units by their own back-end procedures
             set class [dict get $prims $name device class]
@@ -590,6 +595,19 @@ proc lah::build {calls folder} {
             lassign [${backend}::unit$kind [dict get $prims $name] $abstracts] unit abstract
             set plan [place $name $abstract]
             dict set prims $name pins [expr {[dict exists $plan pins] ? [dict get $plan pins] : {}}]
+            dict set placed $name [list $kind $unit $plan]
+        }
+    } on error {message options} {
+        cd $start
+        file delete -force $abstracts {*}[expr {$cells eq "" ? "" : [list $cells]}]
+        return -options $options $message
+    }
+
+    file mkdir $gds [file join $out gds]
+    try {
+        foreach name $order {
+            puts "lah: building $name on $kit"
+            lassign [dict get $placed $name] kind unit plan
             ${backend}::draw$kind $plan $unit $gds
             set handle [open [file join $cells_out $name.spice] w]
             puts -nonewline $handle [schematic $name]

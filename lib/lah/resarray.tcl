@@ -354,80 +354,29 @@ proc lah::place_resarray {name unit} {
     variable rules
     set prim [dict get $prims $name]
     set k [dict get $prim dummies]
-    set total [dict get $prim units]
     set rows [expr {[dict exists $prim rows] ? [dict get $prim rows] : 1}]
-    set counts [fold_counts "lah::resarray $name" $total $rows]
+    set counts [fold_counts "lah::resarray $name" [dict get $prim units] $rows]
     set columns [expr {[lindex $counts 0] + 2 * $k}]
-    set space [dict get $rules res_space]
     set step [expr {2 * [dict get $rules grid]}]
     lassign [dict get $unit body] bx0 by0 bx1 by1
     lassign [dict get $unit ext] ex0 ey0 ex1 ey1
-    set pitch [snap_up [expr {$bx1 - $bx0 + $space}] $step]
+    set pitch [snap_up [expr {$bx1 - $bx0 + [dict get $rules res_space]}] $step]
     set height [snap_up [expr {$ey1 - $ey0 + [dict get $rules res_row_space]}] $step]
-    set margin [expr {$rows > 2 ? $k : 0}]
-    set slots [lmap slot [string_slots $counts $k] {lreplace $slot 0 0 [expr {[lindex $slot 0] + $margin}]}]
-    foreach side {top bottom} {
-        dict set heads $side [dict get $unit $side]
-    }
 
     # put every unit upright, row 1 on top, dummies in the columns that no unit of the row takes
     #
     # A string of three rows or more has K rows of dummies above and below,
     # so that its outer rows face a row as the inner ones do.
-    set taken {}
-    foreach slot $slots {
-        lassign $slot row column
-        dict set taken $row,$column 1
+    set margin [expr {$rows > 2 ? $k : 0}]
+    set slots [lmap slot [string_slots $counts $k] {lreplace $slot 0 0 [expr {[lindex $slot 0] + $margin}]}]
+    lassign [fold_units $slots [expr {$rows + 2 * $margin}] $columns $pitch $height [dict get $unit ext]] units content
+    foreach side {top bottom} {
+        dict set heads $side [dict get $unit $side]
     }
-    set units {}
-    set content {}
-    for {set row 0} {$row < $rows + 2 * $margin} {incr row} {
-        set y [expr {-$row * $height}]
-        for {set column 0} {$column < $columns} {incr column} {
-            set x [expr {$column * $pitch}]
-            lappend units [list [expr {[dict exists $taken $row,$column] ? "R" : "D"}] R0 $x $y]
-            set content [rect_union $content [rect_place [dict get $unit ext] R0 $x $y]]
-        }
-    }
-
-    # join each unit to the next across their heads, or by a link down to the next row
-    set nets [string_nets $prim]
-    set ports [ports $name]
-    set rects {}
-    set pieces {}
-    for {set j 1} {$j < $total} {incr j} {
-        lassign [lindex $slots $j-1] row column entry
-        lassign [lindex $slots $j] next_row next_column
-        set side [other_side $entry]
-        set y [expr {-$row * $height}]
-        if {$next_row == $row} {
-            lassign [dict get $heads $side] hx0 hy0 hx1 hy1
-            set left [expr {min($column, $next_column) * $pitch}]
-            set plate [list [expr {$left + $hx0}] [expr {$y + $hy0}] [expr {$left + $pitch + $hx1}] [expr {$y + $hy1}]]
-        } else {
-            set plate [string_link $heads [expr {$column * $pitch}] $y [expr {$y - $height}]]
-        }
-        lappend rects [list m1 {*}$plate]
-        if {[lindex $nets $j] in $ports} {
-            lappend pieces [string_piece [lindex $nets $j] [expr {$row - $margin}] $side $heads [expr {$column * $pitch}] $y $plate]
-        }
-    }
-
-    # take the string's ends from the heads where it enters and leaves
-    foreach net [list [lindex $nets 0] [lindex $nets end]] slot [list [lindex $slots 0] [lindex $slots end]] \
-            leaves {0 1} {
-        lassign $slot row column entry
-        set side [expr {$leaves ? [other_side $entry] : $entry}]
-        lassign [dict get $heads $side] hx0 hy0 hx1 hy1
-        set x [expr {$column * $pitch}]
-        set y [expr {-$row * $height}]
-        set plate [list [expr {$x + $hx0}] [expr {$y + $hy0}] [expr {$x + $hx1}] [expr {$y + $hy1}]]
-        lappend pieces [string_piece $net [expr {$row - $margin}] $side $heads $x $y $plate]
-    }
+    lassign [string_joins $prim [ports $name] $slots $heads $pitch $height $margin] rects pieces
 
     # ring the string
-    set ring [dict get $prim ring]
-    lassign [rings_round $content $ring] rings well box outer
+    lassign [rings_round $content [dict get $prim ring]] rings well box outer
     lappend rects {*}[dummy_ties $units $heads $pitch $columns $outer]
 
     # take each tap and end out to its edge, each in a metal 2 column of its own, and the ring's net up from the ring
@@ -446,6 +395,63 @@ proc lah::place_resarray {name unit} {
         rings $rings labels $labels well $well box [pin_box $box] pins $pins]
 }
 
+# stand a unit in every column of every row, and give the units and their extent
+proc lah::fold_units {slots rows columns pitch height ext} {
+    set taken {}
+    foreach slot $slots {
+        lassign $slot row column
+        dict set taken $row,$column 1
+    }
+    set units {}
+    set content {}
+    for {set row 0} {$row < $rows} {incr row} {
+        set y [expr {-$row * $height}]
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch}]
+            lappend units [list [expr {[dict exists $taken $row,$column] ? "R" : "D"}] R0 $x $y]
+            set content [rect_union $content [rect_place $ext R0 $x $y]]
+        }
+    }
+    return [list $units $content]
+}
+
+# join each unit to the next across their heads, or by a link down to the next row, and name the pieces of every port
+proc lah::string_joins {prim ports slots heads pitch height margin} {
+    set nets [string_nets $prim]
+    set rects {}
+    set pieces {}
+    for {set j 1} {$j < [llength $slots]} {incr j} {
+        lassign [lindex $slots $j-1] row column entry
+        lassign [lindex $slots $j] next_row next_column
+        set side [other_side $entry]
+        set y [expr {-$row * $height}]
+        if {$next_row == $row} {
+            lassign [dict get $heads $side] hx0 hy0 hx1 hy1
+            set left [expr {min($column, $next_column) * $pitch}]
+            set plate [list [expr {$left + $hx0}] [expr {$y + $hy0}] [expr {$left + $pitch + $hx1}] [expr {$y + $hy1}]]
+        } else {
+            set plate [string_link $heads [expr {$column * $pitch}] $y [expr {$y - $height}]]
+        }
+        lappend rects [list m1 {*}$plate]
+        if {[lindex $nets $j] in $ports} {
+            lappend pieces [string_piece [lindex $nets $j] [expr {$row - $margin}] $side $heads $y $plate]
+        }
+    }
+
+    # take the string's ends from the heads where it enters and leaves
+    foreach net [list [lindex $nets 0] [lindex $nets end]] slot [list [lindex $slots 0] [lindex $slots end]] \
+            leaves {0 1} {
+        lassign $slot row column entry
+        set side [expr {$leaves ? [other_side $entry] : $entry}]
+        lassign [dict get $heads $side] hx0 hy0 hx1 hy1
+        set x [expr {$column * $pitch}]
+        set y [expr {-$row * $height}]
+        set plate [list [expr {$x + $hx0}] [expr {$y + $hy0}] [expr {$x + $hx1}] [expr {$y + $hy1}]]
+        lappend pieces [string_piece $net [expr {$row - $margin}] $side $heads $y $plate]
+    }
+    return [list $rects $pieces]
+}
+
 # draw the metal 1 link from a unit's bottom head down to the top head of the unit under it
 proc lah::string_link {heads x y below} {
     lassign [dict get $heads bottom] bx0 by0 bx1 by1
@@ -456,7 +462,7 @@ proc lah::string_link {heads x y below} {
 # name a tap's or an end's metal 1 piece: its net, row, head side, span in x and the height of its via
 #
 # A link's via sits on the head it leaves from, where metal 1 is as wide as on any head.
-proc lah::string_piece {net row side heads x y plate} {
+proc lah::string_piece {net row side heads y plate} {
     lassign $plate px0 -> px1
     lassign [dict get $heads $side] -> hy0 -> hy1
     return [list $net $row $side $px0 $px1 [expr {$y + ($hy0 + $hy1) / 2}]]

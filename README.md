@@ -32,7 +32,7 @@ Run the tests:
 make test
 ```
 
-The test command ends with a line `N passed, N failed`. `make example KIT=sky130` builds one kit, and `make example CALLS=FILE` builds another call list. The build writes, for each kit and each primitive, the layout `build/KIT/gds/NAME.gds` and the schematic `build/KIT/NAME.spice`.
+The test command ends with a line `N passed, N failed`. `make example KIT=sky130` builds one kit, and `make example CALLS=FILE` builds another call list. The build writes, for each kit and each primitive, the layout `build/KIT/gds/NAME.gds` and the schematic `build/KIT/NAME.spice`. It runs the whole call list and places every primitive before it draws any, so a list refused while it runs or while a primitive is placed (such as a fold whose taps find no metal 2 column) writes no cell, schematic or record.
 
 ## Sign-off
 
@@ -54,7 +54,7 @@ Each configuration also plants three faults, each in a copy of the project with 
 
 ## The VGA
 
-The library's first block is the programmable-gain baseband amplifier (VGA) of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. One string of 97 equal resistor units runs from `vin` to `vfb`, and seven NMOS switches join the string's taps to the op-amp's inverting input, so that the gain steps by 3 dB from 0 dB (code 0) to 18 dB (code 6). The VGA is sized, netlisted and held to its rows on the schematic of both kits. Its layout is built from the call list `design/vga/vga.tcl` by `lah::block` on both kits and held to DRC, LVS and extraction, and its rows are held to the extracted cell (`doc/vga_layout.rst`). On SKY130 the extracted cell misses the phase margin at ff_cold, which stands in `signoff/pending`.
+The library's first block is the programmable-gain baseband amplifier (VGA) of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. One string of 97 equal resistor units runs from `vin` to `vfb`, and seven NMOS switches join the string's taps to the op-amp's inverting input, so that the gain steps by 3 dB from 0 dB (code 0) to 18 dB (code 6). The VGA is sized, netlisted and held to its rows on the schematic of both kits. Its layout is built from the call list `design/vga/vga.tcl` by `lah::block` on both kits and held to DRC, LVS and extraction, and its rows are held to the extracted cell (`doc/vga_layout.rst`). Its string is folded into 4 rows under the switches, so the cell is about as tall as it is wide, and every binding row holds on the extracted cell of both kits.
 
 ```sh
 make vga
@@ -210,7 +210,7 @@ The unit's length comes from the kit's resistor table, `characterisation/KIT/res
 | `t0` ... | one tap per gain, `t0` for the first |
 | ring net | resistor body and dummies (`-net` of the guard, `vss` by default) |
 
-A folded string draws the same N units, so its schematic, unit counts and tap errors are those of the one-row string. With R rows the first R - 1 rows hold c = N/R units, rounded up, and the last row the rest. With three rows or more c is raised to the next odd number, because a row between the first and the last enters at its top head and leaves at its bottom head. A fold that leaves the last row empty is refused with c, so 97 units fold into 1 to 9, 11, 14, 20, 33 or 97 rows. The VGA's string of 97 units in 4 rows holds 25, 25, 25 and 22 units.
+A folded string draws the same N units, so its schematic, unit counts and tap errors are those of the one-row string. With R rows the first R - 1 rows hold c = N/R units, rounded up, and the last row the rest. With three rows or more c is raised to the next odd number, because a row between the first and the last enters at its top head and leaves at its bottom head. A fold that leaves the last row empty is refused with c, so 97 units fold into 1 to 9, 11, 14, 20, 33 or 97 rows at most, and a fold whose taps find no metal 2 column to their edge (Pins, below) is refused as well. The VGA's string of 97 units in 4 rows holds 25, 25, 25 and 22 units.
 
 In the schematic the units are `XNAME_1` to `XNAME_N` from `vin`, and the nets between them `n1`, `n2` and so on where no tap sits. A string needs a `ptap` guard ring, which ties the resistors' body.
 
@@ -454,7 +454,7 @@ On SKY130 Magic writes a resistor cell's marker layer only where that cell is th
 | `centroid` | the gate-area centroid of a device (A or B of a pair, the reference or output of a mirror) lies more than one grid step (5 nm) from the centre of the active fingers in x or in y, or from the centroid of another device of the primitive. A bit of a capacitor array that has one unit, and the array's terminating unit, must instead lie in a unit cell next to the centre, within one unit pitch of it in x and in y. A mirror built without `-centroid` is not held to this rule. |
 | `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net, or an n-tap ring's n-well leaves a finger outside it. Shapes that touch only at a corner do not close a loop. |
 | `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for. For a string, a unit's drawn body differs from the call's W and L, a layer that makes the recorded resistor does not cover its whole body (on SKY130 the poly, p+ implant and resistor marker, on SG13G2 the p+ implant, salicide block and EXTBlock), or the cell holds another number of units than the string and its dummies |
-| `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` (a resistor from `p` to `n`) through the units the call asked for, or a tap's net does not follow the unit count that the call gave it. For a folded string, the bodies do not stand in the recorded rows on one column grid, a unit is not where the fold puts it (each row in turn, odd rows left to right), or a link between rows leaves the column of its two units, is not one straight strip of metal 1 across the gap, or differs in size from another link |
+| `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` (a resistor from `p` to `n`) through the units the call asked for, or a tap's net does not follow the unit count that the call gave it. For a folded string, the bodies do not stand in the recorded rows on one column grid, a unit is not where the fold puts it (each row in turn, odd rows left to right), or a link between rows leaves the column of its two units, is not one straight strip of metal 1 across the gap, is not as wide as a head or differs in size from another link. The columns of every string must stand at one pitch |
 | `pin` | a port of the record's `ports` line has no `pin` line or more than one, a `pin` line names no port, a pin is not on metal 2 or its centre is off the kit's metal 2 pitch, no metal 2 shape covers the recorded pin, that shape carries no metal 2 label of the net, the shape does not reach the cell's top or bottom edge on the pin's side, or the net carries a second label anywhere in the cell, on any layer. The edge is the bounding box of every shape of the flattened cell. |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
