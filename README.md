@@ -392,7 +392,7 @@ Fingers of A keep their gate contact on top and fingers of B are mirrored about 
 
 Every unit of a mirror keeps its gate contact on top. One metal 2 track above the row joins every gate. Below the row the reference drains, the output drains and the common source each have a track, in that order from the row outward. Metal 3 joins the gate track to the reference drain track at both row ends, which diode-connects the reference. The gate, reference drain and source tracks run to the row ends, and the output track spans the fingers, as the pair's gate and drain tracks do. A ring on the source net is joined to the source track as for the pair.
 
-A string stands in one row, or in the rows of `-rows`. Each unit is drawn upright by the kit, Magic's generator on SKY130 and the `rppd` PCell on SG13G2, and the units stand side by side at the kit's resistor spacing (0.48 um on SKY130 and 0.3 um on SG13G2, so that the implant and resistor markers of neighbours merge). Unit j is joined to unit j + 1 by metal 1 across their heads, at the top for odd j and at the bottom for even j, so every link is the same shape. The dummies at each end are covered by metal 1 plates that run into the guard ring, so both their heads and their body sit on the ring's net. A folded string stands its rows under one another, the first on top, every unit in the same orientation. Odd rows run left to right and even rows right to left, so a row's last unit stands over the next row's first, and one straight metal 1 strip, as wide as the head, joins the two heads across the gap between the rows. Every link therefore has the same length and layer. Each row has the K dummies of `-dummies` at both ends, a shorter last row fills its free columns with dummies, and with three rows or more K rows of dummies stand above the first row and below the last, so that every unit faces a row of units or dummies on both sides. The gap between rows is 0.48 um on SKY130 and 0.31 um on SG13G2, the p+ implant and EXTBlock space there. One guard ring encloses the whole array. On SKY130 the string is drawn flat, because Magic writes the markers of each unit cell apart and leaves them broken between units.
+A string stands in one row, or in the rows of `-rows`. Each unit is drawn upright by the kit, Magic's generator on SKY130 and the `rppd` PCell on SG13G2, and the units stand side by side at the kit's resistor spacing (0.48 um on SKY130 and 0.3 um on SG13G2, so that the implant and resistor markers of neighbours merge). In one row, unit j is joined to unit j + 1 by metal 1 across their heads, at the top for odd j and at the bottom for even j, so every link is the same shape. The dummies at each end are covered by metal 1 plates that run into the guard ring, so both their heads and their body sit on the ring's net. A folded string stands its rows under one another, the first on top, every unit in the same orientation. Odd rows run left to right and even rows right to left, so a row's last unit stands over the next row's first, and one straight metal 1 strip, as wide as the head, joins the two heads across the gap between the rows. Every link therefore has the same length and layer. Each row has the K dummies of `-dummies` at both ends, a shorter last row fills its free columns with dummies, and with three rows or more K rows of dummies stand above the first row and below the last, so that every unit faces a row of units or dummies on both sides. The gap between rows is 0.48 um on SKY130 and 0.31 um on SG13G2, where it is the space of the p+ implant and of EXTBlock. One guard ring encloses the whole array. On SKY130 the string is drawn flat, because Magic writes the markers of each unit cell apart and leaves them broken between units.
 
 ### Pins
 
