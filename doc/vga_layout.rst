@@ -172,7 +172,7 @@ Sign-off
 
 ``signoff run signoff/vga_KIT.toml`` holds the layout to the kit's DRC (KLayout's deck, and on SKY130 Magic's full rules), to LVS against ``build/KIT/vga.spice`` and to extraction with wire resistance, and then runs the VGA's eight benches at the four corners on the extracted netlist. Two planted faults damage a copy of the routed GDS, one cutting a signal trunk between its vias and one joining two trunks of neighbouring tracks, and LVS must fail on both. ``make check`` holds each of the sixteen primitives inside the block to its own call record, the folded string included.
 
-The figures come from ``.ci/run`` on a clean clone of commit ``7f39b1b``, whose layout the later commits of this change left equal on both kits (a KLayout XOR of every layer found no difference).
+The figures come from ``.ci/run`` on a clean clone of commit ``7f39b1b``, whose layout the later commits of this change left equal on both kits (a KLayout XOR of every layer found no difference). On SG13G2 two extractions of the same layout gave netlists with equal element counts and wiring but figures apart by up to 0.2 % (phase margin at ff_cold 64.587 and 64.454 degrees), so a later run can differ from these in the last digit shown. The SG13G2 benches of the later commits solve with KLU, which gives the same figures as the default solver on one netlist (design review F25).
 
 .. list-table::
    :header-rows: 1

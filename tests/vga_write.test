@@ -77,6 +77,20 @@ test vga_write-1.5 {SG13G2 decks take 1.2 V, the kit's vcm, its models and its s
         [string match "*cornerMOSlv.lib mos_tt*" $text] [file exists [file join $folder .spiceinit]]
 } -result {0 1 1 1}
 
+test vga_write-1.6 {SG13G2 decks but noise solve with KLU, and SKY130 decks keep the default solver} -body {
+    set params [file join $scratch params sg13g2.tcl]
+    write_text $params $params_text(sg13g2)
+    attempt solver_sg13g2 sg13g2 -params $params
+    attempt solver_sky130 sky130
+    set result {}
+    foreach kit {sg13g2 sky130} {
+        lappend result [lmap bench $benches {
+            regexp -line {^\.options klu$} [read_text [file join $scratch solver_$kit $bench.sp]]
+        }]
+    }
+    set result
+} -result {{1 1 1 1 0 1 1 1} {0 0 0 0 0 0 0 0}}
+
 test vga_write-2.1 {an unknown kit fails, naming the known kits} -body {
     lassign [attempt nokit nokit] status written output
     list $status $written [string match "*unknown kit \"nokit\", known kits: sky130, sg13g2*" $output]

@@ -4,6 +4,9 @@ VGA closed-loop bandwidth at code 6
 .include @netlist@
 .include @decoder_gates@
 
+* take the kit's linear solver
+@solver@
+
 * feed the cell
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias {ibias}

@@ -5,6 +5,9 @@ VGA gain steps at 1 MHz
 .include @netlist@
 .include @decoder_gates@
 
+* take the kit's linear solver
+@solver@
+
 * feed the cell
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias {ibias}

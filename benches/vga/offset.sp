@@ -4,6 +4,9 @@ VGA input offset at code 6
 .include @netlist@
 .include @decoder_gates@
 
+* take the kit's linear solver
+@solver@
+
 * feed the cell with vin at vcm
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias {ibias}

@@ -4,6 +4,9 @@ VGA supply rejection at 1 MHz at code 6
 .include @netlist@
 .include @decoder_gates@
 
+* take the kit's linear solver
+@solver@
+
 * feed the cell
 Vsupply vdd 0 dc {vdd} ac 0
 Ibias vdd ibias {ibias}

@@ -4,6 +4,9 @@ VGA supply current at code 6
 .include @netlist@
 .include @decoder_gates@
 
+* take the kit's linear solver
+@solver@
+
 * feed the cell, with ibias drawn from the same supply
 Vsupply vdd 0 {vdd}
 Ibias vdd ibias {ibias}

@@ -5,6 +5,9 @@ VGA distortion of a 1 MHz tone at code 6
 .include @netlist@
 .include @decoder_cosim@
 
+* take the kit's linear solver
+@solver@
+
 * feed the cell, first with 0.4 Vpp at the output by the resistor ratio
 .param amplitude={0.2*tap6/(units-tap6)}
 Vsupply vdd 0 {vdd}

@@ -20,14 +20,22 @@ proc fail {message} {
     exit 1
 }
 
-# name the supply and models of each kit
+# name the supply, linear solver and models of each kit
+#
+# SG13G2 solves with KLU, because the default solver's fill-in on its
+# extracted cell made the thd transient at tt take 476 s against 43 s with
+# KLU, at equal figures. SKY130 keeps the default solver, with which its thd
+# transient at ss_hot took 131 s where KLU had not ended after 7 minutes.
+# ngspice has no KLU noise analysis, so the noise deck takes no solver line.
 set kits {
     sky130 {
         vdd 1.8
+        solver {}
         models {".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"}
     }
     sg13g2 {
         vdd 1.2
+        solver {.options klu}
         models {
             ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib mos_tt"
             ".lib $PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models/cornerRES.lib res_typ"
@@ -142,7 +150,7 @@ if {[dict get $options -models] eq "kit"} {
     }
     set models [string map [list {$PDK_ROOT} $::env(PDK_ROOT)] [join [dict get $kits $kit models] \n]]
 }
-set values [list @models@ $models @vdd@ $vdd @vcm@ $vcm @ibias@ $ibias @units@ $units]
+set values [list @models@ $models @solver@ [dict get $kits $kit solver] @vdd@ $vdd @vcm@ $vcm @ibias@ $ibias @units@ $units]
 for {set code 0} {$code < 7} {incr code} {
     lappend values @tap$code@ [lindex $taps $code]
 }

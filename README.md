@@ -93,7 +93,7 @@ The sizing script stops with the reason when a target cannot be met: a phase mar
 
 ### Rows and benches
 
-`signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml` run eight benches at the four corners of the specification. They run on the netlist that signoff extracts from the layout, with wire resistance.
+`signoff/vga_sky130.toml` and `signoff/vga_sg13g2.toml` run eight benches at the four corners of the specification. They run on the netlist that signoff extracts from the layout, with wire resistance. On SG13G2 every bench but `noise` solves with ngspice's KLU solver, because the default solver's fill-in on the extracted wire resistors made the `thd` transient ten times slower, and ngspice offers no KLU noise analysis. SKY130 keeps the default solver, which is faster there.
 
 | Row | Bench | Figure | Limit |
 |---|---|---|---|
