@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. F1 to F16 come from a review of the plan for the folded string and the compact VGA, before code, by a reviewer who got only the requirements, the plan and its issue and worked concrete cases with small Python and ngspice models of the fold, the links and the code-0 loop. F17 to F19 come from building the folded string and the VGA with it, and F20 from the tests of the folded string's check. F25 comes from the CI run pinned to 2 cores. F21 to F24 come from a probe of the folded string: 43 strings on each kit from 4 to 139 units in 2 to 33 rows (dummies 0 to 3, both pin sides, every width, all three resistor names), six small blocks on each kit with the string in the first, a middle and the last row, and 15 damaged copies on each kit. Every string and block that was built passed DRC, LVS, extraction and ``lah::check``. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. F1 to F16 come from a review of the plan for the folded string and the compact VGA, before code, that got only the requirements, the plan and its issue and worked concrete cases with small Python and ngspice models of the fold, the links and the code-0 loop. F17 to F19 come from building the folded string and the VGA with it, and F20 from the tests of the folded string's check. F21 to F24 come from a probe of the folded string: 43 strings on each kit from 4 to 139 units in 2 to 33 rows (dummies 0 to 3, both pin sides, every width, all three resistor names), six small blocks on each kit with the string in the first, a middle and the last row, and 15 damaged copies on each kit. Every string and block that was built passed DRC, LVS, extraction and ``lah::check``. F25 comes from the CI run pinned to 2 cores. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1

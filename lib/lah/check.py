@@ -521,7 +521,7 @@ def fold_counts(prim):
     return [full] * (rows - 1) + [last]
 
 
-def string_rows(cell, units):
+def string_rows(units):
     """Group the unit bodies into rows by their height, the top row first."""
     rows = {}
     for unit in units:
@@ -574,7 +574,7 @@ def check_string(cell, prim, units, fail, say):
         if unit["role"] == "unit" and rail in ends:
             fail("dummy", name, f"the unit {place(cell, unit['x'], unit['y'])} has one end on {rail} and the "
                  f"other on {[end for end in ends if end != rail][0]}, so it is no dummy and no unit of the string")
-    rows = check_rows(cell, prim, units, drawn, margin, fail)
+    rows, grid = check_rows(cell, prim, units, drawn, margin, fail)
 
     # walk the string from its first end and read the net after each unit
     first, last = prim["ends"]
@@ -603,7 +603,7 @@ def check_string(cell, prim, units, fail, say):
     if len(active) != total:
         fail("string", name, f"the string from {first} holds {len(active)} units; the call asked for {total}")
     if folded and rows is not None and len(walk) == total:
-        check_fold(cell, prim, rows, walk, counts, margin, fail)
+        check_fold(cell, prim, rows, grid, walk, counts, margin, fail)
     listed = ", ".join(f"{tap} {units}" for tap, units in prim["taps"].items())
     fold = f" in {len(counts)} rows" if folded else ""
     say(f"{name}: a string of {len(active)} units{fold} from {first} to {after.get(len(active), '?')}, "
@@ -611,13 +611,13 @@ def check_string(cell, prim, units, fail, say):
 
 
 def check_rows(cell, prim, units, drawn, margin, fail):
-    """Hold the bodies to rows on one column grid, each row ended by K dummies, and give the rows."""
+    """Hold the bodies to rows on one column grid, each row ended by K dummies, and give the rows and columns."""
     name, dummies = prim["name"], prim["dummies"]
-    rows = string_rows(cell, units)
+    rows = string_rows(units)
     if len(rows) != drawn:
         fail("string", name, f"the bodies stand in {len(rows)} rows; the record's {prim.get('rows', 1)} rows of "
              f"units and {margin} rows of dummies above and below make {drawn}")
-        return None
+        return None, None
 
     # take the columns that most rows share, so that a damaged row is the one named
     grids = collections.Counter(tuple(unit["x"] for unit in row) for row in rows)
@@ -644,11 +644,10 @@ def check_rows(cell, prim, units, drawn, margin, fail):
                 unit = row[0] if side == "left" else row[-1]
                 fail("dummy", name, f"the {side} end of {where}{place(cell, unit['x'], unit['y'])} has {ends} of the "
                      f"{dummies} dummy units tied to {prim['rings'][0]['net']} that the call asked for")
-    prim["grid"] = grid
-    return rows
+    return rows, grid
 
 
-def check_fold(cell, prim, rows, walk, counts, margin, fail):
+def check_fold(cell, prim, rows, grid, walk, counts, margin, fail):
     """Hold a folded string to its rows, run in turn both ways, and to equal straight links."""
     name, dummies = prim["name"], prim["dummies"]
     full = counts[0]
@@ -656,7 +655,7 @@ def check_fold(cell, prim, rows, walk, counts, margin, fail):
     for row, count in enumerate(counts):
         for position in range(count):
             column = dummies + (full - 1 - position if row % 2 else position)
-            x, y = prim["grid"][column], rows[margin + row][0]["y"]
+            x, y = grid[column], rows[margin + row][0]["y"]
             unit = walk[index]
             if (unit["x"], unit["y"]) != (x, y):
                 fail("string", name, f"unit {index + 1} of the string stands {place(cell, unit['x'], unit['y'])}; "
@@ -666,7 +665,7 @@ def check_fold(cell, prim, rows, walk, counts, margin, fail):
             index += 1
 
     # hold each link to one straight metal 1 strip across the gap, in the column of its two units, as wide as a head
-    pitch = rows[0][1]["x"] - rows[0][0]["x"] if len(rows[0]) > 1 else walk[0]["box"].width()
+    pitch = grid[1] - grid[0] if len(grid) > 1 else walk[0]["box"].width()
     head = head_width(cell, walk, pitch)
     sizes = {}
     for row in range(len(counts) - 1):
