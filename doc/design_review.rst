@@ -699,6 +699,12 @@ This table holds every failing case found in the plan, its severity, the fix and
      - On SG13G2 every VGA bench but ``noise`` solves with KLU (``.options klu``, written by ``benches/vga/write.tcl``), which ngspice 45 does not offer for a noise analysis. The same ``thd`` deck then takes 43 s, and on the same extracted netlist KLU gives ``thd_dbc`` -57.80979225 against -57.80979237 and ``pm_deg`` at ff_cold 64.586951363 against 64.586951374. SKY130 keeps the default solver: its ``thd`` deck at ss_hot took 131 s with it, and KLU had not ended after 7 minutes (runs made for this row, one core each).
      - ``tests/vga_write.test`` vga_write-1.6; ``tests/vga_benches.test``; the CI stage times pinned to 2 cores in the closing note of this change
      - mended
+   * - F26
+     - On the extracted SKY130 VGA the phase margin fails the 55 degree row at ss, 85 C, 1.62 V with res and cap low, a crossing that CI does not run.
+     - high
+     - None yet.
+     - the pending row ``lahprims:study:crossings``
+     - open
 
 Watch items from the probe of the repaired code, judged no fault: a string whose two taps on one side are both block ports is refused as a group that finds no common depth, because both trunks run out to the same edge and overlap. The refusal of a group that must lie before itself names the nets but not the channel. The left-edge fill takes trunks by their left ends, so a trunk that must lie before a matched group can land past a free track, and the group then moves one track further than it needs: in the pair over a capacitor (``tests/cases/block_paircap.tcl``) the gates lie at depth 3 with depth 2 of the channel above the pair empty, and their branches are 1.885 um against 0.385 um for the drains.
 

@@ -198,8 +198,8 @@ Against the benches at the four corners, the sizing model's phase margin is 7 to
 Limits of this datasheet
 ------------------------
 
-- No figure on this page is after extraction. The rows on the extracted cell are on the VGA layout page, where every binding row holds on both kits.
-- The corners outside CI were run on the schematic only, by the review in ``doc/review_vga_sizing.md``. They must run again on the extracted cell.
+- No figure on this page is after extraction. The rows on the extracted cell are on the VGA layout page, where every binding row holds at the four CI corners on both kits. On SKY130 the phase margin fails the 55 degree row at ss, 85 C, 1.62 V with low resistor and capacitor corners, a crossing outside CI.
+- Apart from that case, the corners outside CI were run on the schematic only, by the review in ``doc/review_vga_sizing.md``. They must run again on the extracted cell.
 - On SKY130 a string unit of about 104 Ohm holds most of its resistance in its two contact heads, so one unit drawn 50 % longer moves step 6 only to 3.211 dB in the sizing model, short of the 3.3 dB limit. The planted fault of one long feedback unit therefore cannot fail ``gain_step_6`` on SKY130 as planned. It stands in ``signoff/pending`` and in ``doc/design_review.rst``.
 - On SG13G2 the output's low swing has 62 mV over the second stage's saturation voltage at ss_hot in the sizing model, and ``vcm`` cannot rise, because the tail keeps only 44 mV over its own at ss_cold. The second review round found THD of -51.0 dBc at worst with ``vcm`` 50 mV low or high.
 - The corners outside CI meet every binding row on the schematic, but on SKY130 at fs and 85 C the input pair keeps only about 0.08 V of Vsd over its Vdsat, where the sizing script holds the four CI corners to 0.2 V.

@@ -329,7 +329,7 @@ The rows on the extracted cell, at tt / ss_hot / ss_cold / ff_cold:
      - 72.0 / 66.4 / 61.1 / 77.5
      - 63.8 / 52.2 / 55.0 / 70.3
 
-Every binding row holds on both kits, and the phase margin row no longer stands in ``signoff/pending``. The SKY130 phase margin rose from 52.6 to 57.2 degrees at ff_cold and from 56.2 to 60.9 at ss_cold. It is still short of the 58 degree target of the plan at ff_cold, which the next step, sizing the VGA against its own layout, must reach. The SKY130 offset sigma is 2.036 mV against the 2 mV stretch row, which gates nothing and which sign-off prints as missed (1.786 mV on the one-row layout). The area stretch row of 10000 um2 is missed on both kits.
+Every binding row holds at the four CI corners on both kits. On SKY130 the phase margin fails the 55 degree row at ss, 85 C, 1.62 V with low resistor and capacitor corners, a crossing outside CI. The SKY130 phase margin rose from 52.6 to 57.2 degrees at ff_cold and from 56.2 to 60.9 at ss_cold. It is still short of the 58 degree target of the plan at ff_cold, which the next step, sizing the VGA against its own layout, must reach. The SKY130 offset sigma is 2.036 mV against the 2 mV stretch row, which gates nothing and which sign-off prints as missed (1.786 mV on the one-row layout). The area stretch row of 10000 um2 is missed on both kits.
 
 A second simulation of the loop, broken by an inductor of 1 MH between ``vout`` and ``vfb`` with the test signal fed into ``vfb`` through 1 F, was run on the extracted netlists of that CI run (copies of sign-off's own ``loop`` decks, not in CI). It gives 59.8 / 63.0 / 59.2 / 55.5 degrees at tt / ss_hot / ss_cold / ff_cold on SKY130 and 70.4 / 74.8 / 70.3 / 63.1 on SG13G2, 0.8 to 1.7 degrees below the probe's figures, as on the one-row layout. The inductor leaves the string unloaded at ``vout`` and fixed at ``vfb``, which the probe does not, so the two agree only to a degree or two.
 

@@ -54,7 +54,7 @@ Each configuration also plants three faults, each in a copy of the project with 
 
 ## The VGA
 
-The library's first block is the programmable-gain baseband amplifier (VGA) of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. One string of 97 equal resistor units runs from `vin` to `vfb`, and seven NMOS switches join the string's taps to the op-amp's inverting input, so that the gain steps by 3 dB from 0 dB (code 0) to 18 dB (code 6). The VGA is sized, netlisted and held to its rows on the schematic of both kits. Its layout is built from the call list `design/vga/vga.tcl` by `lah::block` on both kits and held to DRC, LVS and extraction, and its rows are held to the extracted cell (`doc/vga_layout.rst`). Its string is folded into 4 rows under the switches, so the cell is about as tall as it is wide, and every binding row holds on the extracted cell of both kits.
+The library's first block is the programmable-gain baseband amplifier (VGA) of a 2.4 GHz direct-conversion receiver. It is an inverting amplifier around a two-stage Miller op-amp with a PMOS input pair. One string of 97 equal resistor units runs from `vin` to `vfb`, and seven NMOS switches join the string's taps to the op-amp's inverting input, so that the gain steps by 3 dB from 0 dB (code 0) to 18 dB (code 6). The VGA is sized, netlisted and held to its rows on the schematic of both kits. Its layout is built from the call list `design/vga/vga.tcl` by `lah::block` on both kits and held to DRC, LVS and extraction, and its rows are held to the extracted cell (`doc/vga_layout.rst`). Its string is folded into 4 rows under the switches, so the cell is about as tall as it is wide, and every binding row holds on the extracted cell of both kits at the four CI corners.
 
 ```sh
 make vga
@@ -75,7 +75,7 @@ The sizing script stops with the reason when a target cannot be met: a phase mar
 
 | Port | Description |
 |---|---|
-| `vin` | signal input, referred to `vcm` |
+| `vin` | signal input, referred to `vcm`. The gain rows hold for an ideal source. `vin` sees the n_K string units below the selected tap (1.14 kOhm at code 6), and a source resistance Rs adds to them, so the gain of code K is (97 - n_K) Ru / (n_K Ru + Rs), with Ru the string unit. |
 | `vout` | op-amp output, which drives 2 pF |
 | `vfb` | top of the feedback string, joined to `vout` by the level above |
 | `vcm` | common-mode reference, 0.70 V on SKY130 and 0.40 V on SG13G2 |
