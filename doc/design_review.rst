@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. F1 to F16 come from a review of the plan for the folded string and the compact VGA, before code, that got only the requirements, the plan and its issue and worked concrete cases with small Python and ngspice models of the fold, the links and the code-0 loop. F17 to F19 come from building the folded string and the VGA with it, and F20 from the tests of the folded string's check. F21 to F24 come from a probe of the folded string: 43 strings on each kit from 4 to 139 units in 2 to 33 rows (dummies 0 to 3, both pin sides, every width, all three resistor names), six small blocks on each kit with the string in the first, a middle and the last row, and 15 damaged copies on each kit. Every string and block that was built passed DRC, LVS, extraction and ``lah::check``. F25 comes from the CI run pinned to 2 cores. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
+This table holds every failing case found in the plan, its severity, the fix and the test or run that must show the fault is gone. Findings 1 to 10 come from the first review of the plan. R2-1 and R2-2 come from a second review, which read the plan and the specification and simulated nothing. E1 to E8 come from pairs built at the edges of what each kit allows and from random legal pair calls (``make draw``), each held to the kit's DRC deck and LVS by ``signoff run --only drc,lvs,pex``, and E9 from a test of the SKY130 ring drawn in a fresh Magic session. S1 to S3 come from building the resistor string ``fb`` on both kits and holding it to DRC, LVS and the kit models. K1 comes from reasoning about ``lah::check``'s own rules, and K2 to K6 from a probe that damaged copies of the built cells ``in``, ``tail``, ``min_pfet_01v8``, ``min_nfet_01v8_lvt`` and ``long_pmos`` in 97 damaged copies of 55 kinds, across both kits, and ran ``lah::check`` on each. K7 to K11 come from a second probe of 156 cases on the string ``fb``, the array ``cdac`` and 17 further strings and arrays, each built on both kits. P1 and P2 come from the metal 2 pins at the cell edges: the example and the edge cells, 40 random legal pair calls of ``make draw`` on each kit and a probe list of six mirrors and four strings at their edges on each kit, each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and the planted faults of both ``prims`` configurations. D1 and D2 come from the edge cells of ``lah::device`` at each kit's smallest and largest accepted sizes, built and held to DRC, LVS and extraction. D3 to D5 come from a probe of ``lah::device``: random legal calls of ``make draw`` that hold devices of all three kinds beside pairs (seeds 1 to 8, 40 calls on each kit), each held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, and 124 damaged copies of nine built device cells (three transistors, three resistors and three capacitors on each kit), each run through ``lah::check`` and some through ``signoff run --only drc,lvs``. V1 to V11 come from sizing the VGA and running its benches on the schematic of both kits, and from two rounds of a review that worked concrete cases through the sized design (``doc/review_vga_sizing.md``). Q1 and Q2 come from the metal 2 pins of the capacitor array: Q1 from a probe that cut the pin of one bit from its net in a built copy of ``cdac`` on both kits and labelled the net a second time on its spine, and Q2 from running ``tests/caparray.test``. B1 to B16 come from a review of the block plan that worked concrete cases through the placer and router by hand and with small Magic runs, before code, and B17 to B20 from building the small block and the VGA on both kits and holding them to ``signoff run``. B21 to B24 come from a held-out draw of 100 random small blocks on both kits at commit ``94c1fa2``, which was reported with one small case for each fault, and whose generator and seed are kept out of this project so that a later draw stays held out. F1 to F16 come from a review of the plan for the folded string and the compact VGA, before code, that got only the requirements, the plan and its issue and worked concrete cases with small Python and ngspice models of the fold, the links and the code-0 loop. F17 to F19 come from building the folded string and the VGA with it, and F20 from the tests of the folded string's check. F21 to F24 come from a probe of the folded string: 43 strings on each kit from 4 to 139 units in 2 to 33 rows (dummies 0 to 3, both pin sides, every width, all three resistor names), six small blocks on each kit with the string in the first, a middle and the last row, and 15 damaged copies on each kit. Every string and block that was built passed DRC, LVS, extraction and ``lah::check``. F25 comes from the CI run pinned to 2 cores. B25 to B28 come from a probe of the repaired code by random small blocks, 113 on each kit (random floorplans, chains of alignments, and netlists changed on purpose), each built and held to ``signoff run --only drc,lvs,pex`` and ``lah::check``, with each fault cut down to a small case in ``tests/cases``. The same probe run again on commit ``6e3cac5``, with the same seeds and netlists, built 60 blocks on each kit that passed DRC, LVS, extraction and ``lah::check``, and refused 53 on each kit, each with a refusal that the README lists. It found no wrong refusal, no raw error and no failed check. Its refusals for a group that finds no common track (14) and for a group that must lie before and after itself (1) were taken as the README states them and not traced further. L1 comes from a report on commit ``cddf204`` that held the built cells to the kit's rule LU.b as its rule table words it, and L2 from a SKY130 row built to try the same reach there. A row whose part is not built yet says so, and that part stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -704,6 +704,18 @@ This table holds every failing case found in the plan, its severity, the fix and
      - high
      - None yet.
      - the pending row ``lahprims:study:crossings``
+     - open
+   * - L1
+     - On SG13G2 the middle of the channel of the edge cell ``dmax_nmos``, one NMOS finger of 100 by 100 um in a p-tap ring, lay 51.2 um from the ring, past the 20 um that LU.b allows from any part of N+ Activ to a p-tap. The kit's deck passed it, because its LU.b fails only an N+ shape that comes within 20 um of no p-tap at all, so ``signoff run`` passed it too. An NMOS row of 40 fingers 60 um wide, built for this row, passed the deck as well. A PMOS finger of 100 by 100 um failed the deck on LU.a, which holds every part of P+ Activ, but the library had accepted the call.
+     - high
+     - On SG13G2 the placer holds every part of each finger's diffusion, channel included, within 20 um of its guard ring's taps (kit rule ``tie_reach``) and refuses the row otherwise, with the unit, its distance and the widest finger in reach. ``lah::check`` holds every SG13G2 cell to LU.b as the table words it (rule ``latchup``). On SG13G2 ``dmax_nmos`` is 100 by 37.53 um, the longest finger 100 um wide that is in reach.
+     - ``tests/tie_reach.test`` (a finger 37.02 um wide and 100 um long placed at 20.000 um, one 10 nm wider refused at 20.005 um, 100 by 100 um refused, the placer's figure within 5 nm of points tried over the diffusion, the PMOS rule); ``tests/check.test`` check-sg13g2-10.1 to 10.7 (N+ diffusion 20.000 um from the ring passes and 20.005 um fails, garbled and missing inputs fail); ``make check`` on every SG13G2 cell; ``dmax_nmos`` in ``signoff run`` of ``prims_sg13g2``
+     - mended
+   * - L2
+     - On SKY130 the kit table gives the placer no latch-up reach, so ``lah::device n -dev nfet_01v8 -w 100 -l 0.15 -nf 64`` in a p-tap ring is accepted, and Magic's full rules in ``signoff run --only drc`` fail it 72 times on LU.2 (n-diffusion more than 15 um from a p-tap). Magic counts the source and drain diffusion there, not the channel.
+     - high
+     - None yet. It lies outside the report that L1 answers.
+     - ``tests/tie_reach.test`` tie_reach-4.1, a listed miss that does not fail CI
      - open
 
 Watch items from the probe of the repaired code, judged no fault: a string whose two taps on one side are both block ports is refused as a group that finds no common depth, because both trunks run out to the same edge and overlap. The refusal of a group that must lie before itself names the nets but not the channel. The left-edge fill takes trunks by their left ends, so a trunk that must lie before a matched group can land past a free track, and the group then moves one track further than it needs: in the pair over a capacitor (``tests/cases/block_paircap.tcl``) the gates lie at depth 3 with depth 2 of the channel above the pair empty, and their branches are 1.885 um against 0.385 um for the drains.

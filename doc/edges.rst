@@ -237,7 +237,7 @@ Single device edge cells
    * - ``dmax_nmos``
      - ``nfet_01v8_lvt``, 1 finger
      - 100 / 100 um
-     - 100 / 100 um
+     - 100 / 37.53 um
    * - ``dmany_pmos``
      - ``pfet_01v8``, 64 fingers, 16 dummies at each end
      - 2 / 0.15 um
@@ -267,7 +267,7 @@ Single device edge cells
      - 0.3856 pF
      - 0.2696 pF
 
-W / L is that of one finger. The same run gave these figures. Every cell had no DRC violation on either kit, and ``make check`` found each clean, with one pin for each port.
+W / L is that of one finger. On SG13G2 ``dmax_nmos`` is the longest finger 100 um wide that the library draws, because a longer one would leave the middle of its channel more than 20 um from the ring's taps (the kit's latch-up rule LU.b), and the library refuses it. The same run gave these figures, except the SG13G2 figures of ``dmax_nmos``, which come from ``.ci/run`` on a clean clone of the commit that drew it 37.53 um long. Every cell had no DRC violation on either kit, and ``make check`` found each clean, with one pin for each port.
 
 .. list-table::
    :header-rows: 1
@@ -293,8 +293,8 @@ W / L is that of one finger. The same run gave these figures. Every cell had no 
    * - ``dmax_nmos``
      - 10883
      - 98.88
-     - 10843
-     - 949.19
+     - 4287.8
+     - 368.44
      - 1 device and 4 ports match
    * - ``dmany_pmos``
      - 762.53
@@ -343,7 +343,7 @@ The device count is that of the schematic, where a transistor or a capacitor is 
 
 Three kinds of capacitance in the extracted netlists set the large differences between the kits:
 
-- On SG13G2 the netlist of ``dmax_nmos`` holds 897.11 fF between ``g`` and ``vss``, about 0.09 fF for each um2 of its 100 by 100 um gate, where the SKY130 netlist holds 36.80 fF.
+- On SG13G2 the netlist of ``dmax_nmos`` holds 336.88 fF between ``g`` and ``vss``, about 0.09 fF for each um2 of its 100 by 37.53 um gate, where the SKY130 netlist of its 100 by 100 um gate holds 36.80 fF.
 - On SG13G2 the netlist holds one floating net at each ``rppd`` strip, dummies included, and ties each to ground through 1e15 Ohm. The capacitors that touch these nets make 198.89 fF of the 201.78 fF of ``dmax_res`` and 631.69 fF of the 663.71 fF of ``dseries_res``.
 - On SKY130 the netlist of each capacitor holds wiring capacitance between ``top`` and ``bottom`` beside its MIM devices, 161.35 fF in ``dmax_cap`` against 4.03 fF on SG13G2.
 

@@ -385,4 +385,67 @@ test check-8.8 {a missing array fails to read} -body {
     array_case missing
 } -match glob -result {2 array_centroid: cannot read *}
 
+# hold the N+ diffusion of an SG13G2 cell within the latch-up reach of a
+# p-tap (LU.b), with a square of N+ diffusion added right of the mirror's ring
+test check-sg13g2-10.1 {N+ diffusion whose far side lies 20.000 um from the p-tap ring passes} -body {
+    set folder [case sg13g2 mirror reach_in]
+    damage $folder sg13g2 mirror beside outer 1/0 1/0 20000
+    check $folder sg13g2 mirror
+} -result {0 }
+
+test check-sg13g2-10.2 {N+ diffusion whose far side lies 20.005 um from the p-tap ring fails} -body {
+    set folder [case sg13g2 mirror reach_out]
+    damage $folder sg13g2 mirror beside outer 1/0 1/0 20005
+    check $folder sg13g2 mirror
+} -match glob -result {1 *FAIL latchup: mirror: 1 part of its N+ diffusion lies more than 20 um from every p-tap (LU.b), the first at (*) to (*) um*}
+
+test check-sg13g2-10.3 {the same square of P+ diffusion 30 um from the ring passes, because it is no N+} -body {
+    set folder [case sg13g2 mirror reach_ptap]
+    damage $folder sg13g2 mirror beside outer 1/0 1/0 30000
+    damage $folder sg13g2 mirror beside outer 1/0 14/0 30000
+    check $folder sg13g2 mirror
+} -result {0 }
+
+# run the layout rules of one cell with the kit's arguments, one of them changed or left out
+proc check_with {folder cell change} {
+    lah::kit sg13g2
+    set table $lah::table
+    set arguments [list kit=sg13g2]
+    dict for {name pair} [dict get $table check layers] {
+        lappend arguments $name=$pair
+    }
+    dict for {name pair} [dict get $table check labels] {
+        lappend arguments $name.label=$pair
+    }
+    lappend arguments stack=[join [dict get $table check stack] ,] m2_pitch=[dict get $table rules m2_pitch] \
+        tie_reach=[dict get $table rules tie_reach]
+    lassign $change key value
+    set arguments [lmap argument $arguments {
+        if {[string match $key=* $argument]} {
+            if {$value eq "-"} continue
+            set argument $key=$value
+        }
+        set argument
+    }]
+    set status [catch {exec $::env(PYTHON_EXE) [file join $::root lib lah check.py] \
+        [file join $folder sg13g2 gds $cell.gds] [file join $folder sg13g2 $cell.lah] {*}$arguments 2>@1} output]
+    return "$status [lsearch -all -inline -glob [split $output \n] *FAIL*]"
+}
+
+test check-sg13g2-10.4 {the kit's arguments as lah::check passes them hold the clean mirror clean} -body {
+    check_with [case sg13g2 mirror reach_args] mirror {}
+} -result {0 }
+
+test check-sg13g2-10.5 {a garbled latch-up reach fails} -body {
+    check_with [case sg13g2 mirror reach_garbled] mirror {tie_reach 20um}
+} -match glob -result {1 *FAIL: cannot read the latch-up reach 'tie_reach=20um'*}
+
+test check-sg13g2-10.6 {a latch-up reach of zero fails} -body {
+    check_with [case sg13g2 mirror reach_zero] mirror {tie_reach 0}
+} -match glob -result {1 *FAIL: the latch-up reach 'tie_reach=0' is not positive*}
+
+test check-sg13g2-10.7 {a latch-up reach without the p+ implant layer fails} -body {
+    check_with [case sg13g2 mirror reach_no_implant] mirror {pimplant -}
+} -match glob -result {1 *FAIL: the kit gives a latch-up reach but no 'pimplant' layer*}
+
 cleanupTests

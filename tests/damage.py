@@ -13,6 +13,9 @@
 #   cover WHICH RING LAYER      draw LAYER over the whole loop
 #   strip WHICH RING LAYER      delete the shapes of LAYER on the loop
 #   stub WHICH RING             add a short tap of layer RING below the loop
+#   beside WHICH RING LAYER NM  add a square of LAYER 1 um on a side right of
+#                               the loop, its right side NM right of the
+#                               loop's, centred on the loop's height
 #   unit INDEX BODY LAYER ...   delete each LAYER across the unit resistor
 #                               whose body of layer BODY is INDEX-th
 #   between INDEX BODY LAYER ...
@@ -181,6 +184,13 @@ def stub(layout, top, which, ring):
     outer, hole = loop_of(layout, top, which, ring)
     left = outer.left + outer.width() // 4
     top.shapes(layer_of(layout, ring)).insert(db.Box(left, outer.bottom - 100, left + 1000, outer.bottom))
+
+
+def beside(layout, top, which, ring, layer, nanometres):
+    outer, hole = loop_of(layout, top, which, ring)
+    right = outer.right + int(nanometres)
+    middle = outer.center().y // 5 * 5
+    top.shapes(layer_of(layout, layer)).insert(db.Box(right - 1000, middle - 500, right, middle + 500))
 
 
 def body(layout, top, index, layer):
@@ -483,7 +493,7 @@ def column(layout, top, index, layer, nanometres):
 
 
 OPERATIONS = {"drop": drop, "move": move, "lift": lift, "narrow": narrow, "gap": gap,
-              "corner": corner, "cover": cover, "strip": strip, "stub": stub,
+              "corner": corner, "cover": cover, "strip": strip, "stub": stub, "beside": beside,
               "unit": unit, "between": between, "trim": trim, "unlabel": unlabel,
               "slit": slit, "pare": pare, "inner": inner, "clip": clip, "sever": sever,
               "window": window, "label": label,

@@ -4,6 +4,7 @@
 # It prints one line per finding and exits 0 when clean, 1 when a rule
 # fails and 2 when an input cannot be read.
 import collections
+import math
 import os
 import sys
 
@@ -160,7 +161,7 @@ def read_kit(arguments):
         if key == "stack":
             stack = [tuple(pair.split(":")) for pair in value.split(",")]
             continue
-        if key.startswith("cap.") or key in ("capstack", "capcut", "m2_pitch"):
+        if key.startswith("cap.") or key in ("capstack", "capcut", "m2_pitch", "tie_reach"):
             continue
         if key.startswith("device."):
             try:
@@ -178,19 +179,69 @@ def read_kit(arguments):
     return kit, layers, labels, stack, devices
 
 
-def read_pitch(arguments):
-    """Read the kit's metal 2 pitch, on which every pin's centre must lie."""
+def read_length(arguments, name, what):
+    """Read a positive length in nanometres of the kit's arguments, or None where they give none."""
     for argument in arguments:
         key, _, value = argument.partition("=")
-        if key == "m2_pitch":
+        if key == name:
             try:
-                pitch = int(value)
+                length = int(value)
             except ValueError:
-                raise Unreadable(f"cannot read the metal 2 pitch '{argument}'") from None
-            if pitch <= 0:
-                raise Unreadable(f"the metal 2 pitch '{argument}' is not positive")
-            return pitch
-    raise Unreadable("the kit gives no metal 2 pitch")
+                raise Unreadable(f"cannot read the {what} '{argument}'") from None
+            if length <= 0:
+                raise Unreadable(f"the {what} '{argument}' is not positive")
+            return length
+    return None
+
+
+def reach_of(region, reach, nm):
+    """Grow a region by a polygon of 64 corners inside the circle of radius REACH nanometres.
+
+    Every point of the grown region lies within REACH of the region, and a
+    point straight across from a straight side is reached exactly."""
+    radius = reach / nm
+    corners = []
+    for step in range(64):
+        angle = 2 * math.pi * step / 64
+        corners.append(db.Point(math.trunc(radius * math.cos(angle)), math.trunc(radius * math.sin(angle))))
+    return region.minkowski_sum(db.Polygon(corners))
+
+
+def check_tie_reach(cell, prim, layers, reach, fail, say):
+    """Hold every part of the N+ diffusion outside an n-well within reach of a p-tap.
+
+    This is the kit's rule LU.b as its table words it, the channel under a gate
+    included."""
+    for needed in ("diff", "pimplant", "nwell"):
+        if needed not in layers:
+            raise Unreadable(f"the kit gives a latch-up reach but no '{needed}' layer")
+    diff, implant, nwell = (cell.plain(*layers[key]) for key in ("diff", "pimplant", "nwell"))
+    ndiff = (diff - implant) - nwell
+    ptap = (diff & implant) - nwell
+    far = ndiff - reach_of(ptap, reach, cell.nm)
+    if far.is_empty():
+        if not ndiff.is_empty():
+            say(f"{prim['name']}: every part of its N+ diffusion lies within {reach / 1000:g} um of a p-tap")
+        return
+    pieces = sorted((polygon.bbox() for polygon in far.each()), key=lambda box: (box.left, box.bottom))
+    first = pieces[0]
+    count = "1 part of its N+ diffusion lies" if len(pieces) == 1 else f"{len(pieces)} parts of its N+ diffusion lie"
+    fail("latchup", prim["name"], f"{count} more than {reach / 1000:g} um from every p-tap (LU.b), "
+         f"the first {place_box(cell, first)}")
+
+
+def place_box(cell, box):
+    """Give a box of a cell in um."""
+    return (f"at ({cell.um(box.left):.3f}, {cell.um(box.bottom):.3f}) to "
+            f"({cell.um(box.right):.3f}, {cell.um(box.top):.3f}) um")
+
+
+def read_pitch(arguments):
+    """Read the kit's metal 2 pitch, on which every pin's centre must lie."""
+    pitch = read_length(arguments, "m2_pitch", "metal 2 pitch")
+    if pitch is None:
+        raise Unreadable("the kit gives no metal 2 pitch")
+    return pitch
 
 
 def flat_copy(region):
@@ -1201,6 +1252,7 @@ def check_cell(layout, top, prim, grid, arguments, findings):
     """Hold one primitive's flat cell to its record by every rule that the record asks for."""
     _, layers, labels, stack, devices = read_kit(arguments)
     pitch = read_pitch(arguments) if "ports" in prim else None
+    reach = read_length(arguments, "tie_reach", "latch-up reach")
     if "ports" in prim and ("m2" not in layers or "m2" not in labels):
         raise Unreadable("the kit gives no metal 2 layer or no metal 2 label layer for the pins")
 
@@ -1220,6 +1272,8 @@ def check_cell(layout, top, prim, grid, arguments, findings):
         check_transistors(cell, prim, grid, fail, say)
     if "ports" in prim:
         check_pins(cell, prim, layers["m2"], labels, pitch, fail, say)
+    if reach is not None:
+        check_tie_reach(cell, prim, layers, reach, fail, say)
 
 
 def single(record, path):

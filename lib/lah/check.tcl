@@ -39,6 +39,9 @@ proc lah::check {args} {
         lappend layers $name.label=$pair
     }
     lappend layers stack=[join [dict get $table check stack] ,] m2_pitch=[dict get $table rules m2_pitch]
+    if {[dict exists $table rules tie_reach]} {
+        lappend layers tie_reach=[dict get $table rules tie_reach]
+    }
     dict for {model pairs} [dict get $table check devices] {
         lappend layers device.$model=[join $pairs +]
     }

@@ -256,6 +256,7 @@ proc lah::place_row {name unit roles joins} {
     # ring the content, then the well and the shield
     set width [dict get $rules ring_width]
     lassign [rings_round $content $ring] rings well box outer
+    check_tie_reach $name $prim $unit $units $outer
     foreach placed $rings {
         lassign $placed type net x0 y0 x1 y1
 
@@ -320,6 +321,75 @@ proc lah::place_row {name unit roles joins} {
 
     return [dict create name $name pitch $pitch units $units rects $rects vias $vias \
         rings $rings labels $labels well $well box [pin_box $box] pins $pins]
+}
+
+# refuse a row whose diffusion reaches farther from its guard ring's taps
+# than the kit's latch-up rule allows
+#
+# The rule counts every part of the diffusion, the channel under the gate
+# included. A kit without the rule's key leaves it to its own DRC deck.
+proc lah::check_tie_reach {name prim unit units outer} {
+    variable rules
+    if {![dict exists $rules tie_reach]} {
+        return
+    }
+    set reach [dict get $rules tie_reach]
+    if {![string is integer -strict $reach] || $reach <= 0} {
+        error "lah::place $name: the kit's tie_reach must be a positive whole number of nanometres, got '$reach'"
+    }
+    set rects [lmap placed $units {
+        lassign $placed role orient x dy
+        rect_place [dict get $unit diff] $orient $x $dy
+    }]
+    set inner [rect_grow $outer [expr {-[dict get $rules ring_width]}]]
+    lassign [tie_distance $rects $inner] far index to_side to_end
+    if {$far <= $reach} {
+        return
+    }
+
+    # a narrower finger brings the middle of its diffusion nearer the ring's
+    # top and bottom sides by half the width it loses
+    set w [dict get $prim w]
+    set step [expr {[dict exists $rules device_step] ? [dict get $rules device_step] : [dict get $rules grid]}]
+    set narrower [expr {int(floor(($w - 2.0 * ($to_end - $reach)) / $step)) * $step}]
+    set class [dict get $prim device class]
+    lassign [dict get {nmos {N+ ptap LU.b} pmos {P+ ntap LU.a}} $class] implant tap rule
+    error "lah::place $name: the $implant diffusion of unit $index from the left, dummies counted, lies [format %.3f [expr {$far / 1000.0}]] um\
+        from the $tap ring's taps, past the kit's latch-up reach of [um $reach] um ($rule), which counts the\
+        channel too; fingers of -w [um $narrower] um or less, more of them, or a shorter row keep it in reach"
+}
+
+# give the point of a set of rectangles inside a ring's hole that lies
+# farthest from the ring, as its distance, the rectangle's index, and its
+# gaps to the nearer of the hole's left and right sides and to the nearer of
+# its bottom and top, in nanometres
+#
+# The nearest point of a ring to a point in its hole lies straight across on
+# one of the hole's sides, so the distance is the least of the four gaps. The
+# gap to the left or right side depends on x alone and the gap to the bottom
+# or top on y alone, so each rectangle's farthest point is the one nearest
+# the hole's centre.
+proc lah::tie_distance {rects inner} {
+    lassign $inner ix0 iy0 ix1 iy1
+    set cx [expr {($ix0 + $ix1) / 2.0}]
+    set cy [expr {($iy0 + $iy1) / 2.0}]
+    set far -1
+    set found {-1 -1 -1 -1}
+    set index 0
+    foreach rect $rects {
+        lassign $rect x0 y0 x1 y1
+        set px [expr {min(max($cx, double($x0)), double($x1))}]
+        set py [expr {min(max($cy, double($y0)), double($y1))}]
+        set to_side [expr {min($px - $ix0, $ix1 - $px)}]
+        set to_end [expr {min($py - $iy0, $iy1 - $py)}]
+        set distance [expr {min($to_side, $to_end)}]
+        if {$distance > $far} {
+            set far $distance
+            set found [list $distance $index $to_side $to_end]
+        }
+        incr index
+    }
+    return $found
 }
 
 # choose each net's pin track and each track index's column

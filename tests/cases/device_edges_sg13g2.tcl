@@ -6,8 +6,10 @@ lah::guard dmin_nmos -ring ptap
 lah::device dmin_pmos_lvt -dev pfet_01v8_lvt -w 0.15 -l 0.13 -nf 2 -dummies 1
 lah::guard dmin_pmos_lvt -ring ntap -net s -shield vss
 
-# largest finger, and many fingers
-lah::device dmax_nmos -dev nfet_01v8_lvt -w 100 -l 100
+# largest finger, and many fingers; a finger 100 um wide is at most 37.53 um
+# long here, because the latch-up rule (LU.b) holds its channel's middle
+# within 20 um of the ring's taps
+lah::device dmax_nmos -dev nfet_01v8_lvt -w 100 -l 37.53
 lah::guard dmax_nmos -ring ptap
 lah::device dmany_pmos -dev pfet_01v8 -w 2 -l 0.13 -nf 64 -dummies 16
 lah::guard dmany_pmos -ring ntap

@@ -3,7 +3,9 @@
 # Lengths are in nanometres on the kit's 5 nm grid. A route land is X by Y
 # around its cut, with X along a metal 3 trunk and across a metal 2 branch.
 # The metal 3 and metal 4 lands hold the kit's least metal area alone, while
-# the metal 2 land always ends a branch.
+# the metal 2 land always ends a branch. tie_reach is the latch-up rules'
+# greatest distance from any part of a transistor's diffusion, its channel
+# included, to a tap of its well (LU.a and LU.b).
 set pmos {class pmos well nwell wmin 150 lmin 130 model sg13_lv_pmos pcell pmos params {ng=1}}
 set nmos {class nmos well pwell wmin 150 lmin 130 model sg13_lv_nmos pcell nmos params {ng=1}}
 set rppd {class res model rppd pcell rppd}
@@ -51,6 +53,7 @@ dict create \
         m3_width 200 m3_space 210
         via1_land 290 via2_land 290
         ring_width 400 ring_metal 300 ring_space 400
+        tie_reach 20000
         well_enclose_tap 240 well_space_ptap 310
         res_width 1000 res_space 300 res_row_space 310
         route {

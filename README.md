@@ -148,6 +148,8 @@ Each kit draws a device only at some sizes, and a call that asks for another siz
 | SKY130 | `pfet_01v8_lvt` | 0.42 | 0.35 | 10 | 10 |
 | SG13G2 | `sg13_lv_nmos`, `nfet_01v8`, `nfet_01v8_lvt`, `sg13_lv_pmos`, `pfet_01v8`, `pfet_01v8_lvt` | 0.15 | 0.13 | 5 | 10 |
 
+On SG13G2 every part of a transistor's diffusion must lie within 20 um of a tap of its well, the channel under the gate included (the kit's latch-up rules LU.a and LU.b). A row's taps are its guard ring, so the library refuses a pair, mirror or transistor whose diffusion reaches farther from its ring when it places the row. The refusal names the unit and its distance and gives the widest finger that would be in reach. A single NMOS finger of `lah::device` in its p-tap ring can be at most 37.53 um long at 100 um wide, and at most 37.02 um wide at 100 um long. For a wider device, ask for more fingers of a smaller W. On SKY130 Magic's full rules in `signoff run` hold the source and drain diffusion to the kit's latch-up rules (LU.2 and LU.3).
+
 The edge call lists `tests/cases/edges_sky130.tcl` and `tests/cases/edges_sg13g2.tcl` build every call name at its kit's smallest W and L, and NMOS and PMOS pairs of 10 um length, with 0 and 16 dummies, with n-tap rings on the source net and on `tail`, and the pair `short` (5 um by 0.15 um), which once broke the metal 1 spacing on SG13G2. Every p-tap ring and shield of these lists stands on `vss`, their one substrate net (see `lah::guard`). `make edges` builds them and the capacitor array's edge list, and both `prims` configurations sign their cells off beside the example. `make draw SEED=1 COUNT=40` goes further outside CI. It writes COUNT random calls that the library accepts for each kit (`tests/draw_calls.tcl`), cells `c0` to `c39` for a count of 40. About two in five are pairs, with W up to 6 um, L up to 12 um, up to 16 fingers, dummies from 0 to 3 or 16, n-tap rings on `vdd`, `s` and `tail`, and shields. The others are single devices of `lah::device` in equal shares. A transistor takes the pair's sizes, 1 to 16 fingers and 0 to 3 dummies. A resistor takes any width of the kit's table and either a value (from the shortest strip at that width up to four of the longest, so one to four strips) or a strip length within the table, with 0 to 3 dummies. A capacitor has 1 to 12 units with sides from 2.4 to 12 um. Each list draws one substrate net, `vss`, `tail` or `sub`, for all its p-tap rings and shields, and keeps its n-tap rings off that net. It builds them into `build/draw/seed1` for seed 1 and runs `signoff run --only drc,lvs,pex` on their cells.
 
 ### lah::mirror NAME -dev D -ratio K:M -l L [-w W] [-dummies N] [-centroid]
@@ -446,7 +448,7 @@ On SKY130 Magic writes a resistor cell's marker layer only where that cell is th
 
 ## Layout checks
 
-`make check` holds every built cell of each kit to what its calls asked for. Beside each cell's layout the build writes a call record, `build/KIT/NAME.lah`. It holds the primitive's calls and what they ask for in nanometres: the device, the finger size, the dummies at each row end, the order of the fingers, the nets of each device's gate, drain and source, and the rings. A string's record holds its unit size and value, its length and each tap's unit count. The record comes from the calls, never from the layout. It also lists the cell's ports and the metal 2 pin that the placer gave each, so that the check can find each pin in the layout. `lah::check` reads the GDS back with KLayout's Python API (`$PYTHON_EXE`), traces each net from the port labels, and holds the layout to the record by six rules.
+`make check` holds every built cell of each kit to what its calls asked for. Beside each cell's layout the build writes a call record, `build/KIT/NAME.lah`. It holds the primitive's calls and what they ask for in nanometres: the device, the finger size, the dummies at each row end, the order of the fingers, the nets of each device's gate, drain and source, and the rings. A string's record holds its unit size and value, its length and each tap's unit count. The record comes from the calls, never from the layout. It also lists the cell's ports and the metal 2 pin that the placer gave each, so that the check can find each pin in the layout. `lah::check` reads the GDS back with KLayout's Python API (`$PYTHON_EXE`), traces each net from the port labels, and holds the layout to the record by seven rules.
 
 | Rule | Fails when |
 |---|---|
@@ -455,6 +457,7 @@ On SKY130 Magic writes a resistor cell's marker layer only where that cell is th
 | `ring` | a guard or shield ring is not one closed loop of tap diffusion of its kind (n-well and implant), with a closed loop of metal 1 on it, round every finger, on the net that the call names and joined to every finger terminal of that net, or an n-tap ring's n-well leaves a finger outside it. Shapes that touch only at a corner do not close a loop. |
 | `finger` | a finger's drawn W or L differs from the call, its gate is no rectangle, or a device has more or fewer fingers than the call asked for. For a string, a unit's drawn body differs from the call's W and L, a layer that makes the recorded resistor does not cover its whole body (on SKY130 the poly, p+ implant and resistor marker, on SG13G2 the p+ implant, salicide block and EXTBlock), or the cell holds another number of units than the string and its dummies |
 | `string` | a resistor string breaks or branches, does not run from `vin` to `vfb` (a resistor from `p` to `n`) through the units the call asked for, or a tap's net does not follow the unit count that the call gave it. For a folded string, the bodies do not stand in the recorded rows on one column grid, a unit is not where the fold puts it (each row in turn, odd rows left to right), or a link between rows leaves the column of its two units, is not one straight strip of metal 1 across the gap, is not as wide as a head or differs in size from another link. The columns of every string must stand at one pitch |
+| `latchup` | on SG13G2, a part of the N+ diffusion outside an n-well, the channel under a gate included, lies more than 20 um from every p-tap. This is the kit's rule LU.b as its rule table words it. The kit's DRC deck fails only an N+ shape that comes within 20 um of no p-tap at all, so it passes a wide finger whose edge lies near the ring. The check grows the taps by a polygon of 64 corners inside the circle of 20 um, so a point straight across from a tap's side is reached exactly and one past a tap's corner up to 0.12 % short. |
 | `pin` | a port of the record's `ports` line has no `pin` line or more than one, a `pin` line names no port, a pin is not on metal 2 or its centre is off the kit's metal 2 pitch, no metal 2 shape covers the recorded pin, that shape carries no metal 2 label of the net, the shape does not reach the cell's top or bottom edge on the pin's side, or the net carries a second label anywhere in the cell, on any layer. The edge is the bounding box of every shape of the flattened cell. |
 
 Each failure prints a line `lah::check: FAIL RULE: PRIMITIVE: ...` with the place in um, and the command exits with a non-zero code. A GDS or record that is missing or cannot be read fails too, and so does a record written on another kit. For every cell the check also prints the centre of the active fingers and each device's centroid with its offset from the centre in nm. `make check KIT=sg13g2` checks one kit. Inside Tcl, `lah::check ?-build FOLDER? ?CELL ...?` checks cells of the selected kit, all cells of `build/KIT` by default.
