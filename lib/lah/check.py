@@ -224,16 +224,9 @@ def check_tie_reach(cell, prim, layers, reach, fail, say):
             say(f"{prim['name']}: every part of its N+ diffusion lies within {reach / 1000:g} um of a p-tap")
         return
     pieces = sorted((polygon.bbox() for polygon in far.each()), key=lambda box: (box.left, box.bottom))
-    first = pieces[0]
+    first = [round(value * cell.nm) for value in (pieces[0].left, pieces[0].bottom, pieces[0].right, pieces[0].top)]
     count = "1 part of its N+ diffusion lies" if len(pieces) == 1 else f"{len(pieces)} parts of its N+ diffusion lie"
-    fail("latchup", prim["name"], f"{count} more than {reach / 1000:g} um from every p-tap (LU.b), "
-         f"the first {place_box(cell, first)}")
-
-
-def place_box(cell, box):
-    """Give a box of a cell in um."""
-    return (f"at ({cell.um(box.left):.3f}, {cell.um(box.bottom):.3f}) to "
-            f"({cell.um(box.right):.3f}, {cell.um(box.top):.3f}) um")
+    fail("latchup", prim["name"], f"{count} more than {reach / 1000:g} um from every p-tap (LU.b), the first {spot(first)}")
 
 
 def read_pitch(arguments):
